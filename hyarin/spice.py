@@ -102,18 +102,31 @@ def run(deck, folder, name="run", timeout=3600):
 
 
 def read_raw(path):
-    """Read an ngspice ascii raw file into a dict of numpy arrays."""
+    """Read an ngspice raw file (binary or ascii, real data) into a dict of numpy arrays, keyed in lower case."""
     import numpy as np
 
-    text = Path(path).read_text()
-    head, _, body = text.partition("Values:\n")
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[1], re.MULTILINE)
+    data = Path(path).read_bytes()
+    for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
+        at = data.find(marker)
+        if at >= 0:
+            break
+    else:
+        raise SimulationError(f"{path}: not an ngspice raw file")
+    head = data[:at].decode()
+    if "complex" in head.lower().split("flags:")[-1].split("\n")[0]:
+        raise SimulationError(f"{path}: complex data is not read here")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("\nVariables:")[1], re.MULTILINE)
     count = len(names)
-    numbers = np.array(body.split(), dtype=float)
-    points = len(numbers) // (count + 1)
-    if points == 0 or len(numbers) != points * (count + 1):
-        raise SimulationError(f"{path}: raw file is cut short")
-    table = numbers.reshape(points, count + 1)[:, 1:]
+    body = data[at + len(marker):]
+    if binary:
+        numbers = np.frombuffer(body[:len(body) // 8 * 8], dtype="<f8")
+    else:
+        numbers = np.array(body.split(), dtype=float)
+        numbers = numbers.reshape(-1, count + 1)[:, 1:].ravel() if len(numbers) % (count + 1) == 0 else numbers[:0]
+    points = len(numbers) // count
+    if points == 0:
+        raise SimulationError(f"{path}: raw file holds no points")
+    table = numbers[:points * count].reshape(points, count)
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 

@@ -1,0 +1,9 @@
+* bias, behavioural
+.subckt bias vdd vss en t0 t1 t2 itotal ireg icmp vlo vhi
+Itotal vdd itotal {beh_itotal}
+Ireg vdd ireg 10u
+Icmp vdd icmp 2u
+Rcmp icmp vss 10k
+Vlo vlo vss {beh_vmid_dac - 0.024}
+Vhi vhi vss {beh_vmid_dac + 0.024}
+.ends bias

@@ -1,0 +1,20 @@
+* divider, behavioural
+* Counts rising crossings of in_p through in_n; the output edge lags the counted crossing by beh_ddiv.
+.subckt divider vdd vss vreg in_p in_n n0 n1 n2 n3 n4 rst div
+Bin diff vss v = v(in_p) - v(in_n)
+Rin diff vss 1meg
+Aclock [diff] [ring_clock] divider_adc
+Areset [rst] [reset] divider_reset
+Anot reset running divider_not
+Agate [ring_clock running] clock divider_gate
+Acount clock count divider_count
+Aout [count] [div_raw] divider_dac
+Rout div_raw div 1k
+Cout div vss 1f
+.model divider_adc adc_bridge(in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
+.model divider_reset adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
+.model divider_not d_inverter(rise_delay=1e-15 fall_delay=1e-15)
+.model divider_gate d_and(rise_delay=1e-15 fall_delay=1e-15 input_load=0)
+.model divider_count d_fdiv(div_factor={beh_n} high_cycles={floor(beh_n/2)} i_count=1 rise_delay={beh_ddiv} fall_delay={beh_ddiv})
+.model divider_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.ends divider

@@ -1,0 +1,53 @@
+* hyarin analog core
+.subckt hyarin vdd vss ref clk_p clk_n ref_clk pe_large cmp
++ band0 band1 band2 band3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 t0 t1 t2
++ en_bias en_reg en_ref en_out div_rst pfd_rst hold force_up force_dn isolate
++ dac_rst d0 d1 d2 d3 d4 d5 cmp_clk
+
+* reference path
+xrefbuf vdd vss en_ref ref ref_clk ref_s ref_sb ref_d pulse refbuf
+xpfd vdd vss ref_d div up dn pfd_rst pfd
+
+* both pumps share vctrl
+xsampler vdd vss p3 n3 ref_s ref_sb pulse iss hold vctrl sampler
+xpump vdd vss up dn ipfd ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 force_up force_dn hold vctrl c1 pump
+xhandover vdd vss up dn itotal iss ipfd pe_large handover
+xfilter vdd vss vctrl c1 isolate filter
+
+* oscillator
+xbias vdd vss en_bias t0 t1 t2 itotal ireg icmp vlo vhi bias
+xregulator vdd vss vctrl vreg en_reg ireg regulator
+xring vdd vreg vss band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring
+xdivider vdd vss vreg p1 n1 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst div divider
+xoutbuf vdd vss vreg p2 n2 en_out clk_p clk_n outbuf
+
+* control store
+xcdac vdd vss d0 d1 d2 d3 d4 d5 dac_rst vlo vhi vdac cdac
+xcomparator vdd vss cmp_clk c1 vdac cmp comparator
+
+* wire load
+Cw_ref_s ref_s vss {cwire}
+Cw_ref_sb ref_sb vss {cwire}
+Cw_ref_d ref_d vss {cwire}
+Cw_pulse pulse vss {cwire}
+Cw_div div vss {cwire}
+Cw_up up vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_iss iss vss {cwire}
+Cw_ipfd ipfd vss {cwire}
+Cw_itotal itotal vss {cwire}
+Cw_ireg ireg vss {cwire}
+Cw_icmp icmp vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_c1 c1 vss {cwire}
+Cw_vreg vreg vss {cwire}
+Cw_p1 p1 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_vlo vlo vss {cwire}
+Cw_vhi vhi vss {cwire}
+Cw_vdac vdac vss {cwire}
+.ends hyarin

@@ -1,0 +1,105 @@
+"""The closed-loop deck: the analog core with its logic outputs tied to codes."""
+
+from pathlib import Path
+
+from . import spice
+
+BEHAVIOURAL = spice.ROOT / "benches/behavioural"
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+
+# Behavioural parameters at tt, before the block benches replace them
+BEHAVIOUR = {
+    "beh_f0": 4.0e9, "beh_fband": 160e6, "beh_band0": 8, "beh_kv": 9.6e9, "beh_v0": 0.425,
+    "beh_sharp": 1.2, "beh_n": 16, "beh_ddiv": 80e-12, "beh_reset": 40e-12, "beh_iforce": 100e-6,
+    "beh_tail": 0.25, "beh_gm_per_a": 0.333, "beh_ixor": 20e-3, "beh_vmid": 0.15, "beh_vspread": 0.08,
+    "beh_greg": 1.25, "beh_freg": 300e6, "beh_itotal": 44e-6, "beh_vmid_dac": 0.34,
+    "beh_ds": 30e-12, "beh_tp": 250e-12, "beh_dd": 37e-12,
+}
+
+SAVED = ["ref", "ref_clk", "clk_p", "clk_n", "xcore.ref_s", "xcore.ref_d", "xcore.div", "xcore.p3", "xcore.n3",
+         "xcore.vctrl", "xcore.c1", "xcore.vreg", "xcore.up", "xcore.dn", "pe_large"]
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def reference(edges, stop):
+    """PWL text of the reference source: 0 to vdd, 30 ps edges, high for half a period from each rising edge."""
+    points = ["0 0"]
+    for edge in edges:
+        if edge - 15e-12 > stop:
+            break
+        for time, level in ((edge - 15e-12, 0), (edge + 15e-12, 1), (edge + PERIOD / 2 - 15e-12, 1),
+                            (edge + PERIOD / 2 + 15e-12, 0)):
+            points.append(f"{time:.9g} {'{vdd}' if level else 0}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0, edges=None,
+         release=None, hold=False, stop=600e-9, step=2e-12, raw="loop.raw", params=None, extra=""):
+    """Deck text for one closed-loop run.
+
+    behavioural names the blocks that stand in as behavioural models; the rest come from the run's cells.
+    edges are the reference's rising edges (default: every period from 1 ns). The divider and the PFD
+    are released 60 ps after the first edge unless release says otherwise. The operating point holds c1,
+    vctrl and vreg at the preset and kicks the ring from p1 low.
+    """
+    unknown = set(behavioural) - set(spice.BLOCKS)
+    if unknown:
+        raise ValueError(f"no behavioural model for {sorted(unknown)}")
+    if edges is None:
+        edges = [1e-9 + index * PERIOD for index in range(int(stop / PERIOD) + 2)]
+    release = edges[0] + 60e-12 if release is None else release
+    values = dict(BEHAVIOUR, beh_n=divide, **(params or {}))
+    models = "".join((BEHAVIOURAL / f"{name}.sp").read_text() for name in behavioural)
+
+    ties = {}
+    for index, bit in enumerate(bits(band, 4)):
+        ties[f"band{index}"] = bit
+    for index, bit in enumerate(bits(divide, 5)):
+        ties[f"ndiv{index}"] = bit
+    for index, bit in enumerate(bits(itrim, 3)):
+        ties[f"t{index}"] = bit
+    ties.update(en_bias=1, en_reg=1, en_ref=1, en_out=1, hold=int(hold), force_up=0, force_dn=0, isolate=0,
+                dac_rst=1, cmp_clk=0, **{f"d{index}": 0 for index in range(6)})
+    tie_lines = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else 0}" for name, level in ties.items())
+
+    lines = [
+        "* hyarin closed loop",
+        ".include header.spice",
+        ".include cells.spice",
+        models,
+        (spice.ROOT / "circuits/hyarin.sp").read_text(),
+        "".join(f".param {key}={value:.6g}\n" for key, value in values.items()),
+        "* supply and reference",
+        "Vdd vdd 0 {vdd}",
+        f"Vsource source 0 {reference(edges, stop)}",
+        "Rsource source ref 200",
+        "* logic outputs",
+        tie_lines,
+        f"Vrelease release 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 20e-12:.6g} 0)",
+        "* loads",
+        "Cclk_p clk_p 0 10f",
+        "Cclk_n clk_n 0 10f",
+        "Cref_clk ref_clk 0 2f",
+        "Cpe pe_large 0 1f",
+        "Ccmp cmp 0 1f",
+        "xcore vdd 0 ref clk_p clk_n ref_clk pe_large cmp band0 band1 band2 band3",
+        "+ ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 t0 t1 t2 en_bias en_reg en_ref en_out release release hold",
+        "+ force_up force_dn isolate dac_rst d0 d1 d2 d3 d4 d5 cmp_clk hyarin",
+        f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g} " +
+        (f"v(xcore.xring.phase)={ring_phase:.6g}" if "ring" in behavioural else "v(xcore.p1)=0"),
+        extra,
+        ".option method=trap reltol=1e-4 maxord=2",
+        ".control",
+        f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
+        f"tran {step:.6g} {stop:.6g}",
+        "set filetype=binary",
+        f"write {raw}",
+        "rusage totiter traniter tranpoints trantime",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
