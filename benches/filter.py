@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Filter testbench: switch on-resistance, standby leakage and drift, charge injection."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hyarin import spice  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+LSB = 48e-3 / 64
+STANDBY = 100e-6
+LOCK_WINDOW = (0.30, 0.40)
+
+
+def with_params(deck, **params):
+    lines = "".join(f".param {key}={value}\n" for key, value in params.items())
+    return deck.replace("\n.control\n", f"\n{lines}.control\n", 1)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("HYARIN_CORNER", "tt"))
+    args = parser.parse_args()
+    os.environ.setdefault("HYARIN_CORNER", args.corner)
+
+    folder = spice.stage("filter", ["filter"])
+    deck = (HERE / "filter.sp").read_text()
+    r1 = 1.5e3 * spice.corner_value("rscale")
+    c1 = 72e-12 * spice.corner_value("cscale")
+    vdd = spice.corner_value("vdd")
+    figures = {}
+
+    # run with vctrl fallen to vss, as standby leaves it
+    print("standby with vctrl at vss", flush=True)
+    found = spice.run(with_params(deck, vctrlstandby=0), folder, "low")
+    sweep = np.loadtxt(folder / "ron.txt")
+    level, ron = sweep[:, 0], 1e-3 / sweep[:, 1] - r1
+    for point in (0.15, 0.25, 0.30, 0.35, 0.45, 0.55):
+        figures[f"ron_ohm_{point:.2f}".replace(".", "p")] = float(np.interp(point, level, ron))
+    window = (level >= LOCK_WINDOW[0] - 1e-6) & (level <= LOCK_WINDOW[1] + 1e-6)
+    figures["ron_pct_r1_lock_window"] = float(ron[window].max() / r1 * 100)
+    figures["ron_pct_r1_full_range"] = float(ron.max() / r1 * 100)
+    figures["leak_na"] = abs(found["leak_current"]) * 1e9
+    figures["drift_lsb"] = abs(found["c1_end"] - found["c1_start"]) / LSB
+    figures["drift_expected_lsb"] = abs(found["leak_current"]) * STANDBY / c1 / LSB
+    figures["inject_open_lsb"] = (found["c1_open"] - found["c1_before"]) / LSB
+    figures["inject_cycle_lsb"] = (found["c1_closed"] - found["c1_before"]) / LSB
+    figures["isolate_cin_ff"] = abs(found["isolate_charge"]) / vdd * 1e15
+
+    # run again with vctrl pulled to vdd, the case that standby must avoid
+    print("standby with vctrl at vdd", flush=True)
+    found = spice.run(with_params(deck, vctrlstandby=vdd), folder, "high")
+    figures["leak_na_vctrl_high"] = abs(found["leak_current"]) * 1e9
+    figures["drift_lsb_vctrl_high"] = abs(found["c1_end"] - found["c1_start"]) / LSB
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        sys.exit(2)

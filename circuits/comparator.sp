@@ -1,0 +1,31 @@
+* clocked comparator of c1 against vdac
+.subckt comparator vdd vss clk inp inn out
+
+* StrongARM latch, precharged high while clk is low
+Ntail tail clk vss vss nmos_lvt l=20n nfin=2 ; limits the pair current so the integration lasts about 0.3 ns
+Ninp xp inp tail vss nmos_slvt l=20n nfin=8 ; slvt keeps gm at 0.2 V common mode at ss_hot
+Ninn xn inn tail vss nmos_slvt l=20n nfin=8 ; matches Ninp
+Nlatchp on op xp vss nmos_slvt l=20n nfin=2 ; regeneration
+Nlatchn op on xn vss nmos_slvt l=20n nfin=2 ; matches Nlatchp
+Nloadp on op vdd vdd pmos_slvt l=20n nfin=2 ; regeneration
+Nloadn op on vdd vdd pmos_slvt l=20n nfin=2 ; matches Nloadp
+Nprep on clk vdd vdd pmos_lvt l=20n nfin=2 ; precharges on within the low half cycle
+Npren op clk vdd vdd pmos_lvt l=20n nfin=2 ; matches Nprep
+Cintp on vss {15f*cscale}
+Cintn op vss {15f*cscale}
+
+* set-reset output, on low sets out and op low clears it
+Nset out on vdd vdd pmos_lvt l=20n nfin=3 ; overpowers the keeper's 40 nm NMOS
+Nclear outb op vdd vdd pmos_lvt l=20n nfin=3 ; matches Nset
+Nkeepn out outb vss vss nmos_lvt l=40n nfin=1 ; weak keeper
+Nkeepp out outb vdd vdd pmos_lvt l=40n nfin=1 ; weak keeper
+Nkeepbn outb out vss vss nmos_lvt l=40n nfin=1 ; weak keeper
+Nkeepbp outb out vdd vdd pmos_lvt l=40n nfin=1 ; weak keeper
+
+Cw_tail tail vss {cwire}
+Cw_xp xp vss {cwire}
+Cw_xn xn vss {cwire}
+Cw_on on vss {cwire}
+Cw_op op vss {cwire}
+Cw_outb outb vss {cwire}
+.ends comparator
