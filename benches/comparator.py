@@ -91,6 +91,7 @@ def main():
     figures["kick_c1_peak_lsb"] = max(kick_c1) / LSB
     figures["kick_c1_net_lsb"] = max(net_c1) / LSB
     figures["power_uw"] = max(supply) * 1e6
+    figures["cin_clk_ff"] = abs(found["clk_charge"]) / spice.corner_value("vdd") * 1e15
 
     # estimate noise at each level from its own integration time
     worst = 0.0

@@ -46,5 +46,6 @@ Bcommon common 0 v=(v(xcmp.on)+v(xcmp.op))/2
 .meas tran inn_min min v(inn) from={1.5*period} to={2.5*period}
 .meas tran inn_decide find v(inn) at={1.5*period+0.3n}
 .meas tran inp_decide find v(inp) at={1.5*period+0.3n}
+.meas tran clk_charge integ i(vclk) from={1.5*period-20p} to={1.5*period+0.3n}
 .meas tran supply avg i(vdd) from={period/2} to={2.5*period}
 .end

@@ -11,21 +11,21 @@ C5 vdac b5 {320f*cscale}
 Cdummy vdac vss {10f*cscale}
 
 * bottom plates to vhi when the bit is high, to vlo when low
-Nhi0 vhi d0 b0 vss nmos_slvt l=20n nfin=1 ; 10 fF settles in 0.2 ns at 0.3 V gate drive
+Nhi0 vhi d0 b0 vss nmos_slvt l=20n nfin=1 ; slvt for 0.3 V gate drive at the references
 Nlo0 vlo d0 b0 vdd pmos_slvt l=20n nfin=1 ; as Nhi0
-Nhi1 vhi d1 b1 vss nmos_slvt l=20n nfin=1 ; 20 fF settles in 0.4 ns
+Nhi1 vhi d1 b1 vss nmos_slvt l=20n nfin=1 ; one fin up to 80 fF, faster than the reference
 Nlo1 vlo d1 b1 vdd pmos_slvt l=20n nfin=1 ; as Nhi1
-Nhi2 vhi d2 b2 vss nmos_slvt l=20n nfin=1 ; 40 fF settles in 0.7 ns
+Nhi2 vhi d2 b2 vss nmos_slvt l=20n nfin=1 ; as Nhi1
 Nlo2 vlo d2 b2 vdd pmos_slvt l=20n nfin=1 ; as Nhi2
-Nhi3 vhi d3 b3 vss nmos_slvt l=20n nfin=1 ; 80 fF settles in 1.2 ns
+Nhi3 vhi d3 b3 vss nmos_slvt l=20n nfin=1 ; as Nhi1
 Nlo3 vlo d3 b3 vdd pmos_slvt l=20n nfin=1 ; as Nhi3
-Nhi4 vhi d4 b4 vss nmos_slvt l=20n nfin=2 ; 160 fF settles in 1.2 ns
+Nhi4 vhi d4 b4 vss nmos_slvt l=20n nfin=2 ; fins scaled with the bit above 80 fF
 Nlo4 vlo d4 b4 vdd pmos_slvt l=20n nfin=2 ; as Nhi4
-Nhi5 vhi d5 b5 vss nmos_slvt l=20n nfin=4 ; 320 fF settles in 1.2 ns
+Nhi5 vhi d5 b5 vss nmos_slvt l=20n nfin=4 ; as Nhi4
 Nlo5 vlo d5 b5 vdd pmos_slvt l=20n nfin=4 ; as Nhi5
 
 * top plate reset to vlo
-Nreset vdac rst vlo vss nmos_slvt l=20n nfin=2 ; resets 0.64 pF in 2 ns and injects under 0.2 LSB
+Nreset vdac rst vlo vss nmos_slvt l=20n nfin=2 ; small, so its injection at release stays near 0.05 LSB
 
 Cw_b0 b0 vss {cwire}
 Cw_b1 b1 vss {cwire}
