@@ -26,8 +26,10 @@ def crossings(time, wave, level, rising=True):
 
 def simulate(folder, freq, ratio, vring):
     bits = {f"b{k}": (ratio >> k) & 1 for k in range(5)}
-    # release rst half a ring period ahead of a ring crossing
-    release = (round(1e-9 * freq) + 0.65) / freq
+    # Start from zero (uic) because the operating point of the dynamic logic does not always
+    # converge, then let the coupling capacitors settle for 3 ns before rst is released half a
+    # ring period ahead of a ring crossing.
+    release = (round(3e-9 * freq) + 0.65) / freq
     stop = release + (3 * ratio + 3) / freq + 0.3e-9
     params = dict(freq=freq, vring=vring, trel=release, tstop=stop, **bits)
     deck = DECK.read_text().replace(

@@ -32,7 +32,7 @@ Rrst srst rst 200
 Xdut vdd 0 vreg in_p in_n n0 n1 n2 n3 n4 rst div divider
 Cdiv div 0 1f
 
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 2p uic
 .control
 set filetype=ascii
 run

@@ -23,7 +23,7 @@ Xdut vdd 0 vreg in_p in_n en clk_p clk_n outbuf
 Cp clk_p 0 10f
 Cn clk_n 0 10f
 
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 2p uic
 .control
 set filetype=ascii
 run
