@@ -49,6 +49,8 @@ def clock_figures(raw, vdd, freq):
     n_rise = crossings(time, n, vdd / 2)
     skews = [n_fall[np.argmin(abs(n_fall - r))] - r for r in rise]
     skews += [n_rise[np.argmin(abs(n_rise - f))] - f for f in fall[fall > SETTLE]]
+    # drop edges at the end of the run that have no partner yet
+    skews = [s for s in skews if abs(s) < 0.25 / freq]
     # delay from the input's differential crossing
     edges = crossings(time, raw["v(in_p)"] - raw["v(in_n)"], 0.0)
     delay = np.mean([r - edges[edges < r][-1] for r in rise])
