@@ -33,8 +33,11 @@ Xpump vdd vss up dn ipfd lo lo lo lo hi lo lo lo vctrl c1 pump
 Xhand vdd vss up dn itotal iss ipfd pe_large handover
 Itot vdd itotal 44u
 Nsamp iss iss vdd vdd pmos_lvt l=40n nfin=16
-Vctrl vctrl 0 0.35
+
+* filter stand-in: C2 on vctrl, R1 to a stiff C1
 Vc1 c1 0 0.35
+Rfilt c1 vctrl {1.5k*rscale}
+Cfilt vctrl 0 {2.4p*cscale}
 
 .control
 tran 2p 9.6n

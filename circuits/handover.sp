@@ -4,8 +4,8 @@
 * total current and steering pair
 Nitot itotal itotal vss vss nmos_lvt l=40n nfin=16 ; diode for itotal, 2.75 uA a fin
 Ntail tail itotal vss vss nmos_lvt l=40n nfin=16 ; tail equal to itotal
-Nsss iss vref tail vss nmos_lvt l=20n nfin=8 ; sampler side, gate at the law's midpoint
-Nspf ipfd vint tail vss nmos_lvt l=20n nfin=8 ; PFD side, driven by the integrator
+Nsss iss vref tail vss nmos_lvt l=20n nfin=24 ; sampler side, gate at the law's midpoint
+Nspf ipfd vint tail vss nmos_lvt l=20n nfin=24 ; PFD side, driven by the integrator
 
 * PMOS bias, 5.5 uA a unit
 Nbia pbias itotal vss vss nmos_lvt l=40n nfin=2 ; itotal/8 for the PMOS bias
@@ -17,24 +17,24 @@ Nxa xa up_b xsrc vdd pmos_slvt l=20n nfin=2 ; up alone, first switch
 Nxb vint dn xa vdd pmos_slvt l=20n nfin=2 ; up alone, second switch
 Nxc xb dn_b xsrc vdd pmos_slvt l=20n nfin=2 ; dn alone, first switch
 Nxd vint up xb vdd pmos_slvt l=20n nfin=2 ; dn alone, second switch
-Niu1 up_b up vdd vdd pmos_lvt l=20n nfin=1 ; up complement
+Niu1 up_b up vdd vdd pmos_lvt l=20n nfin=2 ; up complement
 Niu2 up_b up vss vss nmos_lvt l=20n nfin=1 ; up complement
-Nid1 dn_b dn vdd vdd pmos_lvt l=20n nfin=1 ; dn complement
+Nid1 dn_b dn vdd vdd pmos_lvt l=20n nfin=2 ; dn complement
 Nid2 dn_b dn vss vss nmos_lvt l=20n nfin=1 ; dn complement
 
 * leaky integrator, 40 ns, returned to vb
-Cint vint vss {100f*cscale}
-Rleak vint vb {400k*rscale}
+Cint vint vss {40f*cscale}
+Rleak vint vb {1meg*rscale}
 
-* midpoint reference, vref = vb + 150 mV
+* midpoint reference, 190 mV above vb; 40 mV of it offsets the pedestal that the switch nodes leave on vint each cycle
 Nref vref pbias vdd vdd pmos_lvt l=40n nfin=2 ; 5.5 uA through Roff
-Roff vref vb {27.3k*rscale}
-Nvb vb vb vss vss nmos_lvt l=40n nfin=1 ; sets vb near 0.36 V
+Roff vref vb {35k*rscale}
+Nvb vb vb vss vss nmos_lvt l=40n nfin=4 ; sets vb near 0.31 V
 
 * pe_large comparator, a replica of the reference branch
 Ncmpp pcx pbias vdd vdd pmos_lvt l=40n nfin=2 ; 5.5 uA load
-Ncmpn pcx vint pcs vss nmos_lvt l=40n nfin=1 ; matches Nvb, trips at vint = vref
-Rcmp pcs vss {27.3k*rscale}
+Ncmpn pcx vint pcs vss nmos_lvt l=40n nfin=4 ; matches Nvb, trips at vint = vref
+Rcmp pcs vss {35k*rscale}
 Npe1 pe_large pcx vdd vdd pmos_lvt l=20n nfin=1 ; restores the flag to 0/vdd
 Npe2 pe_large pcx vss vss nmos_lvt l=20n nfin=1 ; restores the flag to 0/vdd
 
