@@ -1,0 +1,67 @@
+* reference buffer and sampling clocks
+.subckt refbuf vdd vss en ref ref_clk ref_s ref_sb ref_d pulse
+
+* always-on squarer
+Nin_n rb ref vss vss nmos_lvt l=20n nfin=2 ; input stage, about 0.2 fF on ref
+Nin_p rb ref vdd vdd pmos_lvt l=20n nfin=2 ; input stage
+Nck_n ref_clk rb vss vss nmos_lvt l=20n nfin=2 ; drives ref_clk and the enable gate
+Nck_p ref_clk rb vdd vdd pmos_lvt l=20n nfin=3 ; rising edge matched to the falling one
+
+* enable gate, gb low while ref and en are high
+Nga_n gb ref_clk ga vss nmos_lvt l=20n nfin=2 ; NAND input from ref_clk
+Ngb_n ga en vss vss nmos_lvt l=20n nfin=2 ; NAND input from en
+Nga_p gb ref_clk vdd vdd pmos_lvt l=20n nfin=1 ; NAND pull-up
+Ngb_p gb en vdd vdd pmos_lvt l=20n nfin=1 ; NAND pull-up, holds gb high with en low
+Ng_n g gb vss vss nmos_lvt l=20n nfin=4 ; rising with ref
+Ng_p g gb vdd vdd pmos_lvt l=20n nfin=6 ; rising with ref
+
+* sampling clock and its complement
+Ns_n ref_s g vss vss nmos_lvt l=20n nfin=6 ; falling edge is the sampling instant
+Ns_p ref_s g vdd vdd pmos_lvt l=20n nfin=6 ; drives the sampler's four switch gates
+Nsb_n g vdd ref_sb vss nmos_lvt l=20n nfin=2 ; always-on pass gate, delay matched to Ns_n and Ns_p
+Nsb_p g vss ref_sb vdd pmos_lvt l=20n nfin=2 ; always-on pass gate
+
+* PFD reference
+Nd1_n dd g vss vss nmos_lvt l=20n nfin=1 ; delay stage loaded by Cdelay
+Nd1_p dd g vdd vdd pmos_lvt l=20n nfin=1 ; delay stage
+Nd2_n ref_d dd vss vss nmos_lvt l=20n nfin=2 ; ref_d driver
+Nd2_p ref_d dd vdd vdd pmos_lvt l=20n nfin=2 ; ref_d driver
+* Cdelay sets the delay of ref_d after the fall of ref_s, about 40 ps with 2 fF,
+* about 7 ps more per fF. Trim it so that the PFD's zero meets the sampler's crossing.
+Cdelay dd vss {2f*cscale}
+
+* pulse start, shortly after ref_s falls
+Na1_n a1 ref_s vss vss nmos_lvt l=20n nfin=1 ; delays the pulse start past the hold settling
+Na1_p a1 ref_s vdd vdd pmos_lvt l=20n nfin=1 ; start delay
+Na2_n a2 a1 vss vss nmos_lvt l=20n nfin=1 ; start delay
+Na2_p a2 a1 vdd vdd pmos_lvt l=20n nfin=1 ; start delay
+
+* pulse end, Tp after its start
+* Rlong charges the gate capacitance of Ncap_n and Ncap_p, so Tp follows rscale but not cscale.
+Nb1_n b1 g vss vss nmos_lvt l=20n nfin=1 ; drives the RC
+Nb1_p b1 g vdd vdd pmos_lvt l=20n nfin=1 ; drives the RC
+Rlong b1 b2 {113k*rscale}
+Ncap_n vss b2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the width delay
+Ncap_p vdd b2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
+Nb3_n b3 b2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge
+Nb3_p b3 b2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
+
+* pulse, high while a2 is low and b3 is still low
+Npa_n pulse a2 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
+Npb_n pulse b3 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
+Npa_p pm a2 vdd vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
+Npb_p pulse b3 pm vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
+
+* local wires
+Cw_rb rb vss {cwire}
+Cw_ga ga vss {cwire}
+Cw_gb gb vss {cwire}
+Cw_g g vss {cwire}
+Cw_dd dd vss {cwire}
+Cw_a1 a1 vss {cwire}
+Cw_a2 a2 vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_pm pm vss {cwire}
+.ends
