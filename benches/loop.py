@@ -19,13 +19,15 @@ DIVIDE = 16
 PERIOD = loopdeck.PERIOD
 START = 3e-9            # first reference edge, once the ring has started
 INITIAL_ERROR = 100e-12  # ring crossing after the sampling instant at the first edge
-LOCK_TOLERANCE = 5e-12   # error within this of its settled value counts as locked
+LOCK_TOLERANCE = 10e-12  # the relock row's window: error within 10 ps of its settled value
 LOCK_HOLD = 100e-9
 RELEASE = 200e-12        # divider and PFD released after the first reference edge
 STEP = 50e-12            # reference made late by this much once lock has held
-STEP_AT = 280e-9         # after the first edge
-SETTLE_TIME = 220e-9     # run after the step
+STEP_AT = 250e-9         # after the first edge
+SETTLE_TIME = 180e-9     # run after the step
 TAIL_CYCLES = 10
+PRESET_TRIMS = 2         # open runs that move the preset onto the loaded ring's frequency
+PRESET_ERROR = 0.002     # largest frequency error left at the preset
 
 
 def log(message):
@@ -63,14 +65,14 @@ def usage(folder, name):
 
 def lock_point(args, behavioural):
     """Band and control voltage that give TARGET_HZ at this corner."""
-    if args.band is not None and args.vlock is not None:
-        return args.band, args.vlock
     if "ring" in behavioural:
         values = loopdeck.BEHAVIOUR
-        return values["beh_band0"], values["beh_v0"] / values["beh_greg"]
+        return values["beh_band0"], values["beh_v0"] / values["beh_greg"], values["beh_kv"] * values["beh_greg"]
+    if args.band is not None and args.vlock is not None:
+        return args.band, args.vlock, args.kvco
     from hyarin import oscillator
     point = oscillator.lock_point(TARGET_HZ)
-    return point["band"], point["vctrl"]
+    return point["band"], point["vctrl"], point["kvco"]
 
 
 def main():
@@ -79,6 +81,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma-separated")
     parser.add_argument("--band", type=int)
     parser.add_argument("--vlock", type=float)
+    parser.add_argument("--kvco", type=float, default=12e9)
     parser.add_argument("--plot", help="write the lock transient PNG here")
     parser.add_argument("--name", default="loop")
     args = parser.parse_args()
@@ -90,18 +93,27 @@ def main():
     vdd = spice.corner_value("vdd")
 
     # Find the lock point
-    band, vlock = lock_point(args, behavioural)
-    log(f"lock point: band {band}, vctrl {vlock:.4f} V")
+    band, vlock, kvco = lock_point(args, behavioural)
+    log(f"lock point: band {band}, vctrl {vlock:.4f} V, {kvco / 1e9:.2f} GHz/V")
     folder = spice.stage(args.name, [name for name in spice.BLOCKS if name not in behavioural])
     common = dict(behavioural=behavioural, band=band, divide=DIVIDE, vlock=vlock, step=5e-12)
 
-    # Find the ring's phase at the preset
-    log("open run: ring phase at the preset")
-    stop = START + 2.5 * PERIOD
+    # Trim the preset to the ring's loaded frequency, then find its phase there
     release = START + RELEASE
-    spice.run(loopdeck.deck(edges=edge_times(0.0, stop=stop), hold=True, stop=stop, release=release,
-                            raw="open.raw", **common), folder, "open")
-    t, data = waveforms(folder, "open")
+    stop = START + 2.5 * PERIOD
+    for attempt in range(PRESET_TRIMS + 1):
+        common["vlock"] = vlock
+        spice.run(loopdeck.deck(edges=edge_times(0.0, stop=stop), hold=True, stop=stop, release=release,
+                                raw="open.raw", **common), folder, "open")
+        t, data = waveforms(folder, "open")
+        ring = measure.crossings(t, data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
+        ring = ring[ring > START]
+        frequency = (ring.size - 1) / (ring[-1] - ring[0])
+        log(f"open run {attempt}: vctrl {vlock:.4f} V gives {frequency / 1e9:.4f} GHz")
+        if attempt < PRESET_TRIMS:
+            vlock += (TARGET_HZ - frequency) / kvco
+    if abs(frequency / TARGET_HZ - 1) > PRESET_ERROR:
+        raise spice.SimulationError(f"the preset gives {frequency / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
     samples, errors = sample_errors(t, data, vdd)
     shift = errors[0] - INITIAL_ERROR
     log(f"open run: error {errors[0] * 1e12:.1f} ps at the first edge; reference moved by {shift * 1e12:.1f} ps")

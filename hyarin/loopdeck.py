@@ -38,7 +38,7 @@ def reference(edges, stop):
 
 
 def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0, edges=None,
-         release=None, hold=False, stop=600e-9, step=2e-12, raw="loop.raw", params=None, extra=""):
+         release=None, hold=False, stop=600e-9, step=2e-12, raw="loop.raw", params=None, extra="", reltol=1e-3):
     """Deck text for one closed-loop run.
 
     behavioural names the blocks that stand in as behavioural models; the rest come from the run's cells.
@@ -92,7 +92,7 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g} " +
         (f"v(xcore.xring.phase)={ring_phase:.6g}" if "ring" in behavioural else "v(xcore.p1)=0"),
         extra,
-        ".option method=trap reltol=1e-4 maxord=2",
+        f".option method=trap reltol={reltol:g} maxord=2",
         ".control",
         f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
         f"tran {step:.6g} {stop:.6g}",

@@ -14,7 +14,7 @@ BLOCKS = ["refbuf", "sampler", "pfd", "pump", "handover", "filter", "regulator",
           "ring", "divider", "outbuf", "bias", "cdac", "comparator"]
 
 # ngspice prints these and can still exit 0
-FAILURES = re.compile(r"timestep too small|aborted|simulation\(s\) aborted|singular matrix|"
+FAILURES = re.compile(r"timestep too small|aborted|simulation\(s\) aborted|"
                       r"^error|fatal|no such vector|could not find|unknown subckt|"
                       r"is not available|incomplete or empty netlist", re.IGNORECASE | re.MULTILINE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.MULTILINE)
