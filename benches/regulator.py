@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Regulator bench: lock point, loop gain, bandwidth, noise, dropout and power-down"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hyarin import measure, oscillator, spice  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+TARGET_HZ = 4e9
+RING_CAPACITANCE = 1e-12
+TOP_BAND_CURRENT = 3.2e-3
+FULL_DRIVE_VCTRL = 0.6
+NOISE_AT = 1e6
+STEP = 0.01
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def open_loop_copy(cells):
+    """The regulator with its divider fed from a new port vfb_in, and a copy of the divider left on vreg."""
+    found = re.search(r"^\.subckt\s+regulator\s+(.*?)^\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise spice.SimulationError("no regulator subcircuit in the netlist")
+    lines = found.group(0).splitlines()
+    body = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        passive = fields and fields[0][0].upper() in "RC"
+        if passive and "fb" in fields[1:3]:
+            # Feed the divider from the break, and keep its load on vreg
+            body.append(" ".join([fields[0]] + ["vfb_in" if node == "vreg" else node for node in fields[1:3]]
+                                 + fields[3:]))
+            body.append(" ".join([fields[0] + "_load"] + ["fb_load" if node == "fb" else node
+                                                          for node in fields[1:3]] + fields[3:]))
+        else:
+            body.append(line)
+    header = lines[0].replace("regulator", "regulator_open", 1) + " vfb_in"
+    return "\n".join([header, *body, ".ends"]) + "\n"
+
+
+def columns(path):
+    """wrdata table with vector names in its first line."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    values = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    if values.size == 0:
+        raise spice.SimulationError(f"{path} is empty")
+    return names, values
+
+
+def loop_figures(folder):
+    names, values = columns(Path(folder) / "regulator_ac.txt")
+    frequency = values[:, 0]
+    data = values[:, 1:]
+    if data.shape[1] != 6:
+        raise spice.SimulationError(f"regulator_ac.txt has {data.shape[1]} columns, not 6")
+    closed = data[:, 0] + 1j * data[:, 1]
+    loop = -(data[:, 2] + 1j * data[:, 3]) / (data[:, 4] + 1j * data[:, 5])
+
+    # Crossover and margin of the broken loop
+    magnitude = np.abs(loop)
+    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if not below.size:
+        raise spice.SimulationError("the loop gain never falls through 1")
+    index = below[0]
+    fraction = np.log(magnitude[index]) / np.log(magnitude[index] / magnitude[index + 1])
+    crossover = np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index]))
+    phase = np.unwrap(np.angle(loop))
+    phase_at = np.interp(np.log(crossover), np.log(frequency), phase)
+    margin = 180.0 + np.degrees(phase_at - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
+
+    # Closed-loop -3 dB point from vctrl to vreg
+    gain = np.abs(closed)
+    falls = np.flatnonzero(gain < gain[0] / np.sqrt(2))
+    if not falls.size:
+        raise spice.SimulationError("the closed loop does not fall by 3 dB inside the sweep")
+    bandwidth = frequency[falls[0]]
+    peaking = 20 * np.log10(gain.max() / gain[0])
+    return abs(loop[0]), crossover, margin, bandwidth, gain[0], peaking
+
+
+def noise_figure(folder):
+    _, values = columns(Path(folder) / "regulator_noise.txt")
+    return float(np.exp(np.interp(np.log(NOISE_AT), np.log(values[:, 0]), np.log(values[:, 1]))))
+
+
+def step_response(folder, band, vctrl):
+    """Overshoot and 10-90 % rise of vreg, averaged over each ring cycle, for a small vctrl step."""
+    oscillator.run_band(folder, band, [vctrl, vctrl + STEP], name="step")
+    data = spice.read_raw(Path(folder) / "step.raw")
+    t = data["time"]
+    cycles = measure.crossings(t, data["v(p3)"] - data["v(n3)"], 0.0, "rise")
+    middles = 0.5 * (cycles[1:] + cycles[:-1])
+    averages = np.array([oscillator.mean_between(t, data["v(vreg)"], begin, end)
+                         for begin, end in zip(cycles[:-1], cycles[1:])])
+    windows, _ = oscillator.schedule([vctrl, vctrl + STEP])
+    step_at = windows[0][1]
+    before = averages[(middles > windows[0][0]) & (middles < step_at)].mean()
+    after = averages[middles > windows[1][1] - 2e-9].mean()
+    response = (averages[middles > step_at] - before) / (after - before)
+    times = middles[middles > step_at]
+    rise = times[np.argmax(response > 0.9)] - times[np.argmax(response > 0.1)]
+    return 100.0 * max(response.max() - 1.0, 0.0), rise
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    if args.corner:
+        os.environ["HYARIN_CORNER"] = args.corner
+    folder = oscillator.stage("regulator")
+    vdd = spice.corner_value("vdd")
+
+    # Find the 4 GHz lock point
+    log("regulator: finding the 4 GHz lock point")
+    lock = oscillator.lock_point(TARGET_HZ, folder=folder)
+    log(f"lock point: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, vreg {lock['vreg']:.4f} V")
+    print(f"lock_band = {lock['band']}")
+    print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
+    print(f"lock_vreg_v = {lock['vreg']:.4f}")
+    print(f"kvco_ghz_per_v = {lock['kvco'] / 1e9:.2f}")
+    print(f"kvco_vreg_ghz_per_v = {lock['kvco_vreg'] / 1e9:.2f}")
+    print(f"ring_current_ma = {lock['ring_current'] * 1e3:.3f}")
+    print(f"ring_power_mw = {lock['ring_current'] * vdd * 1e3:.3f}")
+    print(f"crossing_slope_mv_per_ps = {lock['slope'] * 1e-9:.2f}")
+
+    # Linearise the ring at the lock point
+    resistance = 1.0 / lock["ring_conductance"]
+    source = lock["vreg"] - lock["ring_current"] * resistance
+    log(f"ring load: {resistance:.1f} Ohm to {source:.4f} V with {RING_CAPACITANCE * 1e12:g} pF")
+    (Path(folder) / "regulator_open.spice").write_text(open_loop_copy((Path(folder) / "cells.spice").read_text()))
+    overrides = (f".param vctrl_set={lock['vctrl']:.6g} rload={resistance:.6g} vload={source:.6g} "
+                 f"cring={RING_CAPACITANCE:.6g} iload={TOP_BAND_CURRENT:.6g} vctrl_high={FULL_DRIVE_VCTRL} "
+                 f"vlock_ring={lock['vreg']:.6g} iring_lock={lock['ring_current']:.6g}\n")
+    deck = (HERE / "regulator.sp").read_text().replace("\n.end", "\n" + overrides + ".end")
+    found = spice.run(deck, folder, "regulator")
+    log(f"operating point: vreg {found['vreg_v']:.4f} V, load {found['load_a'] * 1e3:.3f} mA")
+
+    # Loop, bandwidth and noise
+    dc_loop, crossover, margin, bandwidth, gain, peaking = loop_figures(folder)
+    print(f"loop_gain_dc = {dc_loop:.2f}")
+    print(f"loop_crossover_mhz = {crossover / 1e6:.1f}")
+    print(f"phase_margin_deg = {margin:.1f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.1f}")
+    print(f"peaking_db = {peaking:.2f}")
+    print(f"gain = {gain:.4f}")
+    print(f"noise_nv_rthz = {noise_figure(folder) * 1e9:.3f}")
+
+    # Power, dropout and power-down
+    print(f"quiescent_mw = {(found['supply_a'] - found['load_a']) * vdd * 1e3:.4f}")
+    print(f"dropout_mv = {(vdd - found['vreg_drop_v']) * 1e3:.1f}")
+    print(f"down_vreg_mv = {found['vreg_down_v'] * 1e3:.2f}")
+    print(f"down_supply_ua = {found['down_supply_a'] * 1e6:.3f}")
+
+    # Step with the ring itself as the load
+    overshoot, rise = step_response(folder, lock["band"], lock["vctrl"])
+    print(f"step_overshoot_pct = {overshoot:.2f}")
+    print(f"step_rise_ps = {rise * 1e12:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, oscillator.OscillatorError, KeyError) as error:
+        log(f"regulator: {error}")
+        sys.exit(1)

@@ -1,0 +1,299 @@
+"""Ring oscillator tuning with its regulator and bias"""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hyarin import measure, spice
+
+BLOCKS = ["ring", "regulator", "bias"]
+BANDS = 16
+CONTROL_RANGE = (0.20, 0.50)
+NODE_LOAD = 0.5e-15
+ITRIM = 4
+SOURCE_RESISTANCE = 10.0
+LOGIC_RESISTANCE = 200.0
+START = 3e-9
+SETTLE = 2.5e-9
+WINDOW = 5e-9
+STEP = 2e-12
+MINIMUM_CYCLES = 3
+LOCK_PROBES = 6
+SLOW_WINDOW = 10e-9
+
+
+class OscillatorError(RuntimeError):
+    pass
+
+
+def control_middle():
+    return 0.5 * (CONTROL_RANGE[0] + CONTROL_RANGE[1])
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def schedule(levels, window=WINDOW):
+    """Start and end of each control level's measuring window, and the stop time."""
+    windows = []
+    begin = START
+    for _ in levels:
+        windows.append((begin + SETTLE, begin + SETTLE + window))
+        begin += SETTLE + window
+    return windows, begin
+
+
+def deck(band, levels, vdd, raw, extra="", window=WINDOW):
+    """Ring, regulator and bias at one band, vctrl stepped through levels."""
+    if not 0 <= band < BANDS:
+        raise OscillatorError(f"band {band} is outside 0 to {BANDS - 1}")
+    if not levels:
+        raise OscillatorError("no control levels")
+    windows, stop = schedule(levels, window)
+
+    # Hold each level through its settling time and its window
+    points = [f"0 {levels[0]:.6g}"]
+    begin = START
+    for index, level in enumerate(levels):
+        if index:
+            points.append(f"{begin:.6g} {levels[index - 1]:.6g} {begin + 20e-12:.6g} {level:.6g}")
+        begin += SETTLE + window
+
+    lines = [f"* ring at band {band}",
+             ".include header.spice",
+             ".include cells.spice",
+             "",
+             "* supply, control and codes",
+             "vdd vdd 0 {vdd}",
+             f"vctrl_src vctrl_drive 0 pwl({' '.join(points)})",
+             f"rctrl vctrl_drive vctrl {SOURCE_RESISTANCE}",
+             "ven en_drive 0 {vdd}",
+             f"ren en_drive en {LOGIC_RESISTANCE}"]
+    for name, value in [*(("band%d" % index, bit) for index, bit in enumerate(bits(band, 4))),
+                        *(("t%d" % index, bit) for index, bit in enumerate(bits(ITRIM, 3)))]:
+        lines.append(f"v{name} {name}_drive 0 {vdd if value else 0}")
+        lines.append(f"r{name} {name}_drive {name} {LOGIC_RESISTANCE}")
+    lines += ["",
+              "* blocks",
+              "xbias vdd 0 en t0 t1 t2 itotal ireg icmp vlo vhi bias",
+              "xregulator vdd 0 vctrl vreg en ireg regulator",
+              "vring vreg vreg_ring 0",
+              "xring vdd vreg_ring 0 band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring",
+              "",
+              "* consumer loads",
+              "nitotal itotal itotal 0 0 nmos_lvt nfin=2 l=20n",
+              "nicmp icmp icmp 0 0 nmos_lvt nfin=2 l=20n"]
+    for node in ("p1", "n1", "p2", "n2", "p3", "n3"):
+        lines.append(f"cload_{node} {node} 0 {NODE_LOAD:.6g}")
+    lines += ["", "* wire load"]
+    for node in ("vctrl", "vreg", "itotal", "ireg", "icmp", "vlo", "vhi"):
+        lines.append(f"cw_{node} {node} 0 {{cwire}}")
+    if extra:
+        lines += ["", extra]
+
+    # Kick the ring from p1 low so that both halves start in antiphase
+    lines += ["",
+              ".ic v(p1)=0",
+              ".options method=trap",
+              f".tran {STEP:.6g} {stop:.6g}",
+              ".control",
+              "run",
+              "set filetype=ascii",
+              f"write {raw} v(p3) v(n3) v(vreg) v(vctrl) i(vring) i(vdd)",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def vector(data, *names):
+    for name in names:
+        if name in data:
+            return data[name]
+    raise OscillatorError(f"none of {', '.join(names)} in the raw file")
+
+
+def mean_between(t, y, begin, end):
+    """Time average of y from begin to end, with the ends interpolated."""
+    inside = (t > begin) & (t < end)
+    times = np.concatenate([[begin], t[inside], [end]])
+    values = np.concatenate([[np.interp(begin, t, y)], y[inside], [np.interp(end, t, y)]])
+    return float(np.trapezoid(values, times) / (end - begin))
+
+
+def analyse(data, levels, window=WINDOW):
+    """Frequency, vreg, ring current and crossing slope in each level's window.
+
+    A level with too few cycles in its window gives None.
+    """
+    t = vector(data, "time")
+    differential = vector(data, "v(p3)") - vector(data, "v(n3)")
+    vreg = vector(data, "v(vreg)")
+    ring_current = vector(data, "i(vring)", "vring#branch")
+    windows, _ = schedule(levels, window)
+    edges = measure.crossings(t, differential, 0.0, "rise")
+    results = []
+    for level, (begin, end) in zip(levels, windows):
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < MINIMUM_CYCLES + 1:
+            results.append(None)
+            continue
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+
+        # Slope of the differential signal at each crossing
+        index = np.searchsorted(t, inside) - 1
+        slopes = (differential[index + 1] - differential[index]) / (t[index + 1] - t[index])
+        results.append({
+            "vctrl": float(level),
+            "frequency": float(1.0 / period),
+            "vreg": mean_between(t, vreg, inside[0], inside[-1]),
+            "ring_current": mean_between(t, ring_current, inside[0], inside[-1]),
+            "slope": float(np.mean(slopes)),
+            "cycles": int(inside.size - 1),
+        })
+    return results
+
+
+def run_band(folder, band, levels, name=None, extra=""):
+    """Measure one band at the given control levels in a staged folder."""
+    levels = [float(level) for level in levels]
+    name = name or f"band{band}"
+    vdd = spice.corner_value("vdd")
+    spice.run(deck(band, levels, vdd, f"{name}.raw", extra), folder, name)
+    results = analyse(spice.read_raw(Path(folder) / f"{name}.raw"), levels)
+
+    # Run slow levels again with a longer window
+    slow = [level for level, result in zip(levels, results) if result is None]
+    if slow:
+        spice.run(deck(band, slow, vdd, f"{name}_slow.raw", extra, SLOW_WINDOW), folder, f"{name}_slow")
+        again = iter(analyse(spice.read_raw(Path(folder) / f"{name}_slow.raw"), slow, SLOW_WINDOW))
+        results = [result if result is not None else next(again) for result in results]
+    for level, result in zip(levels, results):
+        if result is None:
+            raise OscillatorError(f"band {band}, vctrl {level:.3f} V: fewer than {MINIMUM_CYCLES} cycles "
+                                  f"in {SLOW_WINDOW * 1e9:g} ns, the ring did not run")
+    return results
+
+
+def stage(name, blocks=BLOCKS):
+    return spice.stage(name, blocks)
+
+
+def frequencies(band, levels, name="ring", folder=None):
+    """Frequencies in Hz of the ring at one band for a list of vctrl values."""
+    folder = folder or stage(name)
+    return [point["frequency"] for point in run_band(folder, band, levels)]
+
+
+def tuning_curves(levels, bands=range(BANDS), name="tuning", workers=2, folder=None, report=None):
+    """Every band's curve, the bands split into groups that run side by side."""
+    folder = folder or stage(name)
+    bands = list(bands)
+    groups = [bands[index::workers] for index in range(workers)] if workers > 1 else [bands]
+    groups = [group for group in groups if group]
+
+    def run_group(group):
+        found = {}
+        for band in group:
+            found[band] = run_band(folder, band, levels)
+            if report:
+                report(band, found[band])
+        return found
+
+    curves = {}
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        for found in pool.map(run_group, groups):
+            curves.update(found)
+    return {band: curves[band] for band in sorted(curves)}
+
+
+def crossing(points, target_hz):
+    """vctrl at which a measured curve reaches target_hz, and the slope there."""
+    vctrl = np.array([point["vctrl"] for point in points])
+    frequency = np.array([point["frequency"] for point in points])
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise OscillatorError("the tuning curve does not rise with vctrl")
+    if not frequency[0] <= target_hz <= frequency[-1]:
+        return None
+    index = min(int(np.searchsorted(frequency, target_hz)), frequency.size - 1)
+    index = max(index, 1)
+    slope = (frequency[index] - frequency[index - 1]) / (vctrl[index] - vctrl[index - 1])
+    return float(vctrl[index - 1] + (target_hz - frequency[index - 1]) / slope), float(slope)
+
+
+def lock_point(target_hz, name="lock", folder=None, span=0.02):
+    """Band and vctrl whose curve reaches target_hz nearest mid-range, and the Kvco there.
+
+    Kvco is returned in Hz/V from vctrl (kvco) and from vreg (kvco_vreg).
+    """
+    folder = folder or stage(name)
+    middle = control_middle()
+    low, high = CONTROL_RANGE
+
+    # Bisect the bands on their frequency at mid-range
+    at_middle = {}
+
+    def middle_frequency(band):
+        if band not in at_middle:
+            at_middle[band] = run_band(folder, band, [middle], name=f"lock_band{band}")[0]["frequency"]
+        return at_middle[band]
+
+    lower, upper = 0, BANDS - 1
+    if middle_frequency(lower) >= target_hz:
+        candidates = [lower]
+    elif middle_frequency(upper) <= target_hz:
+        candidates = [upper]
+    else:
+        while upper - lower > 1:
+            probe = (lower + upper) // 2
+            if middle_frequency(probe) <= target_hz:
+                lower = probe
+            else:
+                upper = probe
+        candidates = [lower, upper]
+
+    # Find where each candidate reaches the target
+    found = []
+    for band in candidates:
+        guess = middle
+        points = []
+        for _ in range(LOCK_PROBES):
+            levels = sorted({round(min(max(guess + offset, low), high), 6) for offset in (-span, 0.0, span)})
+            points = run_band(folder, band, levels, name=f"lock_curve{band}")
+            reached = crossing(points, target_hz)
+            if reached and abs(reached[0] - guess) <= span:
+                break
+            slope = (points[-1]["frequency"] - points[0]["frequency"]) / (levels[-1] - levels[0])
+            step = (target_hz - points[len(points) // 2]["frequency"]) / slope
+            next_guess = min(max(guess + step, low), high)
+            if next_guess == guess:
+                reached = None
+                break
+            guess = next_guess
+        if reached is None:
+            continue
+        vctrl, kvco = reached
+        vreg = np.interp(vctrl, [p["vctrl"] for p in points], [p["vreg"] for p in points])
+        vreg_slope = (points[-1]["vreg"] - points[0]["vreg"]) / (points[-1]["vctrl"] - points[0]["vctrl"])
+        conductance = (points[-1]["ring_current"] - points[0]["ring_current"]) / (points[-1]["vreg"] - points[0]["vreg"])
+        found.append({"band": band, "vctrl": vctrl, "kvco": kvco, "kvco_vreg": kvco / vreg_slope,
+                      "vreg": float(vreg), "ring_conductance": float(conductance),
+                      "ring_current": float(np.interp(vctrl, [p["vctrl"] for p in points],
+                                                       [p["ring_current"] for p in points])),
+                      "slope": float(np.interp(vctrl, [p["vctrl"] for p in points],
+                                               [p["slope"] for p in points]))})
+    if not found:
+        raise OscillatorError(f"no band reaches {target_hz / 1e9:g} GHz inside vctrl {low:g} to {high:g} V")
+    return min(found, key=lambda point: abs(point["vctrl"] - middle))
+
+
+def sampler_available():
+    """Whether the sampler subcircuit is in this run's netlist."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return ".subckt sampler" in Path(given).read_text().lower()
+    return (spice.ROOT / "circuits/sampler.sp").exists()
