@@ -26,13 +26,19 @@ Rmid vhi vlo {5.29k*rscale}
 Rlo vlo vss {34.83k*rscale}
 
 * Current outputs
-Npbase itotal gate vdd vdd pmos_lvt l=80n nfin=34 ; 29.9 uA at code 0
-Nptrim0 leg0 gate vdd vdd pmos_lvt l=80n nfin=4 ; 3.5 uA, 8 % of the mid-code current
-Nstrim0 leg0 t0 itotal vss nmos_slvt l=20n nfin=8 ; trim switch, passes 3.5 uA with only 0.25 V of gate drive
-Nptrim1 leg1 gate vdd vdd pmos_lvt l=80n nfin=8 ; 7.0 uA
-Nstrim1 leg1 t1 itotal vss nmos_slvt l=20n nfin=16 ; as Nstrim0
-Nptrim2 leg2 gate vdd vdd pmos_lvt l=80n nfin=16 ; 14.1 uA, code 4 gives 44 uA
-Nstrim2 leg2 t2 itotal vss nmos_slvt l=20n nfin=32 ; as Nstrim0
+Npbase itotal gate vdd vdd pmos_lvt l=80n nfin=35 ; 30.8 uA at code 0, one fin over 17 x 2 for the diode load
+* Each trim leg takes the mirror gate through a pass device, and a high resistance
+* turns it off when its bit is low. No switch sits in the output path, so itotal
+* keeps its headroom into the consumer's diode.
+Nptrim0 itotal tg0 vdd vdd pmos_lvt l=80n nfin=4 ; 3.5 uA, 8 % of the mid-code current
+Nstrim0 gate t0 tg0 vss nmos_lvt l=20n nfin=1 ; passes the mirror gate, no dc current
+Rtrim0 tg0 vdd {10meg*rscale}
+Nptrim1 itotal tg1 vdd vdd pmos_lvt l=80n nfin=8 ; 7.0 uA
+Nstrim1 gate t1 tg1 vss nmos_lvt l=20n nfin=1 ; as Nstrim0
+Rtrim1 tg1 vdd {10meg*rscale}
+Nptrim2 itotal tg2 vdd vdd pmos_lvt l=80n nfin=16 ; 14.1 uA, code 4 gives 44 uA
+Nstrim2 gate t2 tg2 vss nmos_lvt l=20n nfin=1 ; as Nstrim0
+Rtrim2 tg2 vdd {10meg*rscale}
 Npreg ireg gate vdd vdd pmos_lvt l=80n nfin=22 ; 19.4 uA for the regulator
 Npcmp icmp gate vdd vdd pmos_lvt l=80n nfin=2 ; 1.8 uA for the comparator
 
@@ -42,7 +48,7 @@ Cw_top top vss {cwire}
 Cw_sense sense vss {cwire}
 Cw_foot foot vss {cwire}
 Cw_kick kick vss {cwire}
-Cw_leg0 leg0 vss {cwire}
-Cw_leg1 leg1 vss {cwire}
-Cw_leg2 leg2 vss {cwire}
+Cw_tg0 tg0 vss {cwire}
+Cw_tg1 tg1 vss {cwire}
+Cw_tg2 tg2 vss {cwire}
 .ends
