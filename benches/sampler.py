@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hyarin import spice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
+LOAD_DECK = Path(__file__).with_name("sampler_load.sp")
 ISS_FULL = 44e-6
 FRACTIONS = (1.0, 0.5, 0.25)
 REFERENCE_PERIOD = 4e-9
@@ -114,6 +115,17 @@ def main():
             return 1
         results[label] = figures(*curves[label])
 
+    # measure the load on in_p with the switches tracking and holding
+    loads = {}
+    for state, level in (("track", "{vdd}"), ("hold", "0")):
+        print(f"running load, {state}", flush=True)
+        text = re.sub(r"ref_s_level=\S+", f"ref_s_level={level}", LOAD_DECK.read_text())
+        try:
+            loads[state] = spice.run(text, folder, f"load_{state}")["load_ff"]
+        except (spice.SimulationError, KeyError) as error:
+            print(f"load run failed: {error}", file=sys.stderr)
+            return 1
+
     # write the curves
     with open(folder / "charge_curve.csv", "w") as out:
         out.write("case,phase_error_ps,charge_fc\n")
@@ -136,6 +148,9 @@ def main():
     print(f"charge_fc_minus60 = {full['minus60']:.4f}")
     print(f"gain_change_vctrl_pct = {compliance * 100:.2f}")
     print(f"offset_shift_vctrl_ps = {max(abs(results[label]['offset'] - full['offset']) for label in ('vctrl20', 'vctrl50')):.2f}")
+    print(f"load_track_ff = {loads['track']:.3f}")
+    print(f"load_hold_ff = {loads['hold']:.3f}")
+    print(f"load_step_ff = {loads['track'] - loads['hold']:.3f}")
     print(f"wrote {folder / 'charge_curve.csv'}")
     return 0
 

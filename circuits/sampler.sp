@@ -15,8 +15,8 @@ Ndm_pn in_p ref_sb dp vss nmos_slvt l=20n nfin=8 ; copy of Nsw_pn, on while it i
 Ndm_pp in_p ref_s dp vdd pmos_slvt l=20n nfin=8 ; copy of Nsw_pp
 Ndm_nn in_n ref_sb dn vss nmos_slvt l=20n nfin=8 ; copy of Nsw_nn
 Ndm_np in_n ref_s dn vdd pmos_slvt l=20n nfin=8 ; copy of Nsw_np
-Cdp dp vss {5.3f*cscale}
-Cdn dn vss {5.3f*cscale}
+Cdp dp vss {5.1f*cscale}
+Cdn dn vss {5.1f*cscale}
 
 * tail mirror from iss
 Niss iss iss vdd vdd pmos_lvt l=80n nfin=16 ; takes iss from the handover, reference of the 1:8 tails
@@ -31,11 +31,12 @@ Np2 d2 hn s2 vdd pmos_slvt l=20n nfin=4 ; as Np1
 * The degeneration is a triode device whose gate sits a threshold of Nb and iss/45 times
 * (Rcm/2 + Rdeg) below the common mode of s1 and s2. Its conductance and so the pump's gm
 * scale with iss, where a fixed resistor would hold gm near 1/R.
-Ndeg s1 gd s2 vdd pmos_lvt l=100n nfin=1 ; triode, sets gm to about iss/3 per volt
+Ndeg s1 gd s2 vdd pmos_lvt l=60n nfin=1 ; triode, sets gm to about iss/3 per volt
 Rcm1 s1 x {300k*rscale}
 Rcm2 s2 x {300k*rscale}
-Nb y y x vdd pmos_lvt l=20n nfin=4 ; replica of the threshold of Ndeg, a little above it at this density
+Nb y y x vdd pmos_lvt l=20n nfin=16 ; replica of the threshold of Ndeg, a little above it at this density
 Rdeg y gd {50k*rscale}
+Cgd gd vss {20f*cscale}
 Nir1 gd d1 vss vss nmos_slvt l=200n nfin=1 ; sinks the replica current, about iss/45
 Nir2 gd d2 vss vss nmos_slvt l=200n nfin=1 ; as Nir1, the two halves cancel the signal
 
