@@ -14,6 +14,16 @@ from hyarin import spice  # noqa: E402
 DECK = Path(__file__).with_suffix(".sp")
 FREQUENCIES = [3.5e9, 4.0e9, 4.5e9, 5.5e9]
 RATIOS = [14, 16, 18]
+RELEASE_FREQUENCY = 4.0e9
+PHASES = 8
+BISECTIONS = 7
+SETTLE = 3e-9
+# div may pulse once while a start from zero volts brings the clock up
+HOLD_CHECK_FROM = 1e-9
+# the deck's rst ramp is 30 ps, so its half-swing point is 15 ps after trel
+RAMP_MIDPOINT = 15e-12
+# the source's rising differential crossing sits 15 % into each period
+CROSSING_PHASE = 0.15
 
 
 def crossings(time, wave, level, rising=True):
@@ -24,37 +34,55 @@ def crossings(time, wave, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def simulate(folder, freq, ratio, vring):
+def simulate(folder, freq, ratio, vring, lead, div_edges):
+    """Run with rst falling lead seconds ahead of a ring crossing, until div_edges div edges."""
     bits = {f"b{k}": (ratio >> k) & 1 for k in range(5)}
-    # Start from zero (uic) because the operating point of the dynamic logic does not always
-    # converge, then let the coupling capacitors settle for 3 ns before rst is released half a
-    # ring period ahead of a ring crossing.
-    release = (round(3e-9 * freq) + 0.65) / freq
-    stop = release + (3 * ratio + 3) / freq + 0.3e-9
+    crossing = (round(SETTLE * freq) + 1 + CROSSING_PHASE) / freq
+    release = crossing - lead - RAMP_MIDPOINT
+    stop = release + (div_edges * ratio + 2) / freq + 0.1e-9
     params = dict(freq=freq, vring=vring, trel=release, tstop=stop, **bits)
     deck = DECK.read_text().replace(
         ".options method=trap rshunt=1e10",
         ".options method=trap rshunt=1e10\n" + "".join(f".param {k}={v}\n" for k, v in params.items()))
-    name = f"div_{freq / 1e9:.1f}g_n{ratio}_{vring * 1000:.0f}mv"
+    name = f"div_{freq / 1e9:.1f}g_n{ratio}_{lead * 1e12:+.0f}ps_{vring * 1000:.0f}mv"
     spice.run(deck, folder, name)
-    raw = spice.read_raw(folder / "divider.raw")
-    return raw, release
+    return spice.read_raw(folder / "divider.raw")
 
 
-def measure(raw, release, freq, vdd):
+def measure(raw, ratio, vdd):
+    """Release, counts and delay of one run, or None without a div edge after the release."""
     time = raw["time"]
     edges = crossings(time, raw["v(in_p)"] - raw["v(in_n)"], 0.0)
+    fall = crossings(time, raw["v(rst)"], vdd / 2, rising=False)
     rises = crossings(time, raw["v(div)"], vdd / 2)
-    early = rises[rises < release]
-    rises = rises[rises > release]
-    if len(rises) < 3:
+    if len(fall) == 0:
         return None
-    counts = [int(np.sum((edges > a) & (edges <= b))) for a, b in zip(rises, rises[1:])]
-    before = edges[edges < rises[-1]][-1]
-    delay = rises[-1] - before
-    first = int(np.sum((edges > release) & (edges <= rises[0])))
-    return dict(counts=counts, delay=delay, first=first, early=len(early),
-                start=rises[-3], stop=rises[-1])
+    fall = fall[0]
+    held = raw["v(div)"][(time > HOLD_CHECK_FROM) & (time < fall)]
+    rises = rises[rises > fall]
+    if len(rises) == 0:
+        return None
+
+    # the crossing that each div edge follows, and the one N cycles before the first
+    sources = [int(np.nonzero(edges < rise)[0][-1]) for rise in rises]
+    counted = sources[0] - ratio
+    first = int(np.nonzero(edges > fall)[0][0])
+    return dict(
+        held=bool(np.all(held < vdd / 2)),
+        counts=[b - a for a, b in zip(sources, sources[1:])],
+        delays=[rise - edges[source] for rise, source in zip(rises, sources)],
+        lead=edges[counted] - fall if counted >= 0 else np.nan,
+        right=counted == first,
+        first_lead=edges[first] - fall,
+        rises=rises)
+
+
+def power(raw, rises, vdd):
+    """Supply power over whole div periods, from the last three div edges."""
+    time = raw["time"]
+    window = (time >= rises[-3]) & (time <= rises[-1])
+    charge = np.trapezoid(-raw["i(vvdd)"][window], time[window])
+    return charge * vdd / (rises[-1] - rises[-3])
 
 
 def main():
@@ -68,42 +96,76 @@ def main():
     folder = spice.stage("divider", ["divider"])
 
     # sweep frequency and ratio
-    ok = 1
+    div_ok = 1
+    release_ok = 1
     delays = []
-    power = None
-    releases = set()
+    power_w = None
     for freq in FREQUENCIES:
         for ratio in RATIOS:
-            raw, release = simulate(folder, freq, ratio, args.vring)
-            found = measure(raw, release, freq, vdd)
-            if found is None:
+            raw = simulate(folder, freq, ratio, args.vring, 0.35 / freq, 3)
+            found = measure(raw, ratio, vdd)
+            if found is None or len(found["counts"]) < 2:
                 print(f"f = {freq / 1e9:.1f} GHz, N = {ratio}: fewer than three div edges", flush=True)
-                ok = 0
+                div_ok = 0
                 continue
-            right = all(count == ratio for count in found["counts"]) and found["early"] == 0
-            ok &= right
-            delays.append(found["delay"])
-            releases.add(found["first"])
+            right = found["held"] and all(count == ratio for count in found["counts"])
+            div_ok &= right
+            release_ok &= found["right"]
+            delays += found["delays"]
             print(f"f = {freq / 1e9:.1f} GHz, N = {ratio}: counts {found['counts']}, "
-                  f"delay {found['delay'] * 1e12:.1f} ps, first edge after {found['first']} cycles",
+                  f"delay {np.mean(found['delays']) * 1e12:.1f} ps, held low in reset {found['held']}, "
+                  f"release {'right' if found['right'] else 'WRONG'}",
                   flush=True)
             if freq == 4.0e9 and ratio == 16:
-                time = raw["time"]
-                window = (time >= found["start"]) & (time <= found["stop"])
-                charge = np.trapezoid(-raw["i(vvdd)"][window], time[window])
-                power = charge * vdd / (found["stop"] - found["start"])
+                power_w = power(raw, found["rises"], vdd)
 
-    print(f"div_ok = {int(ok)}")
+    # release at spread phases of the ring
+    period = 1 / RELEASE_FREQUENCY
+    leads = []
+    for ratio in RATIOS:
+        for phase in range(PHASES):
+            lead = (phase + 0.5) / PHASES * period
+            found = measure(simulate(folder, RELEASE_FREQUENCY, ratio, args.vring, lead, 1), ratio, vdd)
+            if found is None:
+                print(f"N = {ratio}, rst {lead * 1e12:.0f} ps ahead: no div edge", flush=True)
+                release_ok = 0
+                continue
+            release_ok &= found["held"] and found["right"]
+            leads.append(found["lead"])
+            print(f"N = {ratio}, rst falls {found['first_lead'] * 1e12:.1f} ps before a crossing: "
+                  f"first edge {ratio} cycles after the crossing {found['lead'] * 1e12:.1f} ps after rst, "
+                  f"{'right' if found['right'] else 'WRONG'}", flush=True)
+
+    # bisect the set-up of the release, ahead of one crossing
+    ratio = RATIOS[0]
+    early, late = 0.5 * period, -0.5 * period
+    setup = None
+    for step in range(BISECTIONS):
+        middle = 0.5 * (early + late)
+        found = measure(simulate(folder, RELEASE_FREQUENCY, ratio, args.vring, middle, 1), ratio, vdd)
+        if found is None:
+            print("set-up search: no div edge", flush=True)
+            release_ok = 0
+            break
+        # the aimed crossing counts when the counted one comes less than half a period after the fall
+        taken = found["lead"] < middle + 0.5 * period
+        if taken:
+            early, setup = middle, found["lead"]
+        else:
+            late = middle
+        print(f"set-up search {step + 1}/{BISECTIONS}: rst {middle * 1e12:+.1f} ps ahead, "
+              f"crossing {'counted' if taken else 'missed'}", flush=True)
+
+    print(f"div_ok = {int(div_ok)}")
     if delays:
         print(f"delay_ps = {np.mean(delays) * 1e12:.2f}")
         print(f"delay_spread_ps = {(max(delays) - min(delays)) * 1e12:.2f}")
-    if len(releases) == 1:
-        print(f"release_cycles = {releases.pop()}")
-    else:
-        print(f"release_cycles = -1")
-    if power is not None:
-        print(f"power_mw = {power * 1e3:.4f}")
-    return 0 if ok and power is not None else 1
+    print(f"release_ok = {int(release_ok)}")
+    if setup is not None:
+        print(f"setup_ps = {setup * 1e12:.1f}")
+    if power_w is not None:
+        print(f"power_mw = {power_w * 1e3:.4f}")
+    return 0 if div_ok and release_ok and power_w is not None and setup is not None else 1
 
 
 if __name__ == "__main__":
