@@ -59,9 +59,11 @@ cw_iss iss 0 {cwire}
 cw_ref_s ref_s 0 {cwire}
 cw_ref_sb ref_sb 0 {cwire}
 
-* kick the ring from p1 low
+* Kick the ring from p1 low. The sampler's open switches leave its hold and dummy
+* capacitors floating at dc, and at ff_cold no leakage ties them down, so every node
+* gets 10 GOhm to ground for the operating point (50 us on 5 fF, nothing at 4 GHz).
 .ic v(p1)=0
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 rshunt=1e10
 .tran 1p 18n
 
 * Mean period over 32 cycles after a 4 ns start
