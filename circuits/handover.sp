@@ -13,9 +13,9 @@ Npbia pbias pbias vdd vdd pmos_lvt l=40n nfin=2 ; PMOS bias diode
 
 * XOR-gated charge current
 Nchg xsrc pbias vdd vdd pmos_lvt l=40n nfin=18 ; 50 uA while up and dn differ
-Nxa xa up_b xsrc vdd pmos_slvt l=20n nfin=2 ; up alone, first switch
+Nxa xa up_b xsrc vdd pmos_rvt l=20n nfin=4 ; up alone, first switch, rvt because it is the one open at rest and its leakage lifts vint when hot
 Nxb vint dn xa vdd pmos_slvt l=20n nfin=2 ; up alone, second switch
-Nxc xb dn_b xsrc vdd pmos_slvt l=20n nfin=2 ; dn alone, first switch
+Nxc xb dn_b xsrc vdd pmos_rvt l=20n nfin=4 ; dn alone, first switch, rvt for the same reason
 Nxd vint up xb vdd pmos_slvt l=20n nfin=2 ; dn alone, second switch
 Niu1 up_b up vdd vdd pmos_lvt l=20n nfin=2 ; up complement
 Niu2 up_b up vss vss nmos_lvt l=20n nfin=1 ; up complement
