@@ -30,26 +30,32 @@ Nd2_p ref_d dd vdd vdd pmos_lvt l=20n nfin=2 ; ref_d driver
 * about 7 ps more per fF. Trim it so that the PFD's zero meets the sampler's crossing.
 Cdelay dd vss {2f*cscale}
 
-* pulse start, shortly after ref_s falls
-Na1_n a1 ref_s vss vss nmos_lvt l=20n nfin=1 ; delays the pulse start past the hold settling
-Na1_p a1 ref_s vdd vdd pmos_lvt l=20n nfin=1 ; start delay
-Na2_n a2 a1 vss vss nmos_lvt l=20n nfin=1 ; start delay
-Na2_p a2 a1 vdd vdd pmos_lvt l=20n nfin=1 ; start delay
+* pulse start, once the held voltage and the pump have settled
+* Rstart and Rlong charge equal gate capacitances, so Tp, the difference of the two
+* delays, follows rscale but not cscale.
+Na1_n a1 g vss vss nmos_lvt l=20n nfin=1 ; drives the start RC
+Na1_p a1 g vdd vdd pmos_lvt l=20n nfin=1 ; drives the start RC
+Rstart a1 a2 {220k*rscale}
+Nac_n vss a2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the start delay
+Nac_p vdd a2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
+Na3_n a3 a2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge
+Na3_p a3 a2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
+Na4_n a4 a3 vss vss nmos_lvt l=20n nfin=1 ; low from the start of the pulse
+Na4_p a4 a3 vdd vdd pmos_lvt l=20n nfin=1 ; low from the start of the pulse
 
 * pulse end, Tp after its start
-* Rlong charges the gate capacitance of Ncap_n and Ncap_p, so Tp follows rscale but not cscale.
-Nb1_n b1 g vss vss nmos_lvt l=20n nfin=1 ; drives the RC
-Nb1_p b1 g vdd vdd pmos_lvt l=20n nfin=1 ; drives the RC
-Rlong b1 b2 {113k*rscale}
-Ncap_n vss b2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the width delay
+Nb1_n b1 g vss vss nmos_lvt l=20n nfin=1 ; drives the end RC
+Nb1_p b1 g vdd vdd pmos_lvt l=20n nfin=1 ; drives the end RC
+Rlong b1 b2 {407k*rscale}
+Ncap_n vss b2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the end delay
 Ncap_p vdd b2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
 Nb3_n b3 b2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge
 Nb3_p b3 b2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
 
-* pulse, high while a2 is low and b3 is still low
-Npa_n pulse a2 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
+* pulse, high while a4 is low and b3 is still low
+Npa_n pulse a4 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
 Npb_n pulse b3 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
-Npa_p pm a2 vdd vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
+Npa_p pm a4 vdd vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
 Npb_p pulse b3 pm vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
 
 * local wires
@@ -60,6 +66,8 @@ Cw_g g vss {cwire}
 Cw_dd dd vss {cwire}
 Cw_a1 a1 vss {cwire}
 Cw_a2 a2 vss {cwire}
+Cw_a3 a3 vss {cwire}
+Cw_a4 a4 vss {cwire}
 Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_b3 b3 vss {cwire}

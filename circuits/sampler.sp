@@ -19,34 +19,34 @@ Cdp dp vss {5.1f*cscale}
 Cdn dn vss {5.1f*cscale}
 
 * tail mirror from iss
-Niss iss iss vdd vdd pmos_lvt l=80n nfin=16 ; takes iss from the handover, reference of the 1:8 tails
+Niss iss iss vdd vdd pmos_lvt l=320n nfin=64 ; takes iss from the handover, reference of the 1:8 tails
 Nhold vt hold vdd vdd pmos_lvt l=20n nfin=4 ; hold = 1 cuts both tails, about 10 mV drop when on
-Nt1 s1 iss vt vdd pmos_lvt l=80n nfin=2 ; iss/8 per side, a quarter of iss in all
-Nt2 s2 iss vt vdd pmos_lvt l=80n nfin=2 ; as Nt1
+Nt1 s1 iss vt vdd pmos_lvt l=320n nfin=8 ; iss/8 per side, a quarter of iss in all
+Nt2 s2 iss vt vdd pmos_lvt l=320n nfin=8 ; as Nt1
 
 * input pair
-Np1 d1 hp s1 vdd pmos_slvt l=20n nfin=4 ; low threshold for a 0.15 to 0.28 V input common mode
-Np2 d2 hn s2 vdd pmos_slvt l=20n nfin=4 ; as Np1
+Np1 d1 hp s1 vdd pmos_slvt l=20n nfin=16 ; low threshold for a 0.15 to 0.28 V input common mode
+Np2 d2 hn s2 vdd pmos_slvt l=20n nfin=16 ; as Np1
 
 * The degeneration is a triode device whose gate sits a threshold of Nb and iss/45 times
 * (Rcm/2 + Rdeg) below the common mode of s1 and s2. Its conductance and so the pump's gm
 * scale with iss, where a fixed resistor would hold gm near 1/R.
-Ndeg s1 gd s2 vdd pmos_lvt l=60n nfin=1 ; triode, sets gm to about iss/3 per volt
+Ndeg s1 gd s2 vdd pmos_lvt l=60n nfin=2 ; triode, sets gm to about iss/3.3 per volt
 Rcm1 s1 x {300k*rscale}
 Rcm2 s2 x {300k*rscale}
-Nb y y x vdd pmos_lvt l=20n nfin=16 ; replica of the threshold of Ndeg, a little above it at this density
+Nb y y x vdd pmos_lvt l=20n nfin=16 ; replica of the threshold of Ndeg, its width sets how closely gm follows iss
 Rdeg y gd {50k*rscale}
 Cgd gd vss {20f*cscale}
-Nir1 gd d1 vss vss nmos_slvt l=200n nfin=1 ; sinks the replica current, about iss/45
-Nir2 gd d2 vss vss nmos_slvt l=200n nfin=1 ; as Nir1, the two halves cancel the signal
+Nir1 gd d1 vss vss nmos_slvt l=1200n nfin=1 ; sinks the replica current, about iss/45
+Nir2 gd d2 vss vss nmos_slvt l=1200n nfin=1 ; as Nir1, the two halves cancel the signal
 
 * loads and output mirrors
-Nl1 d1 d1 vss vss nmos_slvt l=40n nfin=4 ; load of Np1, low drop keeps Np1 saturated at 0.15 V input
-Nl2 d2 d2 vss vss nmos_slvt l=40n nfin=4 ; load of Np2
-Nm1 pd d1 vss vss nmos_slvt l=40n nfin=4 ; copies Np1 current to the PMOS mirror
-Npd pd pd vdd vdd pmos_lvt l=80n nfin=2 ; diode of the sourcing mirror
-Npo so pd vdd vdd pmos_lvt l=80n nfin=2 ; sources Np1 current into vctrl
-Nno si d2 vss vss nmos_slvt l=40n nfin=4 ; sinks Np2 current from vctrl
+Nl1 d1 d1 vss vss nmos_slvt l=480n nfin=8 ; load of Np1, low drop keeps Np1 saturated at 0.15 V input
+Nl2 d2 d2 vss vss nmos_slvt l=480n nfin=8 ; load of Np2
+Nm1 pd d1 vss vss nmos_slvt l=480n nfin=8 ; copies Np1 current to the PMOS mirror
+Npd pd pd vdd vdd pmos_lvt l=320n nfin=8 ; diode of the sourcing mirror
+Npo so pd vdd vdd pmos_lvt l=320n nfin=8 ; sources Np1 current into vctrl
+Nno si d2 vss vss nmos_slvt l=480n nfin=8 ; sinks Np2 current from vctrl
 
 * pulse gating
 Npi_n pulse_b pulse vss vss nmos_lvt l=20n nfin=1 ; pulse inverter
