@@ -90,7 +90,9 @@ vcomply it_comply 0 0.4
 nr_comply ir_comply ir_comply 0 0 nmos_lvt nfin=2 l=20n
 nc_comply ic_comply ic_comply 0 0 nmos_lvt nfin=2 l=20n
 
-.options method=trap
+* At ff_cold the zero-current state leaves nodes with no dc path in the first
+* operating point, so every node gets 10 GOhm to ground.
+.options method=trap rshunt=1e10
 .control
 tran 5p 60n
 set wr_singlescale
