@@ -17,6 +17,8 @@ RATIOS = [14, 16, 18]
 RELEASE_FREQUENCY = 4.0e9
 PHASES = 8
 BISECTIONS = 7
+RESET_ENTRIES = 6
+RESET_HOLD = 1e-9
 SETTLE = 3e-9
 # div may pulse once while a start from zero volts brings the clock up
 HOLD_CHECK_FROM = 1e-9
@@ -77,6 +79,31 @@ def measure(raw, ratio, vdd):
         rises=rises)
 
 
+def reset_entry(folder, vring, vdd):
+    """Raise rst at spread points of a div period and return whether div stays low while it is high."""
+    freq, ratio = RELEASE_FREQUENCY, RATIOS[1]
+    points = [(0.0, vdd)]
+    start = SETTLE + 0.1 / freq
+    highs = []
+    for step in range(RESET_ENTRIES):
+        low = (ratio + step * (ratio + 3) / RESET_ENTRIES) / freq
+        points += [(start, vdd), (start + 30e-12, 0.0), (start + low, 0.0), (start + low + 30e-12, vdd)]
+        highs.append(start + low)
+        start += low + RESET_HOLD
+    source = "Vrst srst 0 PWL(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
+    params = dict(freq=freq, vring=vring, trel=SETTLE, tstop=start, b0=0, b1=0, b2=0, b3=0, b4=1)
+    deck = DECK.read_text().replace("Vrst srst 0 PWL(0 {vdd} {trel} {vdd} {trel+30p} 0)", source)
+    deck = deck.replace(
+        ".options method=trap rshunt=1e10",
+        ".options method=trap rshunt=1e10\n" + "".join(f".param {k}={v}\n" for k, v in params.items()))
+    spice.run(deck, folder, "div_reset_entry")
+    raw = spice.read_raw(folder / "divider.raw")
+    rises = crossings(raw["time"], raw["v(div)"], vdd / 2)
+    stray = [rise for high in highs for rise in rises if high < rise < high + RESET_HOLD]
+    print(f"rst raised {RESET_ENTRIES} times at 4 GHz, N = {ratio}: {len(stray)} div edges while high", flush=True)
+    return not stray
+
+
 def power(raw, rises, vdd):
     """Supply power over whole div periods, from the last three div edges."""
     time = raw["time"]
@@ -118,6 +145,9 @@ def main():
                   flush=True)
             if freq == 4.0e9 and ratio == 16:
                 power_w = power(raw, found["rises"], vdd)
+
+    # raise rst while the divider runs
+    div_ok &= reset_entry(folder, args.vring, vdd)
 
     # release at spread phases of the ring
     period = 1 / RELEASE_FREQUENCY

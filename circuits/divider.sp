@@ -10,6 +10,10 @@ Nmip ap gp vss vss nmos_lvt l=20n nfin=1 ; one fin keeps the ring node load near
 Npip ap gp vdd vdd pmos_lvt l=20n nfin=1 ; matches the nmos so the self-bias sits near vdd/2
 Nmin an gn vss vss nmos_lvt l=20n nfin=1 ; same as the in_p side for equal ring loads
 Npin an gn vdd vdd pmos_lvt l=20n nfin=1 ; same as the in_p side for equal ring loads
+* stand in for the loads of the output buffer's enable devices and driver
+Cm_gp gp vss {0.012f*cscale}
+Cm_gn gn vss {0.012f*cscale}
+Cm_an an vss {0.2f*cscale}
 Nmck clk ap vss vss nmos_lvt l=20n nfin=2 ; drives the clocked gates of four flip-flops
 Npck clk ap vdd vdd pmos_lvt l=20n nfin=2 ; drives the clocked gates of four flip-flops
 
@@ -109,6 +113,8 @@ Npdd ad clk xdc vdd pmos_lvt l=20n nfin=1 ; clocked pull-up
 Nnda ad bu vss vss nmos_lvt l=20n nfin=1 ; minimum
 Nndb ad bv vss vss nmos_lvt l=20n nfin=1 ; minimum
 Nndc ad o3 vss vss nmos_lvt l=20n nfin=1 ; minimum
+* Entering reset parks the counter at u = v = 1, which would let one more edge through.
+Nnds ad rst vss vss nmos_lvt l=20n nfin=1 ; minimum, beats the four stacked pull-ups
 Npdp bd clk vdd vdd pmos_lvt l=20n nfin=1 ; precharge
 Nndp bd ad zd vss nmos_lvt l=20n nfin=1 ; evaluate
 Nndq zd clk vss vss nmos_lvt l=20n nfin=1 ; evaluate
