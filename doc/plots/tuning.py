@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from hyarin import oscillator  # noqa: E402
 
-LEVELS = 7
+LEVELS = 5
 OUTPUT = ROOT / "doc/tuning_tt.png"
 
 
