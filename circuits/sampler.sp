@@ -15,17 +15,17 @@ Ndm_pn in_p ref_sb dp vss nmos_slvt l=20n nfin=8 ; copy of Nsw_pn, on while it i
 Ndm_pp in_p ref_s dp vdd pmos_slvt l=20n nfin=8 ; copy of Nsw_pp
 Ndm_nn in_n ref_sb dn vss nmos_slvt l=20n nfin=8 ; copy of Nsw_nn
 Ndm_np in_n ref_s dn vdd pmos_slvt l=20n nfin=8 ; copy of Nsw_np
-Cdp dp vss {5.1f*cscale}
-Cdn dn vss {5.1f*cscale}
+Cdp dp vss {5.25f*cscale}
+Cdn dn vss {5.25f*cscale}
 
 * tail mirror from iss
-Niss iss iss vdd vdd pmos_lvt l=320n nfin=64 ; takes iss from the handover, reference of the 1:8 tails
+Niss iss iss vdd vdd pmos_lvt l=320n nfin=64 ; takes iss from the handover, reference of the 1:8 tails, long for matching
 Nhold vt hold vdd vdd pmos_lvt l=20n nfin=4 ; hold = 1 cuts both tails, about 10 mV drop when on
-Nt1 s1 iss vt vdd pmos_lvt l=320n nfin=8 ; iss/8 per side, a quarter of iss in all
+Nt1 s1 iss vt vdd pmos_lvt l=320n nfin=8 ; iss/8 per side, a quarter of iss in all, 2.2 mV sigma
 Nt2 s2 iss vt vdd pmos_lvt l=320n nfin=8 ; as Nt1
 
 * input pair
-Np1 d1 hp s1 vdd pmos_slvt l=20n nfin=16 ; low threshold for a 0.15 to 0.28 V input common mode
+Np1 d1 hp s1 vdd pmos_slvt l=20n nfin=16 ; low threshold for a 0.15 to 0.28 V input common mode, 16 fins for 6 mV sigma
 Np2 d2 hn s2 vdd pmos_slvt l=20n nfin=16 ; as Np1
 
 * The degeneration is a triode device whose gate sits a threshold of Nb and iss/45 times
@@ -41,10 +41,10 @@ Nir1 gd d1 vss vss nmos_slvt l=1200n nfin=1 ; sinks the replica current, about i
 Nir2 gd d2 vss vss nmos_slvt l=1200n nfin=1 ; as Nir1, the two halves cancel the signal
 
 * loads and output mirrors
-Nl1 d1 d1 vss vss nmos_slvt l=480n nfin=8 ; load of Np1, low drop keeps Np1 saturated at 0.15 V input
+Nl1 d1 d1 vss vss nmos_slvt l=480n nfin=8 ; load of Np1, 1.8 mV sigma because its whole current reaches the output
 Nl2 d2 d2 vss vss nmos_slvt l=480n nfin=8 ; load of Np2
-Nm1 pd d1 vss vss nmos_slvt l=480n nfin=8 ; copies Np1 current to the PMOS mirror
-Npd pd pd vdd vdd pmos_lvt l=320n nfin=8 ; diode of the sourcing mirror
+Nm1 pd d1 vss vss nmos_slvt l=480n nfin=8 ; copies Np1 current to the PMOS mirror, sized as Nl1
+Npd pd pd vdd vdd pmos_lvt l=320n nfin=8 ; diode of the sourcing mirror, 2.2 mV sigma
 Npo so pd vdd vdd pmos_lvt l=320n nfin=8 ; sources Np1 current into vctrl
 Nno si d2 vss vss nmos_slvt l=480n nfin=8 ; sinks Np2 current from vctrl
 
