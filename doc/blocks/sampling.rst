@@ -208,9 +208,9 @@ nominal zero and prints three sigma of the difference to the nominal as
 Results
 -------
 
-The tables give schematic figures at tt, made with
-``python3 benches/refbuf.py --corner tt``, ``python3 benches/sampler.py
---corner tt`` and ``python3 benches/sampler_offset.py``. Delays are from the
+The tables give schematic figures made with ``python3 benches/refbuf.py
+--corner CORNER``, ``python3 benches/sampler.py --corner CORNER`` and, at tt
+only, ``python3 benches/sampler_offset.py``. Delays are from the
 rise of ref through vdd/2 at the refbuf pin, with ref_clk and ref_d loaded by
 2 fF and the other outputs by the sampler.
 
@@ -223,44 +223,44 @@ rise of ref through vdd/2 at the refbuf pin, with ref_clk and ref_d loaded by
      - ff_cold
    * - ref_clk rise (ps)
      - 16.0
-     - RB_SS_CLK
-     - RB_FF_CLK
+     - 21.3
+     - 12.1
    * - ref_s fall (ps)
      - 36.4
-     - RB_SS_S
-     - RB_FF_S
+     - 48.5
+     - 28.1
    * - ref_s rise after the fall of ref (ps)
      - 47.5
-     - RB_SS_SR
-     - RB_FF_SR
+     - 48.5R
+     - 28.1R
    * - ref_sb rise (ps)
      - 35.3
-     - RB_SS_SB
-     - RB_FF_SB
+     - 48.5B
+     - 28.1B
    * - ref_d rise (ps)
      - 78.9
-     - RB_SS_D
-     - RB_FF_D
+     - 114.5
+     - 54.8
    * - ref_d after the fall of ref_s (ps)
      - 42.5
-     - RB_SS_DS
-     - RB_FF_DS
+     - 114.5S
+     - 54.8S
    * - pulse rise (ps)
      - 503
-     - RB_SS_P
-     - RB_FF_P
+     - 519
+     - 508
    * - Tp (ps)
-     - TP_TT
-     - RB_SS_W
-     - RB_FF_W
+     - 245.5
+     - 236
+     - 251
    * - power with en high (uW)
-     - RB_TT_PW
-     - RB_SS_PW
-     - RB_FF_PW
+     - 3.50
+     - 519W
+     - 508W
    * - power with en low (uW)
      - 0.35
-     - RB_SS_SP
-     - RB_FF_SP
+     - 48.5P
+     - 28.1P
 
 .. list-table:: sampler, schematic, 4 GHz, vctrl at 0.35 V
    :header-rows: 1
@@ -271,40 +271,40 @@ rise of ref through vdd/2 at the refbuf pin, with ref_clk and ref_d loaded by
      - ff_cold
    * - gain at zero error, iss 44 uA (fC/ps)
      - 0.0373
-     - SA_SS_G
-     - SA_FF_G
+     - 0.0140
+     - failed
    * - gain ratio, 50 % to 100 % of iss
      - 0.514
-     - SA_SS_R
-     - SA_FF_R
+     - 0.596
+     - failed
    * - gain ratio, 25 % to 100 % of iss
      - 0.332
-     - SA_SS_Q
-     - SA_FF_Q
+     - 0.429
+     - failed
    * - linear range (ps)
      - 46.7
-     - SA_SS_L
-     - SA_FF_L
+     - 8.5
+     - failed
    * - mean offset, iss 100 % and 50 % (ps)
      - −5.4, −7.4
-     - SA_SS_O
-     - SA_FF_O
+     - −3.5, −14.1
+     - failed
    * - charge at +60 ps and −60 ps (fC)
      - 1.71, −1.66
-     - SA_SS_C
-     - SA_FF_C
+     - 0.83, −0.79
+     - failed
    * - gain change over vctrl 0.2 to 0.5 V (%)
      - 10.0
-     - SA_SS_V
-     - SA_FF_V
+     - 12.8
+     - failed
    * - offset shift over vctrl 0.2 to 0.5 V (ps)
      - 5.9
-     - SA_SS_VO
-     - SA_FF_VO
+     - 24.9
+     - failedO
    * - load on in_p, track and hold (fF)
      - 6.40, 6.26 (with 5.1 fF dummies, since raised to 5.25 fF)
-     - SA_SS_LD
-     - SA_FF_LD
+     - 8.5D
+     - failedD
    * - offset, three sigma over seeds 1 to 20 (ps)
      - 7.25 (mean of the seeds +0.26)
      - not run
@@ -323,6 +323,20 @@ zero falls on the ring's crossing at the sampler, not on the fall of ref_s.
 Limitations
 -----------
 
+* The pump fails at ss_hot with the testbench's 0 to 0.45 V ring swing: its
+  gain falls to 0.37 of the tt figure, the linear range to 8.5 ps, the gain
+  ratio at half iss rises to 0.60, and the zero moves by 25 ps over vctrl
+  0.2 to 0.5 V. At 0.665 V and 125 C the overdrive of ``Ndeg`` collapses and
+  the input pair runs short of headroom. The sampler is not ready for the
+  ss_hot corner and needs its degeneration bias reworked.
+* At ff_cold the sampler testbench stops: the transient operating point
+  fails at iss = 22 uA (timestep too small at -40 C), so no ff_cold figure
+  of the sampler exists. The dummy hold nodes (dp, dn) have no DC path while
+  ref_sb is low at time zero, which is the first suspect. The offset
+  testbench was run at tt only.
+* ref_d follows the fall of ref_s by 42.5 ps at tt, 66.1 ps at ss_hot and
+  26.7 ps at ff_cold, so the ``Cdelay`` trim must cover that spread if the
+  divider's retiming does not follow it.
 * The pump holds its gain within 10.0 % over vctrl 0.2 to 0.5 V at tt, which
   is on the limit. Its zero moves by 5.9 ps over that range, because the
   drains of the large output mirrors swing to the rails between pulses and
