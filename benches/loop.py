@@ -21,7 +21,7 @@ START = 3e-9            # first reference edge, once the ring has started
 INITIAL_ERROR = 100e-12  # ring crossing after the sampling instant at the first edge
 LOCK_TOLERANCE = 10e-12  # the relock row's window: error within 10 ps of its settled value
 LOCK_HOLD = 100e-9
-RELEASE = 200e-12        # divider and PFD released after the first reference edge
+RELEASE = 160e-12        # divider and PFD released after the first reference edge, as the logic does
 STEP = 50e-12            # reference made late by this much once lock has held
 STEP_AT = 250e-9         # after the first edge
 SETTLE_TIME = 180e-9     # run after the step
@@ -99,11 +99,10 @@ def main():
     common = dict(behavioural=behavioural, band=band, divide=DIVIDE, vlock=vlock, step=5e-12)
 
     # Trim the preset to the ring's loaded frequency, then find its phase there
-    release = START + RELEASE
     stop = START + 2.5 * PERIOD
     for attempt in range(PRESET_TRIMS + 1):
         common["vlock"] = vlock
-        spice.run(loopdeck.deck(edges=edge_times(0.0, stop=stop), hold=True, stop=stop, release=release,
+        spice.run(loopdeck.deck(edges=edge_times(0.0, stop=stop), hold=True, stop=stop, release=START + RELEASE,
                                 raw="open.raw", **common), folder, "open")
         t, data = waveforms(folder, "open")
         ring = measure.crossings(t, data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
@@ -118,25 +117,22 @@ def main():
     shift = errors[0] - INITIAL_ERROR
     log(f"open run: error {errors[0] * 1e12:.1f} ps at the first edge; reference moved by {shift * 1e12:.1f} ps")
 
-    # Release the divider so that it counts the ring edge that the sampler sees
+    # Offset between the PFD's zero and the sampler's
     divided = measure.crossings(t, data["v(xcore.div)"], vdd / 2, "rise")
     references = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2, "rise")
     if not divided.size or not references.size:
         raise spice.SimulationError("open run: no divider or reference edge")
     pfd_error = -measure.phase_errors(divided[:1], references)[0]
     offset = pfd_error - errors[np.argmin(np.abs(samples - divided[0]))]
-    ring_period = 1 / TARGET_HZ
-    slips = round(offset / ring_period)
-    release -= slips * ring_period
-    log(f"open run: PFD sees {offset * 1e12:.1f} ps more than the sampler; divider release moved by "
-        f"{-slips} ring cycles")
+    log(f"open run: the PFD sees {offset * 1e12:.1f} ps more than the sampler")
 
     # Run the closed loop through lock, the step and its settling
     stop = START + STEP_AT + SETTLE_TIME
     step_at = START + shift + STEP_AT
     log(f"closed run: {stop * 1e9:.0f} ns, step at {step_at * 1e9:.1f} ns")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(loopdeck.deck(edges=edge_times(shift, step_at, stop), stop=stop, release=release, raw="loop.raw",
+    spice.run(loopdeck.deck(edges=edge_times(shift, step_at, stop), stop=stop, release=START + shift + RELEASE,
+                            raw="loop.raw",
                             **common),
               folder, "loop", timeout=4 * 3600)
     statistics = usage(folder, "loop")
@@ -169,6 +165,7 @@ def main():
     np.savetxt(folder / "phase_error.csv", np.column_stack([samples, errors]), delimiter=",",
                header="sample_s,error_s", comments="")
     print(f"lock_ns = {lock_ns:.2f}")
+    print(f"pfd_offset_ps = {offset * 1e12:.2f}")
     print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
     print(f"signed_phase_error_ps = {static * 1e12:.3f}")
     print(f"locked_error_ps = {settled * 1e12:.3f}")

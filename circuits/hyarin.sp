@@ -18,7 +18,14 @@ xfilter vdd vss vctrl c1 isolate filter
 xbias vdd vss en_bias t0 t1 t2 itotal ireg icmp vlo vhi bias
 xregulator vdd vss vctrl vreg en_reg ireg regulator
 xring vdd vreg vss band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring
-xdivider vdd vss vreg p1 n1 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst div divider
+* The divider taps the sampler's pair, so the PFD's zero follows the sampler's crossing at every
+* frequency. The other four ring nodes carry dummies of the sampler's 6.4 fF and the divider's
+* 0.34 fF, less what the output buffer already puts on p2 and n2.
+xdivider vdd vss vreg p3 n3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 div_rst div divider
+Cdummy_p1 p1 vss {6.74f*cscale}
+Cdummy_n1 n1 vss {6.74f*cscale}
+Cdummy_p2 p2 vss {6.4f*cscale}
+Cdummy_n2 n2 vss {6.4f*cscale}
 xoutbuf vdd vss vreg p2 n2 en_out clk_p clk_n outbuf
 
 * control store

@@ -64,7 +64,9 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         ties[f"t{index}"] = bit
     ties.update(en_bias=1, en_reg=1, en_ref=1, en_out=1, hold=int(hold), force_up=0, force_dn=0, isolate=0,
                 dac_rst=1, cmp_clk=0, **{f"d{index}": 0 for index in range(6)})
-    tie_lines = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else 0}" for name, level in ties.items())
+    # Logic outputs drive through 1 kOhm, as a gate does; a bare source on a gate stalls the time step
+    tie_lines = "\n".join(f"V{name} {name}_drive 0 {'{vdd}' if level else 0}\nR{name} {name}_drive {name} 1k"
+                           for name, level in ties.items())
 
     lines = [
         "* hyarin closed loop",
@@ -79,7 +81,8 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         "Rsource source ref 200",
         "* logic outputs",
         tie_lines,
-        f"Vrelease release 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 20e-12:.6g} 0)",
+        f"Vrelease release_drive 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 20e-12:.6g} 0)",
+        "Rrelease release_drive release 1k",
         "* loads",
         "Cclk_p clk_p 0 10f",
         "Cclk_n clk_n 0 10f",
@@ -92,7 +95,7 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g} " +
         (f"v(xcore.xring.phase)={ring_phase:.6g}" if "ring" in behavioural else "v(xcore.p1)=0"),
         extra,
-        f".option method=trap reltol={reltol:g} maxord=2",
+        f".option method=trap reltol={reltol:g} maxord=2 rshunt=1e12",
         ".control",
         f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
         f"tran {step:.6g} {stop:.6g}",
