@@ -18,6 +18,7 @@ RELEASE_FREQUENCY = 4.0e9
 PHASES = 8
 BISECTIONS = 7
 RESET_ENTRIES = 6
+LOAD_FROM = 4e-9
 RESET_HOLD = 1e-9
 SETTLE = 3e-9
 # div may pulse once while a start from zero volts brings the clock up
@@ -104,6 +105,19 @@ def reset_entry(folder, vring, vdd):
     return not stray
 
 
+def ring_load(raw, freq, vring):
+    """Charge drawn over a rising edge of in_p and of in_n, over the swing, averaged over eight cycles."""
+    time = raw["time"]
+    loads = []
+    for source, offset in (("i(vsp)", 0.0), ("i(vsn)", 0.5)):
+        charges = []
+        for cycle in range(round(LOAD_FROM * freq), round(LOAD_FROM * freq) + 8):
+            window = (time >= (cycle + offset) / freq) & (time <= (cycle + offset + 0.5) / freq)
+            charges.append(np.trapezoid(-raw[source][window], time[window]))
+        loads.append(np.mean(charges) / vring)
+    return loads
+
+
 def power(raw, rises, vdd):
     """Supply power over whole div periods, from the last three div edges."""
     time = raw["time"]
@@ -127,6 +141,7 @@ def main():
     release_ok = 1
     delays = []
     power_w = None
+    loads = None
     for freq in FREQUENCIES:
         for ratio in RATIOS:
             raw = simulate(folder, freq, ratio, args.vring, 0.35 / freq, 3)
@@ -145,6 +160,7 @@ def main():
                   flush=True)
             if freq == 4.0e9 and ratio == 16:
                 power_w = power(raw, found["rises"], vdd)
+                loads = ring_load(raw, freq, args.vring)
 
     # raise rst while the divider runs
     div_ok &= reset_entry(folder, args.vring, vdd)
@@ -195,6 +211,9 @@ def main():
         print(f"setup_ps = {setup * 1e12:.1f}")
     if power_w is not None:
         print(f"power_mw = {power_w * 1e3:.4f}")
+    if loads is not None:
+        print(f"load_in_p_ff = {loads[0] * 1e15:.3f}")
+        print(f"load_in_n_ff = {loads[1] * 1e15:.3f}")
     return 0 if div_ok and release_ok and power_w is not None and setup is not None else 1
 
 

@@ -36,6 +36,6 @@ Cdiv div 0 1f
 .control
 set filetype=ascii
 run
-write divider.raw v(in_p) v(in_n) v(div) v(rst) i(vvdd)
+write divider.raw v(in_p) v(in_n) v(div) v(rst) i(vvdd) i(vsp) i(vsn)
 .endc
 .end

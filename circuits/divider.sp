@@ -6,11 +6,12 @@ Cc_p in_p gp {8f*cscale}
 Cc_n in_n gn {8f*cscale}
 Rf_p ap gp {500k*rscale}
 Rf_n an gn {500k*rscale}
-Nmip ap gp vss vss nmos_lvt l=20n nfin=1 ; one fin keeps the ring node load near 0.35 fF
+Nmip ap gp vss vss nmos_lvt l=20n nfin=1 ; one fin keeps the ring node load near 0.35 fF at tt
 Npip ap gp vdd vdd pmos_lvt l=20n nfin=1 ; matches the nmos so the self-bias sits near vdd/2
 Nmin an gn vss vss nmos_lvt l=20n nfin=1 ; same as the in_p side for equal ring loads
 Npin an gn vdd vdd pmos_lvt l=20n nfin=1 ; same as the in_p side for equal ring loads
-* stand in for the loads of the output buffer's enable devices and driver
+* match the output buffer's load on the ring
+* These stand in for its enable devices and the driver on the in_n side, to within 0.01 fF.
 Cm_gp gp vss {0.012f*cscale}
 Cm_gn gn vss {0.012f*cscale}
 Cm_an an vss {0.2f*cscale}
@@ -47,7 +48,7 @@ Nn1o o1 clk w1 vss nmos_lvt l=20n nfin=1 ; output stage, minimum
 Nn1r w1 b1 vss vss nmos_lvt l=20n nfin=1 ; output stage, minimum
 * Pulling b1 low holds o1 high, which parks the prescaler with o1, q2 and o3 all high.
 * The precharge fights it while clk is low, only during reset.
-Nn1s b1 rd vss vss nmos_lvt l=20n nfin=1 ; minimum, outlasts the precharge only with clk high
+Nn1s b1 rd vss vss nmos_lvt l=20n nfin=1 ; minimum, it only has to win while clk is high
 
 * o2 = !o1 sampled, q2 = !o2
 Np2a x2 o1 vdd vdd pmos_lvt l=20n nfin=1 ; minimum

@@ -18,41 +18,60 @@ is centred on the trip point whatever the ring's common mode, which keeps the
 duty cycle near 50 %. The resistor must not be raised much: the gate current
 of the inverter (tens of nA at ss_hot) drops across it and moves the bias
 point (5 MOhm gave 165 mV). The high-pass corner is about 0.3 GHz, far below
-the ring. A PMOS on each coupled gate (en in the output buffer, tied off in the
-divider) parks the stage. The vreg port is not used by either block.
+the ring. In the output buffer a PMOS on each coupled gate (en) parks the
+stage. The vreg port is not used by either block.
 
-The load that each ring node sees, taken as the charge drawn from the source
-over a rising edge of the 4 GHz bench waveform, divided by the swing:
+The divider has no enable devices, and its in_n side drives nothing. Three
+small capacitors stand in for the loads that the output buffer has there
+(0.012 fF on each coupled gate and 0.2 fF on the in_n inverter's output, all
+x cscale), so the four ring nodes still see the same load within 0.01 fF.
+
+The load that each ring node sees, taken as the charge drawn from the 4 GHz
+bench source over a rising edge of that node, divided by the swing and
+averaged over eight cycles (load_in_p_ff and load_in_n_ff of the divider
+bench). The output buffer's figures come from a separate run with the same
+method, not from its bench:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Load per ring node (in_p, in_n)
+     - Divider in_p
+     - Divider in_n
+     - Output buffer in_p, in_n
    * - tt
-     - 0.34 fF
+     - 0.353 fF
+     - 0.355 fF
+     - 0.353 fF, 0.354 fF
    * - ss_hot
-     - 0.30 fF
+     - 0.314 fF
+     - 0.313 fF
+     - 0.312 fF, 0.313 fF
    * - ff_cold
-     - 0.41 fF
+     - 0.410 fF
+     - 0.419 fF
+     - 0.414 fF, 0.415 fF
+
+The same method gives 0.353 fF on both nodes at tt for the earlier divider.
+The 0.34 fF quoted before came from a shorter window.
 
 Divider
 -------
 
 The restored in_p clock (``clk``, one 2-fin inverter after the input stage)
 clocks a prescaler by 4 or 5 and a retiming flip-flop. The prescaler output
-clocks a counter by 3 or 4, and a static gate sets how many of the counter's
-states run the prescaler by 5 (pulse swallowing), so that N = 4 M + S. Every
-flip-flop is a 9-transistor TSPC cell with the logic folded into its first
-stage. The in_n side ends in a dummy inverter of the same size so that both
-ring nodes carry the same Miller load.
+(``q2``) clocks a counter by 3 or 4, and the counter state sets how many
+prescaler cycles run by 5 (pulse swallowing), so that N = 4 M + S. Every
+flip-flop is a 9-transistor TSPC cell with its logic folded into the first
+stage, and the swallow decode is folded into the prescaler's first flip-flop.
+The divider has 88 transistors.
 
 .. list-table::
    :header-rows: 1
 
    * - N
      - n4..n0
-     - Counter M (n3 = 1 gives 3)
+     - Counter M (n4 = 0 gives 3)
      - Swallows S = 2 n1 + n0
    * - 14
      - 01110
@@ -75,21 +94,55 @@ ring nodes carry the same Miller load.
      - 4
      - 2
 
-Only n0, n1 and n3 are decoded, so a value outside 14 to 18 gives a wrong
-ratio. The logic refuses such values before they reach the port.
+Only n0, n1 and n4 are decoded. Any other value divides by
+12 + 4 n4 + 2 n1 + n0, so 12 to 19, and n2 and n3 are ignored. The logic
+refuses values outside 14 to 18 before they reach the port.
 
-div is the output of the retiming flip-flop, which samples the counter on the
-ring clock. The delay from the rising differential crossing of in_p and in_n to
-the rising edge of div is therefore one input stage, one inverter and one
-clock-to-output delay, and it does not depend on N. The reference path of the
-PFD must copy it (see Delay below).
+The retiming flip-flop fires once in each N ring cycles, on the crossing that
+ends the first ring cycle after q2 rises in the counter state u = v = 1. It
+finds that cycle from the counter's precharged nodes (``bu``, ``bv``), which are low only
+while q2 is high in that state, and from ``o3``, which is still low in the
+first cycle after q2 rises. div is therefore high for one ring cycle. The
+delay from the rising differential crossing of in_p and in_n to the rising
+edge of div is one input stage, one inverter and one clock-to-output delay,
+and it does not depend on N. The reference path of the PFD must copy it (see
+Delay below).
 
-rst = 1 forces the prescaler's first stage and the retiming stage low on each
-ring edge and clears the two counter flip-flops directly, so div is low and the
-state is fixed while the ring runs. The ring must be running during reset.
-After rst falls, the first rising edge of div comes on the third rising ring
-crossing, when rst has fallen at least half a ring period before the first of
-them. Later edges follow every N ring cycles.
+Reset and release
+-----------------
+
+rst = 1 parks the prescaler with o1, q2 and o3 high and the counter at
+u = v = 1, and holds the retiming flip-flop's input low, so div is low. The
+ring must be running during reset. From that state the first ring crossing
+after rst falls moves the divider to the state it has just after an output
+edge, so the first rising edge of div comes exactly N ring cycles after that
+crossing, plus the usual delay. Later edges follow every N ring cycles. This
+lets you release rst on a reference edge together with the PFD, and the first
+div edge pairs with the next reference edge.
+
+While rst is high, the precharge of the prescaler's first flip-flop fights
+its reset device whenever the clock is low. This current flows only in reset
+and was not measured. In a start from zero volts, div can pulse once in the
+first 0.6 ns, before the clock runs, so the bench checks the hold from 1 ns on.
+
+A 20 kOhm resistor and a 2 fF capacitor (x rscale, x cscale) delay the
+release of the parked state. Without them the clock's own delay let a crossing
+up to 27 ps before rst fell be counted. The set-up below is the smallest time
+from rst's fall (at vdd/2 on the port) to the first crossing that is counted,
+found by bisection at 4 GHz. When rst falls closer to a crossing than this,
+the count starts one ring cycle later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set-up of the release
+   * - tt
+     - 5.8 ps
+   * - ss_hot
+     - 13.6 ps
+   * - ff_cold
+     - 1.8 ps
 
 .. list-table::
    :header-rows: 1
@@ -110,17 +163,21 @@ them. Later edges follow every N ring cycles.
      - ring p1, n1
      - 0 to vreg
      - see the input stage table
-   * - n0 to n4
+   * - n0, n1, n4
      - logic, binary N
      - 0 / vdd, static
-     - one to three gates each (n2, n4 unused)
+     - two to four gates each
+   * - n2, n3
+     - not used
+     -
+     -
    * - rst
      - logic, 1 resets
      - 0 / vdd
-     - three gates
+     - one gate and 20 kOhm into 2 fF
    * - div
      - output to the PFD
-     - 0 / vdd, rising edge every N ring cycles
+     - 0 / vdd, high for one ring cycle every N
      - benches load it with 1 fF
 
 Delay
@@ -128,7 +185,7 @@ Delay
 
 The delay from the ring's differential crossing to div's rising edge, averaged
 over 3.5, 4.0, 4.5 and 5.5 GHz and N = 14, 16 and 18. The spread is the
-largest minus the smallest of those twelve runs.
+largest minus the smallest edge of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -137,14 +194,18 @@ largest minus the smallest of those twelve runs.
      - delay_ps
      - Spread over frequency and N
    * - tt
-     - 43.9
-     - 2.4 ps
+     - 44.0
+     - 3.2 ps
    * - ss_hot
-     - 57.0
-     - 3.3 ps
+     - 57.6
+     - 5.4 ps
    * - ff_cold
-     - 33.7
-     - 1.0 ps
+     - 33.5
+     - 1.2 ps
+
+These are within 1 ps of the earlier divider's 43.9, 57.0 and 33.7 ps, so the
+reference buffer's replica needs no new trim. The spread now covers every div
+edge of the runs, not only the last one.
 
 Output buffer
 -------------
@@ -191,14 +252,18 @@ Results
      - 1
      - 1
      - 1
-   * - divider release_cycles
-     - 3
-     - 3
-     - 3
+   * - divider release_ok (N = 14, 16, 18, eight phases of rst at 4 GHz)
+     - 1
+     - 1
+     - 1
+   * - divider setup_ps
+     - 5.8
+     - 13.6
+     - 1.8
    * - divider power_mw (4 GHz, N = 16)
-     - 0.011
-     - 0.010
-     - 0.013
+     - 0.0095
+     - 0.0085
+     - 0.0115
    * - outbuf duty_pct at 3.5 GHz
      - 49.4
      - 48.6
@@ -220,9 +285,28 @@ Results
      - 1.9 uW
      - 2.6 uW
 
-The divider has 96 transistors and the output buffer 16. The divider is over
-its plan of 55, because a programmable count from 14 to 18 needs five state
-flip-flops and a retiming one, and a TSPC flip-flop has nine transistors.
+div_ok also requires that div stays low while rst is high, both after the
+start and when rst is raised six times at spread points of a running div
+period. release_ok requires that, for every fall of rst, the first div edge
+comes N ring cycles after the first crossing that follows the fall. The eight
+falls are spaced an eighth of a period apart, starting a sixteenth of a period
+before a crossing, so none of them lands inside the set-up window.
+
+The power is the supply charge over two whole div periods times vdd. It was
+checked at tt against ngspice's own integral of the supply current over 4 ns, with
+the time step cut from 2 ps to 0.25 ps, and the two agree within 0.1 %. The
+current is a pulse of 35 to 50 uA at each ring crossing on a floor of about
+1.2 uA, about 3.4 fC a ring cycle. That is what the small node capacitances
+of the PDK give at 0.7 V, so the figure stands. The earlier divider's
+0.011 mW was right as well.
+
+The divider has 88 transistors and the output buffer 16. The divider is over
+its plan of 55. A count from 14 to 18 with one output edge per period needs
+five state flip-flops (three at the ring's rate, two in the counter) and a
+retiming one, and a TSPC flip-flop has nine transistors, which is 54 before
+any logic or the 6 transistors of the input stage and clock driver. The
+retiming flip-flop cannot be dropped, because the release needs a state bit
+that gates the output but does not steer the count.
 
 The benches start from zero volts (``uic``) and settle for 3 ns before they
 measure, because ngspice's operating point of the dynamic logic did not
@@ -257,3 +341,25 @@ Failures
    * - Output buffer skew read 214 ps at ss_hot
      - The bench paired the last clk_p edge with a clk_n edge one period away
      - Pairs further apart than a quarter period are dropped
+   * - First div edge came on the third ring crossing after rst fell, not N
+       cycles later
+     - The retiming flip-flop sampled a counter level, which the reset state
+       let through on the third crossing. With a level, no reset state could
+       hold div low and still fire exactly N cycles after the first crossing
+     - Reset parks the prescaler one step before the state that follows an
+       output edge, with o3 high so that the parked state cannot fire the
+       output, and the retiming flip-flop now fires on a single ring cycle
+   * - A crossing up to 27 ps before rst fell was counted
+     - rst acted on the prescaler directly, while the clock reaches it about
+       25 ps after the ring crossing
+     - An RC of 20 kOhm and 2 fF delays the release
+   * - Raising rst let one more div edge through
+     - The counter is parked in the state that fires the output
+     - rst also pulls the retiming flip-flop's input low
+   * - 96 transistors against a plan of 55
+     - Four devices that only copied the output buffer's loads, a separate
+       swallow gate of 14 transistors, and resets of two devices each
+     - The copies became three capacitors, the swallow decode went into the
+       prescaler's first stage, the retiming flip-flop reads the counter's
+       precharged nodes, each reset is one NMOS, and N is decoded from n0, n1
+       and n4 only (88)
