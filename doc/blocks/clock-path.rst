@@ -1,7 +1,7 @@
 Divider and output buffer
 =========================
 
-The divider and the output buffer take the ring's clock off p1/n1 and p2/n2.
+The divider and the output buffer take the ring's clock off p3/n3 and p2/n2.
 Both restore the 0 to vreg swing with the same first stage, so the four ring
 nodes that they load see the same capacitance as each other. All figures below
 are schematic, from ngspice on the PDK models, and were made with
@@ -40,7 +40,7 @@ method, not from its bench:
      - Divider in_n
      - Output buffer in_p, in_n
    * - tt
-     - 0.353 fF
+     - 0.352 fF
      - 0.355 fF
      - 0.353 fF, 0.354 fF
    * - ss_hot
@@ -160,7 +160,7 @@ the count starts one ring cycle later.
      -
      -
    * - in_p, in_n
-     - ring p1, n1
+     - ring p3, n3 (the sampler's pair)
      - 0 to vreg
      - see the input stage table
    * - n0, n1, n4
