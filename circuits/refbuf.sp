@@ -26,9 +26,10 @@ Nd1_n dd g vss vss nmos_lvt l=20n nfin=1 ; delay stage loaded by Cdelay
 Nd1_p dd g vdd vdd pmos_lvt l=20n nfin=1 ; delay stage
 Nd2_n ref_d dd vss vss nmos_lvt l=20n nfin=2 ; ref_d driver
 Nd2_p ref_d dd vdd vdd pmos_lvt l=20n nfin=2 ; ref_d driver
-* Cdelay sets the delay of ref_d after the fall of ref_s, about 40 ps with 2 fF,
-* about 7 ps more per fF. Trim it so that the PFD's zero meets the sampler's crossing.
-Cdelay dd vss {2f*cscale}
+* Cdelay sets the delay of ref_d after the fall of ref_s, about 7 ps per fF. It is trimmed so
+* that the PFD's zero meets the crossing that the sampler holds in the loop run, 5 ps before ref_s
+* falls at tt.
+Cdelay dd vss {2.6f*cscale}
 
 * pulse start, once the held voltage and the pump have settled
 * Rstart and Rlong charge equal gate capacitances, so Tp, the difference of the two
