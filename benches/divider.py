@@ -66,9 +66,9 @@ def measure(raw, ratio, vdd):
     if len(rises) == 0:
         return None
 
-    # the crossing that each div edge follows, and the one N cycles before the first
+    # the crossing that each div edge follows, and the one N - 1 cycles before the first
     sources = [int(np.nonzero(edges < rise)[0][-1]) for rise in rises]
-    counted = sources[0] - ratio
+    counted = sources[0] - (ratio - 1)
     first = int(np.nonzero(edges > fall)[0][0])
     return dict(
         held=bool(np.all(held < vdd / 2)),
@@ -179,7 +179,7 @@ def main():
             release_ok &= found["held"] and found["right"]
             leads.append(found["lead"])
             print(f"N = {ratio}, rst falls {found['first_lead'] * 1e12:.1f} ps before a crossing: "
-                  f"first edge {ratio} cycles after the crossing {found['lead'] * 1e12:.1f} ps after rst, "
+                  f"first edge {ratio - 1} cycles after the crossing {found['lead'] * 1e12:.1f} ps after rst, "
                   f"{'right' if found['right'] else 'WRONG'}", flush=True)
 
     # bisect the set-up of the release, ahead of one crossing

@@ -46,9 +46,6 @@ Nn1q z1 clk vss vss nmos_lvt l=20n nfin=1 ; evaluate
 Np1o o1 b1 vdd vdd pmos_lvt l=20n nfin=1 ; output stage, minimum
 Nn1o o1 clk w1 vss nmos_lvt l=20n nfin=1 ; output stage, minimum
 Nn1r w1 b1 vss vss nmos_lvt l=20n nfin=1 ; output stage, minimum
-* Pulling b1 low holds o1 high, which parks the prescaler with o1, q2 and o3 all high.
-* The precharge fights it while clk is low, only during reset.
-Nn1s b1 rd vss vss nmos_lvt l=20n nfin=1 ; minimum, it only has to win while clk is high
 
 * o2 = !o1 sampled, q2 = !o2
 Np2a x2 o1 vdd vdd pmos_lvt l=20n nfin=1 ; minimum
@@ -60,6 +57,9 @@ Nn2q z2 clk vss vss nmos_lvt l=20n nfin=1 ; evaluate
 Np2o o2 b2 vdd vdd pmos_lvt l=20n nfin=1 ; output stage, minimum
 Nn2o o2 clk w2 vss nmos_lvt l=20n nfin=1 ; output stage, minimum
 Nn2r w2 b2 vss vss nmos_lvt l=20n nfin=1 ; output stage, minimum
+* Pulling a2 low holds q2 high, which parks the prescaler at o1 = 0, q2 = o3 = 1, one step
+* past an output edge. The first counted crossing drops q2, so div fires N - 1 cycles later.
+Nn2s a2 rd vss vss nmos_lvt l=20n nfin=1 ; minimum, beats the two stacked pull-ups
 Npq2 q2 o2 vdd vdd pmos_lvt l=20n nfin=2 ; also clocks the counter
 Nnq2 q2 o2 vss vss nmos_lvt l=20n nfin=2 ; also clocks the counter
 
