@@ -8,13 +8,13 @@ BEHAVIOURAL = spice.ROOT / "benches/behavioural"
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 
-# Behavioural parameters at tt, before the block benches replace them
+# Behavioural parameters at tt: Kvco, slope and delays from the block benches (doc/blocks)
 BEHAVIOUR = {
-    "beh_f0": 4.0e9, "beh_fband": 160e6, "beh_band0": 8, "beh_kv": 9.6e9, "beh_v0": 0.425,
-    "beh_sharp": 1.2, "beh_n": 16, "beh_ddiv": 80e-12, "beh_reset": 40e-12, "beh_iforce": 100e-6,
+    "beh_f0": 4.0e9, "beh_fband": 160e6, "beh_band0": 8, "beh_kv": 18.8e9, "beh_v0": 0.425,
+    "beh_sharp": 1.5, "beh_n": 16, "beh_ddiv": 44e-12, "beh_reset": 40e-12, "beh_iforce": 100e-6,
     "beh_tail": 0.25, "beh_gm_per_a": 0.333, "beh_ixor": 20e-3, "beh_vmid": 0.15, "beh_vspread": 0.08,
     "beh_greg": 1.25, "beh_freg": 300e6, "beh_itotal": 44e-6, "beh_vmid_dac": 0.34,
-    "beh_ds": 30e-12, "beh_tp": 250e-12, "beh_dd": 37e-12,
+    "beh_ds": 30e-12, "beh_tp": 250e-12, "beh_dd": 86e-12,
 }
 
 SAVED = ["ref", "ref_clk", "clk_p", "clk_n", "xcore.ref_s", "xcore.ref_d", "xcore.div", "xcore.p3", "xcore.n3",

@@ -1,5 +1,6 @@
 * divider, behavioural
-* Counts rising crossings of in_p through in_n; the output edge lags the counted crossing by beh_ddiv.
+* Counts rising crossings of in_p through in_n, and lags its crossing by beh_ddiv. The count starts
+* so that the first edge after release pairs with the next reference edge, as in the transistor divider.
 .subckt divider vdd vss vreg in_p in_n n0 n1 n2 n3 n4 rst div
 Bin diff vss v = v(in_p) - v(in_n)
 Rin diff vss 1meg
