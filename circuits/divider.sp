@@ -20,7 +20,7 @@ Npck clk ap vdd vdd pmos_lvt l=20n nfin=2 ; drives the clocked gates of four fli
 
 * delay the release of rst
 * Without it the clock's own delay lets a crossing up to 27 ps before rst falls be counted.
-Rrst rst rd {20k*rscale}
+Rrst rst rd {18k*rscale}
 Crst rd vss {2f*cscale}
 
 * prescaler by 4 or 5, o1 = nor(q2, o3 & mod) sampled
