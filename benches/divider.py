@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """divider testbench driver"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
+from hyarin.measure import crossings  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 FREQUENCIES = [3.5e9, 4.0e9, 4.5e9, 5.5e9]
@@ -27,14 +26,6 @@ HOLD_CHECK_FROM = 1e-9
 RAMP_MIDPOINT = 15e-12
 # the source's rising differential crossing sits 15 % into each period
 CROSSING_PHASE = 0.15
-
-
-def crossings(time, wave, level, rising=True):
-    """Interpolated times where wave crosses level in one direction."""
-    above = wave > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def simulate(folder, freq, ratio, vring, lead, div_edges):
@@ -56,7 +47,7 @@ def measure(raw, ratio, vdd):
     """Release, counts and delay of one run, or None without a div edge after the release."""
     time = raw["time"]
     edges = crossings(time, raw["v(in_p)"] - raw["v(in_n)"], 0.0)
-    fall = crossings(time, raw["v(rst)"], vdd / 2, rising=False)
+    fall = crossings(time, raw["v(rst)"], vdd / 2, "fall")
     rises = crossings(time, raw["v(div)"], vdd / 2)
     if len(fall) == 0:
         return None
@@ -126,13 +117,7 @@ def power(raw, rises, vdd):
     return charge * vdd / (rises[-1] - rises[-3])
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold (ignored under signoff)")
-    parser.add_argument("--vring", type=float, default=0.45, help="ring swing in V")
-    args = parser.parse_args()
-    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["HYARIN_CORNER"] = args.corner
+def main(vring):
     vdd = spice.corner_value("vdd")
     folder = spice.stage("divider", ["divider"])
 
@@ -144,7 +129,7 @@ def main():
     loads = None
     for freq in FREQUENCIES:
         for ratio in RATIOS:
-            raw = simulate(folder, freq, ratio, args.vring, 0.35 / freq, 3)
+            raw = simulate(folder, freq, ratio, vring, 0.35 / freq, 3)
             found = measure(raw, ratio, vdd)
             if found is None or len(found["counts"]) < 2:
                 print(f"f = {freq / 1e9:.1f} GHz, N = {ratio}: fewer than three div edges", flush=True)
@@ -160,10 +145,10 @@ def main():
                   flush=True)
             if freq == 4.0e9 and ratio == 16:
                 power_w = power(raw, found["rises"], vdd)
-                loads = ring_load(raw, freq, args.vring)
+                loads = ring_load(raw, freq, vring)
 
     # raise rst while the divider runs
-    div_ok &= reset_entry(folder, args.vring, vdd)
+    div_ok &= reset_entry(folder, vring, vdd)
 
     # release at spread phases of the ring
     period = 1 / RELEASE_FREQUENCY
@@ -171,7 +156,7 @@ def main():
     for ratio in RATIOS:
         for phase in range(PHASES):
             lead = (phase + 0.5) / PHASES * period
-            found = measure(simulate(folder, RELEASE_FREQUENCY, ratio, args.vring, lead, 1), ratio, vdd)
+            found = measure(simulate(folder, RELEASE_FREQUENCY, ratio, vring, lead, 1), ratio, vdd)
             if found is None:
                 print(f"N = {ratio}, rst {lead * 1e12:.0f} ps ahead: no div edge", flush=True)
                 release_ok = 0
@@ -188,7 +173,7 @@ def main():
     setup = None
     for step in range(BISECTIONS):
         middle = 0.5 * (early + late)
-        found = measure(simulate(folder, RELEASE_FREQUENCY, ratio, args.vring, middle, 1), ratio, vdd)
+        found = measure(simulate(folder, RELEASE_FREQUENCY, ratio, vring, middle, 1), ratio, vdd)
         if found is None:
             print("set-up search: no div edge", flush=True)
             release_ok = 0
@@ -202,24 +187,20 @@ def main():
         print(f"set-up search {step + 1}/{BISECTIONS}: rst {middle * 1e12:+.1f} ps ahead, "
               f"crossing {'counted' if taken else 'missed'}", flush=True)
 
-    print(f"div_ok = {int(div_ok)}")
+    figures = {"div_ok": int(div_ok)}
     if delays:
-        print(f"delay_ps = {np.mean(delays) * 1e12:.2f}")
-        print(f"delay_spread_ps = {(max(delays) - min(delays)) * 1e12:.2f}")
-    print(f"release_ok = {int(release_ok)}")
+        figures["delay_ps"] = f"{np.mean(delays) * 1e12:.2f}"
+        figures["delay_spread_ps"] = f"{(max(delays) - min(delays)) * 1e12:.2f}"
+    figures["release_ok"] = int(release_ok)
     if setup is not None:
-        print(f"setup_ps = {setup * 1e12:.1f}")
+        figures["setup_ps"] = f"{setup * 1e12:.1f}"
     if power_w is not None:
-        print(f"power_mw = {power_w * 1e3:.4f}")
+        figures["power_mw"] = f"{power_w * 1e3:.4f}"
     if loads is not None:
-        print(f"load_in_p_ff = {loads[0] * 1e15:.3f}")
-        print(f"load_in_n_ff = {loads[1] * 1e15:.3f}")
-    return 0 if div_ok and release_ok and power_w is not None and setup is not None else 1
+        figures["load_in_p_ff"] = f"{loads[0] * 1e15:.3f}"
+        figures["load_in_n_ff"] = f"{loads[1] * 1e15:.3f}"
+    return figures, bool(div_ok and release_ok and power_w is not None and setup is not None)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(2)
+    bench.run(main, options={"--vring": dict(type=float, default=0.45, help="ring swing in V")})

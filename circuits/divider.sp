@@ -19,7 +19,7 @@ Nmck clk ap vss vss nmos_lvt l=20n nfin=2 ; drives the clocked gates of four fli
 Npck clk ap vdd vdd pmos_lvt l=20n nfin=2 ; drives the clocked gates of four flip-flops
 
 * delay the release of rst
-* Without it the clock's own delay lets a crossing up to 27 ps before rst falls be counted.
+* Without it the lag of clk behind the ring lets a crossing just before rst falls be counted.
 Rrst rst rd {18k*rscale}
 Crst rd vss {2f*cscale}
 
@@ -59,6 +59,7 @@ Nn2o o2 clk w2 vss nmos_lvt l=20n nfin=1 ; output stage, minimum
 Nn2r w2 b2 vss vss nmos_lvt l=20n nfin=1 ; output stage, minimum
 * Pulling a2 low holds q2 high, which parks the prescaler at o1 = 0, q2 = o3 = 1, one step
 * past an output edge. The first counted crossing drops q2, so div fires N - 1 cycles later.
+* A release right at the set-up point can leave q2 mid-rail for half a cycle and upset the count.
 Nn2s a2 rd vss vss nmos_lvt l=20n nfin=1 ; minimum, beats the two stacked pull-ups
 Npq2 q2 o2 vdd vdd pmos_lvt l=20n nfin=2 ; also clocks the counter
 Nnq2 q2 o2 vss vss nmos_lvt l=20n nfin=2 ; also clocks the counter

@@ -111,26 +111,45 @@ Delay below).
 Reset and release
 -----------------
 
-rst = 1 parks the prescaler with o1, q2 and o3 high and the counter at
-u = v = 1, and holds the retiming flip-flop's input low, so div is low. The
-ring must be running during reset. From that state the first ring crossing
-after rst falls moves the divider to the state it has just after an output
-edge, so the first rising edge of div comes exactly N ring cycles after that
-crossing, plus the usual delay. Later edges follow every N ring cycles. This
-lets you release rst on a reference edge together with the PFD, and the first
-div edge pairs with the next reference edge.
+rst = 1 parks the prescaler with o1 low, q2 and o3 high and the counter at
+u = v = 1, which is the state the divider has one ring cycle after an output
+edge. rst also holds the retiming flip-flop's input low, so div is low. The
+ring must be running during reset. The first ring crossing after rst falls
+drops q2, and the first rising edge of div comes exactly N - 1 ring cycles
+after that crossing, plus the usual delay. Later edges follow every N ring
+cycles.
 
-While rst is high, the precharge of the prescaler's first flip-flop fights
-its reset device whenever the clock is low. This current flows only in reset
-and was not measured. In a start from zero volts, div can pulse once in the
-first 0.6 ns, before the clock runs, so the bench checks the hold from 1 ns on.
+The loop needs N - 1 rather than N. The divider taps the sampler's ring pair
+(p3/n3), so in lock the crossing that the sampler holds sits about 40 ps after
+the reference edge. rst can be released no earlier than about 160 ps after the
+reference edge (a flip-flop on ref_clk and a buffer), so the first crossing
+that the divider counts is the one after the sampler's, one ring cycle later.
+The PFD is released at the same moment, and the first div edge then pairs with
+the next ref_d edge.
 
-A 20 kOhm resistor and a 2 fF capacitor (x rscale, x cscale) delay the
-release of the parked state. Without them the clock's own delay let a crossing
-up to 27 ps before rst fell be counted. The set-up below is the smallest time
-from rst's fall (at vdd/2 on the port) to the first crossing that is counted,
-found by bisection at 4 GHz. When rst falls closer to a crossing than this,
-the count starts one ring cycle later.
+The reset device is one NMOS that pulls the first-stage node of the
+prescaler's second flip-flop (``a2``) low, which holds q2 high. o1 and o3 then
+settle to 0 and 1 through the running clock. While rst is high, the two
+stacked pull-ups of that stage fight the reset device whenever the clock is
+low. This current flows only in reset and was not measured. In a start from
+zero volts, div can pulse once in the first 0.6 ns, before the clock runs, so
+the bench checks the hold from 1 ns on.
+
+An 18 kOhm resistor and a 2 fF capacitor (x rscale, x cscale) delay the
+release of the parked state. Before this delay was added, with the reset on
+the first flip-flop, a crossing up to 27 ps before rst fell was counted. The
+set-up below is the smallest time from rst's fall (at vdd/2 on the port) to
+the first crossing that is counted, found by bisection at 4 GHz. When rst
+falls closer to a crossing than this, the count starts one ring cycle later.
+
+Note that the released node drives q2, which clocks the counter and feeds two
+flip-flops. A fall of rst right at the set-up point can leave q2 at a mid
+level for half a ring cycle, and the count can then start wrong. This was
+seen at ss_hot with 20 kOhm, whose set-up lay between 13.7 and 15.6 ps. A
+fall 15.6 ps ahead of a crossing gave a first div edge 4 ring cycles (N = 14)
+or 8 ring cycles (N = 16, 18) after that crossing. In the loop rst falls about
+100 to 170 ps ahead of the counted crossing, far from the set-up point. If
+you move the release of rst, keep it that far from the ring crossings.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +157,11 @@ the count starts one ring cycle later.
    * - Corner
      - Set-up of the release
    * - tt
-     - 5.8 ps
+     - 5.7 ps
    * - ss_hot
-     - 13.6 ps
+     - 11.6 ps
    * - ff_cold
-     - 1.8 ps
+     - 3.8 ps
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +193,7 @@ the count starts one ring cycle later.
    * - rst
      - logic, 1 resets
      - 0 / vdd
-     - one gate and 20 kOhm into 2 fF
+     - one gate and 18 kOhm into 2 fF
    * - div
      - output to the PFD
      - 0 / vdd, high for one ring cycle every N
@@ -195,15 +214,16 @@ largest minus the smallest edge of those runs.
      - Spread over frequency and N
    * - tt
      - 44.0
-     - 3.2 ps
+     - 3.3 ps
    * - ss_hot
-     - 57.6
-     - 5.4 ps
+     - 57.7
+     - 5.6 ps
    * - ff_cold
      - 33.5
      - 1.2 ps
 
-These are within 1 ps of the earlier divider's 43.9, 57.0 and 33.7 ps, so the
+These are within 1 ps of the earlier divider's 43.9, 57.0 and 33.7 ps, and
+moving the reset device did not change them by more than 0.2 ps, so the
 reference buffer's replica needs no new trim. The spread now covers every div
 edge of the runs, not only the last one.
 
@@ -257,9 +277,9 @@ Results
      - 1
      - 1
    * - divider setup_ps
-     - 5.8
-     - 13.6
-     - 1.8
+     - 5.7
+     - 11.6
+     - 3.8
    * - divider power_mw (4 GHz, N = 16)
      - 0.0095
      - 0.0085
@@ -288,7 +308,9 @@ Results
 div_ok also requires that div stays low while rst is high, both after the
 start and when rst is raised six times at spread points of a running div
 period. release_ok requires that, for every fall of rst, the first div edge
-comes N ring cycles after the first crossing that follows the fall. The eight
+comes N - 1 ring cycles after the first crossing that follows the fall. N = 15
+and 17 were checked the same way only at tt, outside the bench, with two
+falls (87.5 and 225 ps ahead of a crossing) and two div periods each. The eight
 falls are spaced an eighth of a period apart, starting a sixteenth of a period
 before a crossing, so none of them lands inside the set-up window.
 
@@ -346,8 +368,8 @@ Failures
      - The retiming flip-flop sampled a counter level, which the reset state
        let through on the third crossing. With a level, no reset state could
        hold div low and still fire exactly N cycles after the first crossing
-     - Reset parks the prescaler one step before the state that follows an
-       output edge, with o3 high so that the parked state cannot fire the
+     - Reset parked the prescaler one step before the state that follows an
+       output edge, with o3 high so that the parked state could not fire the
        output, and the retiming flip-flop now fires on a single ring cycle
    * - A crossing up to 27 ps before rst fell was counted
      - rst acted on the prescaler directly, while the clock reaches it about
@@ -363,3 +385,18 @@ Failures
        prescaler's first stage, the retiming flip-flop reads the counter's
        precharged nodes, each reset is one NMOS, and N is decoded from n0, n1
        and n4 only (88)
+   * - First div edge came N ring cycles after the counted crossing, one
+       cycle late for a release 160 ps after the reference edge
+     - Reset parked the prescaler at o1 = q2 = o3 = 1, one step before the
+       state that follows an output edge. A release that late counts the
+       crossing after the sampler's, so the first div period must be one
+       ring cycle short
+     - The reset device moved from the first flip-flop's b1 to the second
+       flip-flop's a2. It holds q2 high and parks the prescaler one step
+       later, at o1 = 0 and q2 = o3 = 1. The count stays at 88
+   * - release_ok = 0 at ss_hot, with the first div edge 4 to 8 ring cycles
+       after a fall 15.6 ps ahead of a crossing
+     - With 20 kOhm the set-up at ss_hot lay within 2 ps of that fall, so
+       a2 was released as the clock rose. A probe run 0.1 ps away left q2 at
+       0.59 V for half a ring cycle, and q2 clocks the counter
+     - 18 kOhm moves the set-up at ss_hot to 11.6 ps
