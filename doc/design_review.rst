@@ -165,4 +165,25 @@ Second review
 Changes to the plan
 -------------------
 
-.. include:: plan_changes.rst
+These changes follow measurements that disagreed with the plan. Each is in the circuits now.
+
+* The divider taps the ring's p3/n3 pair, the same pair as the sampler, instead of p1/n1. With
+  p1/n1 the PFD's zero sat 2/3 of a ring period from the sampler's crossing, which a fixed replica
+  delay in refbuf cannot follow over the band. The other four ring nodes carry dummy capacitors
+  for the sampler's 6.4 fF and the divider's 0.35 fF.
+* The PFD has a reset port (``rst``, after the plan's ports). The logic releases it with the
+  divider, 160 ps after a reference edge, and the divider's first edge comes N - 1 ring cycles
+  after the first crossing that it counts, so the first div and ref_d edges are a matching pair.
+* The sampling pulse starts about 500 ps after the reference edge, not just after the sample,
+  because the sampling pump's long mirrors (sized for matching) need about 400 ps to settle.
+* Kvco from vctrl is 23 GHz/V at tt (17 at ss_hot, 28 at ff_cold), against 10 to 15 GHz/V in the
+  plan, and the crossing slope at the sampler is 16 mV/ps against 12. The ring's frequency rises
+  about as vreg squared near the lock point. The loop's bandwidth therefore comes out higher than
+  planned at the plan's 44 uA, and the pump currents are to be set again from the model's
+  bandwidth rows.
+* The bands span 0.6 to 9.7 GHz at tt, far wider than the planned 3.0 to 5.5 GHz, because each
+  band covers vreg 0.25 to 0.6 V. Adjacent bands overlap by 113 % or more at every corner.
+* The comparator's noise is 0.35 to 0.59 mV rms, over a third of an LSB, so the logic takes a
+  majority of eight decisions, as the plan allows.
+* The comparator is dynamic and takes no bias current, so the bias block's icmp output is left
+  unconnected.
