@@ -34,7 +34,26 @@ Figures are from the schematic (ngspice on the PDK models) unless marked model. 
 each figure is named beside it. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Lock reached and held (transistor loop) | at most 500 ns | 64 ns | not locked yet | not locked yet | `loop_tt`: `make lock` |
+| Static phase error | at most 10 ps | 5.46 ps | not measured | not measured | `loop_tt` |
+| Reference spur at 4 GHz | at most -32 dBc | -53.4 dBc | not measured | not measured | `loop_tt` |
+| Locked power at 4 GHz | at most 12 mW | 2.02 mW | | | `loop_tt` |
+| Sampler offset, three sigma over 20 seeds | at most 10 ps | 7.28 ps | not measured | not measured | `signoff sim signoff/hyarin.toml sampler --corner tt` |
+| Lowest frequency of any band | at most 3.5 GHz | 0.63 GHz | 0.69 GHz | 0.64 GHz | `python3 benches/osc.py --corner C` |
+| Highest frequency of any band | at least 4.5 GHz | 9.68 GHz | 6.08 GHz | 15.1 GHz | same |
+| Smallest overlap of adjacent bands | at least 4 % | 146 % | 113 % | 164 % | same |
+| Ring load step, ref_s held high against low | at most 0.1 % | 0.041 % | 0.048 % | 0.0002 % | same |
+
+All figures above are schematic. The oscillator figures were run before the regulator's last
+change, whose DC transfer differs by a few mV; `signoff run` runs them again. The loop model, and
+with it the bandwidth, phase margin, gain balance, relock, cold start and jitter rows, is not built
+yet, nor are the logic and the standby path. `doc/loop.rst` describes the loop run and its CPU
+time, `doc/design_review.rst` the review findings and the changes to the plan, and
+`doc/failures.rst` the design failures met on the way.
+
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Running it
 
@@ -45,7 +64,7 @@ the lock transient plot to `doc/lock_tt.png`:
 make lock
 ```
 
-It takes about LOOP_MINUTES minutes on one thread. The tests (the known-answer tests of the
+It takes about 20 minutes on one thread. The tests (the known-answer tests of the
 measurement code, then the whole sign-off) run with:
 
 ```
