@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Capacitor DAC testbench: code voltages, DNL, INL, settling and loads."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 VMID = 0.34
@@ -28,11 +26,6 @@ def settle(time, value, edge, end, band):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("HYARIN_CORNER", "tt"))
-    args = parser.parse_args()
-    os.environ.setdefault("HYARIN_CORNER", args.corner)
-
     folder = spice.stage("cdac", ["cdac", "comparator"])
     vdd = spice.corner_value("vdd")
 
@@ -71,15 +64,8 @@ def main():
     figures["cin_d5_ff"] = abs(found["d5_charge"]) / vdd * 1e15
     figures["cin_d0_ff"] = abs(found["d0_charge"]) / vdd * 1e15
     figures["cin_rst_ff"] = abs(found["rst_charge"]) / vdd * 1e15
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench.run(main, __doc__)

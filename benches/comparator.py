@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Comparator testbench: resolution, decision time, kickback and noise."""
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LSB = 48e-3 / 64
@@ -54,11 +52,6 @@ def noise(folder, level, integration):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("HYARIN_CORNER", "tt"))
-    args = parser.parse_args()
-    os.environ.setdefault("HYARIN_CORNER", args.corner)
-
     folder = spice.stage("comparator", ["comparator"])
     netlist = (folder / "cells.spice").read_text()
     (folder / "pair.spice").write_text(input_pair(netlist))
@@ -105,15 +98,8 @@ def main():
         worst = max(worst, total)
     figures["noise_uv_max"] = worst * 1e6
     figures["majority_needed"] = int(worst > LSB / 3)
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench.run(main, __doc__)

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Filter testbench: switch on-resistance, standby leakage and drift, charge injection."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LSB = 48e-3 / 64
@@ -23,11 +21,6 @@ def with_params(deck, **params):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("HYARIN_CORNER", "tt"))
-    args = parser.parse_args()
-    os.environ.setdefault("HYARIN_CORNER", args.corner)
-
     folder = spice.stage("filter", ["filter"])
     deck = (HERE / "filter.sp").read_text()
     r1 = 1.5e3 * spice.corner_value("rscale")
@@ -57,15 +50,8 @@ def main():
     found = spice.run(with_params(deck, vctrlstandby=vdd), folder, "high")
     figures["leak_na_vctrl_high"] = abs(found["leak_current"]) * 1e9
     figures["drift_lsb_vctrl_high"] = abs(found["c1_end"] - found["c1_start"]) / LSB
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench.run(main, __doc__)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Handover bench: steady share of the steered current against static phase error."""
 
-import argparse
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -11,18 +9,12 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
 
 BENCH = Path(__file__).with_suffix(".sp")
 OFFSETS_PS = [0, 15, 30, 45, 60, 100]
 PERIOD = 4e-9
 AVERAGE = 8 * PERIOD
-
-
-def load(path):
-    names = path.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
 def mean(time, wave, start, stop):
@@ -44,11 +36,6 @@ def settling(time, vint):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    if args.corner:
-        os.environ["HYARIN_CORNER"] = args.corner
     vdd = spice.corner_value("vdd")
     folder = spice.stage("handover", ["pfd", "pump", "handover"])
     rows = []
@@ -59,7 +46,7 @@ def main():
         print(f"running offset {offset_ps} ps", flush=True)
         text = BENCH.read_text().replace(".param offset=0", f".param offset={offset_ps}p")
         spice.run(text, folder, f"offset_{offset_ps}")
-        wave = load(folder / "handover.txt")
+        wave = bench.read_table(folder / "handover.txt")
         time = wave["time"]
         stop = time[-1]
         iss = mean(time, wave["i(viss)"], stop - AVERAGE, stop)
@@ -96,13 +83,8 @@ def main():
     high = above[0]
     figures["pe_large_switch_ps"] = float(np.interp(vdd / 2, flags[high - 1:high + 1], offsets[high - 1:high + 1]))
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, __doc__, spec=".4g", errors=(RuntimeError,))

@@ -1,27 +1,18 @@
 #!/usr/bin/env python3
 """outbuf testbench driver"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
+from hyarin.measure import crossings  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 SETTLE = 3e-9
 CYCLES = 8
-
-
-def crossings(time, wave, level, rising=True):
-    """Interpolated times where wave crosses level in one direction."""
-    above = wave > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def simulate(folder, freq, vring, enable_off=None):
@@ -39,13 +30,13 @@ def clock_figures(raw, vdd, freq):
     time = raw["time"]
     p, n = raw["v(clk_p)"], raw["v(clk_n)"]
     rise = crossings(time, p, vdd / 2)
-    fall = crossings(time, p, vdd / 2, rising=False)
+    fall = crossings(time, p, vdd / 2, "fall")
     rise = rise[rise > SETTLE]
     highs = [fall[fall > r][0] - r for r in rise[:-1] if np.any(fall > r)]
     periods = np.diff(rise)
     duty = 100 * np.mean(np.array(highs[:len(periods)]) / periods[:len(highs)])
     # skew: clk_p against clk_n at each half-swing crossing
-    n_fall = crossings(time, n, vdd / 2, rising=False)
+    n_fall = crossings(time, n, vdd / 2, "fall")
     n_rise = crossings(time, n, vdd / 2)
     skews = [n_fall[np.argmin(abs(n_fall - r))] - r for r in rise]
     skews += [n_rise[np.argmin(abs(n_rise - f))] - f for f in fall[fall > SETTLE]]
@@ -57,20 +48,14 @@ def clock_figures(raw, vdd, freq):
     return duty, max(abs(s) for s in skews), delay, rise
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold (ignored under signoff)")
-    parser.add_argument("--vring", type=float, default=0.45, help="ring swing in V")
-    args = parser.parse_args()
-    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["HYARIN_CORNER"] = args.corner
+def main(vring):
     vdd = spice.corner_value("vdd")
     folder = spice.stage("outbuf", ["outbuf"])
 
     # duty cycle and skew at both ends of the range
     duties, skews = [], []
     for freq in (3.5e9, 4.5e9):
-        raw = simulate(folder, freq, args.vring)
+        raw = simulate(folder, freq, vring)
         duty, skew, delay, _ = clock_figures(raw, vdd, freq)
         duties.append(duty)
         skews.append(skew)
@@ -79,7 +64,7 @@ def main():
 
     # power at 4 GHz, then with en low
     off_at = SETTLE + CYCLES / 4e9
-    raw = simulate(folder, 4e9, args.vring, enable_off=off_at)
+    raw = simulate(folder, 4e9, vring, enable_off=off_at)
     _, _, _, rise = clock_figures(raw, vdd, 4e9)
     time, current = raw["time"], -raw["i(vvdd)"]
     window = (time >= rise[0]) & (time <= rise[0] + 6 / 4e9)
@@ -89,19 +74,16 @@ def main():
     swing_off = max(np.ptp(raw["v(clk_p)"][late]), np.ptp(raw["v(clk_n)"][late]))
     print(f"disabled: clk_p {raw['v(clk_p)'][-1]:.3f} V, clk_n {raw['v(clk_n)'][-1]:.3f} V", flush=True)
 
-    print(f"duty_pct = {duties[0]:.3f}")
-    print(f"duty_pct_4g5 = {duties[1]:.3f}")
-    print(f"duty_error_pct = {max(abs(d - 50) for d in duties):.3f}")
-    print(f"skew_ps = {max(skews) * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"power_off_uw = {power_off * 1e6:.4f}")
-    print(f"swing_off_mv = {swing_off * 1e3:.3f}")
-    return 0
+    return {
+        "duty_pct": f"{duties[0]:.3f}",
+        "duty_pct_4g5": f"{duties[1]:.3f}",
+        "duty_error_pct": f"{max(abs(d - 50) for d in duties):.3f}",
+        "skew_ps": f"{max(skews) * 1e12:.3f}",
+        "power_mw": f"{power * 1e3:.4f}",
+        "power_off_uw": f"{power_off * 1e6:.4f}",
+        "swing_off_mv": f"{swing_off * 1e3:.3f}",
+    }
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimulationError as error:
-        print(error, file=sys.stderr)
-        sys.exit(2)
+    bench.run(main, options={"--vring": dict(type=float, default=0.45, help="ring swing in V")})

@@ -1,27 +1,21 @@
 #!/usr/bin/env python3
 """PFD bench."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
 
 BENCH = Path(__file__).with_suffix(".sp")
 OFFSETS_PS = [-100, -60, -30, -15, -5, 0, 5, 15, 30, 60, 100]
 PERIOD = 4e-9
 
 
-def load(path):
-    names = path.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
+# Keep this finder rather than measure.crossings, which refuses repeated times.
+# wrdata prints nine digits, so the short steps ngspice takes at a breakpoint can share one time stamp.
 def crossings(time, wave, level, rising):
     above = wave >= level
     index = np.where(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
@@ -49,15 +43,10 @@ def charge(time, current, start, stop):
 def simulate(folder, offset_ps):
     text = BENCH.read_text().replace(".param offset=0", f".param offset={offset_ps}p")
     spice.run(text, folder, f"offset_{offset_ps}")
-    return load(folder / "pfd.txt")
+    return bench.read_table(folder / "pfd.txt")
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    if args.corner:
-        os.environ["HYARIN_CORNER"] = args.corner
     vdd = spice.corner_value("vdd")
     folder = spice.stage("pfd", ["pfd", "pump", "handover"])
     half = vdd / 2
@@ -105,13 +94,8 @@ def main():
     for offset_ps in OFFSETS_PS:
         up, dn = widths[offset_ps]
         print(f"offset {offset_ps:5d} ps: up {up * 1e12:6.1f} ps, dn {dn * 1e12:6.1f} ps")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, __doc__, spec=".4g")

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """PFD pump bench."""
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,18 +8,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import spice  # noqa: E402
+from hyarin import bench, spice  # noqa: E402
 
 BENCH = Path(__file__).with_suffix(".sp")
 NOMINAL_VCTRL = 0.35
 TOLERANCE = 0.10
 IPFD = 44e-6
-
-
-def load(path):
-    names = path.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
 def simulate(folder, name, **levels):
@@ -31,7 +23,7 @@ def simulate(folder, name, **levels):
         if count != 1:
             raise spice.SimulationError(f"bench has no parameter {key}")
     spice.run(text, folder, name)
-    return load(folder / "pump.txt"), load(folder / "pump_edge.txt")
+    return bench.read_table(folder / "pump.txt"), bench.read_table(folder / "pump_edge.txt")
 
 
 def compliance(vctrl, current):
@@ -48,11 +40,6 @@ def compliance(vctrl, current):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    if args.corner:
-        os.environ["HYARIN_CORNER"] = args.corner
     vdd = spice.corner_value("vdd")
     folder = spice.stage("pump", ["pump"])
     figures = {}
@@ -106,13 +93,8 @@ def main():
     figures["cin_up_ff"] = -np.trapezoid(edge["i(vup)"][window], time[window]) / vdd * 1e15
     figures["cin_dn_ff"] = -np.trapezoid(edge["i(vdn)"][window], time[window]) / vdd * 1e15
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, __doc__, spec=".4g")

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Regulator bench: lock point, loop gain, bandwidth, noise, dropout and power-down"""
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hyarin import measure, oscillator, spice  # noqa: E402
+from hyarin import bench, measure, oscillator, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 TARGET_HZ = 4e9
@@ -69,12 +67,10 @@ def loop_figures(folder):
 
     # Crossover and margin of the broken loop
     magnitude = np.abs(loop)
-    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if not below.size:
+    falls = measure.crossings(np.log(frequency), np.log(magnitude), 0.0, "fall")
+    if not falls.size:
         raise spice.SimulationError("the loop gain never falls through 1")
-    index = below[0]
-    fraction = np.log(magnitude[index]) / np.log(magnitude[index] / magnitude[index + 1])
-    crossover = np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index]))
+    crossover = np.exp(falls[0])
     phase = np.unwrap(np.angle(loop))
     phase_at = np.interp(np.log(crossover), np.log(frequency), phase)
     margin = 180.0 + np.degrees(phase_at - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
@@ -114,11 +110,6 @@ def step_response(folder, band, vctrl):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    if args.corner:
-        os.environ["HYARIN_CORNER"] = args.corner
     folder = oscillator.stage("regulator")
     vdd = spice.corner_value("vdd")
 
@@ -126,14 +117,16 @@ def main():
     log("regulator: finding the 4 GHz lock point")
     lock = oscillator.lock_point(TARGET_HZ, folder=folder)
     log(f"lock point: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, vreg {lock['vreg']:.4f} V")
-    print(f"lock_band = {lock['band']}")
-    print(f"lock_vctrl_v = {lock['vctrl']:.4f}")
-    print(f"lock_vreg_v = {lock['vreg']:.4f}")
-    print(f"kvco_ghz_per_v = {lock['kvco'] / 1e9:.2f}")
-    print(f"kvco_vreg_ghz_per_v = {lock['kvco_vreg'] / 1e9:.2f}")
-    print(f"ring_current_ma = {lock['ring_current'] * 1e3:.3f}")
-    print(f"ring_power_mw = {lock['ring_current'] * vdd * 1e3:.3f}")
-    print(f"crossing_slope_mv_per_ps = {lock['slope'] * 1e-9:.2f}")
+    figures = {
+        "lock_band": f"{lock['band']}",
+        "lock_vctrl_v": f"{lock['vctrl']:.4f}",
+        "lock_vreg_v": f"{lock['vreg']:.4f}",
+        "kvco_ghz_per_v": f"{lock['kvco'] / 1e9:.2f}",
+        "kvco_vreg_ghz_per_v": f"{lock['kvco_vreg'] / 1e9:.2f}",
+        "ring_current_ma": f"{lock['ring_current'] * 1e3:.3f}",
+        "ring_power_mw": f"{lock['ring_current'] * vdd * 1e3:.3f}",
+        "crossing_slope_mv_per_ps": f"{lock['slope'] * 1e-9:.2f}",
+    }
 
     # Linearise the ring at the lock point
     resistance = 1.0 / lock["ring_conductance"]
@@ -149,29 +142,27 @@ def main():
 
     # Loop, bandwidth and noise
     dc_loop, crossover, margin, bandwidth, gain, peaking = loop_figures(folder)
-    print(f"loop_gain_dc = {dc_loop:.2f}")
-    print(f"loop_crossover_mhz = {crossover / 1e6:.1f}")
-    print(f"phase_margin_deg = {margin:.1f}")
-    print(f"bandwidth_mhz = {bandwidth / 1e6:.1f}")
-    print(f"peaking_db = {peaking:.2f}")
-    print(f"gain = {gain:.4f}")
-    print(f"noise_nv_rthz = {noise_figure(folder) * 1e9:.3f}")
+    figures["loop_gain_dc"] = f"{dc_loop:.2f}"
+    figures["loop_crossover_mhz"] = f"{crossover / 1e6:.1f}"
+    figures["phase_margin_deg"] = f"{margin:.1f}"
+    figures["bandwidth_mhz"] = f"{bandwidth / 1e6:.1f}"
+    figures["peaking_db"] = f"{peaking:.2f}"
+    figures["gain"] = f"{gain:.4f}"
+    figures["noise_nv_rthz"] = f"{noise_figure(folder) * 1e9:.3f}"
 
     # Power, dropout and power-down
-    print(f"quiescent_mw = {(found['supply_a'] - found['load_a']) * vdd * 1e3:.4f}")
-    print(f"dropout_mv = {(vdd - found['vreg_drop_v']) * 1e3:.1f}")
-    print(f"down_vreg_mv = {found['vreg_down_v'] * 1e3:.2f}")
-    print(f"down_supply_ua = {found['down_supply_a'] * 1e6:.3f}")
+    figures["quiescent_mw"] = f"{(found['supply_a'] - found['load_a']) * vdd * 1e3:.4f}"
+    figures["dropout_mv"] = f"{(vdd - found['vreg_drop_v']) * 1e3:.1f}"
+    figures["down_vreg_mv"] = f"{found['vreg_down_v'] * 1e3:.2f}"
+    figures["down_supply_ua"] = f"{found['down_supply_a'] * 1e6:.3f}"
 
     # Step with the ring itself as the load
     overshoot, rise = step_response(folder, lock["band"], lock["vctrl"])
-    print(f"step_overshoot_pct = {overshoot:.2f}")
-    print(f"step_rise_ps = {rise * 1e12:.0f}")
+    figures["step_overshoot_pct"] = f"{overshoot:.2f}"
+    figures["step_rise_ps"] = f"{rise * 1e12:.0f}"
+
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, oscillator.OscillatorError, KeyError) as error:
-        log(f"regulator: {error}")
-        sys.exit(1)
+    bench.run(main, __doc__, errors=(oscillator.OscillatorError, KeyError))
