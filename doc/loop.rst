@@ -121,6 +121,9 @@ with a 5 ps maximum step and reltol = 1e-3. A run of an earlier, partly behaviou
 reltol = 1e-4 took 1.6 times the points and moved the settled phase error by about 2.5 ps, which
 is the accuracy to read into the phase error figures.
 
+The whole ``.ci/run`` took about 23 minutes on 8 cores, of which the sign-off's spec check, with
+the three loop runs side by side, took 1,298 s.
+
 Results at tt
 -------------
 
@@ -156,6 +159,10 @@ The static phase error is mostly the sampler's own systematic zero, -4.8 ps in t
 tt (``benches/sampler_offset.py``, nominal run), so the loop adds under 1 ps of its own. With the
 sampler's 7.3 ps of random offset at three sigma the sum is 12.7 ps, over the 10 ps goal, and
 the sampler's systematic zero is the item to remove.
+
+At ss_hot the same bench found the lock point in band 13, and the loop settled 224 ns after its
+first edge, so the step at 300 ns came before the 100 ns hold and the run was failed. At ff_cold
+the operating point of the whole core did not converge, and the first open run stopped.
 
 .. image:: lock_tt.png
 

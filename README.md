@@ -36,22 +36,24 @@ listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lock reached and held (transistor loop) | at most 500 ns | 64 ns | not locked yet | not locked yet | `loop_tt`: `make lock` |
-| Static phase error | at most 10 ps | 5.46 ps | not measured | not measured | `loop_tt` |
+| Lock reached and held (transistor loop) | at most 500 ns | 64 ns | settles at 224 ns, not certified | operating point fails | `signoff run` (CI), bench `loop` |
+| Static phase error | at most 10 ps | 5.46 ps | not measured | not measured | `loop_tt`: `make lock` |
 | Reference spur at 4 GHz | at most -32 dBc | -53.4 dBc | not measured | not measured | `loop_tt` |
-| Locked power at 4 GHz | at most 12 mW | 2.02 mW | | | `loop_tt` |
-| Sampler offset, three sigma over 20 seeds | at most 10 ps | 7.28 ps | not measured | not measured | `signoff sim signoff/hyarin.toml sampler --corner tt` |
-| Lowest frequency of any band | at most 3.5 GHz | 0.63 GHz | 0.69 GHz | 0.64 GHz | `python3 benches/osc.py --corner C` |
-| Highest frequency of any band | at least 4.5 GHz | 9.68 GHz | 6.08 GHz | 15.1 GHz | same |
-| Smallest overlap of adjacent bands | at least 4 % | 146 % | 113 % | 164 % | same |
-| Ring load step, ref_s held high against low | at most 0.1 % | 0.041 % | 0.048 % | 0.0002 % | same |
+| Locked power at 4 GHz | at most 12 mW | 2.02 mW | | | `signoff run`, bench `loop` |
+| Sampler offset, three sigma over 20 seeds | at most 10 ps | 7.28 ps | bench fails | bench fails | `signoff run`, bench `sampler` |
+| Lowest frequency of any band | at most 3.5 GHz | 0.64 GHz | 0.71 GHz | 0.63 GHz | `signoff run`, bench `osc` |
+| Highest frequency of any band | at least 4.5 GHz | 9.71 GHz | 6.06 GHz | 15.0 GHz | same |
+| Smallest overlap of adjacent bands | at least 4 % | 146 % | 111 % | 165 % | same |
+| Ring load step, ref_s held high against low | at most 0.1 % | 0.004 % | 0.013 % | 0.009 % | same |
 
-All figures above are schematic. The oscillator figures were run before the regulator's last
-change, whose DC transfer differs by a few mV; `signoff run` runs them again. The loop model, and
-with it the bandwidth, phase margin, gain balance, relock, cold start and jitter rows, is not built
-yet, nor are the logic and the standby path. `doc/loop.rst` describes the loop run and its CPU
-time, `doc/design_review.rst` the review findings and the changes to the plan, and
-`doc/failures.rst` the design failures met on the way.
+All figures above are schematic. `signoff run` ends SIGNOFF OPEN: the rows not met yet and the parts
+not built yet are listed in `signoff/pending`. The loop model, and with it the bandwidth, phase
+margin, gain balance, relock, cold start and jitter rows, is not built yet, nor are the logic and
+the standby path. At ss_hot the loop settles 224 ns after its first edge, later than the 200 ns
+that the bench's step schedule can certify, and at ff_cold the whole core's operating point does
+not converge yet. `doc/loop.rst` describes the loop run and its CPU time, `doc/design_review.rst`
+the review findings and the changes to the plan, and `doc/failures.rst` the design failures met
+on the way.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
