@@ -97,4 +97,4 @@ distribution if it is missing, then runs `make test`.
 | `hyarin/` | ngspice runner, waveform measurements, oscillator characterisation, loop deck |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review, failures, loop run record, block design notes, plots |
-| `tests/` | known-answer tests; `tests/cases/` holds the inputs that the project writes |
+| `tests/` | known-answer tests of the measurement code and the sampler offset statistic |
