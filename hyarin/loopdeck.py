@@ -1,8 +1,7 @@
 """The closed-loop deck: the analog core with its logic outputs tied to codes."""
 
-from pathlib import Path
-
 from . import spice
+from .oscillator import bits
 
 BEHAVIOURAL = spice.ROOT / "benches/behavioural"
 REFERENCE_HZ = 250e6
@@ -19,10 +18,6 @@ BEHAVIOUR = {
 
 SAVED = ["ref", "ref_clk", "clk_p", "clk_n", "xcore.ref_s", "xcore.ref_d", "xcore.div", "xcore.p3", "xcore.n3",
          "xcore.vctrl", "xcore.c1", "xcore.vreg", "xcore.up", "xcore.dn", "pe_large"]
-
-
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
 
 
 def reference(edges, stop):
