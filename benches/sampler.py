@@ -14,8 +14,9 @@ from hyarin import spice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 LOAD_DECK = Path(__file__).with_name("sampler_load.sp")
-ISS_FULL = 44e-6
-FRACTIONS = (1.0, 0.5, 0.25)
+ISS_FULL = 30e-6
+ISS_NOMINAL = 15e-6
+FRACTIONS = (1.0, 0.5, 0.25, 1.5)
 REFERENCE_PERIOD = 4e-9
 
 
@@ -56,6 +57,23 @@ def charge_curve(raw, vdd):
     return np.array(errors)[order], np.array(charges)[order]
 
 
+def slope_and_width(raw, vdd):
+    """Differential slope of the ring stand-in at its rising crossings (V/s) and the mean pulse width (s)."""
+    time, diff = raw["time"], raw["diff"]
+    ring = crossings(time, diff, 0.0, rising=True)
+    ring = ring[(ring > time[0] + 1e-9) & (ring < time[-1] - 1e-9)]
+    if ring.size < 4:
+        raise SystemExit("too few ring crossings to measure the slope")
+    step = 2e-12
+    slope = np.mean((np.interp(ring + step, time, diff) - np.interp(ring - step, time, diff)) / (2 * step))
+    starts = crossings(time, raw["v(pulse)"], vdd / 2, rising=True)
+    ends = crossings(time, raw["v(pulse)"], vdd / 2, rising=False)
+    widths = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if len(widths) < 2:
+        raise SystemExit("too few pulses to measure Tp")
+    return slope, float(np.mean(widths))
+
+
 def figures(errors, charges):
     """Gain at zero error, offset, linear range and charge at +-60 ps of one curve."""
     ps, fc = errors * 1e12, charges * 1e15
@@ -83,7 +101,9 @@ def figures(errors, charges):
 def simulate(folder, name, iss, vctrl):
     print(f"running {name}: iss {iss * 1e6:.1f} uA, vctrl {vctrl} V", flush=True)
     spice.run(deck(iss_bench=iss, vctrl_bench=vctrl), folder, name)
-    return charge_curve(spice.read_raw(folder / "sampler.raw"), spice.corner_value("vdd"))
+    raw = spice.read_raw(folder / "sampler.raw")
+    vdd = spice.corner_value("vdd")
+    return charge_curve(raw, vdd), slope_and_width(raw, vdd)
 
 
 def main():
@@ -95,11 +115,11 @@ def main():
     folder = spice.stage("sampler", ["refbuf", "sampler"])
 
     # sweep phase error at each iss
-    curves, results = {}, {}
+    curves, results, shapes = {}, {}, {}
     for fraction in FRACTIONS:
-        label = f"iss{round(fraction * 100)}"
+        label = f"iss{round(fraction * ISS_FULL * 1e6)}"
         try:
-            curves[label] = simulate(folder, label, fraction * ISS_FULL, 0.35)
+            curves[label], shapes[label] = simulate(folder, label, fraction * ISS_FULL, 0.35)
         except spice.SimulationError as error:
             print(error, file=sys.stderr)
             return 1
@@ -109,7 +129,7 @@ def main():
     for vctrl in (0.2, 0.5):
         label = f"vctrl{round(vctrl * 100)}"
         try:
-            curves[label] = simulate(folder, label, ISS_FULL, vctrl)
+            curves[label], shapes[label] = simulate(folder, label, ISS_NOMINAL, vctrl)
         except spice.SimulationError as error:
             print(error, file=sys.stderr)
             return 1
@@ -134,20 +154,32 @@ def main():
                 out.write(f"{label},{error * 1e12:.3f},{charge * 1e15:.5f}\n")
 
     # report
-    full, half, quarter = results["iss100"], results["iss50"], results["iss25"]
-    compliance = max(abs(results[label]["gain"] / full["gain"] - 1) for label in ("vctrl20", "vctrl50"))
-    print(f"gain_fc_per_ps_iss100 = {full['gain']:.5f}")
-    print(f"gain_fc_per_ps_iss50 = {half['gain']:.5f}")
-    print(f"gain_fc_per_ps_iss25 = {quarter['gain']:.5f}")
+    full, half, quarter, top = (results[f"iss{round(fraction * ISS_FULL * 1e6)}"] for fraction in FRACTIONS)
+    nominal = f"iss{round(ISS_NOMINAL * 1e6)}"
+    slope, width = shapes[nominal]
+    compliance = max(abs(results[label]["gain"] / results[nominal]["gain"] - 1) for label in ("vctrl20", "vctrl50"))
+    shift = max(abs(results[label]["offset"] - results[nominal]["offset"]) for label in ("vctrl20", "vctrl50"))
+    k = results[nominal]["gain"] * 1e-15 / 1e-12 / (ISS_NOMINAL * slope * width)
+    print(f"gain_fc_per_ps_iss{round(ISS_FULL * 1.5e6)} = {top['gain']:.5f}")
+    print(f"gain_fc_per_ps_iss{round(ISS_FULL * 1e6)} = {full['gain']:.5f}")
+    print(f"gain_fc_per_ps_iss{round(ISS_FULL * 0.5e6)} = {half['gain']:.5f}")
+    print(f"gain_fc_per_ps_iss{round(ISS_FULL * 0.25e6)} = {quarter['gain']:.5f}")
     print(f"gain_ratio_half = {half['gain'] / full['gain']:.4f}")
     print(f"gain_ratio_quarter = {quarter['gain'] / full['gain']:.4f}")
+    print(f"gain_ratio_top = {top['gain'] / full['gain']:.4f}")
     print(f"linear_range_ps = {full['range']:.1f}")
+    print(f"linear_range_ps_nominal = {half['range']:.1f}")
     print(f"mean_offset_ps = {full['offset']:.2f}")
-    print(f"mean_offset_ps_iss50 = {half['offset']:.2f}")
+    print(f"mean_offset_ps_nominal = {half['offset']:.2f}")
+    print(f"mean_offset_ps_quarter = {quarter['offset']:.2f}")
     print(f"charge_fc_plus60 = {full['plus60']:.4f}")
     print(f"charge_fc_minus60 = {full['minus60']:.4f}")
     print(f"gain_change_vctrl_pct = {compliance * 100:.2f}")
-    print(f"offset_shift_vctrl_ps = {max(abs(results[label]['offset'] - full['offset']) for label in ('vctrl20', 'vctrl50')):.2f}")
+    print(f"offset_shift_vctrl_ps = {shift:.2f}")
+    print(f"slope_mv_per_ps = {slope * 1e-9:.3f}")
+    print(f"pulse_width_ps = {width * 1e12:.1f}")
+    print(f"k_per_v = {k:.4f}")
+    print(f"s_tp_v = {slope * width:.4f}")
     print(f"load_track_ff = {loads['track']:.3f}")
     print(f"load_hold_ff = {loads['hold']:.3f}")
     print(f"load_step_ff = {loads['track'] - loads['hold']:.3f}")

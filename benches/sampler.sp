@@ -1,12 +1,16 @@
 * sampler charge against phase error
 .include header.spice
 .include cells.spice
-.param iss_bench=44u vctrl_bench=0.35 slip=1.25e-3 start=70p cycles=29
+.param iss_bench=15u vctrl_bench=0.35 slip=1.25e-3 start=70p cycles=29
 
 * ring stand-in, slipping by slip*4 ns per reference cycle
-.param fring={4g*(1+slip)} amp=0.225
-Vp ringp vss sin(0.225 {amp} {fring} 0 0 {360*(1-fring*(1.048n+start))})
-Vn ringn vss sin(0.225 {-amp} {fring} 0 0 {360*(1-fring*(1.048n+start))})
+* A sine flattened by tanh keeps the ring's 0 to 0.45 V swing and gives the 16 mV/ps
+* differential slope that the ring has at its crossing, which a plain sine of that swing
+* cannot (11.3 mV/ps).
+.param fring={4g*(1+slip)} amp=0.225 sharp=1.165
+.param phase={6.283185307*(1-fring*(1.048n+start))}
+Bp ringp vss v=0.225+amp*tanh(sharp*sin(6.283185307*fring*time+phase))/tanh(sharp)
+Bn ringn vss v=0.225-amp*tanh(sharp*sin(6.283185307*fring*time+phase))/tanh(sharp)
 Rp ringp in_p 200
 Rn ringn in_n 200
 

@@ -14,7 +14,7 @@ Vs ref_s vss {ref_s_level}
 Vsb ref_sb vss {vdd-ref_s_level}
 Vpulse pulse vss 0
 Vhold hold vss 0
-Iiss iss vss 44u
+Iiss iss vss 15u
 Vctrl vctrl vss 0.35
 
 Xsampler vdd vss in_p in_n ref_s ref_sb pulse iss hold vctrl sampler

@@ -22,42 +22,49 @@ Nsb_n g vdd ref_sb vss nmos_lvt l=20n nfin=2 ; always-on pass gate, delay matche
 Nsb_p g vss ref_sb vdd pmos_lvt l=20n nfin=2 ; always-on pass gate
 
 * PFD reference
-Nd1_n dd g vss vss nmos_lvt l=20n nfin=1 ; delay stage loaded by Cdelay
-Nd1_p dd g vdd vdd pmos_lvt l=20n nfin=1 ; delay stage
-Nd2_n ref_d dd vss vss nmos_lvt l=20n nfin=2 ; ref_d driver
-Nd2_p ref_d dd vdd vdd pmos_lvt l=20n nfin=2 ; ref_d driver
-* Cdelay sets the delay of ref_d after the fall of ref_s, about 7 ps per fF. It is trimmed so
-* that the PFD's zero meets the crossing that the sampler holds in the loop run, 5 ps before ref_s
-* falls at tt.
-Cdelay dd vss {2.6f*cscale}
+* The PFD pump's charge in lock moves with sub-picosecond skew between ref_d and div, so the
+* delay stage has 4 fins (12.5 mV sigma) rather than 1. Cdelay sets the delay of ref_d after
+* the fall of ref_s, about 2.7 ps per fF, and keeps the 49 ps at tt of the earlier trim to the
+* crossing that the sampler held in the first loop run.
+Nd1_n dd g vss vss nmos_lvt l=20n nfin=4 ; delay stage loaded by Cdelay
+Nd1_p dd g vdd vdd pmos_lvt l=20n nfin=4 ; delay stage
+Nd2_n ref_d dd vss vss nmos_lvt l=20n nfin=4 ; ref_d driver, matched to the delay stage
+Nd2_p ref_d dd vdd vdd pmos_lvt l=20n nfin=4 ; ref_d driver
+Cdelay dd vss {14f*cscale} ; ref_d 49 ps after the fall of ref_s at tt
 
 * pulse start, once the held voltage and the pump have settled
-* Rstart and Rlong charge equal gate capacitances, so Tp, the difference of the two
-* delays, follows rscale but not cscale.
-Na1_n a1 g vss vss nmos_lvt l=20n nfin=1 ; drives the start RC
-Na1_p a1 g vdd vdd pmos_lvt l=20n nfin=1 ; drives the start RC
-Rstart a1 a2 {220k*rscale}
-Nac_n vss a2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the start delay
-Nac_p vdd a2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
-Na3_n a3 a2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge
+* The start and end delays charge the gates of equal inverters through long transmission
+* gates. Their conductance falls and rises over corners with that of the sampler's
+* degeneration, so Tp moves against the pump's gm and gm x Tp holds. The PMOS carries the
+* rising edge that sets Tp, and rvt spreads most over corners (Tp 1.35 times tt at ss_hot,
+* 0.75 at ff_cold). The capacitor inverters drive dummy nodes (ac, bc) because MOS
+* capacitors with drain, source and bulk tied left the operating point singular at -40 C.
+Na1_n a1 ref_s vss vss nmos_lvt l=20n nfin=1 ; drives the start delay, a1 rises with ref
+Na1_p a1 ref_s vdd vdd pmos_lvt l=20n nfin=1 ; drives the start delay
+Nrs_p a1 vss a2 vdd pmos_rvt l=670n nfin=1 ; start delay resistance, pulse about 500 ps after ref rises at tt
+Nrs_n a1 vdd a2 vss nmos_lvt l=670n nfin=1 ; returns a2 to ground between pulses
+Nac_n ac a2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the start delay
+Nac_p ac a2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
+Na3_n a3 a2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge, low from the start of the pulse
 Na3_p a3 a2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
-Na4_n a4 a3 vss vss nmos_lvt l=20n nfin=1 ; low from the start of the pulse
-Na4_p a4 a3 vdd vdd pmos_lvt l=20n nfin=1 ; low from the start of the pulse
 
 * pulse end, Tp after its start
-Nb1_n b1 g vss vss nmos_lvt l=20n nfin=1 ; drives the end RC
-Nb1_p b1 g vdd vdd pmos_lvt l=20n nfin=1 ; drives the end RC
-Rlong b1 b2 {407k*rscale}
-Ncap_n vss b2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the end delay
-Ncap_p vdd b2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
+Nb1_n b1 ref_s vss vss nmos_lvt l=20n nfin=1 ; drives the end delay
+Nb1_p b1 ref_s vdd vdd pmos_lvt l=20n nfin=1 ; drives the end delay
+Nrl_p b1 vss b2 vdd pmos_rvt l=980n nfin=1 ; end delay resistance, Tp about 250 ps at tt
+Nrl_n b1 vdd b2 vss nmos_lvt l=980n nfin=1 ; returns b2 to ground between pulses
+Ncap_n bc b2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the end delay
+Ncap_p bc b2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
 Nb3_n b3 b2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge
 Nb3_p b3 b2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
+Nb4_n b4 b3 vss vss nmos_lvt l=20n nfin=1 ; low until the end of the pulse
+Nb4_p b4 b3 vdd vdd pmos_lvt l=20n nfin=1 ; low until the end of the pulse
 
-* pulse, high while a4 is low and b3 is still low
-Npa_n pulse a4 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
-Npb_n pulse b3 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
-Npa_p pm a4 vdd vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
-Npb_p pulse b3 pm vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
+* pulse, high while a3 and b4 are both low
+Npa_n pulse a3 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
+Npb_n pulse b4 vss vss nmos_lvt l=20n nfin=1 ; NOR pull-down
+Npa_p pm a3 vdd vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
+Npb_p pulse b4 pm vdd pmos_lvt l=20n nfin=2 ; NOR pull-up
 
 * local wires
 Cw_rb rb vss {cwire}
@@ -67,10 +74,12 @@ Cw_g g vss {cwire}
 Cw_dd dd vss {cwire}
 Cw_a1 a1 vss {cwire}
 Cw_a2 a2 vss {cwire}
+Cw_ac ac vss {cwire}
 Cw_a3 a3 vss {cwire}
-Cw_a4 a4 vss {cwire}
 Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
+Cw_bc bc vss {cwire}
 Cw_b3 b3 vss {cwire}
+Cw_b4 b4 vss {cwire}
 Cw_pm pm vss {cwire}
 .ends

@@ -6,47 +6,74 @@ Nsw_pn in_p ref_s hp vss nmos_slvt l=20n nfin=8 ; track time constant near 2 ps 
 Nsw_pp in_p ref_sb hp vdd pmos_slvt l=20n nfin=8 ; pairs with Nsw_pn so the top of the swing also passes
 Nsw_nn in_n ref_s hn vss nmos_slvt l=20n nfin=8 ; as Nsw_pn
 Nsw_np in_n ref_sb hn vdd pmos_slvt l=20n nfin=8 ; as Nsw_pp
-Chp hp vss {5f*cscale}
-Chn hn vss {5f*cscale}
+Chp hp vss {5f*cscale} ; kT/C under 1 mV rms with the pair's gate
+Chn hn vss {5f*cscale} ; as Chp
 
 * Dummy switches load the ring while the main ones hold, so p3 and n3 see the same
-* capacitance in both halves of the reference cycle.
+* capacitance in both halves of the reference cycle. Rdp and Rdn give the dummy nodes a DC
+* path while both of their switches are off at time zero, and are slow enough (100 ns) to
+* leave the cycle alone.
 Ndm_pn in_p ref_sb dp vss nmos_slvt l=20n nfin=8 ; copy of Nsw_pn, on while it is off
 Ndm_pp in_p ref_s dp vdd pmos_slvt l=20n nfin=8 ; copy of Nsw_pp
 Ndm_nn in_n ref_sb dn vss nmos_slvt l=20n nfin=8 ; copy of Nsw_nn
 Ndm_np in_n ref_s dn vdd pmos_slvt l=20n nfin=8 ; copy of Nsw_np
-Cdp dp vss {5.25f*cscale}
-Cdn dn vss {5.25f*cscale}
+Cdp dp vss {5.03f*cscale} ; the ring's load at 4 GHz equal while tracking and holding
+Cdn dn vss {5.03f*cscale} ; as Cdp
+Rdp in_p dp {20meg*rscale} ; 100 ns with Cdp, far slower than the cycle
+Rdn in_n dn {20meg*rscale} ; as Rdp
+
+* second hold
+* The pair's gates are connected to the hold nodes only while those hold, so the pump never
+* follows the ring's full swing while the switches track. Its slow mirrors then start each
+* pulse from the previous sample rather than from the ring's swing. Rgp and Rgn are DC paths.
+Ngp_s hp ref_sb gp vss nmos_slvt l=20n nfin=2 ; on during hold, shares about a tenth of the held charge with the pair's gate
+Ngn_s hn ref_sb gn vss nmos_slvt l=20n nfin=2 ; as Ngp_s
+Rgp hp gp {20meg*rscale} ; as Rdp
+Rgn hn gn {20meg*rscale} ; as Rdp
 
 * tail mirror from iss
-Niss iss iss vdd vdd pmos_lvt l=320n nfin=64 ; takes iss from the handover, reference of the 1:8 tails, long for matching
-Nhold vt hold vdd vdd pmos_lvt l=20n nfin=4 ; hold = 1 cuts both tails, about 10 mV drop when on
-Nt1 s1 iss vt vdd pmos_lvt l=320n nfin=8 ; iss/8 per side, a quarter of iss in all, 2.2 mV sigma
-Nt2 s2 iss vt vdd pmos_lvt l=320n nfin=8 ; as Nt1
+Niss iss iss vdd vdd pmos_lvt l=960n nfin=192 ; takes iss from the handover, reference of the 1:12 tails, long for their matching
+Nhold vt hold vdd vdd pmos_lvt l=20n nfin=4 ; hold = 1 cuts both tails and the replica, about 10 mV drop when on
+Nt1 s1 iss vt vdd pmos_lvt l=960n nfin=16 ; iss/12 per side, a sixth of iss in all, from the gain balance, 0.9 mV sigma
+Nt2 s2 iss vt vdd pmos_lvt l=960n nfin=16 ; as Nt1
+Nrs x iss vt vdd pmos_lvt l=960n nfin=4 ; iss/48 into the replica, equal to what Nir1 and Nir2 sink
+Noff d2 iss vt vdd pmos_lvt l=960n nfin=2 ; iss/96 into the load of Np2, cancels the zero that the switches' tracking lag leaves
 
 * input pair
-Np1 d1 hp s1 vdd pmos_slvt l=20n nfin=16 ; low threshold for a 0.15 to 0.28 V input common mode, 16 fins for 6 mV sigma
-Np2 d2 hn s2 vdd pmos_slvt l=20n nfin=16 ; as Np1
+Np1 d1 gp s1 vdd pmos_rvt l=20n nfin=16 ; rvt lifts s1 and s2 so that the degeneration has room for its overdrive, 6 mV sigma
+Np2 d2 gn s2 vdd pmos_rvt l=20n nfin=16 ; as Np1
 
-* The degeneration is a triode device whose gate sits a threshold of Nb and iss/45 times
-* (Rcm/2 + Rdeg) below the common mode of s1 and s2. Its conductance and so the pump's gm
-* scale with iss, where a fixed resistor would hold gm near 1/R.
-Ndeg s1 gd s2 vdd pmos_lvt l=60n nfin=2 ; triode, sets gm to about iss/3.3 per volt
-Rcm1 s1 x {300k*rscale}
-Rcm2 s2 x {300k*rscale}
-Nb y y x vdd pmos_lvt l=20n nfin=16 ; replica of the threshold of Ndeg, its width sets how closely gm follows iss
-Rdeg y gd {50k*rscale}
-Cgd gd vss {20f*cscale}
-Nir1 gd d1 vss vss nmos_slvt l=1200n nfin=1 ; sinks the replica current, about iss/45
-Nir2 gd d2 vss vss nmos_slvt l=1200n nfin=1 ; as Nir1, the two halves cancel the signal
+* degeneration
+* Ndeg is a triode device whose gate sits one replica gate voltage (Nb at iss/48) and iss/48
+* times Rdeg below the common mode of s1 and s2, so its overdrive, and with it the pump's gm,
+* grows with iss. Nrs sources the replica current, so Rcm1 and Rcm2 only sense.
+Ndeg s1 gd s2 vdd pmos_slvt l=3000n nfin=1 ; triode, its length sets k near 0.24 per volt at 15 uA
+Rcm1 s1 x {3meg*rscale} ; common-mode sense, under a tenth of Ndeg's conductance at 15 uA
+Rcm2 s2 x {3meg*rscale} ; as Rcm1
+Nb y y x vdd pmos_slvt l=3000n nfin=8 ; replica of Ndeg's threshold, same length and flavour
+Rdeg y gd {50k*rscale} ; adds 16 mV at 15 uA to the overdrive, growing with iss
+Cgd gd vss {20f*cscale} ; holds Ndeg's gate over the cycle
+Nir1 gd d1 ir1 vss nmos_slvt l=120n nfin=4 ; sinks iss/96, an eighth of its load's current
+Nir2 gd d2 ir2 vss nmos_slvt l=120n nfin=4 ; as Nir1, the two halves cancel the signal
 
 * loads and output mirrors
-Nl1 d1 d1 vss vss nmos_slvt l=480n nfin=8 ; load of Np1, 1.8 mV sigma because its whole current reaches the output
-Nl2 d2 d2 vss vss nmos_slvt l=480n nfin=8 ; load of Np2
-Nm1 pd d1 vss vss nmos_slvt l=480n nfin=8 ; copies Np1 current to the PMOS mirror, sized as Nl1
-Npd pd pd vdd vdd pmos_lvt l=320n nfin=8 ; diode of the sourcing mirror, 2.2 mV sigma
-Npo so pd vdd vdd pmos_lvt l=320n nfin=8 ; sources Np1 current into vctrl
-Nno si d2 vss vss nmos_slvt l=480n nfin=8 ; sinks Np2 current from vctrl
+* The mirrors run in weak inversion, where a threshold offset moves the current most, so each
+* has a source resistor of about 50 mV at 15 uA. More would take the pair's drain headroom at
+* 30 uA.
+Nl1 d1 d1 l1 vss nmos_slvt l=120n nfin=32 ; load of Np1, area of 8 fins at 480 nm with lower gate drive for the pair's headroom
+Nl2 d2 d2 l2 vss nmos_slvt l=120n nfin=32 ; load of Np2
+Nm1 pd d1 m1 vss nmos_slvt l=120n nfin=32 ; copies Np1 current to the PMOS mirror, sized as Nl1
+Npd pd pd pdr vdd pmos_lvt l=320n nfin=8 ; diode of the sourcing mirror, 2.2 mV sigma
+Npo so pd por vdd pmos_lvt l=320n nfin=8 ; sources Np1 current into vctrl
+Nno si d2 no vss nmos_slvt l=120n nfin=32 ; sinks Np2 current from vctrl
+Rl1 l1 vss {40k*rscale} ; 50 mV at 15 uA, cuts the mirror's threshold sensitivity by about 2.5
+Rl2 l2 vss {40k*rscale} ; as Rl1
+Rm1 m1 vss {40k*rscale} ; as Rl1
+Rno no vss {40k*rscale} ; as Rl1
+Rpd vdd pdr {40k*rscale} ; as Rl1, more costs compliance at vctrl 0.5 V
+Rpo vdd por {40k*rscale} ; as Rpd
+Rir1 ir1 vss {320k*rscale} ; eight times Rl1 for the 1:8 copy
+Rir2 ir2 vss {320k*rscale} ; as Rir1
 
 * pulse gating
 Npi_n pulse_b pulse vss vss nmos_lvt l=20n nfin=1 ; pulse inverter
@@ -57,6 +84,8 @@ Nos_n si pulse vctrl vss nmos_lvt l=20n nfin=1 ; passes the sunk current during 
 * local wires
 Cw_hp hp vss {cwire}
 Cw_hn hn vss {cwire}
+Cw_gp gp vss {cwire}
+Cw_gn gn vss {cwire}
 Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_vt vt vss {cwire}
@@ -71,4 +100,12 @@ Cw_pd pd vss {cwire}
 Cw_so so vss {cwire}
 Cw_si si vss {cwire}
 Cw_pulse_b pulse_b vss {cwire}
+Cw_l1 l1 vss {cwire}
+Cw_l2 l2 vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_no no vss {cwire}
+Cw_pdr pdr vss {cwire}
+Cw_por por vss {cwire}
+Cw_ir1 ir1 vss {cwire}
+Cw_ir2 ir2 vss {cwire}
 .ends

@@ -19,6 +19,9 @@ Nwide a b vss vss nmos_lvt l=20n nfin=16 ; wide
 Nlong c d vss vss nmos_slvt l=80n nfin=1 ; long
 Chp hp vss {5f*cscale}
 .ends
+.subckt ring vdd vreg vss p1 n1
+Nring p1 n1 vss vss nmos_lvt l=20n nfin=4 ; not in the sampling path
+.ends
 """
 
 
@@ -54,7 +57,7 @@ def shifts(text):
 def test_mismatch_marks_the_right_devices():
     text = sampler_offset.with_mismatch(CELLS, 1, 0.025)
     found = shifts(text)
-    assert set(found) == {"Ns_n", "Nwide", "Nlong"}
+    assert set(found) == {"Nin_n", "Ns_n", "Nwide", "Nlong"}
     assert "; wide" in text and "{5f*cscale}" in text
     assert shifts(sampler_offset.with_mismatch(CELLS, 1, 0.025)) == found
     assert shifts(sampler_offset.with_mismatch(CELLS, 2, 0.025)) != found
@@ -81,3 +84,66 @@ def test_charge_figures_without_zero_fails():
     errors = np.arange(-70, 71, 5.0) * 1e-12
     with pytest.raises(SystemExit):
         sampler.figures(errors, np.full(errors.size, 0.1e-15))
+
+
+def test_next_error_from_one_point_and_a_slope():
+    zero, slope = sampler_offset.next_error([(4.0, 0.1)], 0.02)
+    assert zero == pytest.approx(-1.0)
+    assert slope == pytest.approx(0.02)
+
+
+def test_next_error_takes_the_slope_of_the_last_two_points_in_either_order():
+    line = [(error, 0.05 * (error + 7.0)) for error in (0.0, -5.0)]
+    for points in (line, line[::-1]):
+        zero, slope = sampler_offset.next_error(points, 0.01)
+        assert zero == pytest.approx(-7.0)
+        assert slope == pytest.approx(0.05)
+
+
+def test_next_error_keeps_the_slope_when_the_points_fall_and_limits_the_step():
+    zero, slope = sampler_offset.next_error([(0.0, 0.2), (-5.0, 0.3)], 0.02)
+    assert slope == pytest.approx(0.02)
+    assert zero == pytest.approx(-20.0)
+    zero, slope = sampler_offset.next_error([(0.0, 0.2), (-5.0, 0.5)], 0.02)
+    assert zero == pytest.approx(-25.0)
+
+
+def test_next_error_interpolates_a_bracket_in_either_order():
+    points = [(-10.0, -0.1), (30.0, 0.9), (10.0, 0.3)]
+    for order in (points, points[::-1]):
+        zero, slope = sampler_offset.next_error(order, 0.5)
+        assert zero == pytest.approx(-5.0)
+        assert slope == pytest.approx(0.02)
+
+
+def test_next_error_refuses_a_garbled_slope():
+    with pytest.raises(ValueError):
+        sampler_offset.next_error([(0.0, 0.1)], -0.02)
+    with pytest.raises(ValueError):
+        sampler_offset.next_error([(0.0, 0.1)], float("nan"))
+
+
+def test_instances_follow_the_ports():
+    text = sampler_offset.instances(CELLS, ["refbuf", "sampler"])
+    assert text.splitlines() == ["Xrefbuf vdd vss en ref ref_clk ref_s ref_sb ref_d pulse refbuf",
+                                 "Xsampler vdd vss in_p in_n ref_s ref_sb pulse iss hold vctrl sampler"]
+
+
+def test_instances_refuse_an_unknown_port_or_block():
+    with pytest.raises(sampler_offset.spice.SimulationError):
+        sampler_offset.instances(CELLS, ["ring"])
+    with pytest.raises(sampler_offset.spice.SimulationError):
+        sampler_offset.instances(CELLS, ["pump"])
+
+
+def test_cycle_charges_known_ramp():
+    # ref_s falls at 1 ns and 5 ns, the ring crosses 3 ps later each time, 0.2 fC a cycle
+    time = np.linspace(0, 7.2e-9, 7201)
+    phase = time % 4e-9
+    ref_s = 0.7 * np.clip((abs(phase - 2e-9) - 1e-9) / 10e-12 + 0.5, 0, 1)
+    diff = np.sin(2 * np.pi * 4e9 * (time - 1.003e-9))
+    charge = 0.2e-15 * np.floor((time + 2.5e-9) / 4e-9)
+    raw = {"time": time, "v(ref_s)": ref_s, "diff": diff, "i(charge)": charge}
+    errors, charges = sampler_offset.cycle_charges(raw, 0.7)
+    assert errors == pytest.approx([3.0, 3.0], abs=0.05)
+    assert charges == pytest.approx([0.2, 0.2])

@@ -18,19 +18,35 @@ edge g drives three paths:
   rises again at the fall of ref, so the sampler tracks for the low half of
   the reference and holds for the high half.
 * ref_sb, g through an always-on pass gate whose delay matches that inverter.
-  It drives the main PMOS switches and the dummy NMOS switches.
-* ref_d, two inverters with ``Cdelay`` on the node between them. This
+  It drives the main PMOS switches, the dummy NMOS switches and the second
+  hold switches.
+* ref_d, two 4-fin inverters with ``Cdelay`` on the node between them. This
   capacitor is the only trim of the delay from the fall of ref_s to the rise
-  of ref_d (about 7 ps per fF).
+  of ref_d (about 2.7 ps per fF). The inverters have 4 fins rather than 1 to
+  halve the mismatch of that delay, because the PFD pump's charge in lock
+  moves with sub-picosecond skew between ref_d and div.
 
-pulse is the NOR of two delayed copies of g. ``Rstart`` into the gate
-capacitance of ``Nac_n`` and ``Nac_p`` sets its start, about 500 ps after ref
-rises, and ``Rlong`` into the equal capacitance of ``Ncap_n`` and ``Ncap_p``
-sets its end. The start is this late because the pump's mirrors are long
-devices for matching and need about 400 ps to settle on the held voltage.
-Tp is the difference of the two delays, so it scales with rscale but not with
-cscale. With en low, ref_s is high, ref_sb, ref_d
-and pulse are low, and the sampler tracks with its pump idle.
+pulse is the NOR of two delayed copies of the complement of ref_s. Each delay is a
+long transmission gate (``Nrs_p``/``Nrs_n`` for the start, ``Nrl_p``/``Nrl_n``
+for the end) charging the gates of an inverter of 8-fin, 100 nm devices. The
+start is about 500 ps after ref rises at tt, because the pump's mirrors are
+long devices for matching and need that long to settle on the held voltage.
+Tp is the difference of the two delays.
+
+The delay resistors are transistors on purpose. Their rvt PMOS carries the
+rising edge that sets Tp, so its conductance falls at ss_hot and rises at
+ff_cold like that of the sampler's degeneration (``Ndeg``, a slvt PMOS). Tp
+then moves against the pump's gm, which holds the DC part of gm x Tp over
+corners (see Holding the gain below). rvt was chosen over slvt because it
+spreads more (Tp 1.35 times tt at ss_hot against 1.31). The capacitor
+inverters drive dummy nodes (ac, bc). As MOS capacitors with drain, source
+and bulk tied to a rail they left the operating point singular at -40 C.
+The inverters draw a short crowbar current on the slow edges, which
+with the larger ref_d stage more than doubled the refbuf's power with en
+high (7.6 uW at tt against 3.5 uW before).
+
+With en low, ref_s is high, ref_sb, ref_d and pulse are low, and the sampler
+tracks with its pump idle.
 
 .. list-table:: refbuf ports
    :header-rows: 1
@@ -52,7 +68,7 @@ and pulse are low, and the sampler tracks with its pump idle.
      - squared ref for the logic, 2 fF in the testbench
    * - ref_s
      - output
-     - sampling clock, falls after ref rises, drives the sampler's switches
+     - sampling clock, falls after ref rises, drives the sampler's switches and the pulse delays
    * - ref_sb
      - output
      - complement of ref_s
@@ -63,41 +79,60 @@ and pulse are low, and the sampler tracks with its pump idle.
      - output
      - pump enable of width Tp
 
-The refbuf has 36 transistors.
+The refbuf has 40 transistors and one capacitor (``Cdelay``).
 
 Sampler
 -------
 
-Sampling switches
-~~~~~~~~~~~~~~~~~
+Sampling switches and second hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each side has a transmission gate (slvt, 8 fins per device) onto a 5 fF hold
-capacitor. The kT/C noise is 0.87 mV rms on each hold node (about 5.5 fF with
-the pair's gate) and 1.2 mV rms differential, which is 0.1 ps rms as phase at
-12 mV/ps. A dummy transmission gate on each ring node, driven with the
-opposite phase, connects a matching capacitor while the main switch holds,
+capacitor. The kT/C noise is under 0.9 mV rms on each hold node and 1.2 mV
+rms differential, which is under 0.1 ps rms as phase at 16 mV/ps. A dummy
+transmission gate on each ring node, driven with the opposite phase,
+connects a matching capacitor (``Cdp``, ``Cdn``) while the main switch holds,
 so the ring sees the same load in both halves of the reference cycle.
+
+A 2-fin NMOS (``Ngp_s``, ``Ngn_s``, gate ref_sb) connects each hold node to
+its pair gate only while the switches hold. The pump then sees one held value
+after another and never the ring's full swing during tracking. Without this
+second hold the slow mirrors started each pulse from the ring's swing, and
+the charge curve was bent and asymmetric at low iss. The pair's gate takes
+about a tenth of the held charge, so the held value reaches the pump with a
+small memory of the previous sample, which is negligible in lock.
+
+``Rdp``, ``Rdn``, ``Rgp`` and ``Rgn`` (20 MOhm) give the dummy nodes and the
+pair gates a DC path while both of their switches are off at time zero.
+Their time constant (about 100 ns) leaves the cycle alone.
 
 Pump
 ~~~~
 
-A PMOS pair (slvt, because the held common mode is only 0.15 to 0.28 V) with a
-split tail takes iss/8 per side from the iss mirror, so its tail current is a
-quarter of iss. A triode PMOS (``Ndeg``) between the two sources degenerates
-it. Its gate is held a diode drop (``Nb``) and a resistive drop below the
-common mode of the two sources, where the drop comes from a current of about
-iss/45 that ``Nir1`` and ``Nir2`` copy from the pair's loads. The overdrive of
-``Ndeg``, and therefore its conductance and the pump's gm, follows iss. A
-fixed resistor in its place would have held gm near 1/R. ``Cgd`` holds the
-gate steady through the cycle, because the sources swing at 4 GHz while the
-switches track. The size of ``Nb`` sets how closely gm follows iss: a wider
-``Nb`` lowers the gain ratio at half iss.
+An rvt PMOS pair with split tails takes iss/12 per side from the iss mirror,
+so its tail current is a sixth of iss. rvt lifts the sources s1 and s2, which
+gives the degeneration room for its overdrive and keeps the pair over 100 mV
+from its drains at ss_hot. A long triode slvt PMOS (``Ndeg``) between the two
+sources degenerates it. Its gate (gd) sits one gate voltage of the replica
+``Nb`` (same flavour and length) and a drop of iss/48 times ``Rdeg`` below
+the common mode of s1 and s2, which ``Rcm1`` and ``Rcm2`` sense. ``Nrs``
+sources the replica current iss/48 from the iss mirror, and ``Nir1`` and
+``Nir2`` sink it as an eighth of each load's current, so the sense resistors
+carry no DC. The threshold of ``Ndeg`` is cancelled by that of ``Nb``, so its
+overdrive and the pump's gm grow with iss and do not collapse when hot.
+``Cgd`` holds the gate over the cycle.
 
-NMOS diode loads copy the two drain currents to the output. The current of
-the side whose gate is lower (in_p below in_n when sampled, so the ring is
-late) is sourced into vctrl and the other side's is sunk, so a late ring
-raises vctrl. Two switches pass the output only during pulse. hold = 1 turns
-off ``Nhold``, which cuts both tails, so nothing is pumped.
+NMOS loads copy the two drain currents to the output. The current of the
+side whose gate is lower (in_p below in_n when sampled, so the ring is late)
+is sourced into vctrl and the other side's is sunk, so a late ring raises
+vctrl. Every mirror device runs in weak inversion at these currents, where a
+threshold offset moves the current most, so each has a source resistor of
+about 50 mV at 15 uA. ``Noff`` adds iss/96 to the load of Np2. This sinks a
+current that cancels the zero left by the tracking lag of the switches
+(about 5 ps). Because it scales with iss, the zero stays within 3.5 ps over
+7.5 to 30 uA, except 5.2 ps at ss_hot and 30 uA. Two switches pass the
+output only during pulse. hold = 1 turns off ``Nhold``, which cuts the
+tails, the replica and ``Noff``, so nothing is pumped.
 
 .. list-table:: sampler ports
    :header-rows: 1
@@ -110,16 +145,16 @@ off ``Nhold``, which cuts both tails, so nothing is pumped.
      -
    * - in_p, in_n
      - input
-     - ring nodes p3 and n3, 6.4 fF each at 4 GHz and 0.225 V, in both phases
+     - ring nodes p3 and n3, 6.2 fF each at 4 GHz, 0.225 V and tt, in both phases
    * - ref_s, ref_sb
      - input
-     - from refbuf, 16 fins of gate each
+     - from refbuf, 32 fins of gate on ref_s and 36 on ref_sb
    * - pulse
      - input
      - from refbuf, one inverter and one output switch
    * - iss
      - input
-     - current sunk by the handover through a diode-connected PMOS (about vdd - 0.3 V at 44 uA)
+     - current sunk by the handover through a diode-connected PMOS, 7 to 45 uA in lock
    * - hold
      - input
      - 0/vdd, 1 stops the pump
@@ -127,7 +162,27 @@ off ``Nhold``, which cuts both tails, so nothing is pumped.
      - output
      - pump current, on only during pulse
 
-The sampler has 28 transistors.
+The sampler has 32 transistors.
+
+Holding the gain
+~~~~~~~~~~~~~~~~
+
+Per unit of steered current the sampling path must give the same loop gain
+as the PFD path, whose pump carries ipfd x N/16. The sampling path gives
+gm x S x Tp per cycle, where S is the ring's differential slope at its
+crossing (16.4, 15.7 and 17.0 mV/ps at tt, ss_hot and ff_cold, from the
+oscillator bench) and Tp the pulse width. With gm = k x iss the balance at
+N = 16 is k x S x Tp = 1, so k must be near 0.25 per volt. The tail (a sixth
+of iss) is sized from that gm and the degeneration's linear range.
+
+The degeneration's conductance follows the mobility of slvt PMOS. In a DC
+sweep k at 15 uA is 0.69 of tt at ss_hot and 1.35 times tt at ff_cold. The
+pulse delays are rvt PMOS transmission gates, so Tp spreads the other way
+(1.35 times tt at ss_hot, 0.75 at ff_cold) and the DC part of gm x Tp holds
+within about 8 %. No resistor or capacitor spread enters Tp. The charge that
+the pump returns at each pulse start adds more gain when cold than when hot,
+so the measured gain per cycle at 15 uA is 0.74 of tt at ss_hot and 1.19
+times tt at ff_cold (see Limitations). k also falls as iss rises.
 
 Key sizes
 ~~~~~~~~~
@@ -142,35 +197,50 @@ Key sizes
      - 5 fF x cscale
      - kT/C under 1 mV rms on each hold node
    * - Cdp, Cdn
-     - 5.25 fF x cscale
-     - equal load in track and hold, matching the hold capacitor and the pair's gate
-   * - Nt1, Nt2
-     - 1/8 of Niss each
-     - tail current of a quarter of iss
-   * - Ndeg
-     - lvt, l = 60 nm, 2 fins
-     - sets the gain (gm x S x Tp about iss)
-   * - Nl1, Nl2, Nm1, Nno
-     - slvt, l = 480 nm, 8 fins
-     - threshold sigma of 1.8 mV, because the mirrors carry iss/8 against a signal of about iss/270 per ps
-   * - Nt1, Nt2, Npd, Npo
-     - lvt, l = 320 nm, 8 fins
-     - threshold sigma of 2.2 mV
+     - 5.03 fF x cscale
+     - the load on in_p at 4 GHz equal while tracking and holding
+   * - Ngp_s, Ngn_s
+     - slvt, 2 fins
+     - passes the held value within the hold half, small charge injection
+   * - Niss, Nt1, Nt2
+     - lvt, l = 960 nm, 192 and 16 fins
+     - tails of iss/12 each (a sixth of iss in all), 0.9 mV sigma
    * - Np1, Np2
-     - slvt, 16 fins
-     - threshold sigma of 6.2 mV
+     - rvt, 16 fins
+     - 6.2 mV sigma, sources high enough for the degeneration's overdrive
+   * - Ndeg
+     - slvt, l = 3 um, 1 fin
+     - sets k near 0.24 per volt at 15 uA
    * - Nb
-     - lvt, 16 fins
-     - sets the gain ratio at half iss to 0.49
-   * - Rcm1, Rcm2, Rdeg
-     - 300k, 300k, 50k x rscale
-     - common-mode sense and overdrive of Ndeg
-   * - Rstart, Rlong
-     - 220k, 407k x rscale
-     - pulse from about 500 to 750 ps after ref rises
-   * - Cdelay
-     - 2 fF x cscale
-     - ref_d about 40 ps after the fall of ref_s
+     - slvt, l = 3 um, 8 fins
+     - cancels the threshold of Ndeg, same flavour and length
+   * - Nrs, Nir1, Nir2
+     - iss/48 and iss/96 each
+     - replica current through Nb and Rdeg, sourced and sunk equally
+   * - Rdeg
+     - 50k x rscale
+     - adds a drop proportional to iss to the overdrive of Ndeg
+   * - Rcm1, Rcm2
+     - 3M x rscale
+     - common-mode sense, under a tenth of Ndeg's conductance
+   * - Nl1, Nl2, Nm1, Nno
+     - slvt, l = 120 nm, 32 fins, 40k x rscale at the source
+     - 1.8 mV sigma, low gate drive for the pair's drain headroom
+   * - Npd, Npo
+     - lvt, l = 320 nm, 8 fins, 40k x rscale at the source
+     - 2.2 mV sigma, the resistor costs compliance at vctrl 0.5 V
+   * - Noff
+     - lvt, l = 960 nm, 2 fins
+     - iss/96, cancels the switches' tracking lag
+   * - Nd1, Nd2 (refbuf)
+     - lvt, 4 fins
+     - 12.5 mV sigma on the ref_d delay
+   * - Cdelay (refbuf)
+     - 14 fF x cscale
+     - ref_d 49 ps after the fall of ref_s at tt, as trimmed in the first loop run
+   * - Nrs_p, Nrl_p (refbuf)
+     - rvt, l = 670 nm and 980 nm
+     - pulse about 500 ps after ref rises and Tp about 250 ps at tt
 
 Testbenches
 -----------
@@ -180,39 +250,74 @@ through 200 Ohm, loads ref_s, ref_sb and pulse with the sampler and ref_clk
 and ref_d with 2 fF each, and prints the delay of each output from the rise of
 ref at the refbuf pin, the pulse width and the power with en high and low.
 
-``benches/sampler.py`` stands in for the ring with a 0 to 0.45 V differential
-sine pair at 4 GHz through 200 Ohm, whose phase slips by 5 ps per reference
-cycle, and feeds the refbuf as above. vctrl is held at 0.35 V and iss is sunk
-by a bench current source. The phase error of a cycle is the time from the
-fall of ref_s through vdd/2 to the nearest rising crossing of in_p through
-in_n at the sampler's pins, and the charge is the integral of the vctrl
-current over that reference cycle. It prints the gain at zero error (a fit
-over ±12 ps), the ratios of the gain at 50 % and 25 % of iss to the gain at
-100 %, the half-width of the span within 10 % of a straight line through the
-zero crossing (linear range), the phase error at zero charge (mean offset),
-the charge at ±60 ps, the change of gain and offset over vctrl 0.2 to 0.5 V,
-and the load on in_p at 4 GHz with the switches tracking and holding (an AC
-run at 0.225 V). It writes the curves to ``charge_curve.csv`` in its run
-folder. Note that the bench's sine has a slope of 11.3 mV/ps at its crossing.
+``benches/sampler.py`` stands in for the ring with a pair of sine waves
+flattened by tanh, 0 to 0.45 V at 4 GHz through 200 Ohm, whose differential
+slope at the crossing is 16 mV/ps like the ring's (a plain sine of that swing
+gives 11.3 mV/ps). Its phase slips by 5 ps per reference cycle, and it feeds
+the refbuf as above. vctrl is held at 0.35 V and iss is sunk by a bench
+current source. The phase error of a cycle is the time from the fall of ref_s
+through vdd/2 to the nearest rising crossing of in_p through in_n at the
+sampler's pins, and the charge is the integral of the vctrl current over that
+reference cycle. The bench runs iss at 45, 30, 15 and 7.5 uA and prints:
 
-``benches/sampler_offset.py`` writes a threshold shift as ``delvtrand`` on
-every sampler transistor and on the refbuf transistors that drive ref_s and
-ref_sb, drawn with sigma_vt_fin / sqrt(nfin x l / 20 nm) for seeds 1 to 20. The
-compiled BSIM-CMG model accepts ``delvtrand`` (a DC check showed a shift of
-+50 mV moving the nmos_lvt curve by exactly 50 mV of gate voltage). For each
-seed it finds the zero of the charge curve from a 9-cycle sweep across the
-nominal zero and prints three sigma of the difference to the nominal as
-``offset_ps``. Its statistic and netlist editing have tests in
-``tests/test_sampler_offset.py``.
+* the gain at zero error, a fit over ±12 ps (fC/ps), at each iss
+* the ratios of the gain at 15 uA (half) and 7.5 uA (a quarter) to the gain
+  at 30 uA, and at 45 uA to 30 uA
+* the linear range, the half-width of the span within 10 % of a straight line
+  through the zero crossing, at 30 and 15 uA
+* the zero, the phase error at zero charge, at 30, 15 and 7.5 uA
+* the change of gain and zero over vctrl 0.2 to 0.5 V at 15 uA
+* the stand-in's slope and the pulse width measured in the same run, and
+  from them k = gain / (iss x S x Tp) at 15 uA and S x Tp
+* the load on in_p at 4 GHz with the switches tracking and holding (an AC
+  run at 0.225 V)
+
+It writes the curves to ``charge_curve.csv`` in its run folder. Run it with
+``python3 benches/sampler.py --corner CORNER``. It takes 8 runs and took
+about 10 minutes of wall time on a loaded machine. Its CPU time was not
+recorded.
+
+``benches/sampler_offset.py`` is the ``sampler`` bench of signoff. Its deck
+holds the refbuf, sampler, PFD, PFD pump and handover, with the same ring
+stand-in, itotal at 15 uA, N = 16, vctrl and c1 held at 0.35 V and div
+driven from the stand-in's crossing, retimed by the measured delay from the
+fall of ref_s to the rise of ref_d, so the PFD sees the sampler's error. The
+PFD's reset is held for the first 0.2 ns, because its latches leave the
+operating point undefined otherwise. Each run is one reference cycle at a
+constant phase error from the operating point, and the zero of the charge
+into vctrl is found by the secant method. Sweeping the error instead would
+carry the handover's 40 ns memory of earlier errors into the zero. The bench
+first finds the nominal zero at that corner, then repeats for seeds 1 to 20,
+each with a threshold shift ``delvtrand`` on every transistor of the five
+blocks, drawn with sigma_vt_fin / sqrt(nfin x l / 20 nm), starting at the
+nominal zero. It prints three sigma of the seeds' zero shifts as
+``offset_ps``, their mean as ``offset_mean_ps``, the nominal zero, the local
+slope, the ngspice CPU time and the wall time. Two seeds run at a time.
+A seed whose zero is not found within 12 runs stops the bench, which prints
+the points it tried. ``--mismatch sampler refbuf`` limits the threshold
+shifts to those blocks. A
+run that stops with timestep too small, in its operating point or later, is
+run once more at a 1.5 ps step, which at ff_cold happens on most runs and
+doubles its CPU time. Its
+statistic, mismatch netlist, zero search and cycle measure have tests in
+``tests/test_sampler_offset.py``. Run it with ``signoff sim
+signoff/hyarin.toml sampler --corner CORNER`` and the project's virtual
+environment first on PATH.
 
 Results
 -------
 
-The tables give schematic figures made with ``python3 benches/refbuf.py
---corner CORNER``, ``python3 benches/sampler.py --corner CORNER`` and, at tt
-only, ``python3 benches/sampler_offset.py``. Delays are from the
-rise of ref through vdd/2 at the refbuf pin, with ref_clk and ref_d loaded by
-2 fF and the other outputs by the sampler.
+The tables give schematic figures. The refbuf figures come from ``python3
+benches/refbuf.py --corner CORNER`` and the sampler figures from ``python3
+benches/sampler.py --corner CORNER``, both on the netlists as committed here
+(run folders ``build/sampling/refbuf_CORNER`` and
+``build/sampling/sampler_CORNER``). Delays are from the rise of ref through
+vdd/2 at the refbuf pin, with ref_clk and ref_d loaded by 2 fF and the other
+outputs by the sampler. The sampler runs, and the offset runs with all five
+blocks mismatched at ff_cold, were made before the ref_d stage
+was widened to 4 fins. That change moved ref_s 0.7 ps later against ref and
+left pulse and the skew of ref_sb to ref_s unchanged, so those figures
+stand.
 
 .. list-table:: refbuf, schematic
    :header-rows: 1
@@ -226,125 +331,253 @@ rise of ref through vdd/2 at the refbuf pin, with ref_clk and ref_d loaded by
      - 21.3
      - 12.1
    * - ref_s fall (ps)
-     - 36.4
-     - 48.5
-     - 28.1
+     - 37.0
+     - 49.3
+     - 28.6
    * - ref_s rise after the fall of ref (ps)
-     - 47.5
-     - 48.5R
-     - 28.1R
+     - 48.5
+     - 63.7
+     - 37.9
    * - ref_sb rise (ps)
-     - 35.3
-     - 48.5B
-     - 28.1B
+     - 35.8
+     - 48.0
+     - 27.4
    * - ref_d rise (ps)
-     - 78.9
-     - 114.5
-     - 54.8
+     - 86.2
+     - 127.5
+     - 58.3
    * - ref_d after the fall of ref_s (ps)
-     - 42.5
-     - 114.5S
-     - 54.8S
+     - 49.2
+     - 78.2
+     - 29.7
    * - pulse rise (ps)
-     - 503
-     - 519
-     - 508
+     - 500
+     - 671
+     - 372
    * - Tp (ps)
-     - 245.5
-     - 236
-     - 251
+     - 256.5
+     - 347.0
+     - 191.1
    * - power with en high (uW)
-     - 3.50
-     - 519W
-     - 508W
+     - 7.55
+     - 8.36
+     - 8.11
    * - power with en low (uW)
-     - 0.35
-     - 48.5P
-     - 28.1P
+     - 0.350
+     - 0.407
+     - 0.394
 
-.. list-table:: sampler, schematic, 4 GHz, vctrl at 0.35 V
+.. list-table:: sampler, schematic, 4 GHz stand-in at 15.8 mV/ps, vctrl at 0.35 V
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - gain at zero error, iss 44 uA (fC/ps)
-     - 0.0373
-     - 0.0140
-     - failed
-   * - gain ratio, 50 % to 100 % of iss
-     - 0.514
-     - 0.596
-     - failed
-   * - gain ratio, 25 % to 100 % of iss
-     - 0.332
-     - 0.429
-     - failed
-   * - linear range (ps)
-     - 46.7
-     - 8.5
-     - failed
-   * - mean offset, iss 100 % and 50 % (ps)
-     - −5.4, −7.4
-     - −3.5, −14.1
-     - failed
-   * - charge at +60 ps and −60 ps (fC)
-     - 1.71, −1.66
-     - 0.83, −0.79
-     - failed
-   * - gain change over vctrl 0.2 to 0.5 V (%)
-     - 10.0
-     - 12.8
-     - failed
-   * - offset shift over vctrl 0.2 to 0.5 V (ps)
-     - 5.9
-     - 24.9
-     - failedO
+   * - gain at zero error, iss 45 / 30 / 15 / 7.5 uA (fC/ps)
+     - 0.0339 / 0.0268 / 0.0175 / 0.0113
+     - 0.0309 / 0.0236 / 0.0129 / 0.0086
+     - 0.0327 / 0.0309 / 0.0207 / 0.0120
+   * - gain at 15 uA to tt
+     - 1
+     - 0.74
+     - 1.19
+   * - gain at 30 uA to tt
+     - 1
+     - 0.88
+     - 1.15
+   * - gain ratio, 15 to 30 uA (half)
+     - 0.651
+     - 0.547
+     - 0.671
+   * - gain ratio, 7.5 to 30 uA (a quarter)
+     - 0.420
+     - 0.366
+     - 0.388
+   * - gain ratio, 45 to 30 uA
+     - 1.26
+     - 1.31
+     - 1.06
+   * - linear range at 30 uA and 15 uA (ps)
+     - 19.7, 14.0
+     - 15.7, 19.3
+     - 9.2, 12.0
+   * - zero at 30, 15 and 7.5 uA (ps)
+     - +2.6, −1.2, +2.9
+     - +5.2, −3.5, −0.8
+     - +0.4, −1.0, +3.3
+   * - charge at +60 ps and −60 ps, 30 uA (fC)
+     - 0.82, −1.13
+     - 0.52, −0.92
+     - 0.95, −1.18
+   * - gain change over vctrl 0.2 to 0.5 V, 15 uA (%)
+     - 13.0
+     - 20.3
+     - 4.7
+   * - zero shift over vctrl 0.2 to 0.5 V, 15 uA (ps)
+     - 13.1
+     - 35.7
+     - 8.7
+   * - Tp in the same run (ps)
+     - 256.3
+     - 347.1
+     - 191.1
+   * - k at 15 uA (per volt)
+     - 0.287
+     - 0.157
+     - 0.455
+   * - S x Tp of the stand-in (V)
+     - 4.06
+     - 5.46
+     - 3.04
    * - load on in_p, track and hold (fF)
-     - 6.40, 6.26 (with 5.1 fF dummies, since raised to 5.25 fF)
-     - 8.5D
-     - failedD
-   * - offset, three sigma over seeds 1 to 20 (ps)
-     - 7.25 (mean of the seeds +0.26)
-     - not run
-     - not run
+     - 6.19, 6.19
+     - 6.97, 6.98
+     - 5.37, 5.37
 
-The bench's sine has a slope of 11.3 mV/ps, so 0.0373 fC/ps corresponds to
-gm x S x Tp of 0.89 iss at the 12 mV/ps of the plan.
-The sampler's own supply current was not measured by these testbenches.
+With the ring's own slope (16.4, 15.7 and 17.0 mV/ps) the balance k x S x Tp
+at N = 16 and 15 uA is 1.20 at tt, 0.86 at ss_hot and 1.48 at ff_cold. The
+sampler's own supply current was not measured by these testbenches.
 
-The mean offset is the phase error at zero charge, with the ring's crossing
-about 5 ps ahead of the fall of ref_s. Most of it is the tracking lag of the
-switches (Ron x C near 4 ps) and the rest is the pump's own imbalance. The
-loop settles at this point, so you must trim ``Cdelay`` so that the PFD's
-zero falls on the ring's crossing at the sampler, not on the fall of ref_s.
+The charge per cycle is about 2.3 times what the DC transconductance gives at
+tt (k of 0.127 per volt in a DC sweep), 1.8 times at ss_hot and 2.6 times at
+ff_cold. Between pulses so and si run to the rails and the mirrors' source
+nodes discharge, and at the start of each pulse they return a charge that
+grows with the held signal. Between a seventh and a quarter of the charge
+difference between ±12 ps comes in the first 50 ps of the pulse.
+
+The offset testbench was run with ``signoff sim signoff/hyarin.toml sampler
+--corner CORNER`` at the three corners, with mismatch on all five blocks
+(run folders ``build/signoff/hyarin.sim.sampler/spec/sampler/CORNER``, the
+pump, PFD and handover netlists as they stood in the checkout at the time).
+
+None of the three runs gives ``offset_ps``. At every corner one seed has no
+zero of charge anywhere between −120 and +120 ps (seed 5 at tt and ff_cold,
+seed 4 at ss_hot), so the bench stops with the points it tried and the row
+has no value. The seeds that did converge, and the nominal zero of the whole
+path, are:
+
+.. list-table:: offset testbench, all five blocks mismatched, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - nominal zero of the path (ps)
+     - +3.6
+     - −14.2
+     - +14.4
+   * - local slope (fC/ps)
+     - 0.0213
+     - 0.0146
+     - 0.0116
+   * - ref_d after the fall of ref_s in the deck (ps)
+     - 39.0
+     - 62.5
+     - 21.5
+   * - offsets of the converged seeds (ps)
+     - +3.8, +4.2, −13.4, −20.8, −5.8, −3.4, −37.1, −2.5, −15.0, +3.3, −6.2 (seeds 1 to 4 and 6 to 12)
+     - −24.4, +7.4, −20.1, −4.3 (seeds 1, 2, 3, 6)
+     - +5.5, −22.5, −3.1, −31.6, −5.3, −28.0, −1.0, +5.3 (seeds 2, 3, 1, 4, 6, 8, 9, 11)
+   * - seed without a zero
+     - 5, charge −0.33 to −0.96 fC at every error
+     - 4, charge +0.08 to +0.55 fC at every error
+     - 5, charge −0.63 to −1.53 fC at every error
+
+The ff_cold column comes from the run before the ref_d stage was widened.
+The ff_cold run after it found the nominal zero at +14.1 ps and seeds 1, 2
+and 4 at −2.4, +5.2 and −30.8 ps, and then stopped because the operating
+point of seed 3 did not converge at −40 C, even at a 1.5 ps step ("trouble
+with node in_p"). The same seed converges with its shifts on any one block
+alone.
+
+The sampler's own zero at 15 uA is −1.2, −3.5 and −1.0 ps (sampler bench),
+so about +4.8, −10.7 and +15.4 ps of the nominal zero come from the PFD
+side. For tt seed 5, before the ref_d stage was widened, a single cycle at the
+nominal zero with mismatch on the refbuf and the PFD pump alone moved the
+charge by −0.34 fC, while either alone moved it by under 0.1 fC, and the
+refbuf's mismatch moved ref_d by only 0.6 ps. Widening the ref_d stage did
+not change the outcome of that seed. At the operating point the handover
+holds vint at 0.04 V against vref at 0.20 V, so ipfd is near zero. The
+likely cause is that the PFD
+pump's current-source nodes float between the short up and dn pulses and
+share their charge with vctrl when the switches open, by an amount that a
+sub-picosecond skew between up and dn changes by more than the sampling
+pump's whole range.
+
+With the threshold shifts on the sampler and refbuf alone (``python3
+benches/sampler_offset.py --corner tt --mismatch sampler refbuf``, after the
+ref_d stage was widened, run folder ``build/sampling/offset_sampling_tt``)
+all 20 seeds converge:
+
+.. list-table:: offset testbench at tt, sampler and refbuf mismatched, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - offset_ps (three sigma)
+     - 10.6
+   * - offset_mean_ps
+     - +0.25
+   * - nominal zero of the path (ps)
+     - +3.6
+   * - largest seeds (ps)
+     - +11.3 (seed 6), −6.8 (seed 9), the other 18 within ±3.4
+   * - ngspice CPU, wall time (s)
+     - 233, 138
+
+Seed 6 alone gives about half of the three sigma. A cycle at the nominal
+zero with its shifts on the sampler alone moves the zero by about +3 ps and
+on the refbuf alone by about +5 ps, so the timing of ref_s, ref_sb and pulse
+matters as much as the pump. The DC sensitivity of the pump alone at tt is
+7.4 ps at three sigma (see Limitations), and the transient gain is about
+twice the DC gain. The ss_hot and ff_cold runs of this case were not made.
 
 Limitations
 -----------
 
-* The pump fails at ss_hot with the testbench's 0 to 0.45 V ring swing: its
-  gain falls to 0.37 of the tt figure, the linear range to 8.5 ps, the gain
-  ratio at half iss rises to 0.60, and the zero moves by 25 ps over vctrl
-  0.2 to 0.5 V. At 0.665 V and 125 C the overdrive of ``Ndeg`` collapses and
-  the input pair runs short of headroom. The sampler is not ready for the
-  ss_hot corner and needs its degeneration bias reworked.
-* At ff_cold the sampler testbench stops: the transient operating point
-  fails at iss = 22 uA (timestep too small at -40 C), so no ff_cold figure
-  of the sampler exists. The dummy hold nodes (dp, dn) have no DC path while
-  ref_sb is low at time zero, which is the first suspect. The offset
-  testbench was run at tt only.
-* ref_d follows the fall of ref_s by 42.5 ps at tt, 66.1 ps at ss_hot and
-  26.7 ps at ff_cold, so the ``Cdelay`` trim must cover that spread if the
-  divider's retiming does not follow it.
-* The pump holds its gain within 10.0 % over vctrl 0.2 to 0.5 V at tt, which
-  is on the limit. Its zero moves by 5.9 ps over that range, because the
-  drains of the large output mirrors swing to the rails between pulses and
-  share their charge with vctrl when the output switches close.
-* The gain at 25 % of iss is 0.33 of the full gain rather than 0.25, because
-  ``Ndeg`` leaves strong inversion there.
-* The hold capacitors give 0.87 mV rms of kT/C noise on each node and 1.2 mV
-  rms differential.
+* The gain per unit iss falls as iss rises: the gain at 15 uA is 0.65 of
+  the gain at 30 uA rather than 0.5, and 7.5 uA gives 0.42 rather than 0.25.
+  The replica ``Nb`` runs in weak inversion, so its gate voltage and with it
+  the overdrive of ``Ndeg`` grow slowly with iss, and ``Rdeg``'s share of the
+  overdrive (16 mV at 15 uA) is small. It cannot grow, because the gate of
+  ``Ndeg`` is already within about 0.1 V of ground at ss_hot and 30 uA. The
+  balance with the PFD path therefore holds within 25 % only over about 2 to
+  1 of iss, not the 7 to 45 uA of the loop's trim and boost.
+* The balance k x S x Tp at 15 uA spans 0.86 (ss_hot) to 1.48 (ff_cold), so
+  no setting of k puts all three corners inside 0.8 to 1.25. The gain at
+  15 uA at ss_hot is 0.74 of tt, just outside 25 %. The pulse delays move Tp
+  against the DC transconductance as intended, but the pulse-start charge
+  described above makes the gain 1.8 (ss_hot) to 2.6 (ff_cold) times the DC
+  gain.
+* The linear range at ff_cold and 30 uA is 9.2 ps, 0.47 of tt, and at
+  ss_hot and 15 uA it is 19.3 ps, 1.38 of tt. At ff_cold the gain from 30 to
+  45 uA rises only 6 %, so the pump is near its limit there.
+* The zero moves by 13 ps at tt and 36 ps at ss_hot over vctrl 0.2 to 0.5 V,
+  and the gain by 13 % and 20 %, because so and si share charge with vctrl
+  at each pulse start and the sourcing mirror's source resistor costs
+  compliance near 0.5 V. In lock vctrl stays within 0.33 to 0.36 V at 4 GHz.
+* A version that steers both output currents into a node held at vctrl by a
+  follower (iss/3 of tail) removed the pulse-start charge. Its gain at 15 uA
+  was within 2 % of tt at ss_hot (quick 9-cycle sweeps), but k fell to 0.16
+  per volt at tt with a 1.4 um ``Ndeg`` and still fell with iss, so it was
+  not taken. It is the next step, together with more headroom for the
+  replica.
+* ``Cdelay`` keeps the ref_d delay that the first loop run trimmed for a
+  sampler whose zero was about −5 ps. The sampler's own zero is now within
+  ±3.5 ps at 15 uA, so the PFD's alignment must be trimmed again in the loop
+  run.
+* The ring stand-in is a flattened sine. The real ring's waveform is
+  steeper at the crossing and flatter beyond it, so the linear range in the
+  loop can differ from the bench's.
+* The DC mismatch sensitivity of the pump alone (one sigma on each device in
+  turn, 15 uA, tt, 16 mV/ps) sums to 2.45 ps at one sigma (7.4 ps at three
+  sigma), mostly the mirrors at 0.8 to 1.0 ps each and the tails at 0.5 to
+  0.6 ps. The source resistors halved it in an earlier sizing with a shorter
+  ``Ndeg``, whose higher DC gain referred the same currents to less voltage.
+* Not run: the crossings (ss cold, ff hot) and the wire-load run with cwire
+  doubled.
 
 Failures
 --------
@@ -364,18 +597,45 @@ Failures
    * - The pump compressed beyond 0.1 V and its gain ratio at half iss was 0.58 to 0.66.
      - Two subthreshold diodes from s1 and s2 sensed the common mode and dominated the degeneration.
      - The common mode is sensed through Rcm1 and Rcm2 into one diode.
-   * - The gain ratio stayed near 0.57 when ``Nb`` had a higher threshold than ``Ndeg``.
-     - The threshold difference added a fixed overdrive to ``Ndeg``.
-     - A 16-fin lvt ``Nb`` against an lvt ``Ndeg``, ratio 0.49 to 0.51.
    * - gm fell to 6.7 uS at a 0.15 V input common mode.
      - lvt loads held d1 at 0.34 V, which left the input pair in triode.
      - slvt loads, d1 near 0.22 V.
-   * - The transient gain ratio (0.57) was well above the DC one (0.49).
-     - The gate of ``Ndeg`` followed the 4 GHz swing of s1 and s2 while the switches tracked.
-     - ``Cgd`` holds the gate over the cycle.
    * - The first pulse was 45 ps wide.
      - The gate capacitance of the width delay was about a quarter of the estimate.
-     - Larger ``Ncap`` devices and ``Rlong`` set from simulation.
-   * - A mismatch seed put the zero 25 ps off, and a DC sensitivity run gave 34 ps at three sigma.
-     - The mirrors and tails carry iss/8 while one ps of error is only about iss/270, so a few mV of threshold shift in a small mirror is several ps.
-     - Long, wide mirrors and tails, a 16-fin input pair, and pulse moved to 500 ps after ref rises so that the slower mirrors settle first.
+     - Larger capacitor devices and the delay set from simulation.
+   * - At ss_hot the gain fell to 0.37 of tt and the linear range to 8.5 ps.
+     - The degeneration was biased by a 16-fin replica at about iss/107, deep in subthreshold, so its overdrive collapsed when hot, and the slvt pair had 41 mV of drain headroom.
+     - A replica at iss/48 sourced by its own mirror, an rvt pair that lifts the sources, and loads of the same area with lower gate drive.
+   * - The sampler testbench stopped at ff_cold (timestep too small in the operating point).
+     - The dummy hold nodes had no DC path with both dummy switches off at time zero, and the refbuf's MOS capacitors, with drain, source and bulk tied to a rail, made the matrix singular at -40 C.
+     - 20 MOhm paths to the ring nodes, and the capacitors are inverters driving dummy nodes.
+   * - The replica's common-mode node rose 100 mV above s1 at 45 uA.
+     - The replica current came through Rcm1 and Rcm2 and its sink saturated, so the sense resistors carried it.
+     - Nrs sources exactly what Nir1 and Nir2 sink, and the degeneration's gate has 100 mV or more of headroom up to 30 uA.
+   * - Three sigma of the DC offset was 8.7 ps.
+     - Every mirror device runs in weak inversion at about 1 uA, where 1.8 mV of threshold offset is 5 % of current, and the tails were short.
+     - Source resistors of 50 mV on the mirrors and 960 nm tails, 3.9 ps in DC.
+   * - With 80 kOhm source resistors the pump's gain collapsed at 30 uA.
+     - The loads' drains rose to 0.38 V and left the pair without drain headroom.
+     - 40 kOhm and 32-fin, 120 nm loads of the same area with lower gate drive.
+   * - The transient gain was twice the DC gain and the charge curve was bent and asymmetric.
+     - The pair followed the ring's full swing while the switches tracked, and the slow mirrors started each pulse from that swing.
+     - The second hold switches connect the pair's gates only while the switches hold.
+   * - A current added to the sourcing output moved the zero from -6 to -19 ps.
+     - The zero moves against the added charge, so the correction must sink.
+     - Noff feeds the load of Np2, so the sinking output carries it.
+   * - The gain per cycle at ss_hot was 0.72 of tt with resistor delays.
+     - Tp followed rscale (1.2 at ss_hot) while gm followed the mobility of slvt PMOS (0.55 of tt in the transient).
+     - The pulse delays are long rvt transmission gates, so Tp spreads with the transistors (1.35 times tt at ss_hot).
+   * - Steering the output currents into a dump held at vctrl between pulses lowered k to 0.17 per volt and made it fall faster with iss.
+     - The follower's own offset, which grows with the imbalance it absorbs, was shared with vctrl at each pulse start.
+     - The switched outputs were kept, and the vctrl dependence is a limitation.
+   * - The offset testbench's coarse sweep and its single cycles disagreed on the zero by 10 ps.
+     - A slipping sweep carries the handover's 40 ns memory of earlier errors into the zero.
+     - Every run is one cycle at a constant error from the operating point, searched by the secant method.
+   * - The offset testbench's operating point failed with the PFD in it.
+     - The PFD's latches have more than one DC state.
+     - The PFD's reset is held for the first 0.2 ns.
+   * - The offset testbench stopped with timestep too small at a 5 ps step.
+     - The tanh ring stand-in stalls the step control near the sampling instant.
+     - A 3 ps step, and one run again at 1.5 ps if it still stalls.
