@@ -33,14 +33,24 @@ def main():
     log(f"bias: running in {folder}")
     found = spice.run((HERE / "bias.sp").read_text(), folder, "bias")
 
-    # Trim currents
+    # Trim currents, plain and boosted
     figures = {}
-    currents = [found[f"itotal{code}"] for code in range(8)]
-    steps = np.diff(currents) / currents[4] * 100
-    for code, current in enumerate(currents):
+    currents = np.array([found[f"itotal{code}"] for code in range(8)])
+    boosted = np.array([found[f"itotal{code + 8}"] for code in range(8)])
+    nominal = 0.5 * (currents[0] + currents[-1])
+    steps = np.diff(currents) / nominal * 100
+    for code, (current, boost) in enumerate(zip(currents, boosted)):
+        log(f"code {code}: itotal {current * 1e6:6.2f} uA, boosted {boost * 1e6:6.2f} uA, ratio {boost / current:.3f}")
         figures[f"itotal{code}_ua"] = f"{current * 1e6:.3f}"
+    for code, boost in enumerate(boosted):
+        figures[f"itotal{code}_boost_ua"] = f"{boost * 1e6:.3f}"
+    figures["itotal_nominal_ua"] = f"{nominal * 1e6:.3f}"
+    figures["itrim_low_ratio"] = f"{currents[0] / nominal:.3f}"
+    figures["itrim_high_ratio"] = f"{currents[-1] / nominal:.3f}"
     figures["itrim_step_min_pct"] = f"{steps.min():.2f}"
     figures["itrim_step_max_pct"] = f"{steps.max():.2f}"
+    figures["boost_ratio_min"] = f"{(boosted / currents).min():.4f}"
+    figures["boost_ratio_max"] = f"{(boosted / currents).max():.4f}"
     figures["ireg_ua"] = f"{found['ireg'] * 1e6:.3f}"
     figures["icmp_ua"] = f"{found['icmp'] * 1e6:.3f}"
 
@@ -52,8 +62,11 @@ def main():
     shift = max(abs(found["vlo_high"] - found["vlo_low"]), abs(found["vhi_high"] - found["vhi_low"]))
     figures["reference_supply_shift_mv"] = f"{shift * 1e3:.4f}"
     figures["power_mw"] = f"{-found['supply'] * 0.70 * 1e3:.4f}"
+    figures["enable_current_na"] = f"{-found['enable_current'] * 1e9:.3f}"
+    figures["enable_current_off_na"] = f"{-found['enable_current_off'] * 1e9:.3f}"
+    figures["supply_off_ua"] = f"{-found['supply_off'] / 16 * 1e6:.4f}"
 
-    # Output current over the consumer's voltage range
+    # Output current over the consumer's voltage range, at code 7 boosted
     voltage, current = table(folder / "bias_comply.txt")
     inside = (voltage >= COMPLIANCE[0]) & (voltage <= COMPLIANCE[1])
     middle = np.interp(0.5 * sum(COMPLIANCE), voltage, current)

@@ -26,6 +26,10 @@ HOLD_CHECK_FROM = 1e-9
 RAMP_MIDPOINT = 15e-12
 # the source's rising differential crossing sits 15 % into each period
 CROSSING_PHASE = 0.15
+# search for the highest input frequency at which div and div_clk still count right
+LIMIT_RATIOS = [14, 18]
+LIMIT_STEPS = [8e9, 10e9, 12e9, 14e9, 16e9, 18e9, 20e9]
+LIMIT_BISECTIONS = 3
 
 
 def simulate(folder, freq, ratio, vring, lead, div_edges):
@@ -49,6 +53,7 @@ def measure(raw, ratio, vdd):
     edges = crossings(time, raw["v(in_p)"] - raw["v(in_n)"], 0.0)
     fall = crossings(time, raw["v(rst)"], vdd / 2, "fall")
     rises = crossings(time, raw["v(div)"], vdd / 2)
+    clock_rises = crossings(time, raw["v(div_clk)"], vdd / 2)
     if len(fall) == 0:
         return None
     fall = fall[0]
@@ -61,7 +66,15 @@ def measure(raw, ratio, vdd):
     sources = [int(np.nonzero(edges < rise)[0][-1]) for rise in rises]
     counted = sources[0] - (ratio - 1)
     first = int(np.nonzero(edges > fall)[0][0])
+
+    # pair each div edge with the next div_clk edge; a missing or extra one breaks the pairing
+    clock_rises = clock_rises[clock_rises > fall]
+    paired = len(clock_rises) >= len(rises) and all(
+        rise < clock < rise + 0.5 * (rises[1] - rises[0] if len(rises) > 1 else 1e-9)
+        for rise, clock in zip(rises, clock_rises))
     return dict(
+        clock_right=paired and len(clock_rises) == len(rises),
+        clock_delays=[clock - rise for rise, clock in zip(rises, clock_rises)] if paired else [],
         held=bool(np.all(held < vdd / 2)),
         counts=[b - a for a, b in zip(sources, sources[1:])],
         delays=[rise - edges[source] for rise, source in zip(rises, sources)],
@@ -69,6 +82,36 @@ def measure(raw, ratio, vdd):
         right=counted == first,
         first_lead=edges[first] - fall,
         rises=rises)
+
+
+def divides(folder, freq, ratio, vring, vdd):
+    """Whether div counts N and div_clk follows every div edge at this input frequency."""
+    found = measure(simulate(folder, freq, ratio, vring, 0.35 / freq, 3), ratio, vdd)
+    right = (found is not None and len(found["counts"]) >= 2 and found["held"] and found["clock_right"]
+             and all(count == ratio for count in found["counts"]))
+    print(f"limit search, N = {ratio}: {freq / 1e9:.2f} GHz {'divides' if right else 'FAILS'}", flush=True)
+    return right
+
+
+def highest_frequency(folder, ratio, vring, vdd):
+    """Highest input frequency on the step list, refined by bisection, at which the divider is right."""
+    good = None
+    for freq in LIMIT_STEPS:
+        if not divides(folder, freq, ratio, vring, vdd):
+            break
+        good = freq
+    else:
+        return good, False
+    if good is None:
+        return None, True
+    bad = freq
+    for _ in range(LIMIT_BISECTIONS):
+        middle = 0.5 * (good + bad)
+        if divides(folder, middle, ratio, vring, vdd):
+            good = middle
+        else:
+            bad = middle
+    return good, True
 
 
 def reset_entry(folder, vring, vdd):
@@ -125,6 +168,7 @@ def main(vring):
     div_ok = 1
     release_ok = 1
     delays = []
+    clock_delays = []
     power_w = None
     loads = None
     for freq in FREQUENCIES:
@@ -135,12 +179,15 @@ def main(vring):
                 print(f"f = {freq / 1e9:.1f} GHz, N = {ratio}: fewer than three div edges", flush=True)
                 div_ok = 0
                 continue
-            right = found["held"] and all(count == ratio for count in found["counts"])
+            right = found["held"] and found["clock_right"] and all(count == ratio for count in found["counts"])
             div_ok &= right
             release_ok &= found["right"]
             delays += found["delays"]
+            clock_delays += found["clock_delays"]
             print(f"f = {freq / 1e9:.1f} GHz, N = {ratio}: counts {found['counts']}, "
-                  f"delay {np.mean(found['delays']) * 1e12:.1f} ps, held low in reset {found['held']}, "
+                  f"delay {np.mean(found['delays']) * 1e12:.1f} ps, div_clk "
+                  f"{np.mean(found['clock_delays']) * 1e12 if found['clock_delays'] else float('nan'):.1f} ps later, "
+                  f"held low in reset {found['held']}, "
                   f"release {'right' if found['right'] else 'WRONG'}",
                   flush=True)
             if freq == 4.0e9 and ratio == 16:
@@ -187,10 +234,26 @@ def main(vring):
         print(f"set-up search {step + 1}/{BISECTIONS}: rst {middle * 1e12:+.1f} ps ahead, "
               f"crossing {'counted' if taken else 'missed'}", flush=True)
 
+    # find the highest input frequency for the logic's band search
+    limits = {}
+    for ratio in LIMIT_RATIOS:
+        limit, bounded = highest_frequency(folder, ratio, vring, vdd)
+        if limit is None:
+            print(f"N = {ratio}: fails already at {LIMIT_STEPS[0] / 1e9:.1f} GHz", flush=True)
+            div_ok = 0
+        limits[ratio] = (limit, bounded)
+
     figures = {"div_ok": int(div_ok)}
     if delays:
         figures["delay_ps"] = f"{np.mean(delays) * 1e12:.2f}"
         figures["delay_spread_ps"] = f"{(max(delays) - min(delays)) * 1e12:.2f}"
+    if clock_delays:
+        figures["div_clk_delay_ps"] = f"{np.mean(clock_delays) * 1e12:.2f}"
+    for ratio, (limit, bounded) in limits.items():
+        if limit is not None:
+            # a limit past the top of the step list is printed as that step, a lower bound
+            figures[f"fmax_ghz_n{ratio}"] = f"{limit / 1e9:.3f}"
+            figures[f"fmax_bounded_n{ratio}"] = int(bounded)
     figures["release_ok"] = int(release_ok)
     if setup is not None:
         figures["setup_ps"] = f"{setup * 1e12:.1f}"

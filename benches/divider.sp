@@ -29,13 +29,14 @@ Rb4 s4 n4 200
 Vrst srst 0 PWL(0 {vdd} {trel} {vdd} {trel+30p} 0)
 Rrst srst rst 200
 
-Xdut vdd 0 vreg in_p in_n n0 n1 n2 n3 n4 rst div divider
+Xdut vdd 0 vreg in_p in_n n0 n1 n2 n3 n4 rst div div_clk divider
 Cdiv div 0 1f
+Cdiv_clk div_clk 0 {2f + cwire}
 
 .tran 1p {tstop} 0 2p uic
 .control
 set filetype=ascii
 run
-write divider.raw v(in_p) v(in_n) v(div) v(rst) i(vvdd) i(vsp) i(vsn)
+write divider.raw v(in_p) v(in_n) v(div) v(div_clk) v(rst) i(vvdd) i(vsp) i(vsn)
 .endc
 .end

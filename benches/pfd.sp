@@ -31,7 +31,7 @@ Xpfd vddp vss ref_d div up dn rst pfd
 * next stages: the pump at N = 16 and the handover, biased as in the loop
 Xpump vdd vss up dn ipfd lo lo lo lo hi lo lo lo vctrl c1 pump
 Xhand vdd vss up dn itotal iss ipfd pe_large handover
-Itot vdd itotal 44u
+Itot vdd itotal 15u
 Nsamp iss iss vdd vdd pmos_lvt l=40n nfin=16
 
 * filter stand-in: C2 on vctrl, R1 to a stiff C1

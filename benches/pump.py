@@ -2,28 +2,57 @@
 """PFD pump bench."""
 
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hyarin import bench, spice  # noqa: E402
+from hyarin import bench, characterise, spice  # noqa: E402
 
 BENCH = Path(__file__).with_suffix(".sp")
 NOMINAL_VCTRL = 0.35
 TOLERANCE = 0.10
-IPFD = 44e-6
+IPFD = 45e-6
+LOW_CURRENTS = (15e-6, 4e-6)
+# itotal of each code at tt (bias bench), all of it steered into the pump
+CODE_CURRENTS = (7.44e-6, 9.28e-6, 12.03e-6, 13.86e-6, 16.61e-6, 18.44e-6, 21.18e-6, 23.01e-6)
+# In lock up and dn pulse together for the PFD's reset width (pfd bench), with ipfd at the
+# handover's PFD share at zero error of a 15 uA loop current (handover bench).
+LOCK_IPFD = {"tt": 0.002 * 15e-6, "ss_hot": 0.072 * 15e-6, "ff_cold": 0.034 * 15e-6}
+LOCK_WIDTH = {"tt": "47p", "ss_hot": "63p", "ff_cold": "36p"}
+LOCK_VCTRL = (0.25, 0.35, 0.45)
+LOCK_CONTROL = """.control
+tran 1p 25n
+meas tran charge integ i(vctrl) from=20.5n to=24.5n
+meas tran settle integ i(vctrl) from=16.5n to=20.5n
+.endc
+"""
 
 
 def simulate(folder, name, **levels):
     text = BENCH.read_text()
     for key, value in levels.items():
-        text, count = re.subn(rf"\b{key}=\d+", f"{key}={value}", text, count=1)
+        text, count = re.subn(rf"\b{key}=[0-9.]+[a-z]?", f"{key}={value}", text, count=1)
         if count != 1:
             raise spice.SimulationError(f"bench has no parameter {key}")
     spice.run(text, folder, name)
     return bench.read_table(folder / "pump.txt"), bench.read_table(folder / "pump_edge.txt")
+
+
+def lock_charge(folder, name, **levels):
+    """Net charge into vctrl over one reference cycle, and its change from the cycle before."""
+    text = BENCH.read_text()
+    text = re.sub(r"^\.control.*?^\.endc\n", LOCK_CONTROL, text, count=1, flags=re.S | re.M)
+    for key, value in levels.items():
+        text, count = re.subn(rf"\b{key}=[0-9.]+[a-z]?", f"{key}={value}", text, count=1)
+        if count != 1:
+            raise spice.SimulationError(f"bench has no parameter {key}")
+    measures = spice.run(text, folder, name)
+    if "charge" not in measures or "settle" not in measures:
+        raise spice.SimulationError(f"{name}: the lock run printed no charge")
+    return measures["charge"], measures["charge"] - measures["settle"]
 
 
 def compliance(vctrl, current):
@@ -69,29 +98,79 @@ def main():
     figures["compliance_high_v"] = worst_high
     figures["mismatch_pct"] = max(abs(figures[f"mismatch_pct_n{n}"]) for n in (14, 16, 18))
 
-    # check idle, hold and the restore currents at N = 16
-    print("running idle, hold and force", flush=True)
-    idle, edge = simulate(folder, "idle")
-    held, _ = simulate(folder, "hold", up_on=1, dn_on=0, hold_on=1)
-    held_dn, _ = simulate(folder, "hold_dn", dn_on=1, hold_on=1)
-    force_up, _ = simulate(folder, "force_up", hold_on=1, force_up_on=1)
-    force_dn, _ = simulate(folder, "force_dn", hold_on=1, force_dn_on=1)
-    vctrl = idle["v(v-sweep)"] if "v(v-sweep)" in idle else idle["v-sweep"]
+    # check the compliance at lower steered currents, N = 16
+    for current in LOW_CURRENTS:
+        label = f"{current * 1e6:.0f}ua"
+        print(f"running ipfd = {current * 1e6:.0f} uA", flush=True)
+        up, _ = simulate(folder, f"up_{label}", up_on=1, ipfd_set=f"{current * 1e6:g}u")
+        dn, _ = simulate(folder, f"dn_{label}", dn_on=1, ipfd_set=f"{current * 1e6:g}u")
+        vctrl = up["v(v-sweep)"] if "v(v-sweep)" in up else up["v-sweep"]
+        up_nominal, up_low, up_high = compliance(vctrl, up["i(vctrl)"])
+        dn_nominal, dn_low, dn_high = compliance(vctrl, -dn["i(vctrl)"])
+        figures[f"gain_error_pct_{label}"] = ((up_nominal + dn_nominal) / 2 / current - 1) * 100
+        figures[f"mismatch_pct_{label}"] = (up_nominal - dn_nominal) / ((up_nominal + dn_nominal) / 2) * 100
+        figures[f"compliance_low_v_{label}"] = max(up_low, dn_low)
+        figures[f"compliance_high_v_{label}"] = min(up_high, dn_high)
 
-    def at_nominal(wave, name):
-        return float(np.interp(NOMINAL_VCTRL, vctrl, wave[name]))
+    # take the pump current at each code's itotal, N = 16
+    print("running the itotal codes", flush=True)
+    for code, current in enumerate(CODE_CURRENTS):
+        setting = f"{current * 1e6:g}u"
+        up, _ = simulate(folder, f"up_code{code}", up_on=1, ipfd_set=setting)
+        dn, _ = simulate(folder, f"dn_code{code}", dn_on=1, ipfd_set=setting)
+        vctrl = up["v(v-sweep)"] if "v(v-sweep)" in up else up["v-sweep"]
+        up_current = float(np.interp(NOMINAL_VCTRL, vctrl, up["i(vctrl)"]))
+        dn_current = -float(np.interp(NOMINAL_VCTRL, vctrl, dn["i(vctrl)"]))
+        print(f"  code {code}: ipfd {current * 1e6:5.2f} uA, up {up_current * 1e6:5.2f} uA, "
+              f"dn {dn_current * 1e6:5.2f} uA", flush=True)
+        figures[f"up_ua_code{code}"] = up_current * 1e6
+        figures[f"dn_ua_code{code}"] = dn_current * 1e6
 
-    figures["idle_leak_na"] = at_nominal(idle, "i(vctrl)") * 1e9
-    figures["hold_leak_na"] = max(abs(at_nominal(held, "i(vctrl)")), abs(at_nominal(held_dn, "i(vctrl)"))) * 1e9
-    figures["force_up_ua"] = at_nominal(force_up, "i(vc1)") * 1e6
-    figures["force_dn_ua"] = -at_nominal(force_dn, "i(vc1)") * 1e6
-    figures["power_idle_uw"] = -at_nominal(idle, "i(vdd)") * vdd * 1e6
+    # leakage onto c1 and vctrl in every force and hold state, up and dn low, N = 16
+    print("running force and hold states", flush=True)
+    idle = None
+    for hold in (0, 1):
+        for force in ("none", "up", "dn"):
+            name = f"hold{hold}_force_{force}"
+            levels = dict(hold_on=hold, force_up_on=int(force == "up"), force_dn_on=int(force == "dn"))
+            wave, edge = simulate(folder, name, **levels)
+            vctrl = wave["v(v-sweep)"] if "v(v-sweep)" in wave else wave["v-sweep"]
+            into_c1 = float(np.interp(NOMINAL_VCTRL, vctrl, wave["i(vc1)"]))
+            into_vctrl = float(np.interp(NOMINAL_VCTRL, vctrl, wave["i(vctrl)"]))
+            print(f"  hold {hold}, force {force:4s}: into c1 {into_c1 * 1e9:10.3f} nA, "
+                  f"into vctrl {into_vctrl * 1e9:8.3f} nA", flush=True)
+            if force == "none":
+                figures[f"c1_leak_na_hold{hold}"] = into_c1 * 1e9
+                figures[f"vctrl_leak_na_hold{hold}"] = into_vctrl * 1e9
+            else:
+                figures[f"force_{force}_ua_hold{hold}"] = abs(into_c1) * 1e6
+                figures[f"vctrl_leak_na_force_{force}_hold{hold}"] = into_vctrl * 1e9
+            if hold == 0 and force == "none":
+                idle, idle_edge, idle_vctrl = wave, edge, vctrl
+    figures["power_idle_uw"] = -float(np.interp(NOMINAL_VCTRL, idle_vctrl, idle["i(vdd)"])) * vdd * 1e6
+    edge = idle_edge
 
     # take the input charge of one up and dn edge
     time = edge["time"]
     window = (time > 0.15e-9) & (time < 0.8e-9)
     figures["cin_up_ff"] = -np.trapezoid(edge["i(vup)"][window], time[window]) / vdd * 1e15
     figures["cin_dn_ff"] = -np.trapezoid(edge["i(vdn)"][window], time[window]) / vdd * 1e15
+
+    # take the net charge of a locked cycle onto vctrl
+    corner = characterise.corner_name()
+    print(f"running lock cycles at {corner}: ipfd {LOCK_IPFD[corner] * 1e9:.0f} nA, "
+          f"up and dn for {LOCK_WIDTH[corner]}s", flush=True)
+    worst = 0.0
+    for level in LOCK_VCTRL:
+        charge, drift = lock_charge(folder, f"lock_{level * 100:.0f}", ipfd_set=f"{LOCK_IPFD[corner] * 1e9:.2f}n",
+                                    up_on=1, dn_on=1, pulse_delay="1n", edge="15p",
+                                    width=LOCK_WIDTH[corner], vlock=level)
+        print(f"  vctrl {level:.2f} V: {charge * 1e15:+.4f} fC a cycle, {drift * 1e15:+.4f} fC from the cycle before",
+              flush=True)
+        figures[f"lock_charge_fc_v{level * 100:.0f}"] = charge * 1e15
+        worst = max(worst, abs(charge) * 1e15)
+    figures["lock_charge_fc"] = worst
+    figures["ngspice_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     return figures
 

@@ -3,15 +3,17 @@
 .include cells.spice
 .param up_on=0 dn_on=0 hold_on=0 force_up_on=0 force_dn_on=0
 .param b0=0 b1=0 b2=0 b3=0 b4=1
+.param ipfd_set=45u
+.param pulse_delay=0.2n edge=30p width=1n vlock=0.35
 .option method=trap
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* control inputs through 1 kOhm; up and dn step once in the transient
-Vup up_src 0 dc {up_on*vdd} pulse(0 {vdd} 0.2n 30p 30p 1n 4n)
+* control inputs through 1 kOhm
+Vup up_src 0 dc {up_on*vdd} pulse(0 {vdd} {pulse_delay} {edge} {edge} {width} 4n)
 Rup up_src up 1k
-Vdn dn_src 0 dc {dn_on*vdd} pulse(0 {vdd} 0.2n 30p 30p 1n 4n)
+Vdn dn_src 0 dc {dn_on*vdd} pulse(0 {vdd} {pulse_delay} {edge} {edge} {width} 4n)
 Rdn dn_src dn 1k
 Vhold hold_src 0 {hold_on*vdd}
 Rhold hold_src hold 1k
@@ -26,9 +28,9 @@ Vn3 n3 0 {b3*vdd}
 Vn4 n4 0 {b4*vdd}
 
 * steered current from the handover, and the filter nodes
-Iipfd ipfd 0 44u
-Vctrl vctrl 0 0.35
-Vc1 c1 0 0.35
+Iipfd ipfd 0 {ipfd_set}
+Vctrl vctrl 0 {vlock}
+Vc1 c1 0 {vlock}
 
 Xpump vdd vss up dn ipfd n0 n1 n2 n3 n4 force_up force_dn hold vctrl c1 pump
 

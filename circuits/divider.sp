@@ -1,5 +1,5 @@
 * divider: ring clock restore, TSPC divide by 14 to 18
-.subckt divider vdd vss vreg in_p in_n n0 n1 n2 n3 n4 rst div
+.subckt divider vdd vss vreg in_p in_n n0 n1 n2 n3 n4 rst div div_clk
 
 * restore the ring swing
 Cc_p in_p gp {8f*cscale}
@@ -124,6 +124,12 @@ Npdo div bd vdd vdd pmos_lvt l=20n nfin=2 ; drives the pfd input
 Nndo div clk wd vss nmos_lvt l=20n nfin=2 ; drives the pfd input
 Nndr wd bd vss vss nmos_lvt l=20n nfin=2 ; drives the pfd input
 
+* buffer div for the logic
+Npb1 divb div vdd vdd pmos_lvt l=20n nfin=1 ; minimum, adds little to the pfd's load on div
+Nnb1 divb div vss vss nmos_lvt l=20n nfin=1 ; minimum, adds little to the pfd's load on div
+Npb2 div_clk divb vdd vdd pmos_lvt l=20n nfin=2 ; drives a flip-flop clock pin and its wire
+Nnb2 div_clk divb vss vss nmos_lvt l=20n nfin=2 ; drives a flip-flop clock pin and its wire
+
 * wire loads
 Cw_rd rd vss {cwire}
 Cw_gp gp vss {cwire}
@@ -178,4 +184,5 @@ Cw_ad ad vss {cwire}
 Cw_bd bd vss {cwire}
 Cw_zd zd vss {cwire}
 Cw_wd wd vss {cwire}
+Cw_divb divb vss {cwire}
 .ends

@@ -29,8 +29,8 @@ Nnr1 reset_b up rs_b vss nmos_lvt l=40n nfin=1 ; long channel slows the reset ed
 Nnr2 rs_b dn vss vss nmos_lvt l=40n nfin=1 ; long channel slows the reset edge
 Nnr3 reset_b rst vss vss nmos_lvt l=20n nfin=1 ; rst holds reset regardless of the edges
 Npr4 reset reset_b vdd vdd pmos_lvt l=40n nfin=1 ; delay stage, slow rising edge sets the reset width
-Nnr4 reset reset_b vss vss nmos_lvt l=20n nfin=2 ; ends the reset promptly
-Cdly reset vss {0.5f*cscale}
+Nnr4 reset reset_b vss vss nmos_lvt l=40n nfin=1 ; weak, its falling edge sets the reset width
+Cdly reset vss {0.7f*cscale}
 
 * wiring
 Cw_upa upa vss {cwire}

@@ -2,48 +2,83 @@
 .subckt pump vdd vss up dn ipfd n0 n1 n2 n3 n4 force_up force_dn hold vctrl c1
 
 * steered current input
-Npin ipfd ipfd vdd vdd pmos_lvt l=40n nfin=32 ; diode for the handover's steered current, two fins a unit
+* Every mirror device is 80 nm. At 40 nm the drain-voltage difference to its diode gave 15 to 26 %
+* of gain error at a few uA, where the mirrors run in subthreshold.
+Npin ipfd ipfd vdd vdd pmos_lvt l=80n nfin=32 ; diode for the handover's steered current, two fins a unit
 
 * N/16 scaling, valid for N = 14 to 18 only (N = 12 + 4*n4 + 2*n1 + n0 there)
-Npb12 nref ipfd vdd vdd pmos_lvt l=40n nfin=24 ; twelve units always on
-Npb4 nb4 ipfd vdd vdd pmos_lvt l=40n nfin=8 ; four units for n4
-Npb2 nb2 ipfd vdd vdd pmos_lvt l=40n nfin=4 ; two units for n1
-Npb1 nb1 ipfd vdd vdd pmos_lvt l=40n nfin=2 ; one unit for n0
+Npb12 nref ipfd vdd vdd pmos_lvt l=80n nfin=24 ; twelve units always on
+Npb4 nb4 ipfd vdd vdd pmos_lvt l=80n nfin=8 ; four units for n4
+Npb2 nb2 ipfd vdd vdd pmos_lvt l=80n nfin=4 ; two units for n1
+Npb1 nb1 ipfd vdd vdd pmos_lvt l=80n nfin=2 ; one unit for n0
 Nsb4 nb4 n4 nref vss nmos_lvt l=20n nfin=4 ; passes the n4 units
 Nsb2 nb2 n1 nref vss nmos_lvt l=20n nfin=2 ; passes the n1 units
 Nsb1 nb1 n0 nref vss nmos_lvt l=20n nfin=1 ; passes the n0 unit
-Nnref nref nref vss vss nmos_lvt l=40n nfin=32 ; diode carrying ipfd*N/16
+Nnref nref nref vss vss nmos_lvt l=80n nfin=64 ; diode carrying ipfd*N/16
 Rhold nref nsrc {200k*rscale}
 Nhold nsrc hold vss vss nmos_lvt l=20n nfin=1 ; hold grounds the source gates through Rhold
 
 * current sources
-Nsdn bsrc nsrc vss vss nmos_lvt l=40n nfin=32 ; dn source, l=40n for output resistance
-Nsmir pmir nsrc vss vss nmos_lvt l=40n nfin=32 ; copies ipfd*N/16 to the up side
-Npmir pmir pmir vdd vdd pmos_lvt l=40n nfin=32 ; up-side diode
-Nsup asrc pmir vdd vdd pmos_lvt l=40n nfin=32 ; up source, l=40n for output resistance
+Nsdn bsrc nsrc vss vss nmos_lvt l=80n nfin=64 ; dn source, 0.8 uA a fin at 50 uA keeps its saturation voltage low
+Nsmir pmir nsrc vss vss nmos_lvt l=80n nfin=61 ; copies ipfd*N/16 to the up side, three fins short because its drain sits higher than the dn source's
+Npmir pmir pmir vdd vdd pmos_lvt l=80n nfin=128 ; up-side diode
+Nsup asrc pmir vdd vdd pmos_lvt l=80n nfin=128 ; up source, low density for headroom at ss_hot
 
 * steering switches
-Nsw1 vctrl up_b asrc vdd pmos_slvt l=20n nfin=8 ; up current to vctrl
-Nsw2 dump up asrc vdd pmos_slvt l=20n nfin=8 ; up current to the dump node
-Nsw3 vctrl dn bsrc vss nmos_slvt l=20n nfin=6 ; dn current from vctrl
-Nsw4 dump dn_b bsrc vss nmos_slvt l=20n nfin=6 ; dn current from the dump node
+Nsw1 vctrl up_b asrc vdd pmos_slvt l=20n nfin=16 ; up current to vctrl, wide for headroom
+Nsw2 dump up asrc vdd pmos_slvt l=20n nfin=16 ; up current to the dump node
+Nsw3 vctrl dn bsrc vss nmos_slvt l=20n nfin=16 ; dn current from vctrl, its gate load on dn close to Nsw2's on up
+Nsw4 dump dn_b bsrc vss nmos_slvt l=20n nfin=16 ; dn current from the dump node
 Niu1 up_b up vdd vdd pmos_lvt l=20n nfin=1 ; up complement
 Niu2 up_b up vss vss nmos_lvt l=20n nfin=1 ; up complement
 Nid1 dn_b dn vdd vdd pmos_lvt l=20n nfin=1 ; dn complement
 Nid2 dn_b dn vss vss nmos_lvt l=20n nfin=1 ; dn complement
+Niu3 up_d up_b vdd vdd pmos_lvt l=20n nfin=2 ; late copy of up for the up dummy
+Niu4 up_d up_b vss vss nmos_lvt l=20n nfin=2 ; late copy of up for the up dummy
+Nid3 dn_d dn_b vdd vdd pmos_lvt l=20n nfin=2 ; late copy of dn for the dn dummy
+Nid4 dn_d dn_b vss vss nmos_lvt l=20n nfin=2 ; late copy of dn for the dn dummy
+
+* source node dummies
+* Nsw1 and Nsw4 switch one inverter after the other switch of their pair, so each moves its gate
+* charge out of vctrl at one edge and gives it back to the dump node at the other. A dummy driven
+* one inverter later again returns that charge to vctrl. Size them with the lock bench.
+* Each dummy's source reaches its drain through 1 Ohm, because with both on one node the
+* operating point of the sampler offset bench failed at ff_cold (singular matrix).
+Nud asrc up_d up_dummy vdd pmos_slvt l=20n nfin=4 ; up dummy, 4 fins for the least lock charge over corners
+Rud up_dummy asrc {1*rscale}
+Ndd bsrc dn_d dn_dummy vss nmos_slvt l=20n nfin=2 ; dn dummy, 2 fins for the least lock charge over corners
+Rdd dn_dummy bsrc {1*rscale}
 
 * dump buffer, unity gain from vctrl
-Nbf1 bfm vctrl bcs vss nmos_slvt l=20n nfin=2 ; input pair, slvt for vctrl down to 0.2 V
-Nbf2 dump dump bcs vss nmos_slvt l=20n nfin=2 ; input pair, output fed back
-Nbf3 bfm bfm vdd vdd pmos_lvt l=20n nfin=2 ; mirror load
-Nbf4 dump bfm vdd vdd pmos_lvt l=20n nfin=2 ; mirror load
-Nbf5 bcs nsrc vss vss nmos_lvt l=40n nfin=8 ; tail, a quarter of the pump current
+Nbf1 bfm vctrl bcs vss nmos_slvt l=80n nfin=32 ; input pair, slvt for vctrl down to 0.2 V, large because each mV of offset puts 4.5 aC a cycle on vctrl
+Nbf2 dump dump bcs vss nmos_slvt l=80n nfin=32 ; input pair, output fed back
+Nbf3 bfm bfm vdd vdd pmos_lvt l=80n nfin=32 ; mirror load, sized like the pair because its mismatch adds to the offset
+Nbf4 dump bfm vdd vdd pmos_lvt l=80n nfin=32 ; mirror load
+Nbf5 bcs nref vss vss nmos_lvt l=80n nfin=16 ; tail from nref, so the buffer keeps the parked nodes through hold
+Nbf6 bcs bbias vss vss nmos_lvt l=80n nfin=4 ; fixed tail, about 4.5 uA at tt
+* In lock the handover leaves ipfd near zero, which starves the nref tail. The fixed leg keeps the
+* dump node on vctrl then, so the source nodes carry no stray charge into vctrl at each reset.
+Rbias vdd bbias {100k*rscale}
+Nbias bbias bbias vss vss nmos_lvt l=80n nfin=4 ; diode for the fixed tail, long to match Nbf6
 
 * restore current onto c1
-Nfup fup ipfd vdd vdd pmos_lvt l=40n nfin=72 ; 2.25 x ipfd, 99 uA at 44 uA
-Nfus fup force_up c1 vss nmos_slvt l=20n nfin=16 ; force_up switch
-Nfdn fdn nref vss vss nmos_lvt l=40n nfin=72 ; 2.25 x ipfd*N/16, unaffected by hold
-Nfds c1 force_dn fdn vss nmos_slvt l=20n nfin=16 ; force_dn switch
+* Each force path is two switches in series, and while it is off its middle node is parked on the
+* dump buffer, which follows vctrl. The switch next to c1 then sees only the buffer's offset, so
+* its leakage stays near zero even at ss_hot, and rvt keeps the outer switch's leakage small.
+Nfup fup ipfd vdd vdd pmos_lvt l=80n nfin=72 ; 2.25 x ipfd, 101 uA at 45 uA
+Nfus1 fmu fub fup vdd pmos_rvt l=20n nfin=16 ; force_up, outer switch
+Nfus2 c1 fub fmu vdd pmos_sram l=20n nfin=16 ; force_up, switch next to c1, sram for the least leakage
+Nfpu fmu fub dump vss nmos_lvt l=20n nfin=1 ; parks the middle node while force_up is low
+Nfdn fdn nref vss vss nmos_lvt l=80n nfin=144 ; 2.25 x ipfd*N/16, unaffected by hold
+Nfds1 fmd force_dn fdn vss nmos_rvt l=20n nfin=12 ; force_dn, outer switch
+Nfds2 c1 force_dn fmd vss nmos_sram l=20n nfin=12 ; force_dn, switch next to c1, sram for the least leakage
+Nfpd fmd fdb dump vss nmos_lvt l=20n nfin=1 ; parks the middle node while force_dn is low
+
+* force control
+Nifu1 fub force_up vdd vdd pmos_lvt l=20n nfin=2 ; gate of both force_up switches and their park
+Nifu2 fub force_up vss vss nmos_lvt l=20n nfin=2 ; gate of both force_up switches
+Nifd1 fdb force_dn vdd vdd pmos_lvt l=20n nfin=1 ; park gate, high while force_dn is low
+Nifd2 fdb force_dn vss vss nmos_lvt l=20n nfin=1 ; park gate
 
 * wiring
 Cw_nref nref vss {cwire}
@@ -57,8 +92,17 @@ Cw_bsrc bsrc vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_up_b up_b vss {cwire}
 Cw_dn_b dn_b vss {cwire}
+Cw_up_d up_d vss {cwire}
+Cw_dn_d dn_d vss {cwire}
+Cw_up_dummy up_dummy vss {cwire}
+Cw_dn_dummy dn_dummy vss {cwire}
 Cw_bfm bfm vss {cwire}
 Cw_bcs bcs vss {cwire}
+Cw_bbias bbias vss {cwire}
 Cw_fup fup vss {cwire}
 Cw_fdn fdn vss {cwire}
+Cw_fmu fmu vss {cwire}
+Cw_fmd fmd vss {cwire}
+Cw_fub fub vss {cwire}
+Cw_fdb fdb vss {cwire}
 .ends pump

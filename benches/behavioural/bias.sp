@@ -1,6 +1,6 @@
 * bias, behavioural
-.subckt bias vdd vss en t0 t1 t2 itotal ireg icmp vlo vhi
-Itotal vdd itotal {beh_itotal}
+.subckt bias vdd vss en t0 t1 t2 boost itotal ireg icmp vlo vhi
+Btotal vdd itotal i = {beh_itotal} * (1 + u(v(boost, vss) - {vdd/2}))
 Ireg vdd ireg 10u
 Icmp vdd icmp 2u
 Rcmp icmp vss 10k

@@ -1,7 +1,7 @@
 * divider, behavioural
 * Counts rising crossings of in_p through in_n, and lags its crossing by beh_ddiv. The count starts
 * so that the first edge after release pairs with the next reference edge, as in the transistor divider.
-.subckt divider vdd vss vreg in_p in_n n0 n1 n2 n3 n4 rst div
+.subckt divider vdd vss vreg in_p in_n n0 n1 n2 n3 n4 rst div div_clk
 Bin diff vss v = v(in_p) - v(in_n)
 Rin diff vss 1meg
 Aclock [diff] [ring_clock] divider_adc
@@ -12,6 +12,8 @@ Acount clock count divider_count
 Aout [count] [div_raw] divider_dac
 Rout div_raw div 1k
 Cout div vss 1f
+Rclk div_raw div_clk 1k
+Cclk div_clk vss 1f
 .model divider_adc adc_bridge(in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
 .model divider_reset adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
 .model divider_not d_inverter(rise_delay=1e-15 fall_delay=1e-15)

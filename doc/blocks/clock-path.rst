@@ -64,7 +64,8 @@ clocks a prescaler by 4 or 5 and a retiming flip-flop. The prescaler output
 prescaler cycles run by 5 (pulse swallowing), so that N = 4 M + S. Every
 flip-flop is a 9-transistor TSPC cell with its logic folded into the first
 stage, and the swallow decode is folded into the prescaler's first flip-flop.
-The divider has 88 transistors.
+The divider has 88 transistors in its count and four more in the div_clk
+buffer.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +199,10 @@ you move the release of rst, keep it that far from the ring crossings.
      - output to the PFD
      - 0 / vdd, high for one ring cycle every N
      - benches load it with 1 fF
+   * - div_clk
+     - output to the logic
+     - 0 / vdd, a buffered copy of div
+     - a flip-flop clock pin, benches load it with 2 fF plus cwire
 
 Delay
 -----
@@ -213,19 +218,63 @@ largest minus the smallest edge of those runs.
      - delay_ps
      - Spread over frequency and N
    * - tt
-     - 44.0
+     - 44.5
      - 3.3 ps
    * - ss_hot
-     - 57.7
+     - 58.3
      - 5.6 ps
    * - ff_cold
-     - 33.5
+     - 34.0
      - 1.2 ps
 
-These are within 1 ps of the earlier divider's 43.9, 57.0 and 33.7 ps, and
-moving the reset device did not change them by more than 0.2 ps, so the
-reference buffer's replica needs no new trim. The spread now covers every div
-edge of the runs, not only the last one.
+The div_clk buffer's gate on div added 0.5 ps (tt), 0.6 ps (ss_hot) and
+0.5 ps (ff_cold) to the earlier 44.0, 57.7 and 33.5 ps. The reference
+buffer's replica was trimmed against the earlier figures. The spread covers
+every div edge of the runs.
+
+div_clk
+-------
+
+div drives the PFD alone. A minimum inverter on div and a 2-fin inverter after
+it give div_clk, which clocks the logic's synthesised flip-flops (about 2 fF
+with its wire), so the logic's load never reaches the PFD's input. The buffer
+adds one minimum gate to div's load. Band search must keep the ring below the
+highest input frequency at which div and div_clk still count right. The
+divider bench finds it for N = 14 and 18 by steps of 2 GHz from 8 GHz and
+three bisections, with the bench's trapezoidal 0.45 V input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - div_clk after div
+     - Crossing to div_clk
+     - Highest input, N = 14
+     - Highest input, N = 18
+   * - tt
+     - 21.5 ps
+     - 66.0 ps
+     - 14.25 GHz
+     - 14.25 GHz
+   * - ss_hot
+     - 30.8 ps
+     - 89.1 ps
+     - 10.25 GHz
+     - 10.5 GHz
+   * - ff_cold
+     - 15.4 ps
+     - 49.4 ps
+     - 19.25 GHz
+     - 19.25 GHz
+
+The highest input is the highest frequency of the search at which div counts N
+for two periods, stays low in reset and has exactly one div_clk edge after
+each div edge. At ss_hot the N = 14 search failed at 10.5 GHz after passing
+10.25 GHz, so the limit is the last frequency that passed, not a proven
+edge. The logic's band search must keep the ring under 10.25 GHz, which every
+band at every corner is, because the bands top out near 5.5 GHz at tt. These
+figures come from the divider bench at each corner
+(``python3 benches/divider.py --corner CORNER``, 9.1 to 9.8 minutes of CPU).
 
 Output buffer
 -------------
@@ -280,10 +329,14 @@ Results
      - 5.7
      - 11.6
      - 3.8
-   * - divider power_mw (4 GHz, N = 16)
-     - 0.0095
-     - 0.0085
-     - 0.0115
+   * - divider power_mw (4 GHz, N = 16, div_clk into 2 fF)
+     - 0.0099
+     - 0.0088
+     - 0.0119
+   * - divider div_clk_delay_ps (after div)
+     - 21.5
+     - 30.8
+     - 15.4
    * - outbuf duty_pct at 3.5 GHz
      - 49.4
      - 48.6
@@ -305,9 +358,9 @@ Results
      - 1.9 uW
      - 2.6 uW
 
-div_ok also requires that div stays low while rst is high, both after the
-start and when rst is raised six times at spread points of a running div
-period. release_ok requires that, for every fall of rst, the first div edge
+div_ok also requires one div_clk edge after every div edge, and that div
+stays low while rst is high, both after the start and when rst is raised six
+times at spread points of a running div period. release_ok requires that, for every fall of rst, the first div edge
 comes N - 1 ring cycles after the first crossing that follows the fall. N = 15
 and 17 were checked the same way only at tt, outside the bench, with two
 falls (87.5 and 225 ps ahead of a crossing) and two div periods each. The eight
@@ -322,13 +375,14 @@ current is a pulse of 35 to 50 uA at each ring crossing on a floor of about
 of the PDK give at 0.7 V, so the figure stands. The earlier divider's
 0.011 mW was right as well.
 
-The divider has 88 transistors and the output buffer 16. The divider is over
-its plan of 55. A count from 14 to 18 with one output edge per period needs
-five state flip-flops (three at the ring's rate, two in the counter) and a
-retiming one, and a TSPC flip-flop has nine transistors, which is 54 before
-any logic or the 6 transistors of the input stage and clock driver. The
-retiming flip-flop cannot be dropped, because the release needs a state bit
-that gates the output but does not steer the count.
+The divider has 92 transistors (88 in the count, four in the div_clk buffer)
+and the output buffer 16. The divider is over its plan of 55. A count from 14
+to 18 with one output edge per period needs five state flip-flops (three at
+the ring's rate, two in the counter) and a retiming one, and a TSPC flip-flop
+has nine transistors, which is 54 before any logic or the 6 transistors of the
+input stage and clock driver. The retiming flip-flop cannot be dropped,
+because the release needs a state bit that gates the output but does not
+steer the count.
 
 The benches start from zero volts (``uic``) and settle for 3 ns before they
 measure, because ngspice's operating point of the dynamic logic did not
@@ -400,3 +454,8 @@ Failures
        a2 was released as the clock rose. A probe run 0.1 ps away left q2 at
        0.59 V for half a ring cycle, and q2 clocks the counter
      - 18 kOhm moves the set-up at ss_hot to 11.6 ps
+   * - The divider's highest input at tt read 12 GHz, the top of the search
+     - The first search stepped from 6 to 12 GHz, and the divider still
+       counted right at 12 GHz, so the figure was only a lower bound
+     - The search steps from 8 to 20 GHz (14.25 GHz at tt), and the bench
+       prints whether each limit is bounded
