@@ -2,18 +2,14 @@
 .include header.spice
 .include cells.spice
 .param offset=0
+.param itot=15u
+.param vint_start=0 vref_start=0
 .param period=4n
 .option method=trap
 
 Vdd vdd 0 {vdd}
 Vddh vddh 0 {vdd}
 Vss vss 0 0
-
-* static logic levels through 1 kOhm
-Vhi hi_src 0 {vdd}
-Rhi hi_src hi 1k
-Vlo lo_src 0 0
-Rlo lo_src lo 1k
 
 * PFD reset released between edges
 Vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
@@ -27,24 +23,25 @@ Rdiv div_src div 200
 
 Xpfd vdd vss ref_d div up dn rst pfd
 Xhand vddh vss up dn itotal iss_m ipfd_m pe_large handover
+Itot vdd itotal {itot}
 
-* sampler input stand-in: a diode-connected PMOS like the pump's, with the same fins
-Nsamp iss iss vdd vdd pmos_lvt l=40n nfin=32
+* next stages: the input diodes of the sampler and the pump, and the pump's gate load on up and dn
+Nsamp iss iss vdd vdd pmos_lvt l=80n nfin=32
+Npump ipfd ipfd vdd vdd pmos_lvt l=80n nfin=32
 Viss iss iss_m 0
 Vipfd ipfd ipfd_m 0
-Xpump vdd vss up dn ipfd lo lo lo lo hi lo lo lo vctrl c1 pump
-Itot vdd itotal 44u
-
-* filter stand-in: C2 on vctrl, R1 to a stiff C1
-Vc1 c1 0 0.35
-Rfilt c1 vctrl {1.5k*rscale}
-Cfilt vctrl 0 {2.4p*cscale}
+Cup up 0 0.64f
+Cdn dn 0 0.60f
 Cpe pe_large 0 2f
 
+* start the integrators near their final levels
+.ic v(xhand.vint)={vint_start} v(xhand.vref)={vref_start}
+
 .control
-tran 4p 160n
+tran 4p 80n
 set wr_singlescale
 set wr_vecnames
-wrdata handover.txt i(viss) i(vipfd) v(xhand.vint) v(pe_large) i(vddh) v(iss) v(ipfd) v(xhand.tail)
+wrdata handover.txt i(viss) i(vipfd) v(xhand.vint) v(xhand.vref) v(pe_large) i(vddh)
+rusage totiter traniter tranpoints trantime
 .endc
 .end

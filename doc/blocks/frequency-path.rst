@@ -1,10 +1,43 @@
-Frequency path: PFD, pump and handover
-======================================
+Frequency path: loop current, PFD, pump and handover
+====================================================
 
 The frequency path compares the divider with the delayed reference in a tri-state PFD, turns the
-difference into charge on vctrl through a current-steering pump, and moves the steered current
-(itotal) from the sampling pump to the PFD pump as the phase error grows. Every figure below is
-schematic, from ngspice with the kit's compact models and cwire on every local net.
+difference into charge on vctrl through a current-steering pump, and moves the loop current
+(itotal) from the sampling pump to the PFD pump as the phase error grows. The bias block sets
+itotal. Every figure below is schematic, from ngspice with the PDK's compact models and cwire on
+every local net, and names the bench run that made it.
+
+Loop current
+------------
+
+The bias block sources itotal into the handover's NMOS diode from a PMOS mirror of its
+resistor-referenced master (about 0.92 uA a fin into the consumer). An 8-fin base leg and legs of
+2, 5 and 10 fins switched by t0, t1 and t2 give 8 to 25 fins, so the eight codes run from 0.49 to
+1.51 of the 15.2 uA mid-code current in alternate steps of 2 and 3 fins. The nominal current was
+44 uA. It is now 15 uA because the measured Kvco of 17 to 28 GHz/V puts the loop near 27 MHz at
+44 uA, against the specification's 5 to 12 MHz.
+
+While ``boost`` is high a second copy of every leg is connected, so itotal doubles at every code
+(1.95 to 1.99 times, because the output's own conductance takes a little).
+The logic raises boost for 200 ns after it releases the divider, so that a relock settles in time.
+Each trim and boost leg takes the mirror gate through an NMOS pass device and rests at vdd through
+10 MOhm, so no switch sits in the output path.
+
+The start-up device is fed from vdd, so every supply current of the block shows in the supply
+pin. A series NMOS on en opens the start-up pull-down while the block is off, because the mirror
+gate is then held at vdd and the two would otherwise fight.
+
+========  =========  =====================================================================
+Port      Direction  Use
+========  =========  =====================================================================
+en        in         1 runs the block, a gate load only
+t0..t2    in         itotal code, binary, code 0 = 0.5 and code 7 = 1.5 of nominal
+boost     in         1 doubles itotal
+itotal    out        7.4 to 23.0 uA at tt, twice that with boost, into the handover's diode
+========  =========  =====================================================================
+
+The other outputs (ireg, icmp, vlo and vhi) are unchanged and are described with the
+oscillator (``doc/blocks/oscillator.rst``).
 
 PFD
 ---
@@ -12,16 +45,18 @@ PFD
 Each input clocks a dynamic true-single-phase flip-flop with its data tied high. A precharged node
 (``x_up``, ``x_dn``) arms a two-high NMOS stack, so the rising input edge pulls ``upb`` low and an
 inverter drives ``up``. Reset pulls the precharged node low, which lifts ``upb`` whatever the clock
-is doing. Reset is an AOI gate (``rst`` or ``up`` and ``dn``) followed by one slow inverter with
-0.5 fF, which sets the reset pulse to 35 ps at tt. Keepers are not used: the precharge PMOS is rvt,
-so that its leakage cannot lift a cleared node against the NMOS leakage.
+is doing. Reset is an AOI gate (``rst`` or ``up`` and ``dn``) followed by one inverter. Its pull-up
+is a long PMOS into 0.7 fF and its pull-down a weak NMOS (one fin, 40 nm). The pulse width is set
+by the loop from reset through the cleared flip-flops back to the falling edge of reset, so the
+weak pull-down, not the capacitor, sets it. Keepers are not used, and the precharge PMOS is rvt so
+that its leakage cannot lift a cleared node against the NMOS leakage.
 
 =========  =========  ===================================================================
 Port       Direction  Use
 =========  =========  ===================================================================
 ref_d      in         delayed reference, rising edge sets ``up``
 div        in         divider output, rising edge sets ``dn``
-up, dn     out        0/vdd; ``up`` is asserted when ref_d leads div
+up, dn     out        0/vdd, ``up`` is asserted when ref_d leads div
 rst        in         1 clears both flip-flops and holds them cleared
 =========  =========  ===================================================================
 
@@ -33,29 +68,47 @@ Pump
 ----
 
 The steered current enters a diode-connected PMOS (32 fins, two a unit of 1/16). A PMOS bank of
-24 + 8 + 4 + 2 fins, the last three passed by NMOS switches on ``n4``, ``n1`` and ``n0``, feeds an
-NMOS diode with ipfd x N/16. This decode uses N = 12 + 4 n4 + 2 n1 + n0, which is exact for
+24 + 8 + 4 + 2 fins, the last three passed by NMOS switches on ``n4``, ``n1`` and ``n0``, feeds a
+64-fin NMOS diode with ipfd x N/16. This decode uses N = 12 + 4 n4 + 2 n1 + n0, which is exact for
 N = 14 to 18 only, so ``n2`` and ``n3`` are not connected. The dn source mirrors that diode
-directly, and the up source through one more NMOS and PMOS mirror pair. All mirror devices are
-lvt at l = 40n, where their output resistance holds the current within 10 % down to about 0.15 V
-of drain voltage.
+directly, and the up source through one more NMOS and PMOS mirror pair, whose NMOS has 61 fins
+against 64 because its drain sits about 0.1 V higher. The current ranges from a
+few uA to about 50 uA (ipfd up to 45 uA with trim and boost, times 18/16). Every mirror device is
+lvt at 80 nm, because at 40 nm the drain-voltage difference between diodes and sources gave a gain
+error of 15 % at 15 uA and 26 % at 4 uA at ss_hot, where the mirrors run in subthreshold. The up source and its diode have 128 fins
+and the steering PMOS 16, which keeps the up current within 10 % to 0.49 V of vctrl at ss_hot with
+the largest current.
 
 Each source is steered by a pair of slvt switches between vctrl and a dump node. A five-transistor
 unity-gain buffer holds the dump node at vctrl, so the source drains do not move when the switches
-change. ``hold`` grounds the source gates through 200 kOhm, which stops both currents while the
-NMOS diode keeps its bias for the restore path.
+change. Its pair and load are 32 fins at 80 nm, because in lock every millivolt between the dump
+node and vctrl is shared onto vctrl at each reset pulse (about 4.5 aC a cycle at tt). The buffer
+has two tails. One is mirrored from the N/16 diode and scales with the pump current. The other
+is a fixed leg of its own (100 kOhm into a diode, about 4.5 uA at tt), which keeps the buffer
+running when the handover leaves almost nothing in ipfd, as it does in lock. Both keep running
+through ``hold``. ``hold`` grounds the source gates through 200 kOhm, which stops both currents
+while the NMOS diode keeps its bias for the restore path. The dn switches have 16 fins like the up
+ones, which brings the load of ``dn`` on the PFD close to that of ``up``.
 
-``force_up`` and ``force_dn`` pass a restore current onto ``c1``: 72-fin mirrors give 2.25 x ipfd
-up and 2.25 x ipfd x N/16 down, 98 uA each at ipfd = 44 uA and N = 16. The restore current exists
-only while the handover steers current into ipfd. With ``up`` and ``dn`` both low the handover
-leaves about 5 % of itotal there, so the restore current falls to about 5 uA. Release the PFD from
-reset with the divider stopped while you force ``c1``: ``up`` then stays asserted, and the
-handover moves itotal into ipfd within about 100 ns.
+The switch next to vctrl on the up side and the switch next to the dump node on the dn side are
+driven through an inverter, one gate later than the other switch of their pair. Each of them
+takes its gate charge out of vctrl at one edge and returns it to the dump node at the other, about
+0.15 fC a cycle when ``up`` and ``dn`` pulse together. A dummy on each source node (4 fins on the
+up side, 2 on the dn side), driven one inverter later again, gives that charge back to vctrl.
+
+``force_up`` and ``force_dn`` pass a restore current onto ``c1``: 2.25 x ipfd up and
+2.25 x ipfd x N/16 down. Each force path has two switches in series, rvt on the source side and
+sram next to c1. While the path is off its middle node is parked on the dump node by a one-fin
+NMOS, so the switch next to c1 sees only the dump buffer's offset and leaks almost nothing. The
+restore current exists only while the handover steers current into ipfd. With ``up`` and ``dn``
+both low the handover leaves under 10 % of itotal there, so release the PFD from reset with the
+divider stopped while you force ``c1``: ``up`` then stays asserted, and the handover moves itotal
+into ipfd within about 100 ns.
 
 =============  =========  ============================================================
 Port           Direction  Use
 =============  =========  ============================================================
-up, dn         in         from the PFD
+up, dn         in         from the PFD, 0.62 fF and 0.59 fF at tt
 ipfd           in         steered current, sunk by the handover through the diode
 n0 to n4       in         binary N, 14 to 18
 force_up/dn    in         restore current onto c1
@@ -67,105 +120,295 @@ c1             out        C1 node of the filter
 Handover
 --------
 
-A PMOS source of 50 uA (mirrored from itotal through a 5.5 uA PMOS bias) charges the integrator
-node ``vint`` through two series PMOS switch paths, one conducting while only ``up`` is high and
-one while only ``dn`` is high. ``vint`` has 40 fF to ground and 1 MOhm to ``vb``, an NMOS diode
-at 5.5 uA near 0.3 V. The steering pair (24 fins each) compares ``vint`` with ``vref``, which sits
-190 mV above ``vb`` across a resistor carrying the same 5.5 uA, so the law does not move with the
-resistor spread or with itotal. The intermediate switch nodes charge to vdd while both paths are
-open and share that charge with ``vint`` once a cycle. This pedestal is worth about 9 ps of error
-and is absorbed into ``vref`` (40 mV of the 190 mV). ``pe_large`` comes from a replica of the
-reference branch whose NMOS gate is ``vint``, followed by an inverter.
+The handover integrates the XOR of ``up`` and ``dn`` on ``vint`` and compares it with ``vref``,
+which a replica integrator makes. The difference drives a degenerated PMOS pair whose two drain
+currents set the split of itotal through a translinear stage. The slope of vint and most of the
+midpoint are ratios of currents and of resistors times the reference period, so they hold in
+picoseconds of error, and the split does not follow the itotal code.
+
+A local reference (100 kOhm from vdd into an NMOS diode, about 4 uA at tt) biases every current
+of the block except itotal. Its NMOS sources are switched by a device whose gate is the itotal
+diode, so the block draws nothing while the bias is off.
+
+A PMOS source of eight times the local current charges ``vint`` (40 fF, 1 MOhm) through one of two
+paths, one for ``up`` alone and one for ``dn`` alone. Each path is a PMOS switch driven by one
+complement and an NMOS switch driven by the other, so both gates come through matched inverters
+and neither edge races. While ``up`` and ``dn`` agree, an idle path carries the current to an NMOS
+diode, so the source node stays near 0.5 V instead of rising to vdd and the switch nodes bring
+less charge to ``vint`` at each edge. What remains (about 0.09 V of ``vint`` at zero error at tt)
+is copied by the replica. ``vint`` rises about 5 mV for each picosecond of steady error.
+
+The replica is a copy of the charge source, switches and integrator. A copy of ``up`` two gates
+late and a second copy that rises two more gates later and falls with the first drive it as ``up``
+and ``dn`` drive the main paths in lock, so every switch node shares its charge in the same way.
+The replica integrator returns to a node that the local current lifts by 34 kOhm x rscale, and this
+offset sets most of the midpoint. In picoseconds the offset is
+(I_local / I_charge) x (Rm / Rleak) x T_ref, which holds over corners because every factor is a
+ratio or the reference period. The two gate delays of the replica pulse are the only part that
+follows the process.
+
+The control pair is slvt, with a tail of half the local current on each side and 3 kOhm between
+the sources. Its drain currents flow into two lvt NMOS diodes, and the slvt steering pair (192
+fins a side, tail = itotal) copies their ratio in weak inversion. Because the ratio, not the
+current, is copied, the law is the same at 7.5 and 45 uA. ``vint`` cannot rise much beyond 0.45 V
+at 0.665 V, which leaves room for little more than the control pair's own width. That width is
+about 2.8 nkT/q for 20 % to 80 %. At ss_hot, where vint also runs into its ceiling, the law
+takes 34 ps to go from 20 % to 80 %, against 18 ps at tt and 16 ps at ff_cold.
+
+``pe_large`` comes from a small comparator of ``vint`` against ``vref`` (PMOS pair, NMOS mirror)
+and an inverter, so it flags an error past the midpoint.
 
 =========  =========  ===================================================================
 Port       Direction  Use
 =========  =========  ===================================================================
 up, dn     in         from the PFD
-itotal     in         44 uA sourced by the bias block into a 16-fin NMOS diode
+itotal     in         sourced by the bias block into a 96-fin NMOS diode (80 nm)
 iss        out        sinks the sampler's share
 ipfd       out        sinks the PFD pump's share
-pe_large   out        0/vdd, high while the error is past the midpoint (25 ps at tt)
+pe_large   out        0/vdd, high while the error is past the midpoint
 =========  =========  ===================================================================
 
 Results
 -------
 
-The figures come from ``python3 benches/NAME.py --corner CORNER``. The PFD bench loads ``up`` and
-``dn`` with the pump and the handover. The pump bench sinks 44 uA from ``ipfd`` with a bench
-source. The handover bench drives the PFD with static offsets, loads ``iss`` with a 32-fin PMOS
-diode in place of the sampler, and writes the law to ``handover_law.csv`` in its run folder.
+Loop current (``python3 benches/bias.py --corner CORNER``). One copy of the bias block per code,
+each into a 96-fin, 80 nm NMOS diode like the handover's, first plain and then with boost high.
+The nominal current is the mean of codes 0 and 7. Compliance is the spread of itotal at code 7
+with boost, its output held from 0.2 to 0.45 V. The enable current is what the en pin draws with
+the block running.
 
-PFD (``benches/pfd.py``), with the offset swept over -100 to +100 ps:
+====================================  =========  =========  =========
+Figure (schematic)                    tt         ss_hot     ff_cold
+====================================  =========  =========  =========
+itotal, code 0, uA                    7.44       6.17       9.35
+itotal, code 3, uA                    13.86      11.42      17.42
+itotal, code 4, uA                    16.61      13.67      20.87
+itotal, code 7, uA                    23.01      18.89      28.92
+nominal (codes 0 and 7), uA           15.23      12.53      19.13
+code 0 / nominal                      0.489      0.492      0.488
+code 7 / nominal                      1.511      1.508      1.512
+smallest / largest step, % of nom.    12 / 18    12 / 18    12 / 18
+itotal, code 0, boost, uA             14.78      12.17      18.57
+itotal, code 7, boost, uA             45.06      36.86      56.67
+boost ratio over the codes            1.96-1.99  1.95-1.97  1.96-1.99
+itotal spread 0.2 to 0.45 V, %        5.2        6.4        4.5
+start-up from en to 1 %, ns           4.7        9.4        9.6
+power at code 4, 0.70 V, mW           0.046      0.037      0.058
+en pin current, running, nA           0.08       0.09       0.08
+bench CPU time, s                     73         74         99
+====================================  =========  =========  =========
+
+itotal follows 1/rscale over the corners, which holds itotal x R1 as the filter needs. ireg,
+icmp, vlo and vhi are as before (``doc/blocks/oscillator.rst``).
+
+PFD (``python3 benches/pfd.py --corner CORNER``). The PFD drives the pump at N = 16 and the
+handover at 15 uA, and the offset of div behind ref_d is swept from -100 to +100 ps. The reset
+pulse must be at least 30 ps.
 
 =======================  ======  ======  =======
 Figure (schematic)       tt      ss_hot  ff_cold
 =======================  ======  ======  =======
-reset pulse, ps          35.1    47.1    26.6
-up / dn width at 0, ps   56/57   82/84   40/41
-delay edge to up, ps     13.1    15.6    10.7
-delay edge to dn, ps     12.4    14.6    10.3
-(up - dn) slope          1.002   1.002   1.004
-slope within 5 ps        0.977   0.984   0.982
-offset of (up - dn), ps  -1.0    -1.2    -0.9
+reset pulse, ps          47.3    63.1    35.7
+up / dn width at 0, ps   64/65   93/96   45/47
+delay edge to up, ps     15.7    19.2    12.8
+delay edge to dn, ps     14.9    17.9    12.2
+(up - dn) slope          1.000   0.998   1.000
+slope within 5 ps        0.967   0.966   0.970
+offset of (up - dn), ps  -2.0    -2.5    -1.7
 input ref_d / div, fF    0.134   0.123   0.151
 input rst, fF            0.116   0.104   0.136
-power, uW                0.79    0.79    0.89
+power, uW                1.00    0.94    1.16
+bench CPU time, s        101     98      97
 =======================  ======  ======  =======
 
-Note that the reset pulse is 27 ps at ff_cold, under the 30 ps asked for, while the up and dn
-pulses are still 40 ps there.
+The wider reset pulse makes both pumps' overlap about 8 ps longer at tt than before, which adds
+its share of the pumps' up/dn mismatch to the static phase error.
 
-Pump (``benches/pump.py``), ipfd = 44 uA. Compliance is the vctrl range, around 0.35 V, in which
-both currents stay within 10 % of their value at 0.35 V, taken at the worst N:
+Pump (``python3 benches/pump.py --corner CORNER``). A bench source sinks ipfd, vctrl is swept
+from 0.1 to 0.6 V and c1 is held at 0.35 V. Compliance is the vctrl range around 0.35 V in which
+both currents stay within 10 % of their value at 0.35 V, at the worst N. Leakage is the current
+into c1 and into vctrl at vctrl = c1 = 0.35 V, with ``up`` and ``dn`` low, in each force and hold
+state. A current into the node is positive.
 
-=============================  ===========  ===========  ===========
-Figure (schematic)             tt           ss_hot       ff_cold
-=============================  ===========  ===========  ===========
-up / dn at N = 16, uA          45.6 / 44.9  44.1 / 44.4  46.8 / 45.5
-compliance, V                  0.17-0.51    0.20-0.44    0.15-0.57
-worst mismatch at 0.35 V, %    2.0          1.9          3.2
-force_up / force_dn, uA        98 / 98      91 / 99      100 / 99
-leakage onto vctrl in hold, nA 3.6          106          0.4
-power at ipfd = 44 uA, uW      133          126          141
-input up / dn, fF              0.38 / 0.30  0.37 / 0.27  0.41 / 0.35
-=============================  ===========  ===========  ===========
+====================================  ===========  ===========  ===========
+Figure (schematic)                    tt           ss_hot       ff_cold
+====================================  ===========  ===========  ===========
+up / dn at N = 16, 45 uA, uA          45.3 / 46.0  45.2 / 45.4  45.7 / 46.2
+up / dn, code 0 (7.44 uA), uA         8.17 / 8.01  8.49 / 7.94  8.19 / 7.99
+up / dn, code 4 (16.61 uA), uA        17.6 / 17.5  18.1 / 17.5  17.6 / 17.5
+up / dn, code 7 (23.01 uA), uA        24.0 / 24.1  24.5 / 24.0  24.1 / 24.0
+compliance at 45 uA, V                0.15-0.56    0.17-0.49    0.13-0.60
+compliance at 15 uA, V                0.13-0.59    0.15-0.53    0.12-0.60
+compliance at 4 uA, V                 0.12-0.59    0.15-0.54    0.12-0.60
+worst up/dn mismatch at 45 uA, %      1.7          1.0          1.2
+gain error at 15 uA, %                6.0          8.0          6.0
+up/dn mismatch at 15 uA, %            0.6          3.2          1.0
+gain error at 4 uA, %                 11.8         17.4         11.7
+up/dn mismatch at 4 uA, %             3.3          7.4          3.7
+into c1, force off, hold 0 or 1, nA   -0.006       -0.005       -0.007
+into vctrl, hold 0, any force, nA     -0.005       0.141        -0.007
+into vctrl, hold 1, any force, nA     -0.005       0.001        -0.007
+force_up into c1, uA                  87.1         66.6         96.2
+force_dn out of c1, hold 0 / 1, uA    91.1 / 88.9  74.5 / 73.7  97.3 / 93.9
+power at 45 uA, uW                    140          132          149
+input up / dn, fF                     0.62 / 0.59  0.61 / 0.54  0.65 / 0.69
+lock charge, vctrl 0.25 V, fC         -0.003       +0.100       -0.047
+lock charge, vctrl 0.35 V, fC         -0.018       +0.053       -0.006
+lock charge, vctrl 0.45 V, fC         -0.050       +0.016       -0.033
+bench CPU time, s                     88.5         86.2         75.2
+====================================  ===========  ===========  ===========
 
-Handover (``benches/handover.py``), share of the steered current in ipfd after 160 ns at each
-static offset, with the rvt switches of the committed netlist:
+The leakage into c1 with either force input low is at the simulator's floor, against 17 nA and 172
+nA before. The force paths add nothing to vctrl in any state. At ss_hot the pump holds its current
+within 10 % from 0.17 to 0.49 V of vctrl with the largest current (code 7, boost, N = 18), and from
+0.15 to 0.53 V at 15 uA. The gain error is the mean of up and dn against ipfd x N/16, and grows at
+small currents. The code rows take the tt itotal of each code, all of it steered into the pump, at
+N = 16.
 
-==========================  ======  ======  =======
-Figure (schematic)          tt      ss_hot  ff_cold
-==========================  ======  ======  =======
-share at 0 ps               0.085   0.124   0.100
-share at 15 ps (<= 0.2)     0.205   0.154   0.484
-share at 30 ps (0.5)        0.636   0.383   0.937
-share at 60 ps (>= 0.8)     0.933   0.718   0.998
-fitted settling, ns         26.9    42.2    17.4
-pe_large switches, ps       25      61      22
-iss + ipfd, uA              41.6    41.7    41.1
-power from vdd, uW          10.1    9.1     11.2
-==========================  ======  ======  =======
+The lock rows give the net charge that the pump puts on vctrl in one 4 ns reference cycle while
+``up`` and ``dn`` pulse together for the PFD's reset width (47, 63 and 36 ps at tt, ss_hot and
+ff_cold). ipfd is set to the handover's share at zero error with a 15 uA loop current (30 nA,
+1.08 uA and 0.51 uA), N = 16, and c1 follows vctrl. Each run lasts 25 ns and integrates the current
+over the sixth cycle, which differs from the fifth by under 0.0001 fC. At ss_hot the dump node sits
+15 mV above vctrl at 0.25 V, about 9 mV of it the buffer's own offset in hot subthreshold and the
+rest the up/dn source mismatch that the buffer absorbs between pulses, so that corner carries the
+largest charge. With the sampler's gain of about 0.02 fC/ps the worst row (0.100 fC) is worth
+about 5 ps of static phase error. The lock runs take about 30 s of the bench's CPU time.
 
-The law is not met at any corner yet: it is 0.5 % over at 15 ps at tt, too soft at ss_hot and
-shifted to about 15 ps at ff_cold. The charge per picosecond of error depends on the switch edges,
-and the pedestal that ``vref`` offsets changes with process and temperature.
+With this pump the sampling path offset bench (``python3 benches/sampler_offset.py --corner
+CORNER``, mismatch in the refbuf, sampler, PFD, pump and handover, 20 seeds, schematic) gives:
+
+=========================  ======  ======  =======
+Figure                     tt      ss_hot  ff_cold
+=========================  ======  ======  =======
+seeds with a zero          20      20      19
+three-sigma offset, ps     9.9     17.7    n/a
+nominal zero, ps           +2.0    -11.6   +11.7
+ngspice CPU time, s        205     366     n/a
+=========================  ======  ======  =======
+
+At ff_cold seed 20 stops because its operating point fails at the sampler input (``in_p``). It
+fails the same way with the dummies removed and the earlier dump buffer, so that corner has no
+three-sigma figure. The ss_hot column was run before the 1 Ohm resistors were added to the
+dummies, which moved the lock charge by up to 0.012 fC.
+
+Handover (``python3 benches/handover.py --corner CORNER``). The bench drives the PFD with a static
+offset between ref_d and div, loads ``up`` and ``dn`` with the pump's measured gate charge (0.64 fF
+and 0.60 fF, within 0.02 fF of the pump bench's figures), and takes ``iss`` and ``ipfd`` into
+32-fin PMOS diodes like the sampler's and the pump's. Each offset runs 80 ns with both integrators
+started near their final levels, and the share of itotal in ipfd is the final value of an
+exponential fitted to the last 16 reference cycles. The law is written to ``handover_law.csv`` in
+the run folder, for the model. The share at 15 ps must be at most 0.2, the share at 60 ps at least
+0.8, and the midpoint within 30 % of 30 ps.
+
+==============================  ======  ======  =======
+Figure (schematic)              tt      ss_hot  ff_cold
+==============================  ======  ======  =======
+share at 0 ps                   0.002   0.072   0.034
+share at 15 ps                  0.074   0.116   0.072
+share at 30 ps                  0.457   0.396   0.671
+share at 45 ps                  0.880   0.698   0.971
+share at 60 ps                  0.963   0.850   0.996
+error at 20 % share, ps         21.5    20.6    19.3
+midpoint (50 %), ps             31.2    34.9    26.2
+error at 80 % share, ps         39.6    55.1    35.5
+pe_large switches, ps           32.4    34.7    25.0
+share at 15 ps, 7.5 uA          0.078   0.119   0.080
+share at 60 ps, 7.5 uA          0.969   0.859   0.996
+share at 15 ps, 45 uA           0.077   0.119   0.073
+share at 60 ps, 45 uA           0.960   0.840   0.995
+iss + ipfd at 7.5 uA, uA        7.24    7.39    7.18
+iss + ipfd at 15 uA, uA         14.21   14.33   14.20
+iss + ipfd at 45 uA, uA         40.15   38.98   40.96
+vref, V                         0.317   0.318   0.307
+fitted settling of vint, ns     23.0    36.7    17.2
+power from vdd at 0 ps, uW      57.6    44.3    79.3
+bench CPU time, s               266     265     324
+==============================  ======  ======  =======
+
+The law is met at all three corners and at both ends of the itotal range. The midpoint moves
+from 26 to 35 ps, within 30 % of 30 ps. The 80 % point moves more (36 to 55 ps), because the
+control pair's own width follows kT/q and vint compresses near its ceiling at 0.665 V. iss plus ipfd falls 3 to
+13 % short of itotal, most at 45 uA, because the tail runs with about 0.1 V on its drain against
+the diode's 0.27 V. The model must take the measured total, not itotal. The power is over the
+plan's 0.05 mW because both charge currents (about 32 uA each at tt) flow all the time through
+the idle paths.
+
 
 Failures
 --------
 
-============================================  ==============================================  ==========================================
-Failure                                       Cause                                           Fix
-============================================  ==============================================  ==========================================
-PFD gave no output pulses                     keeper on the precharged node was on in the     keepers removed, precharge PMOS made rvt
-                                              idle state and held it at 0.46 V
-PFD operating point failed (NaN)              floating dynamic nodes with rst low             benches hold rst for the operating point
-Up pulse 79 ps at zero error                  2 fF on the reset node                          0.5 fF, 56 ps at tt
-Time step too small in the benches            ideal sources on gates and on c1                1 kOhm on static levels, filter stand-in
-Up current fell 13 % at vctrl = 0.5 V         16-fin sources in moderate inversion            32-fin sources, wider switches
-Law too soft (27 % at 15 ps, 71 % at 60 ps)   8-fin pair in moderate inversion                24-fin pair, integrator gain raised 2.5x
-Share 17 % at zero error                      switch-node charge sharing into vint            reference raised by 40 mV
-Share 40 % at zero error at ss_hot            slvt switch leakage into vint at 125 C          open-at-rest switches made rvt
-============================================  ==============================================  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
 
-Skewing the handover's inverters was tried against the pedestal and reverted, because it added a
-dead zone of about 10 ps and left the pedestal, whose cause is charge sharing and not the race.
+   * - Failure
+     - Cause
+     - Fix
+   * - The force switch leaked 17 nA (tt) and 172 nA (ss_hot) from c1 with force low
+     - A 16-fin slvt switch at zero gate drive with the whole c1 voltage across it
+     - Two switches in series (rvt, then sram next to c1) with the middle node parked on the
+       dump buffer while off, on both force paths (5 pA at ss_hot)
+   * - The parked node of the force_up path sat at 0.64 V
+     - The park device was driven by the wrong polarity and was off while force_up was low
+     - Its gate is the inverted force_up that also drives the PMOS switches
+   * - 6 nA still reached c1 at ss_hot with the parked paths
+     - The dump buffer's 13 mV offset across the switch next to c1
+     - 40 nm pair and load in the dump buffer, sram switch next to c1
+   * - The PFD side put up to 0.26 fC a cycle on vctrl in lock (ss_hot), and with mismatch one
+       seed in 20 found no zero in the sampler offset bench
+     - The dump buffer's only tail came from nref, which follows ipfd. In lock ipfd is near zero, so
+       the dump node sat 6 to 70 mV above vctrl and each reset shared the source nodes' charge
+       onto vctrl. With the buffer biased, the gate charge of the late switches remained
+       (-0.15 fC a cycle)
+     - A fixed 4.5 uA tail from a 100 kOhm leg, 32-fin, 80 nm pair and load, and a dummy on each
+       source node driven one inverter after the late switch
+   * - The sampler offset bench's operating point failed at ff_cold (singular matrix at the dn
+       dummy)
+     - The dummy had its source and drain on the same node
+     - The source reaches the drain through 1 Ohm on both dummies
+   * - Parked nodes would float in hold
+     - The dump buffer's tail came from the gated source bias, which hold grounds
+     - The tail is mirrored from the N/16 diode, which hold leaves running
+   * - The pump gave 15 % too much current at 15 uA and 26 % at 4 uA (ss_hot)
+     - At 40 nm the drain voltage of each mirror output differs from its diode's, which
+       subthreshold turns into large current errors
+     - All mirror devices at 80 nm (9 % and 16 % remain at ss_hot)
+   * - The up current was 5 % above the dn current at the middle codes
+     - The up side's NMOS mirror works into the PMOS diode, about 0.1 V above the dn source's drain
+     - 61 fins against 64 on the up side's NMOS mirror (0.3 % at code 4, tt)
+   * - The PFD's reset pulse stayed at 27.7 ps at ff_cold with 0.7 fF on the reset node
+     - The width is set by the falling edge of reset, driven by a strong NMOS, not by the rising
+       edge that the capacitor slows
+     - One-fin, 40 nm pull-down on the reset node (31.5 ps at ff_cold with 0.5 fF)
+   * - The handover's midpoint followed the process through a six-gate replica pulse (chain
+       delay 30, 40 and 23.5 ps at tt, ss_hot and ff_cold)
+     - Gate delays spread by 1.7 to 1 between ss_hot and ff_cold
+     - A two-gate replica pulse for the switch effects, and an I x Rm offset for the rest of
+       the midpoint, which is a ratio of currents and resistors times the reference period
+   * - vint gained about 11 mV at every reset with no error, worth 18 ps
+     - The switch nodes charged to vdd while up and dn were both high and dumped onto vint when
+       they fell
+     - An idle path carries the charge current to an NMOS diode while up and dn agree
+   * - The PMOS-only switch paths conducted for one gate delay at every reset
+     - One switch of each path was driven through an inverter and the other directly
+     - Each path is a PMOS and an NMOS switch, both driven by matched complements
+   * - The law stuck at 26 % of the current in ipfd at small errors
+     - The control pair's drain, on the diode of the translinear stage, left it 10 mV of
+       drain-source voltage
+     - slvt control pair, lvt diodes and a slvt steering pair, integrators returned to the
+       diodes' common node
+   * - iss plus ipfd was 8 % under itotal at 15 uA and 16 % at 45 uA
+     - The tail's drain sits near 0.1 V against the diode's 0.27 V, which subthreshold turns into
+       a current loss
+     - 96-fin, 80 nm diode and tail, 192-fin steering pair. 5 % and 11 % remain at tt (see
+       Results)
+   * - The handover bench's operating point failed at ff_cold
+     - Two nodes between open switches had no DC path
+     - 10 MOhm from each to the idle diode
+   * - dn fell up to 8 ps before up, so the up-alone path conducted at every reset
+     - up carried the pump's wider switch and the handover's replica gates, dn neither
+     - dn switches in the pump widened to 16 fins, dummy gates on dn in the handover
+   * - The bias bench stopped with "timestep too small" at the enable edge with a 10 ps step
+     - The enable edge needs a short step
+     - The bench keeps a 5 ps step and runs 40 ns
