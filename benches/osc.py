@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band coverage, overlap and sampler load step"""
+"""Oscillator bench: band coverage, overlap, start over the control reach and sampler load step"""
 
 import argparse
 import csv
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,12 +13,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hyarin import oscillator, spice  # noqa: E402
+from hyarin import loopdeck, measure, oscillator, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LEVELS = 4
 WORKERS = 2
 LOAD_STEP_BAND = 8
+BOTTOM_LEVELS = [0.10, 0.125, 0.15, 0.175, 0.20]
+TARGET_HZ = 4e9
 
 
 def log(message):
@@ -29,9 +32,18 @@ def levels():
     return [round(value, 6) for value in np.linspace(low, high, LEVELS)]
 
 
+def top_level():
+    return round(spice.corner_value("vdd") - oscillator.REACH, 6)
+
+
 def band_ranges(curves):
-    return {band: (min(p["frequency"] for p in points), max(p["frequency"] for p in points))
-            for band, points in curves.items()}
+    ranges = {}
+    for band, points in curves.items():
+        running = [point["frequency"] for point in points if point is not None]
+        if not running:
+            raise oscillator.OscillatorError(f"band {band} runs at no level of the control range")
+        ranges[band] = (min(running), max(running))
+    return ranges
 
 
 def overlaps(ranges):
@@ -53,10 +65,36 @@ def write_curves(folder, curves):
         writer.writerow(["band", "vctrl_v", "vreg_v", "frequency_hz", "ring_current_a", "slope_v_per_s"])
         for band, points in curves.items():
             for point in points:
+                if point is None:
+                    continue
                 writer.writerow([band, f"{point['vctrl']:.4f}", f"{point['vreg']:.5f}",
                                  f"{point['frequency']:.6e}", f"{point['ring_current']:.6e}",
                                  f"{point['slope']:.6e}"])
     return path
+
+
+def sweep_band(folder, band):
+    """The band's curve after a start at the top of the reach, and the lowest vctrl it starts from."""
+
+    # Start at the top, then step through the control range
+    top = top_level()
+    points = oscillator.run_band(folder, band, [top, *levels()], strict=False)
+    started_top, curve = points[0], points[1:]
+
+    # Start from rest at the bottom, moving up until the ring runs
+    lowest = None
+    for level in BOTTOM_LEVELS:
+        found = oscillator.starts(folder, band, level)
+        if found is not None:
+            lowest = (level, found["frequency"])
+            break
+
+    text = ", ".join(f"{p['vctrl']:.2f} V {p['frequency'] / 1e9:.3f} GHz" if p else "no run" for p in curve)
+    top_text = f"{started_top['frequency'] / 1e9:.2f} GHz" if started_top else "does not start"
+    bottom_text = (f"starts at {lowest[0]:.3f} V ({lowest[1] / 1e6:.1f} MHz)" if lowest
+                   else f"does not start at or below {BOTTOM_LEVELS[-1]:.3f} V")
+    log(f"band {band}: {text}; top {top:.3f} V {top_text}; bottom {bottom_text}")
+    return curve, started_top, lowest
 
 
 def load_step(folder):
@@ -79,35 +117,78 @@ def load_step(folder):
     return 100.0 * abs(high - low) / low
 
 
+def core_check():
+    """Lock point against the whole core's open run (the loop bench's preset run) at that point."""
+    point = oscillator.lock_point(TARGET_HZ)
+    log(f"lock point: band {point['band']}, vctrl {point['vctrl']:.4f} V, Kvco {point['kvco'] / 1e9:.2f} GHz/V, "
+        f"from vreg {point['kvco_vreg'] / 1e9:.2f} GHz/V")
+    folder = spice.stage("osc_core", spice.BLOCKS)
+
+    # Hold the loop and let the ring run from the preset
+    start, period = 3e-9, loopdeck.PERIOD
+    stop = start + 2.5 * period
+    edges = list(start + period * np.arange(4))
+    spice.run(loopdeck.deck(band=point["band"], vlock=point["vctrl"], step=5e-12, edges=edges, hold=True,
+                            stop=stop, release=start + 160e-12, raw="open.raw"), folder, "open")
+    data = spice.read_raw(folder / "open.raw")
+    rising = measure.crossings(data["time"], data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
+    rising = rising[rising > start]
+    if rising.size < 10:
+        raise oscillator.OscillatorError("the core's ring made fewer than 10 cycles in the open run")
+    frequency = (rising.size - 1) / (rising[-1] - rising[0])
+    log(f"core open run: {frequency / 1e9:.5f} GHz at vctrl {point['vctrl']:.4f} V")
+    print(f"lock_band = {point['band']}")
+    print(f"lock_vctrl_v = {point['vctrl']:.4f}")
+    print(f"kvco_ghz_per_v = {point['kvco'] / 1e9:.2f}")
+    print(f"kvco_vreg_ghz_per_v = {point['kvco_vreg'] / 1e9:.2f}")
+    print(f"core_frequency_ghz = {frequency / 1e9:.5f}")
+    print(f"lock_point_error_pct = {100.0 * (TARGET_HZ / frequency - 1):.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--core", action="store_true",
+                        help="compare the 4 GHz lock point with the whole core's open run instead")
     args = parser.parse_args()
-    if args.corner:
+    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = args.corner
 
+    if args.core:
+        core_check()
+        return
+
     with_sampler = oscillator.sampler_available()
-    blocks = oscillator.BLOCKS + (["sampler"] if with_sampler else [])
-    folder = spice.stage("osc", blocks)
+    folder = oscillator.stage("osc")
     log(f"osc: running in {folder}")
 
-    # Run every band over the control range
-    def report(band, points):
-        text = ", ".join(f"{p['vctrl']:.2f} V {p['frequency'] / 1e9:.3f} GHz" for p in points)
-        log(f"band {band}: {text}")
-
-    curves = oscillator.tuning_curves(levels(), workers=WORKERS, folder=folder, report=report)
+    # Run every band over the control range and at both ends of the reach
+    bands = list(range(oscillator.BANDS))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(zip(bands, pool.map(lambda band: sweep_band(folder, band), bands)))
+    curves = {band: result[0] for band, result in results.items()}
     log(f"curves written to {write_curves(folder, curves)}")
+
+    # Count the levels at which a band did not run
+    failures = sum(point is None for curve in curves.values() for point in curve)
+    failures += sum(result[1] is None for result in results.values())
+    lowest = [result[2][0] if result[2] else top_level() for result in results.values()]
+
     ranges = band_ranges(curves)
     print(f"f_low_ghz = {min(low for low, _ in ranges.values()) / 1e9:.4f}")
     print(f"f_high_ghz = {max(high for _, high in ranges.values()) / 1e9:.4f}")
     print(f"band_overlap_pct = {min(overlaps(ranges)):.2f}")
+    print(f"start_vctrl_max_v = {max(lowest):.3f}")
+    print(f"run_failures = {failures}")
 
     # Attach the sampler and toggle its switches
     if with_sampler:
         print(f"load_step_pct = {load_step(folder):.4f}")
     else:
-        log("circuits/sampler.sp is not there: no load_step_pct")
+        log("the netlist has no sampler: no load_step_pct")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"osc: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ vhold hold 0 {vdd}
 iiss iss 0 {iss_set}
 
 * blocks
-xbias vdd 0 en t0 t1 t2 itotal ireg icmp vlo vhi bias
+xbias vdd 0 en t0 t1 t2 0 itotal ireg icmp vlo vhi bias
 xregulator vdd 0 vctrl vreg en ireg regulator
 xring vdd vreg 0 band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring
 xsampler vdd 0 p3 n3 ref_s ref_sb pulse iss hold vctrl sampler
@@ -42,12 +42,22 @@ xsampler vdd 0 p3 n3 ref_s ref_sb pulse iss hold vctrl sampler
 * consumer loads
 nitotal itotal itotal 0 0 nmos_lvt nfin=2 l=20n
 nicmp icmp icmp 0 0 nmos_lvt nfin=2 l=20n
-cload_p1 p1 0 0.5f
-cload_n1 n1 0 0.5f
-cload_p2 p2 0 0.5f
-cload_n2 n2 0 0.5f
-cload_p3 p3 0 0.5f
-cload_n3 n3 0 0.5f
+
+* ring loads as in circuits/hyarin.sp: divider and output buffer inputs, dummies, wires
+cinput_p3 p3 0 0.35f
+cinput_n3 n3 0 0.35f
+cinput_p2 p2 0 0.35f
+cinput_n2 n2 0 0.35f
+cdummy_p1 p1 0 {6.74f*cscale}
+cdummy_n1 n1 0 {6.74f*cscale}
+cdummy_p2 p2 0 {6.4f*cscale}
+cdummy_n2 n2 0 {6.4f*cscale}
+cw_p1 p1 0 {cwire}
+cw_n1 n1 0 {cwire}
+cw_p2 p2 0 {cwire}
+cw_n2 n2 0 {cwire}
+cw_p3 p3 0 {cwire}
+cw_n3 n3 0 {cwire}
 
 * wire load
 cw_vctrl vctrl 0 {cwire}

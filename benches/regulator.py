@@ -14,9 +14,9 @@ from hyarin import bench, measure, oscillator, spice  # noqa: E402
 HERE = Path(__file__).resolve().parent
 TARGET_HZ = 4e9
 RING_CAPACITANCE = 1e-12
-TOP_BAND_CURRENT = 3.2e-3
 FULL_DRIVE_VCTRL = 0.6
 NOISE_AT = 1e6
+NOISE_BAND = (1e5, 1e8)
 STEP = 0.01
 
 
@@ -85,9 +85,19 @@ def loop_figures(folder):
     return abs(loop[0]), crossover, margin, bandwidth, gain[0], peaking
 
 
-def noise_figure(folder):
+def noise_figures(folder):
+    """Noise density at NOISE_AT, and its rms average over NOISE_BAND, in V/rtHz."""
     _, values = columns(Path(folder) / "regulator_noise.txt")
-    return float(np.exp(np.interp(np.log(NOISE_AT), np.log(values[:, 0]), np.log(values[:, 1]))))
+    frequency, density = values[:, 0], values[:, 1]
+    if frequency[0] > NOISE_BAND[0] or frequency[-1] < NOISE_BAND[1]:
+        raise spice.SimulationError("the noise sweep does not cover the averaging band")
+    spot = float(np.exp(np.interp(np.log(NOISE_AT), np.log(frequency), np.log(density))))
+
+    # Integrate the power on a fine log grid
+    grid = np.logspace(*np.log10(NOISE_BAND), 301)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
+    average = float(np.sqrt(np.trapezoid(power, grid) / (NOISE_BAND[1] - NOISE_BAND[0])))
+    return spot, average
 
 
 def step_response(folder, band, vctrl):
@@ -128,13 +138,19 @@ def main():
         "crossing_slope_mv_per_ps": f"{lock['slope'] * 1e-9:.2f}",
     }
 
+    # Current of the top band at the top of the control range
+    top = oscillator.run_band(folder, oscillator.BANDS - 1, [oscillator.CONTROL_RANGE[1]], name="top_band")[0]
+    log(f"top band at vctrl {top['vctrl']:.2f} V: {top['frequency'] / 1e9:.3f} GHz, "
+        f"{top['ring_current'] * 1e3:.3f} mA")
+    figures["top_band_current_ma"] = f"{top['ring_current'] * 1e3:.3f}"
+
     # Linearise the ring at the lock point
     resistance = 1.0 / lock["ring_conductance"]
     source = lock["vreg"] - lock["ring_current"] * resistance
     log(f"ring load: {resistance:.1f} Ohm to {source:.4f} V with {RING_CAPACITANCE * 1e12:g} pF")
     (Path(folder) / "regulator_open.spice").write_text(open_loop_copy((Path(folder) / "cells.spice").read_text()))
     overrides = (f".param vctrl_set={lock['vctrl']:.6g} rload={resistance:.6g} vload={source:.6g} "
-                 f"cring={RING_CAPACITANCE:.6g} iload={TOP_BAND_CURRENT:.6g} vctrl_high={FULL_DRIVE_VCTRL} "
+                 f"cring={RING_CAPACITANCE:.6g} iload={top['ring_current']:.6g} vctrl_high={FULL_DRIVE_VCTRL} "
                  f"vlock_ring={lock['vreg']:.6g} iring_lock={lock['ring_current']:.6g}\n")
     deck = (HERE / "regulator.sp").read_text().replace("\n.end", "\n" + overrides + ".end")
     found = spice.run(deck, folder, "regulator")
@@ -148,7 +164,9 @@ def main():
     figures["bandwidth_mhz"] = f"{bandwidth / 1e6:.1f}"
     figures["peaking_db"] = f"{peaking:.2f}"
     figures["gain"] = f"{gain:.4f}"
-    figures["noise_nv_rthz"] = f"{noise_figure(folder) * 1e9:.3f}"
+    spot, average = noise_figures(folder)
+    figures["noise_nv_rthz"] = f"{spot * 1e9:.3f}"
+    figures["noise_average_nv_rthz"] = f"{average * 1e9:.3f}"
 
     # Power, dropout and power-down
     figures["quiescent_mw"] = f"{(found['supply_a'] - found['load_a']) * vdd * 1e3:.4f}"

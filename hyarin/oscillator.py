@@ -11,17 +11,21 @@ from hyarin import measure, spice
 BLOCKS = ["ring", "regulator", "bias"]
 BANDS = 16
 CONTROL_RANGE = (0.20, 0.50)
-NODE_LOAD = 0.5e-15
+INPUT_LOAD = 0.35e-15
+SAMPLER_LOAD = 6.4e-15
+REACH = 0.10
 ITRIM = 4
 SOURCE_RESISTANCE = 10.0
 LOGIC_RESISTANCE = 200.0
 START = 3e-9
-SETTLE = 2.5e-9
-WINDOW = 5e-9
+SETTLE = 2e-9
+WINDOW = 3e-9
 STEP = 2e-12
 MINIMUM_CYCLES = 3
 LOCK_PROBES = 6
 SLOW_WINDOW = 10e-9
+BOTTOM_WINDOW = 500e-9
+BOTTOM_STEP = 100e-12
 
 
 class OscillatorError(RuntimeError):
@@ -46,8 +50,44 @@ def schedule(levels, window=WINDOW):
     return windows, begin
 
 
-def deck(band, levels, vdd, raw, extra="", window=WINDOW):
-    """Ring, regulator and bias at one band, vctrl stepped through levels."""
+def dummy_loads():
+    """The core's dummy capacitors on the ring nodes, as circuits/hyarin.sp places them."""
+    lines = []
+    for line in (spice.ROOT / "circuits/hyarin.sp").read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("cdummy_") and fields[2].lower() == "vss":
+            lines.append(" ".join([fields[0], fields[1], "0", *fields[3:]]))
+    if not lines:
+        raise OscillatorError("circuits/hyarin.sp places no dummy load on the ring")
+    return lines
+
+
+def core_loads(sampler, vdd):
+    """Ring node loads as in the core: sampler, divider and output buffer inputs, dummies and wires."""
+    if sampler:
+        lines = ["* sampler on p3 and n3, held with ref_s high and its pump stopped",
+                 f"vref_s ref_s_drive 0 {vdd}",
+                 f"rref_s ref_s_drive ref_s {LOGIC_RESISTANCE}",
+                 "vref_sb ref_sb 0 0",
+                 "vpulse pulse 0 0",
+                 f"vhold hold 0 {vdd}",
+                 "iiss iss 0 40u",
+                 "xsampler vdd 0 p3 n3 ref_s ref_sb pulse iss hold vctrl sampler",
+                 "cw_iss iss 0 {cwire}",
+                 "cw_ref_s ref_s 0 {cwire}"]
+    else:
+        lines = ["* sampler's load on p3 and n3"]
+        lines += [f"csampler_{node} {node} 0 {{{SAMPLER_LOAD:.6g}*cscale}}" for node in ("p3", "n3")]
+    lines += ["", "* divider on p3 and n3, output buffer on p2 and n2"]
+    lines += [f"cinput_{node} {node} 0 {INPUT_LOAD:.6g}" for node in ("p3", "n3", "p2", "n2")]
+    lines += ["", "* dummies"] + dummy_loads()
+    lines += ["", "* ring node wires"]
+    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("p1", "n1", "p2", "n2", "p3", "n3")]
+    return lines
+
+
+def deck(band, levels, vdd, raw, extra="", window=WINDOW, step=STEP, sampler=None):
+    """Ring, regulator and bias at one band with the core's ring loads, vctrl stepped through levels."""
     if not 0 <= band < BANDS:
         raise OscillatorError(f"band {band} is outside 0 to {BANDS - 1}")
     if not levels:
@@ -78,7 +118,7 @@ def deck(band, levels, vdd, raw, extra="", window=WINDOW):
         lines.append(f"r{name} {name}_drive {name} {LOGIC_RESISTANCE}")
     lines += ["",
               "* blocks",
-              "xbias vdd 0 en t0 t1 t2 itotal ireg icmp vlo vhi bias",
+              "xbias vdd 0 en t0 t1 t2 0 itotal ireg icmp vlo vhi bias",
               "xregulator vdd 0 vctrl vreg en ireg regulator",
               "vring vreg vreg_ring 0",
               "xring vdd vreg_ring 0 band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring",
@@ -86,19 +126,21 @@ def deck(band, levels, vdd, raw, extra="", window=WINDOW):
               "* consumer loads",
               "nitotal itotal itotal 0 0 nmos_lvt nfin=2 l=20n",
               "nicmp icmp icmp 0 0 nmos_lvt nfin=2 l=20n"]
-    for node in ("p1", "n1", "p2", "n2", "p3", "n3"):
-        lines.append(f"cload_{node} {node} 0 {NODE_LOAD:.6g}")
+    if sampler is None:
+        sampler = sampler_available()
+    lines += ["", *core_loads(sampler, vdd)]
     lines += ["", "* wire load"]
     for node in ("vctrl", "vreg", "itotal", "ireg", "icmp", "vlo", "vhi"):
         lines.append(f"cw_{node} {node} 0 {{cwire}}")
     if extra:
         lines += ["", extra]
 
-    # Kick the ring from p1 low so that both halves start in antiphase
+    # Kick the ring from p1 low so that both halves start in antiphase. The sampler's open
+    # switches leave its hold and dummy capacitors floating at dc, so every node gets 10 GOhm.
     lines += ["",
               ".ic v(p1)=0",
-              ".options method=trap",
-              f".tran {STEP:.6g} {stop:.6g}",
+              ".options method=trap rshunt=1e10",
+              f".tran {step:.6g} {stop:.6g}",
               ".control",
               "run",
               "set filetype=ascii",
@@ -156,8 +198,11 @@ def analyse(data, levels, window=WINDOW):
     return results
 
 
-def run_band(folder, band, levels, name=None, extra=""):
-    """Measure one band at the given control levels in a staged folder."""
+def run_band(folder, band, levels, name=None, extra="", strict=True):
+    """Measure one band at the given control levels in a staged folder.
+
+    A level at which the ring does not run raises, or gives None when strict is False.
+    """
     levels = [float(level) for level in levels]
     name = name or f"band{band}"
     vdd = spice.corner_value("vdd")
@@ -171,13 +216,40 @@ def run_band(folder, band, levels, name=None, extra=""):
         again = iter(analyse(spice.read_raw(Path(folder) / f"{name}_slow.raw"), slow, SLOW_WINDOW))
         results = [result if result is not None else next(again) for result in results]
     for level, result in zip(levels, results):
-        if result is None:
+        if result is None and strict:
             raise OscillatorError(f"band {band}, vctrl {level:.3f} V: fewer than {MINIMUM_CYCLES} cycles "
                                   f"in {SLOW_WINDOW * 1e9:g} ns, the ring did not run")
     return results
 
 
-def stage(name, blocks=BLOCKS):
+def starts(folder, band, vctrl, name=None):
+    """Frequency of the ring started from rest at a low vctrl, or None where it does not run.
+
+    The window is long and the step coarse, because near the bottom of the control range the
+    ring runs at some 10 MHz. It runs if it makes MINIMUM_CYCLES cycles whose last one still
+    swings over half of the full differential swing (2 vreg).
+    """
+    name = name or f"start{band}_{round(vctrl * 1000)}"
+    vdd = spice.corner_value("vdd")
+    spice.run(deck(band, [vctrl], vdd, f"{name}.raw", window=BOTTOM_WINDOW, step=BOTTOM_STEP), folder, name)
+    data = spice.read_raw(Path(folder) / f"{name}.raw")
+    result = analyse(data, [vctrl], BOTTOM_WINDOW)[0]
+    if result is None:
+        return None
+
+    # Check that the swing has not decayed
+    t = vector(data, "time")
+    differential = vector(data, "v(p3)") - vector(data, "v(n3)")
+    last = t >= t[-1] - 1.0 / result["frequency"]
+    if np.ptp(differential[last]) < result["vreg"]:
+        return None
+    return result
+
+
+def stage(name, blocks=None):
+    """A run folder with the oscillator's blocks, and the sampler where the netlist has it."""
+    if blocks is None:
+        blocks = BLOCKS + (["sampler"] if sampler_available() else [])
     return spice.stage(name, blocks)
 
 
@@ -187,7 +259,7 @@ def frequencies(band, levels, name="ring", folder=None):
     return [point["frequency"] for point in run_band(folder, band, levels)]
 
 
-def tuning_curves(levels, bands=range(BANDS), name="tuning", workers=2, folder=None, report=None):
+def tuning_curves(levels, bands=range(BANDS), name="tuning", workers=2, folder=None, report=None, strict=True):
     """Every band's curve, the bands split into groups that run side by side."""
     folder = folder or stage(name)
     bands = list(bands)
@@ -197,7 +269,7 @@ def tuning_curves(levels, bands=range(BANDS), name="tuning", workers=2, folder=N
     def run_group(group):
         found = {}
         for band in group:
-            found[band] = run_band(folder, band, levels)
+            found[band] = run_band(folder, band, levels, strict=strict)
             if report:
                 report(band, found[band])
         return found

@@ -83,13 +83,23 @@ benches and the loop deck do.
 Regulator
 ---------
 
-An NMOS slvt input pair (320 fins, 40 nm, weak inversion) with a PMOS mirror
-load (slvt, 40 fins) drives the gate of an 800-fin PMOS pass device. The
-tail is 25 times ireg. The feedback divider is 2.5 MOhm over 10 MOhm
-(x rscale), bypassed by 16 pF over 4 pF (x cscale), so its ratio is 0.8 at
-every frequency and its resistors add little noise at 1 MHz. A 2 pF capacitor from the pass gate
-to vdd sets the dominant pole. With en low the pass gate is pulled to vdd and
-the tail is opened.
+An NMOS slvt input pair (1920 fins a side, 40 nm, weak inversion) with a PMOS
+mirror load (slvt, 240 fins, 20 nm) drives the gate of an 800-fin PMOS pass
+device. The tail is 100 times ireg, 2 mA at tt. The feedback divider is
+2.5 MOhm over 10 MOhm (x rscale), bypassed by 16 pF over 4 pF (x cscale), so
+its ratio is 0.8 at every frequency. A 7 pF capacitor from the pass gate to
+vdd sets the dominant pole. With en low the pass gate is pulled to vdd and the
+tail is opened.
+
+The noise on vreg comes from three places: the pair's thermal noise, the
+load's, and the bias block's current noise, which the tail copies 100 times
+and which reaches vreg because the two halves of the amplifier sit at
+different drain voltages. The tail current and the pair's width set the first,
+so both were raised until ss_hot met 3 nV/rtHz. The load is wide and short,
+because its low Vsg leaves the pair about 0.15 V of drain headroom at ss_hot
+and that headroom keeps the bias noise from coupling in. The larger devices
+load the mirror node, so the compensation capacitor was raised from 2 pF to
+7 pF to keep about 50 degrees of margin.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +111,7 @@ the tail is opened.
      -
      -
    * - vctrl
-     - 0.2 to 0.5 V
+     - 0.1 V to vdd - 0.1 V
      - reference, from the filter (gate input)
    * - vreg
      - 1.25 x vctrl
@@ -113,8 +123,9 @@ the tail is opened.
      - about 0.3 V
      - sinks ireg (20 uA) through a diode-connected NMOS
 
-The pair loses its tail below vctrl of about 0.22 V. vreg then falls
-further, so the tuning stays monotonic down to the end of the control range.
+The pair loses its tail below vctrl of about 0.22 V. vreg then falls more
+slowly than vctrl and stops near 0.13 to 0.15 V at vctrl 0.1 V, where the ring
+still runs at 10 to 440 MHz (see Results).
 
 Bias
 ----
@@ -166,7 +177,10 @@ that turned the core into a relaxation oscillator.
 Input loads
 -----------
 
-Input capacitance at tt, from an AC run at 100 MHz with the block biased:
+Input capacitance at tt, from an AC run at 100 MHz with the block biased. The
+regulator's rows were run again with the present regulator at the 4 GHz lock
+point (vctrl 0.3459 V), and the earlier regulator gave 6.6 fF and 6.8 fF in
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -178,9 +192,9 @@ Input capacitance at tt, from an AC run at 100 MHz with the block biased:
    * - ring band3 (switch off)
      - 2.2 fF
    * - regulator vctrl
-     - 5.1 fF
+     - 38.6 fF
    * - regulator en
-     - 6.7 fF
+     - 26.9 fF
    * - bias en
      - 0.27 fF
    * - bias t0, t2
@@ -190,26 +204,44 @@ Product code
 ------------
 
 ``hyarin.oscillator`` runs the ring with its regulator and bias at the run's
-corner. vctrl is driven through 10 Ohm and stepped through its levels in one
-transient a band, with 2.5 ns to settle and a 5 ns window a level (10 ns
-for levels that give fewer than three cycles). Each of the six ring nodes
-carries 0.5 fF for its consumer. Frequency is the mean period between rising
-differential crossings of p3/n3 in the window. ``lock_point(target_hz)``
-bisects the bands at mid-range (vctrl 0.35 V), finds where the two
-neighbouring bands reach the target, and returns the one nearest mid-range
-with its Kvco from vctrl and from vreg. The usable control range is the
-constant ``CONTROL_RANGE`` (0.20 to 0.50 V).
+corner, with the ring loaded as in the core. The sampler itself sits on p3 and
+n3 (held with ref_s high and its pump stopped), 0.35 fF stands for each of the
+divider's and the output buffer's inputs, the dummy capacitors are copied from
+``circuits/hyarin.sp``, and every ring node carries cwire. Where the netlist
+has no sampler, 6.4 fF x cscale stands in for it. vctrl is driven through
+10 Ohm and stepped through its levels in one transient a band, with 2 ns to
+settle and a 3 ns window a level (10 ns for levels that give fewer than three
+cycles). Frequency is the mean period between rising differential crossings of
+p3/n3 in the window. ``lock_point(target_hz)`` bisects the bands at mid-range
+(vctrl 0.35 V), finds where the two neighbouring bands reach the target, and
+returns the one nearest mid-range with its Kvco from vctrl and from vreg. The
+usable control range is the constant ``CONTROL_RANGE`` (0.20 to 0.50 V).
+
+``run_band(..., strict=False)`` returns None for a level at which the ring
+does not run, where the default raises. ``starts(folder, band, vctrl)`` starts
+the ring from rest at a low vctrl with a 500 ns window and a 100 ps step, and
+returns None unless it makes three cycles whose last one still swings over
+half of the full swing.
+
+``hyarin.noise`` gives the sources of the jitter estimate (see Noise sources).
 
 Results
 -------
 
-Oscillator bench, ``python3 benches/osc.py --corner CORNER`` (schematic). A
-band's range is taken over vctrl 0.20 to 0.50 V, and the overlap is taken in %
-of the lower band's centre. The load step is at band 8 and vctrl 0.35 V
-(4.03 GHz at tt, 2.87 GHz at ss_hot). The tt and ss_hot load steps were run
-before the 10 GOhm shunt was added to the load-step deck, ff_cold after it. The
-tuning curves are written to tuning.csv in the run folder, and
-``python3 doc/plots/tuning.py`` draws them at tt into doc/tuning_tt.png.
+Oscillator bench, ``signoff sim signoff/hyarin.toml osc --corner CORNER``
+(runs ``benches/osc.py``). A band's range is taken over vctrl 0.20 to 0.50 V,
+and the overlap is taken in % of the lower band's centre. Each band is first
+started at vdd - 0.1 V, then stepped through the control range, then started
+again from rest at vctrl 0.1 V in a separate run. ``start_vctrl_max_v`` is the
+highest, over the bands, of the lowest vctrl from which a band starts (the
+bench tries 0.100, 0.125, 0.150, 0.175 and 0.200 V in turn), and
+``run_failures`` counts the levels at which a band did not run. The load step
+is at band 8 and vctrl 0.35 V, with the same core loads. The tuning curves are
+written to tuning.csv in the run folder, and the per-band values go to the
+bench's log. The CPU time is that of ngspice, summed over both workers.
+``python3 doc/plots/tuning.py`` (``make tuning``) draws the tt curves at five
+levels into ``doc/tuning_tt.png``, which was redrawn with the present
+regulator and loads.
 
 .. list-table::
    :header-rows: 1
@@ -220,33 +252,107 @@ tuning curves are written to tuning.csv in the run folder, and
      - ff_cold
      - Limit
    * - f_low_ghz
-     - 0.632
-     - 0.690
-     - 0.636
+     - 0.6121
+     - 0.6526
+     - 0.6164
      - at most 3.5
    * - f_high_ghz
-     - 9.68
-     - 6.08
-     - 15.1
+     - 9.151
+     - 5.640
+     - 14.34
      - at least 4.5
    * - band_overlap_pct
-     - 146
-     - 113
-     - 164
+     - 148.0
+     - 109.4
+     - 165.9
      - at least 4
-   * - load_step_pct
-     - 0.041
-     - 0.048
-     - 0.0002
+   * - start_vctrl_max_v
+     - 0.100
+     - 0.100
+     - 0.100
      - at most 0.1
+   * - run_failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - load_step_pct
+     - 0.0023
+     - 0.0118
+     - 0.0357
+     - at most 0.1
+   * - ngspice CPU (s)
+     - 944
+     - 750
+     - 893
+     -
 
-Lock point and regulator, ``python3 benches/regulator.py --corner CORNER``
-(schematic). The loop gain, bandwidth and noise are taken with the ring
-replaced by its incremental resistance at the 4 GHz lock point (from the same
-run) and an assumed 1 pF. The step is a 10 mV vctrl step with the ring itself
-as the load, vreg averaged over each ring cycle. Dropout is vdd minus vreg
-with vctrl at 0.6 V and 3.2 mA drawn (the top band at vreg 0.55 V draws
-3.0 mA at ss_hot).
+The ring starts from rest at both ends of the reach at every corner. At vctrl
+0.1 V the regulator has lost its tail, vreg sits near 0.13 to 0.15 V and the
+ring runs slowly but with its full swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ring at vctrl 0.1 V, slowest and fastest band (MHz)
+     - 42.8, 92.2
+     - 178, 435
+     - 9.8, 10.9
+   * - vreg at vctrl 0.1 V (V)
+     - 0.132
+     - 0.153
+     - 0.129
+   * - ring at vctrl vdd - 0.1 V, slowest and fastest band (GHz)
+     - 4.83, 9.28
+     - 2.83, 5.68
+     - 8.33, 14.8
+
+At ss_hot the top of the control range is set by the regulator's dropout:
+above vctrl of about 0.45 V vreg cannot follow 1.25 x vctrl, so the tuning
+curves flatten (band 15 gives 5.64 GHz at 0.50 V and 5.68 GHz at 0.565 V).
+
+Lock point against the core, ``python3 benches/osc.py --core --corner
+CORNER``. You run it by hand, outside the sign-off, because it needs every
+block of the core. It finds the 4 GHz lock point as the model and the loop bench do,
+then runs the loop bench's open run (the whole core with its loop held) at
+that band and vctrl, and compares the two frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point
+     - Core frequency
+     - Error of the lock point
+   * - tt
+     - band 9, 0.3459 V
+     - 4.00085 GHz
+     - -0.021 %
+   * - ss_hot
+     - band 15, 0.3475 V
+     - 3.99962 GHz
+     - 0.010 %
+   * - ff_cold
+     - band 0, 0.3381 V
+     - not run
+     -
+
+The tt row was run with a 5 ns window a level, before the window was cut to
+3 ns, which moves its lock point by 0.1 mV. A later tt run stopped with
+"Timestep too small" at a reference edge of the core, and at ff_cold the
+core's operating point does not converge, so those rows have no newer figure.
+
+Lock point and regulator, ``python3 benches/regulator.py --corner CORNER``.
+The loop gain, bandwidth and noise are taken with the ring replaced by its
+incremental resistance at the 4 GHz lock point (from the same run) and an
+assumed 1 pF. The step is a 10 mV vctrl step with the ring itself as the load,
+vreg averaged over each ring cycle. Dropout is vdd minus vreg with vctrl at
+0.6 V and the top band's current drawn, which the bench measures at vctrl
+0.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -257,105 +363,120 @@ with vctrl at 0.6 V and 3.2 mA drawn (the top band at vreg 0.55 V draws
      - ff_cold
      - Target
    * - lock band
-     - 8
-     - 13
+     - 9
+     - 15
      - 0
-     - 
+     -
    * - lock vctrl (V)
-     - 0.3460
-     - 0.3563
-     - 0.3335
-     - 
+     - 0.3458
+     - 0.3475
+     - 0.3381
+     -
    * - lock vreg (V)
-     - 0.4356
-     - 0.4531
-     - 0.4186
-     - 
+     - 0.4326
+     - 0.4353
+     - 0.4229
+     -
    * - Kvco from vctrl (GHz/V)
-     - 23.17
-     - 17.06
-     - 28.53
-     - 10 to 15
+     - 23.11
+     - 16.77
+     - 27.64
+     -
    * - Kvco from vreg (GHz/V)
-     - 18.79
-     - 14.00
-     - 23.02
-     - 
+     - 18.85
+     - 13.95
+     - 22.42
+     -
    * - ring current (mA)
-     - 2.158
-     - 1.946
-     - 2.461
-     - 
+     - 2.107
+     - 1.712
+     - 2.551
+     -
    * - ring current x vdd (mW)
-     - 1.510
-     - 1.294
-     - 1.809
+     - 1.475
+     - 1.139
+     - 1.875
      - at most 2.5 at tt
    * - slope at the p3/n3 crossing (mV/ps)
-     - 16.36
-     - 15.66
-     - 17.03
-     - about 12
+     - 16.38
+     - 15.81
+     - 17.13
+     -
+   * - top band's current at vctrl 0.5 V (mA)
+     - 4.967
+     - 3.262
+     - 7.410
+     -
    * - dc loop gain
-     - 40.62
-     - 15.57
-     - 67.19
-     - 
+     - 42.51
+     - 21.40
+     - 54.61
+     -
    * - loop crossover (MHz)
-     - 442.9
-     - 202.2
-     - 824.3
-     - 
+     - 542.4
+     - 270.1
+     - 1015.6
+     -
    * - phase margin (deg)
-     - 57.2
-     - 68.8
-     - 53.2
-     - 
+     - 51.0
+     - 58.3
+     - 47.2
+     -
    * - closed-loop bandwidth (MHz)
-     - 751.1
-     - 335.4
-     - 1415.0
+     - 892.7
+     - 447.3
+     - 1681.8
      - at least 200
    * - peaking (dB)
-     - 0.71
-     - 0.01
-     - 1.15
-     - 
+     - 1.55
+     - 0.74
+     - 2.10
+     -
    * - vreg/vctrl
-     - 1.2330
-     - 1.2216
-     - 1.2390
+     - 1.2263
+     - 1.2022
+     - 1.2324
      - 1 to 1.5
-   * - output noise at 1 MHz (nV/rtHz)
-     - 3.340
-     - 5.520
-     - 2.535
-     - at most 5
+   * - noise at 1 MHz (nV/rtHz)
+     - 1.837
+     - 2.693
+     - 1.587
+     - at most 3
+   * - noise averaged over 100 kHz to 100 MHz (nV/rtHz)
+     - 1.509
+     - 2.482
+     - 1.110
+     - at most 3
    * - quiescent power (mW)
-     - 0.2373
-     - 0.1889
-     - 0.3009
-     - at most 0.4
-   * - dropout at 3.2 mA (mV)
-     - 56.2
-     - 85.7
-     - 38.5
-     - 
+     - 0.9638
+     - 0.7605
+     - 1.2336
+     -
+   * - dropout at the top band's current (mV)
+     - 92.9
+     - 97.8
+     - 90.3
+     -
+   * - vreg with en low (mV)
+     - 0.32
+     - 7.17
+     - 0.01
+     -
    * - supply with en low (uA)
-     - 1.548
-     - 27.684
-     - 0.075
-     - 
+     - 1.594
+     - 28.935
+     - 0.095
+     -
    * - step overshoot (%)
-     - 7.78
-     - 1.17
-     - 9.05
-     - 
+     - 13.30
+     - 8.26
+     - 14.17
+     -
    * - step 10-90 % rise (ps)
-     - 477
-     - 1218
-     - 238
-     - 
+     - 482
+     - 731
+     - 237
+     -
 
 Bias bench, ``python3 benches/bias.py --corner CORNER`` (schematic). Every
 output feeds an nmos_lvt diode (2 fins, 20 nm). The compliance is the spread
@@ -374,7 +495,7 @@ shift is that of vlo and vhi between vdd 0.665 and 0.70 V.
      - 30.954
      - 24.564
      - 39.496
-     - 
+     -
    * - itotal, code 4 (uA)
      - 43.725
      - 33.487
@@ -384,7 +505,7 @@ shift is that of vlo and vhi between vdd 0.665 and 0.70 V.
      - 52.254
      - 38.563
      - 68.675
-     - 
+     -
    * - smallest trim step (%)
      - 6.19
      - 4.56
@@ -399,7 +520,7 @@ shift is that of vlo and vhi between vdd 0.665 and 0.70 V.
      - 19.792
      - 15.942
      - 25.092
-     - 
+     -
    * - icmp (uA)
      - 1.850
      - 1.516
@@ -409,12 +530,12 @@ shift is that of vlo and vhi between vdd 0.665 and 0.70 V.
      - 0.31307
      - 0.30356
      - 0.31727
-     - 
+     -
    * - vhi (V)
      - 0.36062
      - 0.34967
      - 0.36545
-     - 
+     -
    * - centre (V)
      - 0.33685
      - 0.32661
@@ -439,71 +560,230 @@ shift is that of vlo and vhi between vdd 0.665 and 0.70 V.
      - 5.24
      - 6.49
      - 4.53
-     - 
+     -
    * - start-up from en to 1 % (ns)
      - 4.93
      - 7.84
      - 9.70
      - within 50
 
+The bias figures were run before the boost input was added to the bias block.
+
+Noise sources
+-------------
+
+``hyarin.noise.sources(folder, band, vctrl, divide=16)`` measures the sources
+of the jitter estimate at the run's corner and at one lock point, with the
+run's header and netlist. Each entry holds one-sided spectra over 100 kHz to
+100 MHz at ten points a decade, and its docstring gives the units. The model
+shapes each source by its closed-loop transfer and adds the filter resistor's
+4kT R1 itself. You can print the levels with ``python3 -m hyarin.noise
+--corner CORNER``, which finds the 4 GHz lock point first unless you give
+``--band`` and ``--vctrl``. The sources take about a minute of ngspice CPU a
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Quantity
+     - How it is measured
+   * - ring
+     - phase noise S_phi (rad^2/Hz) at the ring frequency
+     - ISF from charge kicks, device noise from .noise at 24 points of the cycle
+   * - regulator
+     - noise voltage on vreg (V^2/Hz), and Kvco from vreg (Hz/V)
+     - .noise with vctrl held and the ring as its incremental resistance and 1 pF
+   * - sampler
+     - noise current into vctrl (A^2/Hz), averaged over a reference period
+     - .noise with the pump on, scaled by its duty
+   * - pump
+     - noise current into vctrl (A^2/Hz), averaged over a reference period
+     - .noise with up and dn both on, scaled by its duty
+   * - refbuf
+     - timing noise of the sampling edge (s^2/Hz), and its rms an edge
+     - .noise of each node of the ref_s path at its own crossing, over the current that slews it
+
+The ring runs free on an ideal vreg at the lock point's level, with its core
+loads (6.4 fF x cscale for the sampler). A current source puts 40 triangular
+kicks of 2 fC (2 ps wide) into p1, one every five cycles and a fortieth of a
+cycle later each time, in one transient at a 1 ps step. One time offset for
+each stretch between kicks and a common period with a slow cubic drift are
+fitted to the rising crossings of p3/n3, leaving out the two cycles after each
+kick. Each offset step over the charge is the ISF at the kick's place in the
+cycle (rad/C). The drift term is needed because the period still drifts by
+about 0.5 % over the run at ss_hot.
+
+ngspice has no periodic noise analysis, so the device noise is taken at 24
+evenly spaced points of one unkicked cycle, each a separate operating point:
+every ring node is held at its voltage at that moment through a noiseless
+1 Ohm, and .noise gives the current noise into p1 up to 10 GHz. The minimum of
+each spectrum is its white level and the excess is its 1/f part. The white
+part enters as the cycle mean of ISF^2 times the white level, and the 1/f part
+as the square of the cycle mean of ISF times its square root. The six nodes
+differ only in their place in the cycle, so S_phi is six times that of p1,
+over (2 pi f)^2. The bank switches' own noise is not included. Two earlier tt
+runs with 24 kicks and no drift term, one at a 0.5 ps step with the sampler
+itself as the load, gave S_phi within 1.2 dB of each other.
+
+The sampler is held as in lock: in_p and in_n at vreg/2 (the crossing that
+it samples), pulse high, hold low, iss 40 uA, and vctrl held through a
+noiseless 1 Ohm. Its pump is on for 250 ps of each 4 ns, so the white part of
+its noise is scaled by the duty (1/16) and the 1/f part by its square. The PFD
+pump is taken the same way with up and dn both high, as during the reset
+overlap in lock, ipfd at 4 uA (the PFD's share in lock) and N = 16, on for
+56 ps of each 4 ns (the up and dn width at zero offset at tt).
+
+For the reference buffer, one rising reference edge with 30 ps edges gives the
+crossing time and slope of each node of the ref_s path (rb, ref_clk, gb, g and
+ref_s, loaded by the sampler). At each node's crossing the whole path is held
+and .noise gives that node's noise current and the current that slews it. The
+charge that the noise adds from the start of the node's swing to its crossing
+(vdd/2 over the slope) over that current is the node's time error. The white
+parts are new at every edge, so they are spread over 0 to 125 MHz, and the 1/f
+parts are kept as spectra.
+
+``python3 -m hyarin.noise --corner CORNER --band BAND --vctrl VCTRL`` at the
+4 GHz lock points from the regulator bench (build/noise_CORNER):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock point (band, vctrl)
+     - 9, 0.3458 V
+     - 15, 0.3475 V
+     - 0, 0.3381 V
+   * - free ring on the lock point's vreg (GHz)
+     - 3.9970
+     - 3.9805
+     - 4.0039
+   * - Kvco from vreg, regulator in place (GHz/V)
+     - 18.82
+     - 13.62
+     - 22.44
+   * - ring, 1 MHz (dBc/Hz)
+     - -92.3
+     - -89.9
+     - -94.5
+   * - ring, 10 MHz (dBc/Hz)
+     - -112.4
+     - -110.4
+     - -114.6
+   * - regulator, 1 MHz (nV/rtHz)
+     - 1.84
+     - 2.70
+     - 1.59
+   * - regulator, averaged over 100 kHz to 100 MHz (nV/rtHz)
+     - 1.51
+     - 2.49
+     - 1.11
+   * - sampler, averaged, 1 MHz (pA/rtHz)
+     - 0.305
+     - 0.289
+     - 0.321
+   * - pump, averaged, 1 MHz (pA/rtHz)
+     - 0.221
+     - 0.229
+     - 0.220
+   * - refbuf, white part an edge (fs rms)
+     - 137
+     - 219
+     - 92
+   * - refbuf, 1 MHz (fs/rtHz)
+     - 0.0123
+     - 0.0197
+     - 0.0083
+   * - ngspice CPU (s)
+     - 65
+     - 60
+     - 67
+
+The ring rows are L(f) = S_phi/2. The sampler and pump rows are averaged over
+the reference period.
+
 Failures
 --------
 
-- Under ``uic`` the bank plates started at 0 V, so the on switches had no gate
-  drive and the bank looked a quarter of its size. The decks now take an
-  operating point and release only p1.
-- The first bank (8 fF unit, 90 fF fixed) put the 4 GHz lock point at ff_cold
-  well below mid-range. The unit was raised to 10 fF and the fixed load
-  lowered to 80 fF.
-- At ss_hot vreg stopped at 0.52 V because the amplifier output cannot go
-  below the pair's source. The pass device was doubled to 800 fins.
-- With 2 pF of compensation the regulator's bandwidth at ss_hot was 149 MHz.
-  It was lowered to 1 pF, then set to 2 pF again once the tail current rose.
-- The regulator's noise at 1 MHz was 5.05 nV/rtHz at tt and 6.4 nV/rtHz at
-  ss_hot with a 200 to 300 uA tail. The tail was raised to 25 times ireg,
-  the divider's capacitors doubled and the input pair doubled to 320 fins
-  for its flicker noise. An 80 nm pair or an 80 nm lvt mirror load made it
-  worse (7 to 18 nV/rtHz at ss_hot) because the load then ate the pair's
-  drain headroom, and the load is slvt for the same reason.
-- The first step analysis reported 30 % overshoot. The per-cycle average
-  divided a trapezoid over the samples inside each cycle by the whole cycle,
-  which dropped a partial step at each end. The ends are now interpolated, and
-  the response has no overshoot.
-- The bias core relaxed with a 100 ns period while the taps had 1 pF each. The
-  capacitors were removed and the loop is compensated at the sense node.
-- The bias stopped with "timestep too small" at the enable edge at tt and
-  0.665 V. A 50 fF capacitor from the mirror gate to vdd and an enable fed
-  through 200 Ohm cured it.
-- NMOS trim switches in series with itotal had only 0.2 V of gate drive above
-  the consumer's diode and lost up to a third of the top codes' current. They
-  now switch the legs' gates.
-- The vctrl level at 0.20 V gives under 1 GHz, too few cycles for a 5 ns
-  window. Such levels are run again with a 10 ns window.
-- With the sampler attached and ref_s held, the operating point failed at
-  ff_cold, because the sampler's open switches leave its hold and dummy
-  capacitors floating. The load-step deck gives every node 10 GOhm to ground.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Under ``uic`` the bank looked a quarter of its size.
+     - The bank plates started at 0 V, so the on switches had no gate drive.
+     - The decks take an operating point and release only p1.
+   * - The 4 GHz lock point at ff_cold fell well below mid-range.
+     - The first bank (8 fF unit, 90 fF fixed) was too small against the fixed load.
+     - The unit was raised to 10 fF and the fixed load lowered to 80 fF.
+   * - At ss_hot vreg stopped at 0.52 V.
+     - The amplifier output cannot go below the pair's source.
+     - The pass device was doubled to 800 fins.
+   * - The bench's 4 GHz lock point read 3.7 % fast against the core.
+     - Each ring node carried 0.5 fF for its consumer, against about 6.9 fF in the core.
+     - The tuning deck carries the sampler, the divider's and output buffer's inputs, the
+       core's dummies and the wires. The lock point now meets the core's open run within
+       0.03 %.
+   * - The oscillator bench stopped at the first level where a band made fewer than three
+       cycles in 10 ns.
+     - Near vctrl 0.1 V the ring runs at 10 to 100 MHz, and the bench took that for a ring
+       that did not run.
+     - The tuning runs count such levels, and each band is started from rest at 0.1 V with
+       a 500 ns window.
+   * - The regulator's noise at 1 MHz was 5.5 nV/rtHz at ss_hot (3.3 at tt).
+     - The 500 uA tail left the pair's and load's thermal noise high, and a third of the noise
+       power was the bias current's noise through the 25 x tail.
+     - The tail is 100 x ireg, the pair 1920 fins and the load 240 fins at 20 nm. A 60 nm pair
+       or an 80 nm load made it worse, because the load then ate the pair's drain headroom.
+       The noise is now 2.69 nV/rtHz at ss_hot.
+   * - With the larger amplifier and 2 pF of compensation the phase margin at ff_cold fell by
+       about 16 degrees.
+     - The wider pair and load put more capacitance on the mirror node, and the higher gm
+       raised the crossover.
+     - The compensation is 7 pF, which gives 47 degrees at ff_cold and 447 MHz of bandwidth
+       at ss_hot.
+   * - The first step analysis reported 30 % overshoot.
+     - The per-cycle average dropped a partial step at each end of the cycle.
+     - The ends are interpolated.
+   * - The bias core relaxed with a 100 ns period.
+     - The taps carried 1 pF each.
+     - The capacitors were removed and the loop is compensated at the sense node.
+   * - The bias stopped with "timestep too small" at the enable edge at tt and 0.665 V.
+     - The mirror gate moved too fast.
+     - A 50 fF capacitor from the mirror gate to vdd and an enable fed through 200 Ohm.
+   * - NMOS trim switches in series with itotal lost up to a third of the top codes' current.
+     - They had only 0.2 V of gate drive above the consumer's diode.
+     - They now switch the legs' gates.
+   * - With the sampler attached and ref_s held, the operating point failed at ff_cold.
+     - The sampler's open switches leave its hold and dummy capacitors floating.
+     - Every node gets 10 GOhm to ground in the decks that carry the sampler.
+   * - The ring's ISF came out with a large constant part at ss_hot, and S_phi 12 dB worse than
+       at tt.
+     - The ring's period drifted by 0.5 % over the kicked run, and a fit with one fixed period
+       read the drift as phase steps.
+     - The fit has a common cubic drift of the period.
+   * - The reference buffer's jitter read 6.6 fs at tt and 11.5 ps at ss_hot.
+     - .noise at the dc switching point of the whole chain either missed the trip point or
+       carried the chain's full dc gain, which a real edge never sees.
+     - Each node of the path is taken at its own crossing and its noise charge is divided by
+       the current that slews it.
 
 Open points
 -----------
 
-- The regulator's output noise at 1 MHz is 5.5 nV/rtHz at ss_hot, over the
-  5 nV/rtHz line (3.3 at tt, 2.5 at ff_cold). The bench includes the bias
-  block's noise through ireg.
-- The oscillator bench figures were made with an earlier regulator (tail 10 to
-  15 times ireg, 1 to 1.3 pF of compensation, a 160-fin pair), whose dc
-  transfer is the same within a few mV. They were not run again with the
-  final regulator. The tt plot was made with the final one.
-- The regulator's phase margin is 57 deg at tt and 53 deg at ff_cold, with
-  8 to 9 % overshoot on a 10 mV step. There is no ringing, but a larger
-  compensation capacitor (about 3 pF) would buy margin at ff_cold at the cost
-  of ss_hot bandwidth (335 MHz now). That was not run.
-- Kvco from vctrl is about 23 GHz/V at tt (17 at ss_hot, 29 at ff_cold)
-  against a planned 10 to 15 GHz/V. The ring's frequency rises about as
-  vreg squared near 0.43 V, and no change of device, latch or
-  starving tried here flattened it by more than about 10 %.
-- At tt the bands span 0.63 to 9.7 GHz over the control range, far wider than
-  the planned 3.0 to 5.5 GHz, because each band covers vreg 0.25 to 0.6 V. The
-  range and overlap rows are met with wide margins.
-- The differential slope at the p3/n3 crossing at 4 GHz is 15.5 to 17 mV/ps,
-  against about 12 mV/ps in the plan.
-- Phase noise at 1 MHz was not simulated.
+- At ss_hot 4 GHz now needs band 15 (vctrl 0.3475 V). The heavier core loads
+  took about 3 % off every band, so 4.5 GHz at ss_hot needs band 15 near
+  vctrl 0.38 V, and no band is left above it.
+- The regulator's phase margin is 47 degrees at ff_cold and 51 at tt, with 13
+  to 14 % overshoot on a 10 mV step.
+- Kvco from vctrl is 16.8 to 27.6 GHz/V over the corners, against a planned 10
+  to 15 GHz/V. The ring's frequency rises about as vreg squared near 0.43 V.
+- The regulator's vctrl input and en input are larger than before because of
+  the 1920-fin pair and the 400-fin tail switch (see Input loads).
+- The ring's ISF is sampled by 40 kicks, which resolve its narrow peak only
+  coarsely, and the bank switches' noise is left out.
