@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hyarin import characterise, model, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "rtl/itrim_table.svh"
+STANDBY_NS = 100e3
+STEP = 50e-12
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def read_table(path=TABLE):
+    """itrim by (band, N) from the generated include."""
+    text = Path(path).read_text()
+    entries = {(int(band), int(divide)): int(code) for band, divide, code in
+               re.findall(r"\{4'd(\d+),\s*5'd(\d+)\}:\s*itrim_lookup\s*=\s*3'd(\d+);", text)}
+    if len(entries) != model.BANDS * len(model.DIVIDES):
+        raise ValueError(f"{path} holds {len(entries)} itrim entries, not {model.BANDS * len(model.DIVIDES)}")
+    return entries
+
+
+class Figures:
+    """Figures printed as they come, and the parts that failed."""
+
+    def __init__(self):
+        self.failed = []
+
+    def put(self, name, value, spec=".3f"):
+        print(f"{name} = {value:{spec}}", flush=True)
+
+    def part(self, name, action):
+        try:
+            return action()
+        except Exception as error:
+            self.failed.append(name)
+            log(f"{name} failed: {error}")
+            traceback.print_exc(file=sys.stderr)
+            return None
+
+
+def loop_dynamics(blocks, table, figures):
+    """Bandwidth, phase margin and gain ratio over every band and N that can be chosen here."""
+    rows, missing = [], []
+    for divide in model.DIVIDES:
+        bands = blocks.choosable(divide)
+        if not bands:
+            missing.append(divide)
+            log(f"  N {divide}: no band can be chosen at {blocks.corner}")
+        for band in bands:
+            code = table[band, divide]
+            found = model.dynamics(blocks, band, divide, code)
+            ratio = model.gain_ratio(blocks, band, divide)
+            rows.append((band, divide, code, found, ratio))
+            log(f"  band {band:2d} N {divide} itrim {code}: {found['bandwidth'] / 1e6:6.2f} MHz, "
+                f"margin {found['phase_margin']:5.1f} deg (at {found['worst_error'] / 1e-12:+.0f} ps"
+                f"{', boosted' if found['worst_boost'] else ''}), Kvco {found['kvco'] / 1e9:.1f} GHz/V, "
+                f"gain ratio {ratio:.3f}")
+    widths = [row[3]["bandwidth"] for row in rows]
+    margins = [row[3]["phase_margin"] for row in rows]
+    ratios = [row[4] for row in rows]
+    figures.put("bandwidth_min_mhz", min(widths) / 1e6)
+    figures.put("bandwidth_max_mhz", max(widths) / 1e6)
+    figures.put("phase_margin_deg", min(margins), ".2f")
+    figures.put("gain_ratio_min", min(ratios), ".4f")
+    figures.put("gain_ratio_max", max(ratios), ".4f")
+    figures.put("cases", len(rows), "d")
+    if missing:
+        raise ValueError(f"no band can be chosen for N = {', '.join(map(str, missing))} at {blocks.corner}")
+    return rows
+
+
+def noise_sources(found):
+    """The noise module's sources as (kind, frequency, psd) for the model."""
+    # Sampling folds the edge's whole timing noise into 0 to fref/2, where it is white
+    refbuf = found["refbuf"]
+    folded = np.full(len(refbuf["frequency"]), 2 * refbuf["rms"] ** 2 / model.REFERENCE_HZ)
+    return {
+        "ring": ("phase", found["ring"]["frequency"], found["ring"]["psd"]),
+        "regulator": ("vreg", found["regulator"]["frequency"], found["regulator"]["psd"]),
+        "sampler": ("current", found["sampler"]["frequency"], found["sampler"]["psd"]),
+        "pump": ("current", found["pump"]["frequency"], found["pump"]["psd"]),
+        "refbuf": ("time", refbuf["frequency"], folded),
+    }
+
+
+def searched_band(blocks, divide):
+    """The band that band search keeps for N: the one whose lock point is nearest mid-range."""
+    middle = 0.5 * sum(blocks.control_range)
+    target = divide * blocks.reference_hz
+    bands = blocks.choosable(divide)
+    if not bands:
+        raise ValueError(f"no band can be chosen for N = {divide} at {blocks.corner}")
+    return min(bands, key=lambda band: abs(blocks.lock_voltage(band, target) - middle))
+
+
+def jitter(blocks, table, folder, figures):
+    """Integrated jitter at 4 GHz from the noise sources at the band that band search keeps."""
+    from hyarin import noise
+
+    divide = 16
+    band = searched_band(blocks, divide)
+    vctrl = blocks.lock_voltage(band, divide * blocks.reference_hz)
+    log(f"  noise sources at band {band}, vctrl {vctrl:.4f} V, itrim {table[band, divide]}")
+    found = noise.sources(folder / "noise", band, vctrl, divide)
+    total, shares, _ = model.jitter(blocks, band, divide, table[band, divide], noise_sources(found),
+                                    spice.corner_value("temp"))
+    for name, value in sorted(shares.items()):
+        figures.put(f"jitter_{name}_ps", value * 1e12, ".4f")
+    figures.put("jitter_ps", total * 1e12, ".4f")
+    return found
+
+
+def cold_start(path, folder, figures):
+    from hyarin import cosim
+
+    worst = None
+    for divide in model.DIVIDES:
+        found = cosim.run(path, "cold_start", folder / f"cold_{divide}", seed=1, ndiv=divide)
+        value = found.get("cold_start_ns")
+        log(f"  cold start at N = {divide}: {value} ns, cal_done {found.get('cal_done')}, "
+            f"cal_fail {found.get('cal_fail')}, lock {found.get('lock')}")
+        if value is None or not math.isfinite(float(value)) or found.get("cal_fail"):
+            raise RuntimeError(f"cold start at N = {divide} did not settle: {found}")
+        worst = max(worst or 0.0, float(value))
+    figures.put("cold_start_ns", worst, ".1f")
+
+
+def relock(path, folder, figures):
+    from hyarin import cosim
+
+    found = cosim.run(path, "relock", folder / "relock", seed=1, ndiv=16, standby_ns=STANDBY_NS)
+    value = found.get("relock_ns")
+    log(f"  relock after {STANDBY_NS / 1e3:g} us of standby: {value} ns")
+    if value is None or not math.isfinite(float(value)):
+        raise RuntimeError(f"relock did not settle: {found}")
+    figures.put("relock_ns", float(value), ".1f")
+
+
+def compare_loop(blocks, band, vlock, code, figures):
+    """The loop bench's transistor deck after a 50 ps step, against the model's trajectory."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    model_times, model_errors = model.step_trajectory(blocks, band, 16, code, step=STEP)
+    result = loop.run(band=band, vlock=vlock, itrim=code)
+    for name, value in result["figures"].items():
+        if isinstance(value, (int, float)):
+            figures.put(name, value, ".4g")
+    error = model.model_error_pct(model_times, model_errors, result["times"], result["errors"], STEP)
+    figures.put("model_error_pct", error, ".2f")
+    if result.get("failed"):
+        raise RuntimeError("the loop run left figures out: " +
+                           "; ".join(f"{name}: {why}" for name, why in result["failed"].items()))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="tt, ss_hot or ff_cold (ignored under signoff)")
+    parser.add_argument("--loop", action="store_true", help="compare with the loop bench's transistor deck")
+    parser.add_argument("--save", help="also write the measured blocks to this JSON file")
+    parser.add_argument("--name", default="model")
+    arguments = parser.parse_args()
+    if arguments.corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["HYARIN_CORNER"] = arguments.corner
+    figures = Figures()
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Measure the blocks at this corner
+    if arguments.loop:
+        from hyarin import oscillator
+        point = figures.part("lock point", lambda: oscillator.lock_point(16 * model.REFERENCE_HZ))
+        if point is None:
+            sys.exit(1)
+        data = figures.part("blocks", lambda: characterise.characterise(arguments.name, band=point["band"],
+                                                                        vlock=point["vctrl"]))
+    else:
+        data = figures.part("blocks", lambda: characterise.characterise(arguments.name))
+    blocks = figures.part("parameters", lambda: model.Blocks(data)) if data else None
+    if blocks is None:
+        log("the blocks could not be measured, so no model figure can be computed")
+        sys.exit(1)
+    folder = spice.run_dir(arguments.name)
+    path = folder / f"blocks_{blocks.corner}.json"
+    blocks.save(path)
+    if arguments.save:
+        blocks.save(arguments.save)
+    figures.put("characterise_cpu_s", sum(data["cpu_s"].values()), ".1f")
+    table = figures.part("itrim table", read_table)
+
+    # Loop comparison only
+    if arguments.loop:
+        point = data["lock_point"]
+        if table is not None:
+            figures.part("loop comparison", lambda: compare_loop(blocks, point["band"], point["vctrl"],
+                                                                 table[point["band"], 16], figures))
+    else:
+        if table is not None:
+            figures.part("dynamics", lambda: loop_dynamics(blocks, table, figures))
+            figures.part("jitter", lambda: jitter(blocks, table, folder, figures))
+        figures.part("cold start", lambda: cold_start(path, folder, figures))
+        figures.part("relock", lambda: relock(path, folder, figures))
+
+    figures.put("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began, ".1f")
+    if figures.failed:
+        log(f"failed parts: {', '.join(figures.failed)}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

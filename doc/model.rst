@@ -1,0 +1,399 @@
+Loop model
+==========
+
+The loop model (``hyarin/model.py``) advances the PLL one reference period at a time. At each
+reference edge it samples the ring's phase, adds the charge of both pumps to the filter, and then
+moves the filter and the regulator exactly to the next edge with a matrix exponential. Every
+parameter comes from block measurements in ngspice at the corner of the run
+(``hyarin/characterise.py``), so the model follows the circuits as they are when you run it.
+The logic's cocotb bench and the ``model`` bench both drive it through the same interface.
+
+Using the model
+---------------
+
+You load one corner's measured blocks and step the loop with the logic's outputs:
+
+.. code-block:: python
+
+   from hyarin import model
+
+   blocks = model.Blocks.load("tests/cases/blocks_tt.json", "tt")
+   loop = model.Loop(blocks, seed=1)
+   observation = loop.cycle(controls)   # controls: the RTL's outputs at this edge
+   loop.step_reference(50e-12)          # every later reference edge 50 ps late
+
+``controls`` is a mapping with the RTL's output names as keys. Each value holds for the period
+that follows the edge. ``Blocks.load`` refuses a file whose parameters are missing, not finite,
+of the wrong sign or for another corner than the one you name.
+
+.. list-table:: Observation of one period
+   :header-rows: 1
+
+   * - Attribute
+     - Meaning
+   * - ``div_edges``
+     - rising edges of div_clk in the period, seconds after the edge (0 to 4 ns)
+   * - ``pe_large``
+     - the handover's flag, 1 while its integrator is past the law's midpoint
+   * - ``cmp``
+     - the comparator's decision on c1 against the DAC, new at each edge with cmp_clk high
+   * - ``phase_error``
+     - ring crossing minus sampling instant, NaN while the loop is open or the divider in reset
+   * - ``vctrl``, ``c1``, ``frequency``
+     - filter voltages at the end of the period and the ring's frequency at the edge
+
+Equations
+---------
+
+The state holds vctrl (on C2), c1 (on C1), vreg and the integral of vreg over the period. Between
+edges it follows
+
+.. math::
+
+   C_2 \dot v_{ctrl} = g (c_1 - v_{ctrl}), \qquad
+   C_1 \dot c_1 = g (v_{ctrl} - c_1) + i_{force}, \qquad
+   \dot v_{reg} = \omega_p (G v_{ctrl} - v_{reg})
+
+with :math:`g = 1/R_1` while C1 is connected and 0 while ``isolate`` is high. With ``en_reg`` low
+the regulator's target is 0. The force current is constant over a period, so the step is exact.
+
+At the edge the pumps' charges are added to vctrl as :math:`\Delta v_{ctrl} = (Q_s + Q_p)/C_2`:
+
+.. math::
+
+   Q_s = \frac{i_{ss}}{i_{ss,meas}} Q_{meas}(e), \qquad
+   Q_p = i_{pfd} (k_{up}(v_{ctrl}, N)\, t_{up} - k_{dn}(v_{ctrl}, N)\, t_{dn}), \qquad
+   i_{pfd} = h(x)\, i_{total}, \quad i_{ss} = (1 - h(x))\, i_{total}
+
+:math:`Q_{meas}(e)` is the sampling pump's measured charge against phase error :math:`e`, extended
+beyond its sweep by :math:`Q(e) = -Q(e - T_{ring}/2)`, because the ring's differential waveform
+is odd over half a period. :math:`k_{up}` and :math:`k_{dn}` are the PFD pump's currents per unit
+of ipfd. :math:`t_{up}` and :math:`t_{dn}` come from a tri-state PFD that sees the divider's edges
+and the reference edge at :math:`d_{div} - \delta_{pfd}`, so that it reads :math:`e + \delta_{pfd}`
+in lock. A PFD released after an edge misses that edge's reference. The handover's integrator
+:math:`x` follows the XOR width :math:`w = t_{up} + t_{dn}` with its measured time constant,
+:math:`x_{k+1} = x_k e^{-T/\tau} + w_k (1 - e^{-T/\tau})`, and :math:`h(x)` is the measured law.
+``boost`` multiplies :math:`i_{total}` by the bias block's measured factor.
+
+The ring runs at :math:`f = F_{band}(v_{reg}/G)`, where :math:`F_{band}` is the band's tuning curve
+against vctrl at DC, so the regulator's gain cancels in lock and only its pole acts. The ring's
+phase is taken quadratic in time over the period, from the frequency at the edge and the mean vreg
+of the exact step. The divider counts the ring's rising crossings. After div_rst falls (160 ps
+after the edge), the first crossing is crossing zero and the first div edge comes
+:math:`N - 1` crossings later, plus the measured delay, then one every N crossings.
+
+The linear loop used for bandwidth, phase margin and jitter is
+
+.. math::
+
+   L(s) = \frac{K_d}{T} \, \frac{1 + s R_1 C_1}{s (C_1 + C_2)(1 + s R_1 C_1 C_2 / (C_1 + C_2))}
+          \, \frac{1}{1 + s/\omega_p} \, \frac{K_{vco}}{N f_{ref}\, s} \, e^{-sT/2}
+
+where :math:`K_d` is the incremental charge per second of error of both paths at a given error,
+with the handover's share taken at that error, and :math:`K_{vco}` the tuning curve's slope at the
+lock point. The bandwidth is the last -3 dB point of :math:`|L/(1 + L)|`. Each noise source is
+shaped by its own closed-loop transfer: reference-side timing by :math:`L/(1+L)`, current on vctrl
+and R1's series voltage through the filter, the regulator and :math:`K_{vco}/s`, noise on vreg by
+:math:`K_{vco}/(G s)`, and the ring's own phase noise by :math:`1/(1+L)`. The filter resistor adds
+:math:`4kTR_1`.
+
+Parameters
+----------
+
+``python3 -m hyarin.characterise --corner CORNER --output FILE`` measures every parameter through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when signoff gives them. Every block is loaded as in
+the core: the ring carries the core's 6.74 fF on each node, the sampler's and divider's runs see the
+ring as it is loaded in ``circuits/hyarin.sp``, and every bench net carries cwire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - tuning curves, regulator gain
+     - ring, regulator and bias at bands 0, 5, 10 and 15, vctrl 0.25 to 0.5 V in 50 mV steps,
+       2 ns windows; a level at which the ring does not run is left out, and the other bands are
+       interpolated with the period quadratic in the band code
+   * - itotal against code, boost factor, DAC span
+     - bias at each code into the handover's input, operating point
+   * - PFD pump per unit of ipfd against vctrl and N, force currents onto c1
+     - pump with ipfd = 13.5 uA, DC sweep of vctrl for up and dn at N = 14 to 18
+   * - sampling pump charge against error
+     - ring at the 4 GHz lock point with refbuf and sampler, iss = 13.5 uA, two runs of 24 reference
+       edges. In the first the reference slips by 0.618 of a ring period each cycle. Its ring
+       crossings place the edges of the second at errors from -80 to +80 ps, 3 ps apart near the
+       crossing. The charge into vctrl in each period is read from the clamp, and the gain is a line
+       fitted within 6 ps of each error
+   * - divider delay, release rule, PFD offset
+     - ring with refbuf, divider and PFD, released 160 ps after an edge at N = 16
+   * - handover law and time constant
+     - PFD and handover with div late by 0, 15, 30, 45 and 60 ps for 60 ns each, the share of the
+       steered current in ipfd over each period fitted with one time constant for all segments
+   * - regulator pole
+     - AC from vctrl to vreg with the ring's measured current and slope as its load
+   * - R1, C1, C2, C1's leakage
+     - AC impedance of the filter from vctrl, fitted; operating point with ``isolate`` high
+   * - comparator offset and noise
+     - slow ramp on inp over 24 decisions; input pair ``.noise`` through the measured integration
+       window
+
+The files ``tests/cases/blocks_CORNER.json`` are generated by ``make model-blocks`` and say so in
+their ``generated_by`` key.
+
+Model bench
+-----------
+
+The ``model`` bench of ``signoff/hyarin.toml`` runs ``benches/model.py``. You can run it yourself
+with ``signoff sim signoff/hyarin.toml model --corner CORNER`` (with ``build/venv/bin`` first on
+PATH) or with ``make model CORNER=CORNER``. It measures the blocks as above, then evaluates every
+band and N that band search can keep at that corner, each at the itrim code that
+``rtl/itrim_table.svh`` gives. Band search can keep the two bands whose frequencies at the DAC's
+mid code bracket N times 250 MHz, or an end band, and only where the band's lock point lies inside
+the control range (0.2 to 0.5 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``
+     - closed-loop -3 dB frequency of the phase transfer in lock, over bands and N
+   * - ``phase_margin_deg``
+     - smallest margin of the linearised loop at phase errors from -80 to +80 ps about the
+       sampler's zero (17 points through the handover), with the table's current and with it doubled
+   * - ``gain_ratio_min``, ``gain_ratio_max``
+     - sampling pump's charge per second of error per unit of iss, over the PFD pump's current per
+       unit of ipfd, at the lock point
+   * - ``jitter_ps`` and ``jitter_SOURCE_ps``
+     - rms jitter from 100 kHz to 100 MHz at 4 GHz, in the band that band search keeps, with the
+       sources of ``hyarin/noise.py`` and R1's thermal noise
+   * - ``cold_start_ns``
+     - the logic's RTL in Icarus driving the model from rst_n's release (``hyarin/cosim.py``),
+       the worst of N = 14 to 18
+   * - ``relock_ns``
+     - the same harness at N = 16, from the standby pin's release after 100 us of standby
+   * - ``characterise_cpu_s``, ``ngspice_cpu_s``
+     - ngspice CPU time of the block measurements and of the whole bench
+
+A part that cannot run is reported as failed, never as a zero. The bench prints every figure that
+could be computed and then exits non-zero if any part failed.
+
+With ``--loop`` the bench measures only the blocks that the loop run needs at its band (no noise,
+no other bands), computes the model's trajectory after a 50 ps reference step at N = 16 with
+``model.step_trajectory``, runs the loop bench's transistor deck through ``loop.run`` and prints
+the loop's figures with ``model_error_pct``. ``model_error_pct`` is the larger of the relative
+error of the fitted settling time constant (one exponential fitted to each trajectory over the
+150 ns after the step) and the largest difference of the two trajectories, each taken about its
+own fitted final value, as a percentage of the step.
+
+itrim table
+-----------
+
+``make itrim-table`` writes ``rtl/itrim_table.svh`` from ``tests/cases/blocks_{tt,ss_hot,ff_cold}.json``
+(``python3 -m hyarin.model``). Each entry (band, N) holds the code whose closed-loop bandwidth,
+at every corner where band search can keep that band for that N, lies nearest the 7 to 10 MHz
+window and inside 5 to 12 MHz where any code does. An entry that no corner can keep is 4. The
+command prints each entry with its bandwidth at each corner. The model bench and the logic read the
+same file, so you must run ``make model-blocks`` and then ``make itrim-table`` after a change to
+the loop's blocks, and commit both.
+
+What is not modelled
+--------------------
+
+The standby path is not built yet, so the model leaves out the follower that will hold vctrl at
+c1 while C1 is isolated, the restore current with its coarse and fine weights (the pump's force
+current is used for both), and the DAC window, whose eight windows all carry the one measured span.
+While ``isolate`` is high, C1 keeps its charge apart from the measured leakage of the open switch,
+and vctrl keeps its own on C2. Note also the following simplifications:
+
+- The sampling pump's charge curve is measured once, at the 4 GHz lock point, and scaled with iss.
+  Its shape does not follow the ring's slope in other bands.
+- The handover law is measured at code 4 and taken to be independent of itotal.
+- The bias starts and the ring runs in the period in which ``en_bias`` and ``en_reg`` are both
+  high. Band switching is immediate.
+- Bands other than 0, 5, 10 and 15 come from the fit of the period against the band code. The
+  fit's residual at the measured bands is in the blocks file (``tuning.fit_residual``).
+- The pump currents scale linearly with ipfd from their measurement at 13.5 uA.
+- The model reports its sampling instants at the reference edge, so div_clk's edges carry the
+  refbuf's delay to ref_s (about 35 to 55 ps) as an offset.
+
+Results
+-------
+
+The figures below come from the model with blocks measured on the schematic, in the runs
+``signoff sim signoff/hyarin.toml model --corner CORNER`` named model_tt, model_ss_hot and
+model_ff_cold. Each run measured its own blocks, and their files are the committed ``tests/cases/blocks_CORNER.json``.
+The runs read an itrim table made from an earlier measurement of the same circuits. The table made
+from the runs' own blocks differs from it in two entries, band 7 at N = 15 and band 11 at N = 18,
+which no corner's band search keeps, so the figures below hold for the committed table.
+
+.. list-table:: Model figures (runs model_tt, model_ss_hot, model_ff_cold)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - bandwidth_min_mhz
+     - 7.875
+     - 7.179
+     - 7.686
+     - at least 5
+   * - bandwidth_max_mhz
+     - 8.632
+     - 8.725
+     - 9.258
+     - at most 12
+   * - phase_margin_deg
+     - 56.42
+     - 54.06
+     - 41.49
+     - at least 50
+   * - gain_ratio_min
+     - 0.9826
+     - 0.6837
+     - 1.2791
+     - at least 0.8
+   * - gain_ratio_max
+     - 1.2549
+     - 0.8737
+     - 1.6355
+     - at most 1.25
+   * - cold_start_ns
+     - 1931.0
+     - 2547.0
+     - 1519.0
+     - at most 4000
+   * - relock_ns
+     - 279.0
+     - 175.0
+     - 259.0
+     - at most 400
+   * - jitter_ps
+     - 2.9404
+     - 2.9275
+     - 2.7964
+     - at most 5 (stretch 3.5)
+
+.. list-table:: Jitter by source, ps rms at 4 GHz (model)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - resistor
+     - 2.7058
+     - 2.5199
+     - 2.6220
+   * - regulator
+     - 0.6974
+     - 0.8618
+     - 0.6148
+   * - ring
+     - 0.8439
+     - 1.1771
+     - 0.6515
+   * - sampler
+     - 0.2847
+     - 0.2309
+     - 0.3100
+   * - pump
+     - 0.2073
+     - 0.1851
+     - 0.2135
+   * - refbuf
+     - 0.0412
+     - 0.0653
+     - 0.0286
+
+The bandwidth rows, cold start, relock and jitter are met at all three corners. Three rows
+are missed:
+
+- ``pump_balance_high`` at tt (1.255 at N = 14) and ff_cold (1.64), and ``pump_balance_low`` at
+  ss_hot (0.68 at N = 18). The sampling pump gives 1.17 (tt), 0.83 (ss_hot) and 1.53 (ff_cold)
+  of charge per second of error per unit of iss at its zero, while the PFD pump gives 1.07 to 1.10
+  per unit of ipfd at N = 16 at every corner. Its N/16 scaling moves the ratio by a further 14/16
+  to 18/16 across N.
+- ``phase_margin_deg`` at ff_cold (41.5 deg). The sampling pump saturates beyond about 15 ps of error,
+  while the handover moves only 3 % of the current at 15 ps and 67 % at 30 ps. At +21 ps the two
+  paths together give 3.9 uA of charge per second of error against 14.2 uA in lock, so the
+  crossover falls towards the filter's zero.
+
+Bandwidths of 7 to 10 MHz need 0.65 to 0.99 of the nominal loop current at tt, 1.14 to 2.01 at
+ss_hot and 0.38 to 0.66 at ff_cold (``make itrim-table`` prints these). Every case that band
+search can keep reaches the 7 to 10 MHz target, but ss_hot at N = 16 to 18 takes the top code
+and ff_cold at N = 14 to 17 the bottom one, so the 15 uA nominal holds with no code to spare at
+either end.
+
+The jitter is dominated by R1's thermal noise, which peaks near the loop's bandwidth. The plot
+below is the tt estimate from ``doc/plots/phase_noise.py`` (``make phase-noise``), with the blocks
+of ``tests/cases/blocks_tt.json`` and the noise sources measured at band 9 with itrim 2.
+
+.. image:: phase_noise_tt.png
+
+CPU time
+--------
+
+.. list-table:: ngspice CPU time of the model bench, seconds
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bias
+     - 18
+     - 12
+     - 27
+   * - tuning
+     - 99
+     - 93
+     - 135
+   * - regulator
+     - 0
+     - 0
+     - 0
+   * - pump
+     - 1
+     - 1
+     - 1
+   * - sampler
+     - 127
+     - 144
+     - 132
+   * - divider
+     - 37
+     - 22
+     - 33
+   * - handover
+     - 245
+     - 67
+     - 217
+   * - filter
+     - 0
+     - 0
+     - 0
+   * - comparator
+     - 5
+     - 4
+     - 5
+   * - whole bench
+     - 618.6
+     - 439.4
+     - 654.0
+
+The whole bench adds the noise sources of ``hyarin/noise.py`` and the Icarus runs, which use no
+ngspice. It runs past the 8 minutes a corner that it aims at, at tt and ff_cold. The handover run
+takes most of the excess, because the PFD's reset edge stalls a 5 ps step there (``Timestep too
+small``), so the bench runs it again at 2 ps.
+
+What was not run
+----------------
+
+The ``--loop`` comparison was run once at tt (``python3 benches/model.py --loop --corner tt``). The
+model's part ran, and the loop bench's first open run of the transistor core stopped with
+``Timestep too small``, so ``model_error_pct`` has no value yet. The bench was not run at the
+crossings or with the wire load doubled.
+
