@@ -1,0 +1,328 @@
+"""Logic and loop model co-simulation"""
+
+import heapq
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TOP = "hyarin_ctrl"
+PERIOD_PS = 4000
+SETTLE_PS = 10.0
+SETTLE_CYCLES = 25
+
+CONTROLS = ("band", "ndiv", "itrim", "boost", "en_bias", "en_reg", "en_ref", "en_out", "div_rst",
+            "pfd_rst", "hold", "force_up", "force_dn", "coarse", "isolate", "dac_rst", "dac",
+            "window", "cmp_clk")
+OUTPUTS = ("reg_rdata", "lock", "loss_of_lock", "cal_done", "cal_fail") + CONTROLS
+
+REG_CTRL, REG_NDIV, REG_BAND, REG_CODE, REG_ITRIM, REG_STATUS = range(6)
+STATE_OFF, STATE_POWER, STATE_PRESET, STATE_PROBE, STATE_ACQUIRE, STATE_LOCKED = range(6)
+STATE_STANDBY, STATE_WAKE, STATE_FAIL = range(6, 9)
+
+
+class UnknownOutput(Exception):
+    pass
+
+
+def sources():
+    return sorted(str(path) for path in RTL.glob("*.sv"))
+
+
+def build(folder):
+    """Compile rtl/ for Icarus under folder/sim_build and return the runner."""
+    from cocotb_tools.runner import get_runner
+
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), includes=[str(RTL)], hdl_toplevel=TOP, always=True,
+                 build_dir=str(Path(folder) / "sim_build"), timescale=("1ps", "1ps"),
+                 log_file=str(Path(folder) / "build.log"))
+    return runner
+
+
+def settle_index(errors, start=0):
+    """First index from start after which |error| stays within SETTLE_PS for SETTLE_CYCLES edges."""
+    run = 0
+    for index in range(start, len(errors)):
+        value = errors[index]
+        if value is not None and math.isfinite(value) and abs(value) * 1e12 <= SETTLE_PS:
+            run += 1
+            if run > SETTLE_CYCLES:
+                return index - SETTLE_CYCLES
+        else:
+            run = 0
+    return None
+
+
+class Harness:
+    """Drives ref_clk, the register port and the loop model's div_clk, pe_large and cmp."""
+
+    def __init__(self, dut, loop, seed=1, log=None):
+        self.dut = dut
+        self.loop = loop
+        self.rng = np.random.default_rng(seed)
+        self.log = log or dut._log.info
+        self.events = []
+        self.order = 0
+        self.cycle = 0
+        self.now_ps = 0
+        self.edge_ps = 0
+        self.div_offset_ps = 0.0
+        self.div_jitter_ps = 0.0
+        self.div_enabled = True
+        self.drop_div_cycles = 0
+        self.pe_mask = False
+        self.cmp_flip = 0.0
+        self.cmp_last = 0
+        self.flip_rng = np.random.default_rng(seed + 1000)
+        self.last_div_ps = None
+        self.history = []
+        self.last_obs = None
+        self.on_cycle = None
+
+    def at(self, delay_ps, name, value):
+        """Drive an input delay_ps after the present reference edge."""
+        self.order += 1
+        heapq.heappush(self.events, (self.edge_ps + int(delay_ps), self.order, name, value))
+
+    def read(self, name):
+        value = getattr(self.dut, name).value
+        text = str(value).lower()
+        if any(bit not in "01" for bit in text):
+            raise UnknownOutput(f"{name} is {text} at cycle {self.cycle}")
+        return int(value)
+
+    def outputs(self):
+        return {name: self.read(name) for name in OUTPUTS}
+
+    def internal(self, name):
+        return int(getattr(self.dut, name).value)
+
+    async def start(self):
+        from cocotb.triggers import Timer
+        from cocotb.simtime import get_sim_time
+
+        # Hold reset with every input low
+        for name in ("ref_clk", "rst_n", "standby", "reg_addr", "reg_wdata", "reg_write",
+                     "div_clk", "pe_large", "cmp"):
+            getattr(self.dut, name).value = 0
+        await Timer(PERIOD_PS, unit="ps")
+        self.now_ps = int(get_sim_time(unit="ps"))
+        self.edge_ps = self.now_ps
+
+    def write(self, address, data, delay_ps=1000):
+        """Register write: one cycle of reg_write starting delay_ps after this edge."""
+        self.at(delay_ps, "reg_addr", address)
+        self.at(delay_ps, "reg_wdata", data)
+        self.at(delay_ps, "reg_write", 1)
+        self.at(delay_ps + PERIOD_PS, "reg_write", 0)
+
+    def schedule_div(self, edges, frequency, ndiv):
+        if not self.div_enabled:
+            return
+        if self.drop_div_cycles > 0 and edges:
+            self.drop_div_cycles -= 1
+            return
+        if frequency and frequency > 0 and math.isfinite(frequency):
+            half = 0.5 * ndiv / frequency * 1e12
+        else:
+            half = 1000.0
+        times = []
+        for edge in edges:
+            jitter = self.rng.normal(0.0, self.div_jitter_ps) if self.div_jitter_ps else 0.0
+            times.append(self.edge_ps + edge * 1e12 + self.div_offset_ps + jitter)
+        times.sort()
+        for index, rise in enumerate(times):
+            width = min(1000.0, half)
+            if index + 1 < len(times):
+                width = min(width, 0.5 * (times[index + 1] - rise))
+            rise = max(rise, self.edge_ps + 1)
+            if self.last_div_ps is not None and rise <= self.last_div_ps + 1:
+                continue
+            fall = rise + max(width, 1.0)
+            self.order += 1
+            heapq.heappush(self.events, (int(round(rise)), self.order, "div_clk", 1))
+            self.order += 1
+            heapq.heappush(self.events, (int(round(fall)), self.order, "div_clk", 0))
+            self.last_div_ps = fall
+
+    def comparator(self, decision, clocked):
+        """The model's decision, flipped at random when cmp_flip is set to test the vote."""
+        if not self.cmp_flip:
+            return decision
+        if clocked:
+            self.cmp_last = decision ^ int(self.flip_rng.random() < self.cmp_flip)
+        return self.cmp_last
+
+    async def run(self, cycles):
+        """Advance exactly cycles reference periods; on_cycle(self, outputs, obs) runs at each edge."""
+        from cocotb.triggers import ReadOnly, Timer
+
+        for _ in range(int(cycles)):
+            edge = self.edge_ps + PERIOD_PS
+            self.order += 1
+            heapq.heappush(self.events, (edge - PERIOD_PS // 2, self.order, "ref_clk", 0))
+
+            # Apply every input change before the edge
+            while self.events and self.events[0][0] < edge:
+                when, _, name, value = heapq.heappop(self.events)
+                if when > self.now_ps:
+                    await Timer(when - self.now_ps, unit="ps")
+                    self.now_ps = when
+                getattr(self.dut, name).value = value
+            await Timer(edge - self.now_ps, unit="ps")
+            self.now_ps = self.edge_ps = edge
+            self.dut.ref_clk.value = 1
+
+            # Sample the outputs once the edge has settled, then step the model
+            await ReadOnly()
+            outputs = self.outputs()
+            controls = {name: outputs[name] for name in CONTROLS}
+            obs = self.loop.cycle(controls)
+            self.last_obs = obs
+            self.cycle += 1
+            self.history.append((edge, obs.phase_error, outputs["lock"], self.internal("state")))
+            await Timer(1, unit="ps")
+            self.now_ps = edge + 1
+
+            self.at(1, "pe_large", 0 if self.pe_mask else int(obs.pe_large))
+            self.at(1, "cmp", self.comparator(int(obs.cmp), controls["cmp_clk"]))
+            self.schedule_div(obs.div_edges, obs.frequency, controls["ndiv"])
+            if self.on_cycle is not None:
+                self.on_cycle(self, outputs, obs)
+
+    def settle_ns(self, start_ps):
+        """Time from start_ps to the first edge after which the phase error stays settled."""
+        first = next((i for i, row in enumerate(self.history) if row[0] >= start_ps), None)
+        if first is None:
+            return None
+        index = settle_index([row[1] for row in self.history], first)
+        if index is None:
+            return None
+        return (self.history[index][0] - start_ps) / 1000.0
+
+
+async def release(harness, ndiv):
+    """Release reset with standby low and write N three cycles later; returns the release time."""
+    await harness.start()
+    harness.at(1000, "rst_n", 1)
+    harness.write(REG_NDIV, ndiv, delay_ps=3 * PERIOD_PS + 1000)
+    return harness.edge_ps + 1000
+
+
+async def cold_start(harness, ndiv, max_cycles):
+    """Cold start, run until the phase error has settled with lock or max_cycles pass."""
+    release_ps = await release(harness, ndiv)
+    settled = None
+    for _ in range(int(max_cycles) // 25):
+        await harness.run(25)
+        settled = harness.settle_ns(release_ps)
+        if settled is not None and harness.read("lock"):
+            break
+    return release_ps, settled
+
+
+@cocotb.test()
+async def scenario(dut):
+    """Cold start or relock, with its settings and result file from the environment."""
+    from hyarin import model
+
+    settings = json.loads(os.environ["HYARIN_COSIM"])
+    blocks = model.Blocks.load(settings["blocks"])
+    loop = model.Loop(blocks, seed=settings["seed"])
+    harness = Harness(dut, loop, seed=settings["seed"])
+    started = time.process_time()
+    result = {"scenario": settings["scenario"], "ndiv": settings["ndiv"], "seed": settings["seed"]}
+
+    # Cold start to a settled, locked loop
+    harness.log(f"cosim: {settings['scenario']} at N = {settings['ndiv']}")
+    release_ps, settled = await cold_start(harness, settings["ndiv"], settings["max_cycles"])
+    result["cold_start_ns"] = settled
+    result["lock"] = harness.read("lock")
+    result["cal_done"] = harness.read("cal_done")
+    result["cal_fail"] = harness.read("cal_fail")
+    result["band"] = harness.read("band")
+    harness.log(f"cosim: cold start {settled} ns, band {result['band']}, lock {result['lock']}")
+
+    if settings["scenario"] == "relock":
+        # Wait for a stored code, then standby and wake
+        for _ in range(int(settings["max_cycles"]) // 25):
+            if harness.internal("codes_valid"):
+                break
+            await harness.run(25)
+        result["codes_valid"] = harness.internal("codes_valid")
+        harness.at(1000, "standby", 1)
+        await harness.run(max(1, round(settings["standby_ns"] * 1000 / PERIOD_PS)))
+        harness.at(1000, "standby", 0)
+        wake_ps = harness.now_ps + 1000
+        relock = None
+        for _ in range(int(settings["max_cycles"]) // 25):
+            await harness.run(25)
+            relock = harness.settle_ns(wake_ps)
+            if relock is not None and harness.read("lock"):
+                break
+        result["relock_ns"] = relock
+        result["band_search_after_wake"] = int(any(row[3] == STATE_PROBE for row in harness.history
+                                                    if row[0] >= wake_ps))
+        result["lock"] = harness.read("lock")
+        harness.log(f"cosim: relock {relock} ns")
+
+    result["loss_of_lock"] = harness.read("loss_of_lock")
+    result["cycles"] = harness.cycle
+    result["cpu_s"] = time.process_time() - started
+    Path(settings["result"]).write_text(json.dumps(result, indent=1))
+
+
+def run(blocks_json, scenario, folder, seed=1, ndiv=16, standby_ns=1000.0, max_cycles=3000):
+    """Run a cold start or a relock of the RTL around the model and return its figures."""
+    if scenario not in ("cold_start", "relock"):
+        raise ValueError(f"unknown scenario {scenario}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / f"{scenario}_{ndiv}_{seed}.json"
+    result_path.unlink(missing_ok=True)
+    settings = {"blocks": str(Path(blocks_json).resolve()), "scenario": scenario, "ndiv": int(ndiv),
+                "seed": int(seed), "standby_ns": float(standby_ns), "max_cycles": int(max_cycles),
+                "result": str(result_path)}
+
+    runner = build(folder)
+    runner.test(test_module="hyarin.cosim", testcase="scenario", hdl_toplevel=TOP,
+                test_dir=str(folder), build_dir=str(folder / "sim_build"), seed=seed,
+                extra_env={"HYARIN_COSIM": json.dumps(settings)},
+                results_xml=str(folder / f"{scenario}_results.xml"),
+                log_file=str(folder / f"{scenario}.log"))
+    if not result_path.exists():
+        raise RuntimeError(f"the {scenario} run wrote no result; see {folder / (scenario + '.log')}")
+    return json.loads(result_path.read_text())
+
+
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Cold start or relock of rtl/ around the model")
+    parser.add_argument("blocks", help="blocks JSON of one corner")
+    parser.add_argument("scenario", choices=("cold_start", "relock"))
+    parser.add_argument("--ndiv", type=int, default=16)
+    parser.add_argument("--standby-ns", type=float, default=1000.0)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "cosim"))
+    options = parser.parse_args()
+    result = run(options.blocks, options.scenario, options.folder, seed=options.seed,
+                 ndiv=options.ndiv, standby_ns=options.standby_ns)
+    for name, value in result.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
