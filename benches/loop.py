@@ -2,10 +2,12 @@
 """Closed-loop lock bench"""
 
 import argparse
+import json
 import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,180 +19,427 @@ from hyarin import loopdeck, measure, spice  # noqa: E402
 TARGET_HZ = 4e9
 DIVIDE = 16
 PERIOD = loopdeck.PERIOD
-START = 3e-9            # first reference edge, once the ring has started
+START = 3e-9             # first reference edge, once the ring has started
 INITIAL_ERROR = 100e-12  # ring crossing after the sampling instant at the first edge
 LOCK_TOLERANCE = 10e-12  # the relock row's window: error within 10 ps of its settled value
 LOCK_HOLD = 100e-9
+LOCK_LIMIT = 500e-9      # latest lock that the run waits for
 RELEASE = 160e-12        # divider and PFD released after the first reference edge, as the logic does
 STEP = 50e-12            # reference made late by this much once lock has held
-STEP_AT = 300e-9         # after the first edge; lock must hold 100 ns before it
-SETTLE_TIME = 180e-9     # run after the step
+CHECK = 5 * PERIOD       # the run stops this often to look for lock and settling
+SETTLE_MIN = 150e-9      # run after the step, the model comparison's window
+SETTLE_MAX = 300e-9
+SETTLE_THRESHOLD = 1e-12
 TAIL_CYCLES = 10
 PRESET_TRIMS = 2         # open runs that move the preset onto the loaded ring's frequency
 PRESET_ERROR = 0.002     # largest frequency error left at the preset
+MAX_STEP = 5e-12
+RELTOL = 1e-3
+KVCO_GUESS = 20e9        # only moves the preset when the lock point comes without a Kvco
+ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
+ITRIM_DEFAULT = 4
+RUN_TIMEOUT = 2400
+STATISTICS = ("Transient timepoints", "Transient iterations", "Transient analysis time")
 
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def edge_times(shift, step_at=None, stop=None):
-    edges = START + shift + PERIOD * np.arange(int((stop or 1e-6) / PERIOD) + 2)
-    if step_at is not None:
-        edges = np.where(edges >= step_at, edges + STEP, edges)
-    return list(edges)
+class BenchError(RuntimeError):
+    pass
 
 
-def waveforms(folder, name):
-    data = spice.read_raw(folder / f"{name}.raw")
-    return data["time"], data
+def edge_times(shift, stop):
+    return list(START + shift + PERIOD * np.arange(int(stop / PERIOD) + 2))
 
 
 def sample_errors(t, data, vdd):
+    """Sampling instants, the phase error at each and the ring periods between them."""
     samples = measure.crossings(t, data["v(xcore.ref_s)"], vdd / 2, "fall")
     ring = measure.crossings(t, data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
+    if ring.size < 2:
+        raise BenchError("the ring does not run")
     samples = samples[(samples > ring[0]) & (samples < ring[-1])]
-    return samples, measure.phase_errors(samples, ring)
+    if samples.size < 2:
+        raise BenchError("fewer than two sampling instants inside the ring's run")
+    return samples, measure.phase_errors(samples, ring), measure.cycle_counts(samples, ring)
 
 
-def usage(folder, name):
-    text = (folder / f"{name}.log").read_text()
+def statistics(text, source):
     found = {key: float(value) for key, value in
-             re.findall(r"^(Transient timepoints|Transient iterations|Transient analysis time)\s*=\s*([0-9.eE+-]+)",
-                        text, re.MULTILINE)}
-    if len(found) != 3:
-        raise spice.SimulationError(f"{folder / name}.log has no run statistics")
+             re.findall(r"^(" + "|".join(STATISTICS) + r")\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)}
+    if len(found) != len(STATISTICS):
+        raise spice.SimulationError(f"{source}: ngspice printed no run statistics")
     return found
 
 
-def lock_point(args, behavioural):
-    """Band and control voltage that give TARGET_HZ at this corner."""
+def itrim_code(band, divide):
+    """The itrim table's code for a band and N, and whether the table comes from measured blocks."""
+    text = ITRIM_TABLE.read_text()
+    entries = {(int(found[0]), int(found[1])): int(found[2]) for found in
+               re.findall(r"\{\s*4'd(\d+)\s*,\s*5'd(\d+)\s*\}\s*:\s*\w+\s*=\s*3'd([0-7])\s*;", text)}
+    if (band, divide) not in entries:
+        raise BenchError(f"{ITRIM_TABLE} has no entry for band {band} and N = {divide}")
+    return entries[band, divide], not re.search(r"measured blocks:\s*none", text)
+
+
+def lock_point(band, vlock, behavioural):
+    """Band, control voltage and Kvco that give TARGET_HZ at this corner."""
     if "ring" in behavioural:
         values = loopdeck.BEHAVIOUR
         return values["beh_band0"], values["beh_v0"] / values["beh_greg"], values["beh_kv"] * values["beh_greg"]
-    if args.band is not None and args.vlock is not None:
-        return args.band, args.vlock, args.kvco
+    if band is not None and vlock is not None:
+        return band, vlock, KVCO_GUESS
     from hyarin import oscillator
     point = oscillator.lock_point(TARGET_HZ)
-    return point["band"], point["vctrl"], point["kvco"]
+    return point["band"], point["vctrl"], point.get("kvco", KVCO_GUESS)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma-separated")
-    parser.add_argument("--band", type=int)
-    parser.add_argument("--vlock", type=float)
-    parser.add_argument("--kvco", type=float, default=12e9)
-    parser.add_argument("--plot", help="write the lock transient PNG here")
-    parser.add_argument("--name", default="loop")
-    args = parser.parse_args()
-    if args.corner:
-        os.environ["HYARIN_CORNER"] = args.corner
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    if args.behavioural == "all":
-        behavioural = list(spice.BLOCKS)
+class ClosedRun:
+    """A closed-loop run in an ngspice session, advanced from one checkpoint to the next."""
+
+    def __init__(self, folder, name, text, step, stop, vdd, timeout=RUN_TIMEOUT):
+        self.folder, self.name, self.step, self.stop, self.vdd = Path(folder), name, step, stop, vdd
+        spice.clear(self.folder, [f"{name}.raw", f"{name}_part.raw"])
+        (self.folder / f"{name}.sp").write_text(text)
+        self.session = spice.Session(self.folder, name, timeout=timeout)
+        self.session.send(f"source {name}.sp\n{loopdeck.saves()}")
+        self.started = False
+        self.statistics = None
+
+    def advance(self, until):
+        """Run on to the first time point after until."""
+        if self.started:
+            self.session.send(f"delete all\nstop when time > {until:.9g}\nresume")
+        else:
+            self.session.send(f"stop when time > {until:.9g}\ntran {self.step:.6g} {self.stop:.6g}")
+            self.started = True
+
+    def measure(self):
+        self.session.send(f"set filetype=binary\nwrite {self.name}_part.raw v(xcore.ref_s) v(xcore.p3) v(xcore.n3)")
+        data = spice.read_raw(self.folder / f"{self.name}_part.raw")
+        return sample_errors(data["time"], data, self.vdd)
+
+    def apply_step(self):
+        self.session.send("alter vstep dc=1")
+
+    def finish(self):
+        """Write every saved vector and end the session; returns the run statistics."""
+        try:
+            self.session.send(f"set filetype=binary\nwrite {self.name}.raw")
+            text = self.session.send("rusage totiter traniter tranpoints trantime")
+        finally:
+            self.session.close()
+        self.statistics = statistics(text, self.folder / self.name)
+        return self.statistics
+
+    def close(self):
+        self.session.close()
+
+
+def certified_lock(samples, errors, counts):
+    """Lock time if the run already shows the hold, else None."""
+    if samples.size <= TAIL_CYCLES:
+        return None
+    final = measure.static_phase_error(errors, TAIL_CYCLES)
+    try:
+        return measure.lock_time(samples, errors, LOCK_TOLERANCE, LOCK_HOLD, final=final, counts=counts,
+                                 expected=DIVIDE)
+    except ValueError:
+        return None
+
+
+def divider_subcircuit(text):
+    found = re.search(r"^\.subckt\s+divider\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError("the netlist has no divider")
+    return found
+
+
+def divider_hints(folder, common):
+    """Initial conditions for the divider's dynamic nodes, from an operating point with 1 GOhm aids.
+
+    At ff_cold the divider's TSPC nodes, with the restored clock at mid-rail, reach their
+    neighbours only through devices deep in subthreshold, and the core's operating point
+    fails. An operating point with every such node tied to vss by 1 GOhm gives values that
+    the closed deck then holds with .ic, only while it finds its own operating point.
+    """
+    folder = Path(folder)
+    cells = (folder / "cells.spice").read_text()
+    found = divider_subcircuit(cells)
+
+    # List the divider's internal nodes
+    ports = set(found.group(1).lower().split())
+    nodes = []
+    for line in found.group(2).splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0][0] in "Nn":
+            nodes += [node.lower() for node in fields[1:4] if node.lower() not in ports and node.lower() not in nodes]
+
+    # Find the aided operating point in a copy of the netlist
+    aids = "".join(f"Raid_{node} {node} vss 1g\n" for node in nodes)
+    (folder / "cells_aided.spice").write_text(cells[:found.end(2)] + aids + cells[found.end(2):])
+    text = loopdeck.deck(hold=True, stop=10e-9, control=False, **common)
+    text = text.replace(".include cells.spice", ".include cells_aided.spice")
+    text = text.replace("\n.end\n", "\n.control\nop\nprint all > divider_op.txt\n.endc\n.end\n")
+    spice.clear(folder, ["divider_op.txt"])
+    spice.run(text, folder, "divider_op")
+    values = dict(re.findall(r"^xcore\.xdivider\.(\S+)\s*=\s*([-+0-9.eE]+)",
+                             (folder / "divider_op.txt").read_text(), re.MULTILINE))
+    missing = [node for node in nodes if node not in values]
+    if missing:
+        raise BenchError(f"the aided operating point gives no voltage for divider nodes {missing}")
+    return ".ic " + " ".join(f"v(xcore.xdivider.{node})={float(values[node]):.6g}" for node in nodes)
+
+
+def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
+    """Lock point, itrim and the preset of c1 and of the reference's phase, from short open runs."""
     vdd = spice.corner_value("vdd")
-
-    # Find the lock point
-    band, vlock, kvco = lock_point(args, behavioural)
+    band, vlock, kvco = lock_point(band, vlock, behavioural)
     log(f"lock point: band {band}, vctrl {vlock:.4f} V, {kvco / 1e9:.2f} GHz/V")
-    folder = spice.stage(args.name, [name for name in spice.BLOCKS if name not in behavioural])
-    common = dict(behavioural=behavioural, band=band, divide=DIVIDE, vlock=vlock, step=5e-12)
+    if itrim is None:
+        try:
+            itrim, measured = itrim_code(band, DIVIDE)
+        except (OSError, BenchError) as error:
+            log(f"no itrim table ({error}), code {ITRIM_DEFAULT}")
+            itrim = ITRIM_DEFAULT
+        else:
+            log(f"itrim {itrim} from the table for band {band}, N = {DIVIDE}"
+                + ("" if measured else " (placeholder table, every entry 4)"))
+    folder = spice.stage(name, [block for block in spice.BLOCKS if block not in behavioural])
+    common = dict(behavioural=behavioural, band=band, divide=DIVIDE, itrim=itrim, step=MAX_STEP)
+
+    # Hold the divider's dynamic nodes while the operating point is found
+    if "divider" not in behavioural:
+        common["extra"] = divider_hints(folder, dict(common, vlock=vlock))
+        log("divider: dynamic nodes held at an aided operating point for the start")
 
     # Trim the preset to the ring's loaded frequency, then find its phase there
     stop = START + 2.5 * PERIOD
     for attempt in range(PRESET_TRIMS + 1):
-        common["vlock"] = vlock
-        spice.run(loopdeck.deck(edges=edge_times(0.0, stop=stop), hold=True, stop=stop, release=START + RELEASE,
-                                raw="open.raw", **common), folder, "open")
-        t, data = waveforms(folder, "open")
+        spice.run(loopdeck.deck(edges=edge_times(0.0, stop), hold=True, stop=stop, release=START + RELEASE,
+                                raw="open.raw", vlock=vlock, **common), folder, "open")
+        data = spice.read_raw(folder / "open.raw")
+        t = data["time"]
         ring = measure.crossings(t, data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
         ring = ring[ring > START]
+        if ring.size < 3:
+            raise BenchError(f"open run {attempt}: the ring does not run")
         frequency = (ring.size - 1) / (ring[-1] - ring[0])
         log(f"open run {attempt}: vctrl {vlock:.4f} V gives {frequency / 1e9:.4f} GHz")
         if attempt < PRESET_TRIMS:
             vlock += (TARGET_HZ - frequency) / kvco
     if abs(frequency / TARGET_HZ - 1) > PRESET_ERROR:
-        raise spice.SimulationError(f"the preset gives {frequency / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
-    samples, errors = sample_errors(t, data, vdd)
+        raise BenchError(f"the preset gives {frequency / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
+    samples, errors, _ = sample_errors(t, data, vdd)
     shift = errors[0] - INITIAL_ERROR
     log(f"open run: error {errors[0] * 1e12:.1f} ps at the first edge; reference moved by {shift * 1e12:.1f} ps")
 
     # Offset between the PFD's zero and the sampler's
+    offset = None
     divided = measure.crossings(t, data["v(xcore.div)"], vdd / 2, "rise")
     references = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2, "rise")
-    if not divided.size or not references.size:
-        raise spice.SimulationError("open run: no divider or reference edge")
-    pfd_error = -measure.phase_errors(divided[:1], references)[0]
-    offset = pfd_error - errors[np.argmin(np.abs(samples - divided[0]))]
-    log(f"open run: the PFD sees {offset * 1e12:.1f} ps more than the sampler")
+    if divided.size and references.size:
+        pfd_error = -measure.phase_errors(divided[:1], references)[0]
+        offset = pfd_error - errors[np.argmin(np.abs(samples - divided[0]))]
+        log(f"open run: the PFD sees {offset * 1e12:.1f} ps more than the sampler")
+    else:
+        log("open run: no divider or reference edge, so no PFD offset")
+    return dict(folder=folder, vdd=vdd, band=band, vlock=vlock, itrim=itrim, shift=shift, offset=offset,
+                common=dict(common, vlock=vlock))
 
-    # Run the closed loop through lock, the step and its settling
-    stop = START + STEP_AT + SETTLE_TIME
-    step_at = START + shift + STEP_AT
-    log(f"closed run: {stop * 1e9:.0f} ns, step at {step_at * 1e9:.1f} ns")
+
+def closed_deck(setup, stop, reltol=RELTOL, step=MAX_STEP):
+    shift = setup["shift"]
+    return loopdeck.deck(edges=edge_times(shift, stop), stop=stop, release=START + shift + RELEASE,
+                         phase_step=STEP, control=False, reltol=reltol, **dict(setup["common"], step=step))
+
+
+def checkpoints(setup, first):
+    """Checkpoints from first on, each 3/4 of a period after a reference edge.
+
+    Both reference copies are low there, so the step can be switched in without a glitch.
+    """
+    origin = START + setup["shift"] + 0.75 * PERIOD
+    index = int(np.ceil((first - origin) / PERIOD))
+    while True:
+        yield origin + index * PERIOD
+        index += int(round(CHECK / PERIOD))
+
+
+def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural=(), plot=None):
+    """Run the closed transistor loop through lock and a 50 ps reference step.
+
+    Returns the printed figures, the sampling instants after the step (seconds from the
+    step) with the phase error at each, and the figures that could not be made.
+    """
+    if corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["HYARIN_CORNER"] = corner
+    figures, failed = {}, {}
+    setup = prepare(name, band, vlock, itrim, behavioural)
+    figures.update(band=setup["band"], itrim=setup["itrim"], vlock_mv=setup["vlock"] * 1e3)
+    if setup["offset"] is not None:
+        figures["pfd_offset_ps"] = setup["offset"] * 1e12
+    else:
+        failed["pfd_offset_ps"] = "no divider edge in the open run"
+
+    # Run to lock, step the reference, run until the step has settled
+    stop = START + setup["shift"] + LOCK_LIMIT + LOCK_HOLD + SETTLE_MAX + 4 * CHECK
+    closed = ClosedRun(setup["folder"], name, closed_deck(setup, stop), MAX_STEP, stop, setup["vdd"])
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(loopdeck.deck(edges=edge_times(shift, step_at, stop), stop=stop, release=START + shift + RELEASE,
-                            raw="loop.raw",
-                            **common),
-              folder, "loop", timeout=4 * 3600)
-    statistics = usage(folder, "loop")
-    t, data = waveforms(folder, "loop")
-    samples, errors = sample_errors(t, data, vdd)
-    log(f"closed run: {statistics['Transient analysis time']:.0f} s, "
-        f"{statistics['Transient timepoints']:.0f} points, first error {errors[0] * 1e12:.1f} ps")
+    step_at = None
+    try:
+        for check in checkpoints(setup, START + LOCK_HOLD + TAIL_CYCLES * PERIOD):
+            closed.advance(check)
+            samples, errors, counts = closed.measure()
+            if step_at is None:
+                lock_at = certified_lock(samples, errors, counts)
+                if lock_at is not None:
+                    closed.apply_step()
+                    step_at = check + 0.25 * PERIOD
+                    log(f"closed run: lock at {(lock_at - samples[0]) * 1e9:.1f} ns held to "
+                        f"{check * 1e9:.1f} ns, reference stepped at {step_at * 1e9:.1f} ns")
+                elif check > samples[0] + LOCK_LIMIT + LOCK_HOLD:
+                    log(f"closed run: no lock held by {check * 1e9:.1f} ns, run ends")
+                    break
+                else:
+                    log(f"closed run: {check * 1e9:.1f} ns, error {errors[-1] * 1e12:.1f} ps, not held yet")
+            elif check >= step_at + SETTLE_MIN:
+                after = samples >= step_at
+                try:
+                    fit = measure.settling(samples[after] - step_at, errors[after], threshold=SETTLE_THRESHOLD)
+                    settled = fit.settle_time <= samples[-1] - step_at
+                except ValueError:
+                    settled = False
+                log(f"closed run: {check * 1e9:.1f} ns, step {'settled' if settled else 'settling'}")
+                if settled or check >= step_at + SETTLE_MAX:
+                    break
+        run_statistics = closed.finish()
+    except BaseException:
+        closed.close()
+        raise
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    data = spice.read_raw(setup["folder"] / f"{name}.raw")
+    t = data["time"]
+    samples, errors, counts = sample_errors(t, data, setup["vdd"])
+    log(f"closed run: {run_statistics['Transient analysis time']:.0f} s, "
+        f"{run_statistics['Transient timepoints']:.0f} points to {t[-1] * 1e9:.1f} ns")
 
     # Lock before the step
-    before = samples < step_at
-    if np.count_nonzero(before) < TAIL_CYCLES:
-        raise SystemExit("too few reference cycles before the step")
-    settled = measure.static_phase_error(errors[before], TAIL_CYCLES)
-    lock_at = measure.lock_time(samples[before], errors[before], LOCK_TOLERANCE, LOCK_HOLD, final=settled)
-    lock_ns = (lock_at - samples[0]) * 1e9
+    before = samples < step_at if step_at is not None else np.ones(samples.size, dtype=bool)
+    lock_at = None
+    try:
+        settled = measure.static_phase_error(errors[before], TAIL_CYCLES)
+        figures["locked_error_ps"] = settled * 1e12
+        lock_at = measure.lock_time(samples[before], errors[before], LOCK_TOLERANCE, LOCK_HOLD, final=settled,
+                                    counts=counts[:np.count_nonzero(before) - 1], expected=DIVIDE)
+        figures["lock_ns"] = (lock_at - samples[0]) * 1e9
+    except ValueError as error:
+        failed["lock_ns"] = str(error)
 
     # Settling after the step
-    after = samples >= step_at
-    fit = measure.settling(samples[after] - step_at, errors[after])
-    tail = samples[-TAIL_CYCLES:]
-    window = (tail[0] - 0.5 * PERIOD, tail[-1] + 0.5 * PERIOD)
+    times = errors_after = np.array([])
+    if step_at is None:
+        failed["step_settle_ns"] = failed["step_time_constant_ns"] = "no step, because no lock was held"
+    else:
+        after = samples >= step_at
+        times, errors_after = samples[after] - step_at, errors[after]
+        try:
+            fit = measure.settling(times, errors_after, threshold=SETTLE_THRESHOLD)
+            figures["step_settle_ns"] = fit.settle_time * 1e9
+            figures["step_time_constant_ns"] = fit.time_constant * 1e9
+        except ValueError as error:
+            failed["step_settle_ns"] = failed["step_time_constant_ns"] = str(error)
 
     # Figures from the last ten reference cycles
-    static = measure.static_phase_error(errors, TAIL_CYCLES)
+    tail = samples[-TAIL_CYCLES:]
+    window = (tail[0] - 0.5 * PERIOD, tail[-1] + 0.5 * PERIOD)
+    try:
+        static = measure.static_phase_error(errors, TAIL_CYCLES)
+        figures["static_phase_error_ps"] = abs(static) * 1e12
+        figures["signed_phase_error_ps"] = static * 1e12
+        wrong = counts[-TAIL_CYCLES + 1:] != DIVIDE
+        if np.any(wrong):
+            raise ValueError(f"{np.count_nonzero(wrong)} of the last reference periods do not hold {DIVIDE} "
+                             "ring periods")
+    except ValueError as error:
+        failed["static_phase_error_ps"] = str(error)
+        figures.pop("static_phase_error_ps", None)
     inside = (t >= window[0] - PERIOD) & (t <= window[1])
-    output = data["v(clk_p)"][inside] - data["v(clk_n)"][inside]
-    spur = measure.reference_spur_dbc(t[inside], output, TARGET_HZ, loopdeck.REFERENCE_HZ, TAIL_CYCLES)
-    power = measure.supply_power(t, vdd, data["i(vdd)"], window[0], window[1])
+    try:
+        output = data["v(clk_p)"][inside] - data["v(clk_n)"][inside]
+        figures["ref_spur_dbc"] = measure.reference_spur_dbc(t[inside], output, TARGET_HZ, loopdeck.REFERENCE_HZ,
+                                                             TAIL_CYCLES)
+    except ValueError as error:
+        failed["ref_spur_dbc"] = str(error)
+    try:
+        figures["power_mw"] = measure.supply_power(t, setup["vdd"], data["i(vdd)"], *window) * 1e3
+    except ValueError as error:
+        failed["power_mw"] = str(error)
+    figures["sim_cpu_s"] = run_statistics["Transient analysis time"]
+    figures["sim_points"] = run_statistics["Transient timepoints"]
+    figures["sim_time_ns"] = t[-1] * 1e9
+    figures["ngspice_cpu_s"] = cpu
 
-    np.savetxt(folder / "phase_error.csv", np.column_stack([samples, errors]), delimiter=",",
+    np.savetxt(setup["folder"] / "phase_error.csv", np.column_stack([samples, errors]), delimiter=",",
                header="sample_s,error_s", comments="")
-    print(f"lock_ns = {lock_ns:.2f}")
-    print(f"pfd_offset_ps = {offset * 1e12:.2f}")
-    print(f"static_phase_error_ps = {abs(static) * 1e12:.3f}")
-    print(f"signed_phase_error_ps = {static * 1e12:.3f}")
-    print(f"locked_error_ps = {settled * 1e12:.3f}")
-    print(f"step_settle_ns = {fit.settle_time * 1e9:.2f}")
-    print(f"step_time_constant_ns = {fit.time_constant * 1e9:.2f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"sim_cpu_s = {statistics['Transient analysis time']:.1f}")
-    print(f"sim_points = {statistics['Transient timepoints']:.0f}")
-    print(f"sim_time_ns = {stop * 1e9:.1f}")
-    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began:.1f}")
-
-    if args.plot:
-        plot(args.plot, t, data, samples, errors, step_at, lock_at)
+    (setup["folder"] / "events.json").write_text(json.dumps({"raw": f"{name}.raw", "step_at": step_at,
+                                                             "lock_at": lock_at}))
+    if plot:
+        draw(plot, t, data, samples, errors, step_at, lock_at)
+    return {"figures": figures, "times": times, "errors": errors_after, "failed": failed}
 
 
-def plot(path, t, data, samples, errors, step_at, lock_at):
+def convergence(name="convergence", behavioural=()):
+    """Settled phase error at the bench's tolerances and at half reltol and half the step."""
+    setup = prepare(name, behavioural=behavioural)
+    stop = START + setup["shift"] + LOCK_LIMIT + LOCK_HOLD + 4 * CHECK
+    runs = {"normal": ClosedRun(setup["folder"], f"{name}_normal", closed_deck(setup, stop), MAX_STEP, stop,
+                                setup["vdd"], 2 * RUN_TIMEOUT),
+            "tight": ClosedRun(setup["folder"], f"{name}_tight", closed_deck(setup, stop, RELTOL / 2, MAX_STEP / 2),
+                               MAX_STEP / 2, stop, setup["vdd"], 2 * RUN_TIMEOUT)}
+    figures = {}
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for check in checkpoints(setup, START + LOCK_HOLD + TAIL_CYCLES * PERIOD):
+                list(pool.map(lambda closed: closed.advance(check), runs.values()))
+                measured = dict(zip(runs, pool.map(lambda closed: closed.measure(), runs.values())))
+                locks = {key: certified_lock(*value) for key, value in measured.items()}
+                log(f"convergence: {check * 1e9:.1f} ns, "
+                    + ", ".join(f"{key} {'held' if lock is not None else 'not held'}" for key, lock in locks.items()))
+                if all(lock is not None for lock in locks.values()):
+                    break
+                if check > START + LOCK_LIMIT + LOCK_HOLD:
+                    raise BenchError(f"no lock held by {check * 1e9:.1f} ns in both runs")
+            done = dict(zip(runs, pool.map(lambda closed: closed.finish(), runs.values())))
+    finally:
+        for closed in runs.values():
+            closed.close()
+
+    # Compare the same ten sampling instants
+    settled = {}
+    for key, (samples, errors, _) in measured.items():
+        settled[key] = measure.static_phase_error(errors, TAIL_CYCLES)
+        figures[f"settled_error_{key}_ps"] = settled[key] * 1e12
+        figures[f"sim_cpu_{key}_s"] = done[key]["Transient analysis time"]
+        figures[f"sim_points_{key}"] = done[key]["Transient timepoints"]
+    figures["sim_time_ns"] = check * 1e9
+    figures["settled_error_move_ps"] = abs(settled["tight"] - settled["normal"]) * 1e12
+    return figures
+
+
+def draw(path, t, data, samples, errors, step_at, lock_at):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=90)
     top.plot(samples * 1e9, errors * 1e12, ".-", markersize=3, linewidth=0.8)
-    top.axvline(lock_at * 1e9, color="green", linewidth=0.8, label="locked")
-    top.axvline(step_at * 1e9, color="red", linewidth=0.8, label="50 ps step")
+    if lock_at is not None:
+        top.axvline(lock_at * 1e9, color="green", linewidth=0.8, label="locked")
+    if step_at is not None:
+        top.axvline(step_at * 1e9, color="red", linewidth=0.8, label="50 ps step")
     top.set_ylabel("phase error at sampler (ps)")
     top.legend(loc="upper right", fontsize=8)
     top.grid(alpha=0.3)
@@ -206,9 +455,59 @@ def plot(path, t, data, samples, errors, step_at, lock_at):
     log(f"wrote {path}")
 
 
+def redraw(folder, path):
+    """Draw the lock transient of an earlier run from its folder."""
+    folder = Path(folder)
+    events = json.loads((folder / "events.json").read_text())
+    data = spice.read_raw(folder / events["raw"])
+    samples, errors, _ = sample_errors(data["time"], data, spice.corner_value("vdd"))
+    draw(path, data["time"], data, samples, errors, events["step_at"], events["lock_at"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, comma-separated")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vlock", type=float)
+    parser.add_argument("--itrim", type=int)
+    parser.add_argument("--plot", help="write the lock transient PNG here")
+    parser.add_argument("--name", default="loop")
+    parser.add_argument("--redraw", help="draw --plot from the run folder given here, without simulating")
+    parser.add_argument("--convergence", action="store_true",
+                        help="compare the settled phase error with a run at half reltol and half the step")
+    args = parser.parse_args()
+    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["HYARIN_CORNER"] = args.corner
+
+    # Draw an earlier run
+    if args.redraw:
+        if not args.plot:
+            raise BenchError("--redraw needs --plot")
+        redraw(args.redraw, args.plot)
+        return
+
+    # Compare tolerances
+    behavioural = list(spice.BLOCKS) if args.behavioural == "all" else \
+        [block for block in args.behavioural.split(",") if block]
+    if args.convergence:
+        figures = convergence(args.name if args.name != "loop" else "convergence", behavioural)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+        sys.exit(0 if figures["settled_error_move_ps"] < 0.5 else 1)
+
+    # Run the bench and print every figure that it made
+    result = run(args.band, args.vlock, args.itrim, name=args.name, behavioural=behavioural, plot=args.plot)
+    for key, value in result["figures"].items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    for key, reason in result["failed"].items():
+        log(f"{key} not made: {reason}")
+    sys.exit(1 if result["failed"] else 0)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, BenchError, ValueError, OSError) as error:
         log(f"loop bench failed: {error}")
         sys.exit(1)

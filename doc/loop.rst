@@ -3,26 +3,41 @@ Closed loop
 
 The loop bench (``benches/loop.py``) runs the whole analog core of ``circuits/hyarin.sp`` as
 transistors in one ngspice thread, with the logic's outputs tied to their codes through 1 kOhm.
-It is the ``loop`` bench of ``signoff/hyarin.toml``, and ``make lock`` runs it at tt and draws
-``doc/lock_tt.png``.
+It is the ``loop`` bench of ``signoff/hyarin.toml``. ``make lock`` runs it at tt and draws
+``doc/lock_tt.png``, and ``make convergence`` checks its time step and tolerance.
 
 Run
 ---
 
-The bench works in four steps.
+The bench works in five steps.
 
-1. It measures the ring with its regulator and bias at the corner and picks the band and control
-   voltage that give 4 GHz nearest the middle of the control range (``hyarin/oscillator.py``).
-2. Open runs of the whole core, with both pumps held, move the preset of c1 and vctrl until the
+1. It measures the ring with its regulator, bias and core loads at the corner and picks the band
+   and control voltage that give 4 GHz nearest the middle of the control range
+   (``hyarin/oscillator.py``). itrim is the entry of ``rtl/itrim_table.svh`` for that band and
+   N = 16.
+2. An operating point of the core with every internal node of the divider tied to vss by 1 GOhm
+   gives the voltages of the divider's dynamic nodes. The later decks hold those nodes at these
+   values with ``.ic`` while ngspice finds their own operating point, and release them at time
+   zero (see `Operating point`_).
+3. Open runs of the whole core, with both pumps held, move the preset of c1 and vctrl until the
    loaded ring runs within 0.2 % of 4 GHz, and give the ring's phase against the reference at the
    preset. The same run also gives the offset between the PFD's zero and the sampler's
    (``pfd_offset_ps``).
-3. The closed run starts from the preset with the reference moved so that the ring's crossing
+4. The closed run starts from the preset with the reference moved so that the ring's crossing
    comes 100 ps after the first sampling instant. The divider and the PFD are released 160 ps
-   after the first reference edge, as the logic releases them. The loop must hold lock for 100 ns
-   before the reference is made 50 ps late at 300 ns, and the run goes on for 180 ns after the
-   step.
-4. The figures are read from the waveforms with ``hyarin/measure.py``.
+   after the first reference edge, as the logic releases them. ngspice runs as a session that
+   stops every five reference periods (20 ns), 3 ns after a reference edge. At each stop the
+   bench reads the phase errors so far, and once lock has held for 100 ns it makes every later
+   reference edge 50 ps late. The run then goes on until the fitted tail of the step is under
+   1 ps, for at least 150 ns (the model comparison's window) and at most 300 ns. A loop that has
+   not held lock 600 ns after its first sampling instant is stopped there, without a step.
+5. The figures are read from the waveforms with ``hyarin/measure.py``
+   (``doc/blocks/measurement.rst``).
+
+The step is made by switching the reference between two copies of its source, the second with
+every edge 50 ps later. The switch is made at a stop, where both copies are low, so the step
+adds no glitch. Because the step waits for the lock, any lock up to 500 ns is certified, and a
+fast lock costs no simulated time.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +45,216 @@ The bench works in four steps.
    * - Figure
      - Definition
    * - ``lock_ns``
-     - time from the first sampling instant to the first one after which the phase error stays
-       within 10 ps of its settled value for 100 ns (the relock row's 10 ps window)
+     - time from the first sampling instant to the first one after which, for 100 ns, the phase
+       error stays within 10 ps of its settled value (the mean of the last ten errors before the
+       step) and every reference period holds exactly 16 ring periods
    * - ``static_phase_error_ps``
      - magnitude of the mean time from the fall of ref_s (the sampling switch turning off) to the
-       rising differential crossing of p3 and n3, over the last ten reference cycles
+       rising differential crossing of p3 and n3, over the last ten reference cycles, each of
+       which must hold 16 ring periods (``signed_phase_error_ps`` keeps the sign)
    * - ``ref_spur_dbc``
-     - the larger reference sideband of clk_p - clk_n around 4 GHz, over the last ten cycles
+     - reference sideband of the phase modulation of clk_p - clk_n, from its crossing times over
+       the last ten cycles
    * - ``power_mw``
      - mean power from vdd over the last ten cycles, output buffer and regulator included
+   * - ``locked_error_ps``
+     - mean phase error over the last ten cycles before the step
    * - ``step_settle_ns``
-     - time after the 50 ps step at which the fitted exponential tail falls under 1 ps
+     - time after the 50 ps step at which the fitted tail falls under 1 ps
+   * - ``step_time_constant_ns``
+     - time constant of the fitted tail
+   * - ``pfd_offset_ps``
+     - how much more phase error the PFD sees than the sampler at the preset
+   * - ``band``, ``itrim``, ``vlock_mv``
+     - the codes and the preset of c1 that the run used
+   * - ``sim_cpu_s``, ``sim_points``, ``sim_time_ns``
+     - ngspice's own CPU time, time points and simulated time of the closed run
 
-The bench certifies a lock only if it comes within 200 ns, because the step follows at 300 ns. A
-later lock fails the bench instead of passing it.
+Note that ``lock_ns`` does not bound the error that the loop holds. A loop held at a constant
+error far from zero counts as locked, and ``static_phase_error_ps`` is the figure that bounds
+that error.
+
+The bench prints every figure that it could make. When one could not be made it says why on
+stderr and exits with status 1 after printing the rest, so a failed lock still gives the phase
+error, spur and power of the run's last cycles.
+
+Use from the model
+------------------
+
+``benches/loop.py`` exposes ``run(band=None, vlock=None, itrim=None, corner=None)``, so that the
+model bench can run the transistor deck after the model and compare the two on the step. It
+returns a dict:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - ``figures``
+     - the figures above, by name, in their printed units
+   * - ``times``
+     - the sampling instants after the step, in seconds from the first late reference edge's
+       nominal time
+   * - ``errors``
+     - the phase error at each of those instants, in seconds
+   * - ``failed``
+     - the figures that could not be made, each with its reason
+
+Without ``band`` and ``vlock`` the lock point is measured, and without ``itrim`` the table's
+entry is used. ``corner`` selects tt, ss_hot or ff_cold when signoff has given no header.
+
+Operating point
+---------------
+
+At ff_cold the operating point of the whole core does not converge, and ngspice stops before the
+first time step. Runs of the core with one block at a time replaced by its behavioural model
+place the cause. With the refbuf and sampler behavioural, the core still fails, and it converges
+once the divider is also behavioural. With the divider alone behavioural, and every other block
+as transistors, it converges too. With a 1 GOhm resistor from each of the divider's 54 internal
+nodes to vss, the core converges with either the refbuf or the sampler behavioural, but not with
+both as transistors. The divider's TSPC stages see the restored ring clock at mid-rail at the
+operating point, so their dynamic nodes reach the rails only through devices deep in
+subthreshold at -40 C. No single node is enough: dropping the aids from any third of the
+counter and retiming stages brings the failure back.
+
+The bench therefore finds the divider's node voltages from the aided operating point and holds
+them with ``.ic`` in every later deck. ``.ic`` acts only while ngspice finds the operating point,
+so the aids never load the running divider. The divider itself still needs a DC path on these
+nodes, and the refbuf and sampler must converge together at ff_cold.
+
+Time step and tolerance
+-----------------------
+
+``make convergence`` runs the closed loop at tt twice side by side from the same preset, once at
+the bench's settings (trapezoidal integration, 5 ps maximum step, reltol = 1e-3) and once at half
+the step and half reltol. Both runs stop at the same checkpoint once both have held lock for
+100 ns, and the bench prints the settled phase error of each (the mean of the last ten errors)
+and the move between them. The move must be under 0.5 ps for the bench's phase error figures to
+be read to that accuracy, and the target exits with status 1 otherwise.
+
+The recorded run (run ``convergence_mixed``, schematic, tt, band 9, itrim 3) used the core of the
+working tree with one exception: the handover was the first loop's, because the reworked
+handover stopped every closed run at the first divider edge at that time (see the results below).
+Both runs held lock at the checkpoint at 265.8 ns.
+
+.. list-table:: Run ``convergence_mixed``, schematic, tt
+   :header-rows: 1
+
+   * - Setting
+     - Settled phase error (ps)
+     - Time points
+     - ngspice CPU (s)
+   * - 5 ps, reltol = 1e-3
+     - -10.20
+     - 54,787
+     - 551
+   * - 2.5 ps, reltol = 5e-4
+     - -9.82
+     - 107,957
+     - 907
+
+The settled phase error moved by 0.38 ps, under the 0.5 ps bound, so the bench keeps its
+settings. Note that the two runs do not share their acquisition. At half the step the ring runs
+about 0.1 % faster, and the preset, trimmed at the bench's step, leaves the tight run with that
+frequency error, so its error fell through zero near 75 ns rather than 143 ns. The phase error
+figures are converged to 0.4 ps, but a lock time is not comparable between the two settings.
+
+CPU time
+--------
+
+ngspice's CPU time follows the simulated time, at about 2.3 s a nanosecond on one thread for the
+whole core at tt (run ``tt_try``, 546 ns in 1,227 s, on the working tree before the corner runs)
+and 2.6 s at ss_hot (run ``loop_ss_hot``, 686 ns in 1,810 s). The lock point search, the aided
+operating point and the three open runs add about four minutes. Because the step waits for the
+lock, a run lasts the lock time plus 100 ns of hold plus 150 to 300 ns of settling. A lock at
+500 ns therefore costs 750 to 900 ns of simulation, 29 to 39 minutes, against the 30 minutes that
+a whole transistor run may take at a corner, and a lock under about 400 ns is needed to stay
+within them at every corner.
+
+Results
+-------
+
+The corner runs were made with ``signoff sim signoff/hyarin.toml loop --corner CORNER`` on the
+circuits of the working tree, with the pump and handover being reworked at the time (runs
+``loop_tt``, ``loop_ss_hot`` and ``loop_ff_cold``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - band, itrim
+     - 9, 2
+     - 15, 7
+     - 0, 0
+     -
+   * - pfd_offset_ps
+     - -0.3
+     - 234.3
+     - not reached
+     - within 15 (plan)
+   * - lock_ns
+     - not reached
+     - 400
+     - not reached
+     - at most 500
+   * - static_phase_error_ps
+     - not reached
+     - 2.01 (the crossing leads the sampling instant)
+     - not reached
+     - at most 10
+   * - ref_spur_dbc
+     - not reached
+     - -51.5
+     - not reached
+     - at most -32
+   * - power_mw
+     - not reached
+     - 2.06
+     - not reached
+     - at most 12 (tt)
+   * - locked_error_ps
+     - not reached
+     - -12.0
+     - not reached
+     -
+   * - step_settle_ns, step_time_constant_ns
+     - not reached
+     - 149, 33.7
+     - not reached
+     -
+   * - ngspice CPU (s), simulated time (ns)
+     - stopped at 19 ns
+     - 1,810, 686
+     - stopped at 7 ns
+     - 1,800 a corner
+
+At tt and ff_cold the run stopped with "Timestep too small" at a reference edge that meets a
+divider edge (the closed run at tt at 19.0 ns, the open run at ff_cold at 7.07 ns), so no figure
+of those corners was made. Short runs of the core at tt place the cause in the reworked handover
+together with the pump and the refbuf. The closed deck started in lock fails at the first
+divider edge (7.04 ns), and it runs through with any one of the three blocks behavioural, or with
+the handover of the first loop. At ff_cold the deck also needs the pump of the first loop to pass
+that edge, and even then a change of the stop time alone can move the failure, so the switching
+of these blocks at the PFD's edges leaves Newton's method with no margin.
+
+At ss_hot the lock point is band 15, the top band, and the divider's first edge after release
+came one ring period late against the sampler's crossing (pfd_offset_ps 234.3, one ring period
+is 250 ps). The PFD therefore pulled the loop the wrong way and it slipped one ring cycle at
+about 280 ns before it locked. Its settled error before the step (-12.0 ps) was still moving toward the
+final -2.0 ps, because the slow pole of R1 and C1 dominates the tail. The run took 1,810 s of
+ngspice CPU, 10 s over the 30 minutes that a whole transistor run may take, because the late
+lock made the run 686 ns long.
+
+``doc/lock_tt.png`` is still the plot of the first loop's tt run (44 uA of loop current, locked
+at 64 ns), because no tt run of the reworked core reached lock. ``make lock`` redraws it from a
+new run, and ``python3 benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` redraws it from the
+folder of an earlier run.
+
+.. image:: lock_tt.png
 
 Behavioural blocks
 ------------------
@@ -51,9 +262,9 @@ Behavioural blocks
 Every block has a behavioural stand-in with the same ports in ``benches/behavioural/``, fitted to
 the block benches at tt (Kvco, crossing slope, divider delay). ``python3 benches/loop.py
 --behavioural all`` runs the behavioural loop, and ``--behavioural ring,divider`` replaces only
-those blocks. The loop was closed on behavioural blocks first, and the transistor blocks were then
-swapped in one group at a time. The last runs of that sequence, all at tt with the bench as it is
-now apart from the step time (250 ns), gave:
+those blocks. The first loop was closed on behavioural blocks first, and the transistor blocks
+were then swapped in one group at a time, all at tt with a fixed step at 250 ns and the first
+loop's 44 uA of loop current:
 
 .. list-table::
    :header-rows: 1
@@ -101,68 +312,5 @@ now apart from the step time (250 ns), gave:
      - -52.3
      - 687
 
-The group with behavioural refbuf, sampler, divider and output buffer locked only after 179 ns,
-because the behavioural sampler's gain was set for the plan's 12 mV/ps crossing slope. Its run
-ended before the 100 ns hold and it is listed as a failed run. Every other step locked.
-
-CPU time
---------
-
-The whole transistor run at tt (run ``loop_tt``: ``python3 benches/loop.py --name loop_tt --plot
-doc/lock_tt.png``, schematic) simulated 483 ns in 98,061 time points and took 1,047 s of ngspice
-CPU time on one thread, 17.4 minutes. The three open runs and the lock-point search add about
-three minutes. The core has 337 transistors, and each costs about 8 us of model evaluation per
-Newton iteration, at about 3.7 iterations a time point, so the CPU time follows the device count
-and the simulated time.
-
-The run stays under the 22 minutes beyond which the corners would use the two-run form, so the
-ss_hot and ff_cold loop runs are whole transistor runs too. The run uses trapezoidal integration
-with a 5 ps maximum step and reltol = 1e-3. A run of an earlier, partly behavioural core with
-reltol = 1e-4 took 1.6 times the points and moved the settled phase error by about 2.5 ps, which
-is the accuracy to read into the phase error figures.
-
-The whole ``.ci/run`` took about 23 minutes on 8 cores, of which the sign-off's spec check, with
-the three loop runs side by side, took 1,298 s.
-
-Results at tt
--------------
-
-.. list-table:: Run ``loop_tt``, schematic, tt
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Limit
-   * - lock_ns
-     - 64
-     - at most 500
-   * - static_phase_error_ps
-     - 5.46 (the crossing leads the sampling instant)
-     - at most 10
-   * - ref_spur_dbc
-     - -53.4
-     - at most -32
-   * - power_mw
-     - 2.02
-     - at most 12
-   * - pfd_offset_ps
-     - 2.7
-     - within 15 (plan)
-   * - step_settle_ns
-     - 45
-     -
-   * - step_time_constant_ns
-     - 10.6
-     -
-
-The static phase error is mostly the sampler's own systematic zero, -4.8 ps in the offset bench at
-tt (``benches/sampler_offset.py``, nominal run), so the loop adds under 1 ps of its own. With the
-sampler's 7.3 ps of random offset at three sigma the sum is 12.7 ps, over the 10 ps goal, and
-the sampler's systematic zero is the item to remove.
-
-At ss_hot the same bench found the lock point in band 13, and the loop settled 224 ns after its
-first edge, so the step at 300 ns came before the 100 ns hold and the run was failed. At ff_cold
-the operating point of the whole core did not converge, and the first open run stopped.
-
-.. image:: lock_tt.png
-
+The spur figures of this table come from the earlier resampled spectrum, which read a true
+sideband several dB high on sharp edges (``doc/blocks/measurement.rst``).

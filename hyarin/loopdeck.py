@@ -33,13 +33,18 @@ def reference(edges, stop):
 
 
 def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0, edges=None,
-         release=None, hold=False, stop=600e-9, step=2e-12, raw="loop.raw", params=None, extra="", reltol=1e-3):
+         release=None, hold=False, stop=600e-9, step=2e-12, raw="loop.raw", params=None, extra="", reltol=1e-3,
+         phase_step=None, control=True):
     """Deck text for one closed-loop run.
 
     behavioural names the blocks that stand in as behavioural models; the rest come from the run's cells.
     edges are the reference's rising edges (default: every period from 1 ns). The divider and the PFD
     are released 60 ps after the first edge unless release says otherwise. The operating point holds c1,
     vctrl and vreg at the preset and kicks the ring from p1 low.
+
+    With phase_step the reference comes from two sources, the second with every edge that much later,
+    and the source vstep (0 V) picks the second once it is altered above 0.5 V. Without control the
+    deck has no control block, for a run that a Session drives.
     """
     unknown = set(behavioural) - set(spice.BLOCKS)
     if unknown:
@@ -58,7 +63,7 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
     for index, bit in enumerate(bits(itrim, 3)):
         ties[f"t{index}"] = bit
     ties.update(en_bias=1, en_reg=1, en_ref=1, en_out=1, hold=int(hold), force_up=0, force_dn=0, isolate=0,
-                dac_rst=1, cmp_clk=0, **{f"d{index}": 0 for index in range(6)})
+                dac_rst=1, cmp_clk=0, boost=0, **{f"d{index}": 0 for index in range(6)})
     # Logic outputs drive through 1 kOhm, as a gate does; a bare source on a gate stalls the time step
     tie_lines = "\n".join(f"V{name} {name}_drive 0 {'{vdd}' if level else 0}\nR{name} {name}_drive {name} 1k"
                            for name, level in ties.items())
@@ -72,7 +77,7 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         "".join(f".param {key}={value:.6g}\n" for key, value in values.items()),
         "* supply and reference",
         "Vdd vdd 0 {vdd}",
-        f"Vsource source 0 {reference(edges, stop)}",
+        *sources(edges, stop, phase_step),
         "Rsource source ref 200",
         "* logic outputs",
         tie_lines,
@@ -84,20 +89,36 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         "Cref_clk ref_clk 0 2f",
         "Cpe pe_large 0 1f",
         "Ccmp cmp 0 1f",
+        "Cdiv_clk div_clk 0 2f",
         "xcore vdd 0 ref clk_p clk_n ref_clk pe_large cmp band0 band1 band2 band3",
         "+ ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 t0 t1 t2 en_bias en_reg en_ref en_out release release hold",
-        "+ force_up force_dn isolate dac_rst d0 d1 d2 d3 d4 d5 cmp_clk hyarin",
+        "+ force_up force_dn isolate dac_rst d0 d1 d2 d3 d4 d5 cmp_clk boost div_clk hyarin",
         f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g} " +
         (f"v(xcore.xring.phase)={ring_phase:.6g}" if "ring" in behavioural else "v(xcore.p1)=0"),
         extra,
         f".option method=trap reltol={reltol:g} maxord=2 rshunt=1e12",
-        ".control",
-        f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
-        f"tran {step:.6g} {stop:.6g}",
-        "set filetype=binary",
-        f"write {raw}",
-        "rusage totiter traniter tranpoints trantime",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    if control:
+        lines += [".control",
+                  saves(),
+                  f"tran {step:.6g} {stop:.6g}",
+                  "set filetype=binary",
+                  f"write {raw}",
+                  "rusage totiter traniter tranpoints trantime",
+                  ".endc"]
+    return "\n".join([*lines, ".end"]) + "\n"
+
+
+def saves():
+    return f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)"
+
+
+def sources(edges, stop, phase_step=None):
+    """The reference source, or the pair that a phase step switches between."""
+    if phase_step is None:
+        return [f"Vsource source 0 {reference(edges, stop)}"]
+    late = [edge + phase_step for edge in edges]
+    return [f"Vearly early 0 {reference(edges, stop)}",
+            f"Vlate late 0 {reference(late, stop)}",
+            "Vstep step_select 0 0",
+            "Bsource source 0 V = v(step_select) > 0.5 ? v(late) : v(early)"]

@@ -3,9 +3,7 @@
 from typing import NamedTuple
 
 import numpy as np
-from scipy import optimize
-from scipy.interpolate import CubicSpline
-from scipy.signal import windows
+from scipy import optimize, special
 
 
 class Settling(NamedTuple):
@@ -105,62 +103,103 @@ def crossings(t, v, level=0.0, edge="rise", hysteresis=0.0):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def phase_errors(reference_times, signal_times):
-    """For each reference edge, the nearest signal edge's time minus the reference time.
-
-    Positive means the signal is late.
-    """
+def _nearest(reference_times, signal_times):
+    """Index of the signal edge nearest each reference edge."""
     reference = _times("reference_times", reference_times)
     signal = _times("signal_times", signal_times)
 
     # Pick the nearer of the two bracketing edges
     index = np.searchsorted(signal, reference)
-    before = signal[np.clip(index - 1, 0, signal.size - 1)]
-    after = signal[np.clip(index, 0, signal.size - 1)]
-    nearest = np.where(after - reference < reference - before, after, before)
-    errors = nearest - reference
+    before = np.clip(index - 1, 0, signal.size - 1)
+    after = np.clip(index, 0, signal.size - 1)
+    nearest = np.where(signal[after] - reference < reference - signal[before], after, before)
 
     # Refuse reference edges that the signal edges do not reach
     outside = (reference < signal[0]) | (reference > signal[-1])
     if np.any(outside):
         reach = 0.5 * np.median(np.diff(signal)) if signal.size > 1 else 0.0
-        stray = outside & (np.abs(errors) > reach)
+        stray = outside & (np.abs(signal[nearest] - reference) > reach)
         if np.any(stray):
             first = reference[np.argmax(stray)]
             raise ValueError(f"reference edge at {first:.6g} s lies beyond the signal edges "
                              f"({signal[0]:.6g} to {signal[-1]:.6g} s); trim the reference edges")
-    return errors
+    return reference, signal, nearest
 
 
-def lock_time(edge_times, errors, tolerance, hold, final=None):
+def phase_errors(reference_times, signal_times):
+    """For each reference edge, the nearest signal edge's time minus the reference time.
+
+    Positive means the signal is late.
+    """
+    reference, signal, nearest = _nearest(reference_times, signal_times)
+    return signal[nearest] - reference
+
+
+def cycle_counts(reference_times, signal_times):
+    """Signal periods between the edges nearest each pair of successive reference edges.
+
+    In lock this is N for every reference period, however close the signal edge
+    sits to the reference edge.
+    """
+    reference, _, nearest = _nearest(reference_times, signal_times)
+    if reference.size < 2:
+        raise ValueError("cycle counts need at least two reference edges")
+    return np.diff(nearest)
+
+
+def lock_time(edge_times, errors, tolerance, hold, final=None, counts=None, expected=None):
     """First edge time from which the error stays within tolerance of final for hold seconds.
 
-    final is the last error unless given.
+    final is the last error unless given. With counts (from cycle_counts, one for
+    each period between successive edges) and expected, every period inside the
+    hold must also count exactly expected signal periods.
     """
     times, errors = _series(edge_times, errors, ("edge_times", "errors"), minimum=1)
     tolerance = _number("tolerance", tolerance, 0.0)
     hold = _number("hold", hold, 0.0, strict=False)
     final = errors[-1] if final is None else _number("final", final)
-
-    # Find the next edge out of tolerance
     count = times.size
+
+    # Mark the periods with a wrong count against the edge that ends them
+    wrong = np.zeros(count, dtype=bool)
+    if (counts is None) != (expected is None):
+        raise ValueError("counts and expected go together")
+    if counts is not None:
+        counts = _array("counts", counts)
+        expected = _count("expected", expected, 1)
+        if counts.size != count - 1:
+            raise ValueError(f"counts has {counts.size} periods, the edges bound {count - 1}")
+        wrong[1:] = counts != expected
+
+    # Find the next edge out of tolerance and the next period with a wrong count
+    def next_marked(marked):
+        return np.minimum.accumulate(np.where(marked, np.arange(count), count)[::-1])[::-1]
+
     outside = np.abs(errors - final) > tolerance
-    next_outside = np.minimum.accumulate(np.where(outside, np.arange(count), count)[::-1])[::-1]
+    next_outside = next_marked(outside)
+    next_wrong = np.append(next_marked(wrong)[1:], count)
 
     # Find the last edge in each hold window
     # A slack of 1e-9 of hold keeps edges on an exact grid from falling out by rounding.
     slack = 1e-9 * hold
     last = np.searchsorted(times, times + hold - slack, side="right") - 1
-    held = (next_outside > last) & (times + hold - slack <= times[-1])
+    clean = (next_outside > last) & (next_wrong > last)
+    held = clean & (times + hold - slack <= times[-1])
     if np.any(held):
         return float(times[np.argmax(held)])
 
     # Tell a late lock from none
-    settled = np.flatnonzero(next_outside == count)
+    settled = np.flatnonzero((next_outside == count) & (next_wrong == count))
+    if counts is not None:
+        # The last edge ends no period, so its count tells nothing
+        settled = settled[settled < count - 1]
     if settled.size:
         start = times[settled[0]]
         raise ValueError(f"error settles at {start:.6g} s but the run ends "
                          f"{times[-1] - start:.6g} s later, short of the {hold:.6g} s hold")
+    if counts is not None and np.any(wrong):
+        raise ValueError(f"error never stays within {tolerance:.6g} of {final:.6g} "
+                         f"with {expected} periods in every reference period")
     raise ValueError(f"error never stays within {tolerance:.6g} of {final:.6g}")
 
 
@@ -279,8 +318,12 @@ def settling(times, errors, start=None, threshold=1e-12, kind="auto"):
                     float(amplitude), float(frequency), kind)
 
 
-def sideband_levels(t, v, carrier_hz, reference_hz, periods=10):
-    """Lower and upper reference sidebands in dBc, from the last periods reference periods."""
+def edge_deviation(t, v, carrier_hz, reference_hz, periods=10, level=0.0):
+    """Time deviation of the edges at the reference rate, from the crossing times.
+
+    Returns the amplitude of the deviation in seconds and the measured carrier
+    frequency in Hz, both from the last periods reference periods.
+    """
     t, v = _series(t, v)
     carrier_hz = _number("carrier_hz", carrier_hz, 0.0)
     reference_hz = _number("reference_hz", reference_hz, 0.0)
@@ -292,48 +335,57 @@ def sideband_levels(t, v, carrier_hz, reference_hz, periods=10):
     record = periods / reference_hz
     start = t[-1] - record
     if start < t[0]:
-        raise ValueError(f"spectrum needs {record:.6g} s of signal, has {t[-1] - t[0]:.6g} s")
-    first = max(int(np.searchsorted(t, start)) - 2, 0)
-    t, v = t[first:], v[first:]
-    if np.median(np.diff(t)) > 0.25 / carrier_hz:
-        raise ValueError("time step is too coarse for the carrier")
+        raise ValueError(f"spur needs {record:.6g} s of signal, has {t[-1] - t[0]:.6g} s")
 
-    # Resample onto a uniform grid
-    per_period = int(np.ceil(16 * (carrier_hz + reference_hz) / reference_hz))
-    size = periods * per_period
-    grid = start + np.arange(size) * (record / size)
-    samples = CubicSpline(t, v)(grid)
+    # Find both edges of the carrier
+    rising = crossings(t, v, level, "rise")
+    falling = crossings(t, v, level, "fall")
+    rising, falling = rising[rising >= start], falling[falling >= start]
+    expected = carrier_hz * record
+    if min(rising.size, falling.size) < 0.5 * expected:
+        raise ValueError(f"{min(rising.size, falling.size)} edges of one kind in the record, "
+                         f"a {carrier_hz:.6g} Hz carrier gives about {expected:.0f}")
+    for edges in (rising, falling):
+        if np.max(np.diff(edges)) > 1.5 * np.median(np.diff(edges)):
+            raise ValueError("the carrier misses an edge in the record")
 
-    # Take a windowed spectrum
-    window = windows.blackmanharris(size, sym=False)
-    power = np.abs(np.fft.rfft((samples - np.mean(samples)) * window)) ** 2
+    # Fit every edge to a common time base
+    # Each edge kind has its own offset, so a duty cycle other than half adds nothing.
+    # The slow terms absorb a settling drift, and Blackman-Harris weights keep tones
+    # away from the reference frequency out of its terms.
+    period = np.median(np.diff(rising))
+    times = np.concatenate((rising, falling))
+    kind = np.concatenate((np.zeros(rising.size), np.ones(falling.size)))
+    order = np.round((times - rising[0]) / period - 0.5 * kind)
+    span = 0.5 * (order.max() - order.min())
+    cycle = (order - 0.5 * (order.max() + order.min())) / span
+    position = (times - start) / record
+    weight = np.sqrt(0.35875 - 0.48829 * np.cos(2 * np.pi * position) + 0.14128 * np.cos(4 * np.pi * position)
+                     - 0.01168 * np.cos(6 * np.pi * position))
+    angle = 2 * np.pi * reference_hz * (times - start)
+    columns = [np.ones_like(times), kind, cycle, cycle ** 2, cycle ** 3]
+    for harmonic in (1, 2, 3):
+        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis * weight[:, None], (times - start) * weight, rcond=None)
+    # The cubic term adds to the mean slope over the record, the square does not
+    frequency = span / (solution[2] + solution[4])
+    if abs(frequency - carrier_hz) > 0.5 * reference_hz:
+        raise ValueError(f"the carrier is at {frequency:.6g} Hz, over half the reference "
+                         f"from {carrier_hz:.6g} Hz")
+    return float(np.hypot(solution[5], solution[6])), float(frequency)
 
-    # Locate the carrier within half a reference spacing of its nominal bin
-    # Each tone is taken as the power summed over its main lobe, which is
-    # insensitive to scalloping, and the window's gain cancels in the ratio.
-    spacing = reference_hz / periods
-    nominal = int(round(carrier_hz / spacing))
-    low, high = nominal - periods // 2, nominal + periods // 2
-    if low - periods - 3 < 1 or high + periods + 3 >= power.size:
-        raise ValueError("carrier lies too close to the ends of the spectrum")
-    peak = low + int(np.argmax(power[low:high + 1]))
 
-    def lobe(centre):
-        return np.sum(power[centre - 3:centre + 4])
+def reference_spur_dbc(t, v, carrier_hz, reference_hz, periods=10, level=0.0):
+    """Reference sideband of the carrier's phase modulation in dBc.
 
-    carrier = lobe(peak)
-    if not carrier > 0:
-        raise ValueError("the signal has no carrier")
-
+    The phase is read from the crossing times, so no harmonic of the clock can
+    fold onto the sideband. Amplitude modulation does not count.
+    """
+    deviation, frequency = edge_deviation(t, v, carrier_hz, reference_hz, periods, level)
+    index = 2 * np.pi * frequency * deviation
     # Floor the ratio at -300 dBc to keep a clean tone finite
-    levels = [10 * np.log10(max(lobe(peak + offset) / carrier, 1e-30))
-              for offset in (-periods, periods)]
-    return float(levels[0]), float(levels[1])
-
-
-def reference_spur_dbc(t, v, carrier_hz, reference_hz, periods=10):
-    """The larger of the two reference sidebands, in dBc."""
-    return max(sideband_levels(t, v, carrier_hz, reference_hz, periods))
+    return float(20 * np.log10(max(special.jv(1, index) / special.jv(0, index), 1e-15)))
 
 
 def supply_power(t, v, i, start=None, stop=None, sign=-1.0):

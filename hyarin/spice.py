@@ -1,8 +1,11 @@
 """ngspice runs for the block benches and the loop."""
 
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -82,10 +85,36 @@ def run_dir(name):
     return folder
 
 
+# The answer to a command can follow ngspice's prompt on the same line
+PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
+OUTPUTS = re.compile(r"^\s*(?:write|wrdata)\s+([^\s$]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def outputs(deck):
+    """Files that the deck's control block writes."""
+    return OUTPUTS.findall(deck)
+
+
+def clear(folder, names):
+    """Remove the files a run is about to write, so a failed run cannot leave an old one to be read."""
+    folder = Path(folder).resolve()
+    for name in names:
+        path = (folder / name).resolve()
+        if path.parent == folder:
+            path.unlink(missing_ok=True)
+
+
+def check(text, source):
+    found = FAILURES.search(text)
+    if found:
+        raise SimulationError(f"{source}: ngspice failed ({found.group(0)})")
+
+
 def run(deck, folder, name="run", timeout=3600):
     """Run one deck in folder and return its printed measures; any ngspice failure raises."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
+    clear(folder, [*outputs(deck), f"{name}.log"])
     path.write_text(deck)
     log = folder / f"{name}.log"
     try:
@@ -101,33 +130,127 @@ def run(deck, folder, name="run", timeout=3600):
     return {key: float(value) for key, value in MEASURE.findall(text)}
 
 
+class Session:
+    """An ngspice process that takes commands one batch at a time, so a run can stop, be read and resume."""
+
+    def __init__(self, folder, name, timeout=3600):
+        self.folder = Path(folder)
+        self.name = name
+        self.deadline = time.monotonic() + timeout
+        self.timeout = timeout
+        self.lines = queue.Queue()
+        self.count = 0
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands):
+        """Run commands and return what ngspice printed; a failure or the time-out raises."""
+        self.count += 1
+        marker = f"hyarin_done_{self.count}"
+        self.process.stdin.write(f"{commands}\necho {marker}\n")
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            left = self.deadline - time.monotonic()
+            try:
+                line = self.lines.get(timeout=max(left, 0.01))
+            except queue.Empty:
+                self.close()
+                raise SimulationError(f"{self.folder / self.name}: ngspice ran over {self.timeout} s") from None
+            if line is None:
+                self.close()
+                raise SimulationError(f"{self.folder / self.name}: ngspice stopped before {marker}")
+            self.log.write(line)
+            line = PROMPT.sub("", line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        self.log.flush()
+        text = "".join(printed)
+        try:
+            check(text, self.folder / self.name)
+        except SimulationError:
+            self.close()
+            raise
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
 def read_raw(path):
-    """Read an ngspice raw file (binary or ascii, real data) into a dict of numpy arrays, keyed in lower case."""
+    """Read an ngspice raw file (binary or ascii, real data) into a dict of numpy arrays, keyed in lower case.
+
+    Only the first plot is read. A file that holds fewer points than its header gives is refused.
+    """
     import numpy as np
 
-    data = Path(path).read_bytes()
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from None
     for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
         at = data.find(marker)
         if at >= 0:
             break
     else:
         raise SimulationError(f"{path}: not an ngspice raw file")
-    head = data[:at].decode()
-    if "complex" in head.lower().split("flags:")[-1].split("\n")[0]:
+    head = data[:at].decode(errors="replace")
+    flags = re.search(r"^Flags:\s*(.*)$", head, re.MULTILINE)
+    if flags and "complex" in flags.group(1).lower():
         raise SimulationError(f"{path}: complex data is not read here")
+
+    # Take the size from the header
+    sizes = {key.lower(): int(value) for key, value in
+             re.findall(r"^No\. (Variables|Points):\s*(\d+)", head, re.MULTILINE)}
+    if set(sizes) != {"variables", "points"} or "\nVariables:" not in head:
+        raise SimulationError(f"{path}: raw header has no variable or point count")
     names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("\nVariables:")[1], re.MULTILINE)
-    count = len(names)
-    body = data[at + len(marker):]
-    if binary:
-        numbers = np.frombuffer(body[:len(body) // 8 * 8], dtype="<f8")
-    else:
-        numbers = np.array(body.split(), dtype=float)
-        numbers = numbers.reshape(-1, count + 1)[:, 1:].ravel() if len(numbers) % (count + 1) == 0 else numbers[:0]
-    points = len(numbers) // count
+    count, points = sizes["variables"], sizes["points"]
+    if len(names) != count:
+        raise SimulationError(f"{path}: header names {len(names)} variables, counts {count}")
     if points == 0:
         raise SimulationError(f"{path}: raw file holds no points")
-    table = numbers[:points * count].reshape(points, count)
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+    # Read exactly the points the header promises
+    body = data[at + len(marker):]
+    if binary:
+        size = 8 * points * count
+        rest = body[size:]
+        if len(body) < size or (rest and not rest.startswith(b"Title:")):
+            raise SimulationError(f"{path}: truncated or garbled, {len(body)} bytes of data for "
+                                  f"{points} points of {count} variables")
+        table = np.frombuffer(body[:size], dtype="<f8").reshape(points, count)
+    else:
+        text = body.decode(errors="replace").split("Title:")[0]
+        try:
+            numbers = np.array(text.split(), dtype=float)
+        except ValueError:
+            raise SimulationError(f"{path}: garbled values") from None
+        if numbers.size != points * (count + 1):
+            raise SimulationError(f"{path}: truncated or garbled, {numbers.size} numbers for "
+                                  f"{points} points of {count} variables")
+        table = numbers.reshape(points, count + 1)[:, 1:]
+        if not np.array_equal(numbers.reshape(points, count + 1)[:, 0], np.arange(points)):
+            raise SimulationError(f"{path}: point indices out of order")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: raw file holds a value that is not finite")
+    return {name.lower(): table[:, index].copy() for index, name in enumerate(names)}
 
 
 def stage(name, blocks=BLOCKS, **overrides):

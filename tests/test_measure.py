@@ -21,14 +21,6 @@ def uneven_grid(stop, step, seed=1):
     return np.append(times, stop)
 
 
-def tones(times, levels_dbc):
-    """A unit carrier with sidebands at carrier - reference and carrier + reference."""
-    lower, upper = (10 ** (level / 20) for level in levels_dbc)
-    return (np.cos(2 * np.pi * CARRIER * times)
-            + lower * np.cos(2 * np.pi * (CARRIER - REFERENCE) * times + 0.3)
-            + upper * np.cos(2 * np.pi * (CARRIER + REFERENCE) * times + 1.1))
-
-
 # crossings
 
 def test_crossings_of_a_sine_with_known_phase():
@@ -135,6 +127,60 @@ def test_lock_time_of_a_run_that_never_locks():
         measure.lock_time(edges, errors, 1 * PS, 100 * NS)
 
 
+def ring_edges(ratio, offset, stop=1.3e-6):
+    """Ring crossings at ratio times the reference, offset from the reference grid."""
+    return np.arange(int(stop * ratio * REFERENCE)) / (ratio * REFERENCE) + offset
+
+
+def test_cycle_counts_hold_with_the_error_near_zero():
+    edges = np.arange(1, 200) * 4 * NS
+    ring = ring_edges(16, 0.0, 0.8e-6)
+    ring = ring + 1 * PS * np.sin(np.arange(ring.size))
+    errors = measure.phase_errors(edges, ring)
+    assert np.any(errors > 0) and np.any(errors < 0)
+    counts = measure.cycle_counts(edges, ring)
+    assert counts.size == edges.size - 1
+    assert np.all(counts == 16)
+
+
+def test_lock_needs_exactly_n_periods_in_each_reference_period():
+    edges = np.arange(1, 150) * 4 * NS
+    ring = ring_edges(17, 3 * PS)
+    errors = measure.phase_errors(edges, ring)
+    counts = measure.cycle_counts(edges, ring)
+    assert np.all(counts == 17)
+    np.testing.assert_allclose(errors, 3 * PS, atol=1e-3 * PS)
+
+    # The error alone passes a loop at 17 times the reference
+    assert measure.lock_time(edges, errors, 10 * PS, 100 * NS) == pytest.approx(edges[0])
+    with pytest.raises(ValueError, match="16 periods"):
+        measure.lock_time(edges, errors, 10 * PS, 100 * NS, counts=counts, expected=16)
+    found = measure.lock_time(edges, errors, 10 * PS, 100 * NS, counts=counts, expected=17)
+    assert found == pytest.approx(edges[0])
+
+
+def test_lock_starts_after_a_slipped_cycle():
+    edges = np.arange(1, 150) * 4 * NS
+    ring = ring_edges(16, 2 * PS)
+    ring[16 * 10 + 5:] += 1 / (16 * REFERENCE)
+    errors = measure.phase_errors(edges, ring)
+    counts = measure.cycle_counts(edges, ring)
+    assert sorted(set(counts.tolist())) == [15, 16]
+    np.testing.assert_allclose(errors, 2 * PS, atol=1e-3 * PS)
+    found = measure.lock_time(edges, errors, 10 * PS, 100 * NS, counts=counts, expected=16)
+    assert found == pytest.approx(edges[np.argmax(counts == 15) + 1])
+
+
+def test_lock_refuses_counts_that_do_not_fit():
+    edges, errors = lock_run()
+    with pytest.raises(ValueError):
+        measure.lock_time(edges, errors, 1 * PS, 100 * NS, counts=np.full(edges.size, 16), expected=16)
+    with pytest.raises(ValueError):
+        measure.lock_time(edges, errors, 1 * PS, 100 * NS, counts=np.full(edges.size - 1, 16))
+    with pytest.raises(ValueError):
+        measure.cycle_counts([4 * NS], ring_edges(16, 0.0))
+
+
 # static phase error
 
 def test_static_phase_error_is_the_mean_of_the_last_ten():
@@ -197,24 +243,80 @@ def test_settling_refuses_a_tail_shorter_than_its_time_constant():
 
 # reference spur
 
-@pytest.mark.parametrize("levels", [(-40.0, -55.0), (-55.0, -40.0), (-60.0, -60.0)])
-def test_sidebands_of_unequal_tones(levels):
-    times = uneven_grid(41 * NS, 2.5 * PS)
-    lower, upper = measure.sideband_levels(times, tones(times, levels), CARRIER, REFERENCE)
-    assert lower == pytest.approx(levels[0], abs=0.2)
-    assert upper == pytest.approx(levels[1], abs=0.2)
-    spur = measure.reference_spur_dbc(times, tones(times, levels), CARRIER, REFERENCE)
-    assert spur == pytest.approx(max(levels), abs=0.2)
+def trapezoid(times, edge, deviation, modulated=("rise", "fall"), carrier=CARRIER, tones=((1.0, REFERENCE),)):
+    """Differential square wave of 0.7 V whose edges move by deviation times a sum of sines.
+
+    tones holds (weight, frequency) pairs.
+    """
+    shift = deviation * sum(weight * np.sin(2 * np.pi * tone * times + 0.7) for weight, tone in tones)
+    cycles = carrier * times
+    # Rises fall in the half cycle around whole cycles, falls in the other half
+    first = np.mod(cycles + 0.25, 1.0) < 0.5
+    if "rise" not in modulated:
+        shift = np.where(first, 0.0, shift)
+    if "fall" not in modulated:
+        shift = np.where(first, shift, 0.0)
+    phase = np.mod(cycles - carrier * shift + 0.25, 1.0)
+    ramp = edge * carrier
+    level = np.clip((phase - 0.25) / ramp + 0.5, 0, 1) - np.clip((phase - 0.75) / ramp + 0.5, 0, 1)
+    return 0.7 * (2 * level - 1)
 
 
-def test_spur_of_an_amplitude_modulated_differential_pair():
+def sideband(deviation, carrier=CARRIER):
+    index = 2 * np.pi * carrier * deviation
+    return 20 * np.log10(jv(1, index) / jv(0, index))
+
+
+@pytest.mark.parametrize("edge", [3 * PS, 10 * PS])
+def test_spur_of_a_trapezoidal_square_wave(edge):
+    times = uneven_grid(45 * NS, 0.4 * PS)
+    deviation = 0.4 * PS
+    spur = measure.reference_spur_dbc(times, trapezoid(times, edge, deviation), CARRIER, REFERENCE)
+    assert sideband(deviation) == pytest.approx(-46.0, abs=0.05)
+    assert spur == pytest.approx(sideband(deviation), abs=0.1)
+
+
+def test_spur_of_a_strong_sideband():
+    times = uneven_grid(45 * NS, 0.5 * PS)
+    deviation = 4 * PS
+    spur = measure.reference_spur_dbc(times, trapezoid(times, 5 * PS, deviation), CARRIER, REFERENCE)
+    assert spur == pytest.approx(sideband(deviation), abs=0.1)
+    assert spur == pytest.approx(-26.0, abs=0.1)
+
+
+def test_spur_of_a_square_wave_whose_rising_edges_alone_move():
+    times = uneven_grid(45 * NS, 0.5 * PS)
+    deviation = 2 * PS
+    spur = measure.reference_spur_dbc(times, trapezoid(times, 5 * PS, deviation, ("rise",)),
+                                      CARRIER, REFERENCE)
+    assert spur == pytest.approx(sideband(deviation / 2), abs=0.1)
+
+
+def test_spur_ignores_an_off_bin_tone():
+    times = uneven_grid(45 * NS, 0.5 * PS)
+    wave = trapezoid(times, 5 * PS, 0.02 * PS, tones=((150.0, 96.3e6), (1.0, REFERENCE)))
+    spur = measure.reference_spur_dbc(times, wave, CARRIER, REFERENCE)
+    assert sideband(3 * PS) > -30
+    assert spur == pytest.approx(sideband(0.02 * PS), abs=0.5)
+
+
+def test_spur_of_a_carrier_off_its_nominal_frequency():
+    times = uneven_grid(45 * NS, 0.5 * PS)
+    deviation = 0.2 * PS
+    wave = trapezoid(times, 5 * PS, deviation, carrier=4.013e9)
+    spur = measure.reference_spur_dbc(times, wave, CARRIER, REFERENCE)
+    assert spur == pytest.approx(sideband(deviation, 4.013e9), abs=0.1)
+    with pytest.raises(ValueError):
+        measure.reference_spur_dbc(times, trapezoid(times, 5 * PS, deviation, carrier=3.75e9), 4.2e9,
+                                   REFERENCE)
+
+
+def test_spur_ignores_amplitude_modulation():
     times = uneven_grid(45 * NS, 2.5 * PS)
-    depth = 0.02
-    envelope = 1 + depth * np.cos(2 * np.pi * REFERENCE * times)
+    envelope = 1 + 0.02 * np.cos(2 * np.pi * REFERENCE * times)
     positive = 0.35 + 0.5 * envelope * np.sin(2 * np.pi * CARRIER * times)
     negative = 0.35 - 0.5 * envelope * np.sin(2 * np.pi * CARRIER * times)
-    spur = measure.reference_spur_dbc(times, positive - negative, CARRIER, REFERENCE)
-    assert spur == pytest.approx(20 * np.log10(depth / 2), abs=0.1)
+    assert measure.reference_spur_dbc(times, positive - negative, CARRIER, REFERENCE) < -100
 
 
 def test_spur_of_a_phase_modulated_tone():
@@ -225,22 +327,17 @@ def test_spur_of_a_phase_modulated_tone():
     assert spur == pytest.approx(20 * np.log10(jv(1, index) / jv(0, index)), abs=0.1)
 
 
-def test_spur_finds_a_carrier_off_its_nominal_frequency():
-    times = uneven_grid(40 * NS, 2.5 * PS)
-    wave = np.cos(2 * np.pi * 3.75e9 * times) + 0.01 * np.cos(2 * np.pi * 4e9 * times)
-    assert measure.reference_spur_dbc(times, wave, 3.8e9, REFERENCE) == pytest.approx(-40, abs=0.2)
-
-
-def test_spur_refuses_a_short_or_coarse_record():
-    times = uneven_grid(30 * NS, 2.5 * PS)
+def test_spur_refuses_a_short_or_broken_record():
+    times = uneven_grid(30 * NS, 1 * PS)
     with pytest.raises(ValueError):
-        measure.reference_spur_dbc(times, tones(times, (-40, -40)), CARRIER, REFERENCE)
-    times = np.linspace(0, 50 * NS, 500)
-    with pytest.raises(ValueError):
-        measure.reference_spur_dbc(times, tones(times, (-40, -40)), CARRIER, REFERENCE)
-    times = uneven_grid(41 * NS, 2.5 * PS)
+        measure.reference_spur_dbc(times, trapezoid(times, 5 * PS, 1 * PS), CARRIER, REFERENCE)
+    times = uneven_grid(45 * NS, 1 * PS)
     with pytest.raises(ValueError):
         measure.reference_spur_dbc(times, np.zeros(times.size), CARRIER, REFERENCE)
+    wave = trapezoid(times, 5 * PS, 1 * PS)
+    wave[(times > 30 * NS) & (times < 31 * NS)] = -0.7
+    with pytest.raises(ValueError, match="misses an edge"):
+        measure.reference_spur_dbc(times, wave, CARRIER, REFERENCE)
 
 
 # supply power

@@ -28,9 +28,13 @@ Functions
      - nearest signal edge minus each reference edge
      - s
      - positive when the signal is late
-   * - ``lock_time(edge_times, errors, tolerance, hold, final=None)``
+   * - ``cycle_counts(reference_times, signal_times)``
+     - signal periods between the edges nearest successive reference edges
+     - count
+     - one fewer than the reference edges
+   * - ``lock_time(edge_times, errors, tolerance, hold, final=None, counts=None, expected=None)``
      - first edge time from which every error stays within ``tolerance`` of
-       ``final`` for ``hold``
+       ``final``, and every period counts ``expected``, for ``hold``
      - s
      - ``final`` defaults to the last error
    * - ``static_phase_error(errors, cycles=10)``
@@ -42,14 +46,15 @@ Functions
        ``amplitude``, ``frequency``, ``kind``
      - s, s, s, s, Hz
      - ``settle_time`` is absolute, in the time base of ``times``
-   * - ``sideband_levels(t, v, carrier_hz, reference_hz, periods=10)``
-     - lower and upper reference sidebands
-     - dBc
+   * - ``edge_deviation(t, v, carrier_hz, reference_hz, periods=10, level=0)``
+     - amplitude of the edges' time deviation at ``reference_hz``, and the
+       carrier frequency
+     - s, Hz
      - from the last ``periods`` reference periods of the record
-   * - ``reference_spur_dbc(t, v, carrier_hz, reference_hz, periods=10)``
-     - the larger of the two sidebands
+   * - ``reference_spur_dbc(t, v, carrier_hz, reference_hz, periods=10, level=0)``
+     - reference sideband of the carrier's phase modulation
      - dBc
-     - as ``sideband_levels``
+     - as ``edge_deviation``
    * - ``supply_power(t, v, i, start=None, stop=None, sign=-1)``
      - mean power drawn over the window
      - W
@@ -90,6 +95,21 @@ later phase step, as long as you give ``final`` explicitly. The function
 raises when the error never settles and when it settles too close to the end
 of the run to complete the hold.
 
+The error alone cannot tell a loop at N times the reference from one at
+N + 1, because each sampling instant is paired with the nearest ring
+crossing. Pass ``counts`` from ``cycle_counts`` and the divide ratio as
+``expected``, and every reference period inside the hold must then hold
+exactly ``expected`` ring periods. ``cycle_counts`` counts the ring periods
+between the crossings nearest two successive sampling instants, so a crossing
+that sits on the sampling instant and jitters across it still counts N::
+
+    samples = crossings(t, ref_s, vdd / 2, "fall")
+    ring = crossings(t, p3 - n3, 0.0, "rise")
+    errors = phase_errors(samples, ring)
+    counts = cycle_counts(samples, ring)
+    lock = lock_time(samples, errors, 10e-12, 100e-9, final=errors[-10:].mean(),
+                     counts=counts, expected=16)
+
 ``settling`` fits ``final + A·exp(-(t - t0)/tau)`` to the errors from
 ``start`` on, where ``t0`` is the first edge kept. With ``kind="auto"`` it also
 fits a decaying oscillation ``final + exp(-(t - t0)/tau)·(a·cos ω(t - t0) + b·sin ω(t - t0))``
@@ -105,20 +125,37 @@ response.
 Reference spur
 --------------
 
-The last ``periods`` reference periods are resampled with a cubic spline onto
-a uniform grid of at least 16 points per period of ``carrier_hz +
-reference_hz`` and weighted with a 4-term Blackman-Harris window. The bins are
-spaced by ``reference_hz / periods``, so the sidebands lie exactly
-``periods`` bins from the carrier. The carrier is taken as the largest bin
-within half a reference frequency of ``carrier_hz``. Each tone's power is
-summed over seven bins around it, which makes the reading insensitive to
-scalloping, and the window's gain cancels in the ratio. A sideband with no
-power reads −300 dBc.
+The spur is read from the crossing times of the clock, not from a spectrum of
+the waveform. A clock with 3 to 10 ps edges has harmonics far above any
+practical resampling rate, and every odd harmonic carries phase-modulation
+sidebands of the same absolute size as the fundamental's, so a resampled
+spectrum folds them onto the sidebands. A spectrum resampled at 17 times a
+4 GHz carrier read a true −46 dBc sideband as −42 dBc with 10 ps edges and
+−34 dBc with 3 ps edges.
 
-At least 8 periods are required, and the record must be at least that long.
-The median time step must be under a quarter of the carrier period. With the
-default of ten periods (40 ns at 250 MHz) a −60 dBc sideband beside a unit
-4 GHz carrier reads within 0.01 dB in the tests.
+``edge_deviation`` takes the rising and falling crossings of ``v`` through
+``level`` in the last ``periods`` reference periods. It fits them by weighted
+least squares to a common time base with its own offset for each edge kind,
+a cubic in the cycle number (period and a settling drift) and sines and
+cosines at the first three harmonics of ``reference_hz``. The weights are a
+4-term Blackman-Harris window over the record. With ten periods at 250 MHz a
+tone of the time deviation that lies 110 MHz or more from the reference
+frequency adds under −60 dB of itself to the reading, and one at 96 MHz
+under −79 dB. The amplitude
+``a`` of the time deviation at ``reference_hz`` and the carrier frequency
+``f`` from the fitted period give the modulation index ``β = 2π·f·a``, and
+``reference_spur_dbc`` returns ``20·log10(J1(β)/J0(β))``, the level of each
+first sideband of the fundamental. A clean carrier reads no lower than
+−300 dBc.
+
+Because both edge kinds share the fitted tone, a modulation that moves only
+the rising edges reads 6 dB below one that moves both, as the fundamental
+does. Amplitude modulation does not move the crossings and does not count.
+That is the right reading for a clock that drives limiting inputs. The
+function raises when the record is shorter than ``periods`` reference
+periods, when it holds fewer than half the expected edges, when an edge is
+missing (an interval over 1.5 times the median) and when the fitted carrier is
+more than half the reference frequency from ``carrier_hz``.
 
 Supply power
 ------------
@@ -132,13 +169,30 @@ the supply as a positive number. Pass ``sign=1`` for a current that is
 already positive into the circuit, for example one read from an ammeter
 source placed in series with the load.
 
+Raw files
+---------
+
+The waveforms come from ``hyarin.spice.read_raw``, which reads the first plot
+of an ngspice raw file, binary or ASCII, into numpy arrays keyed by the vector
+names in lower case. It refuses a file that holds fewer points than its header
+promises, one whose data runs on into anything but a second plot, and one with
+a value that is not finite, because ngspice can stop in the middle of a
+``write`` and leave a file that looks whole. ``hyarin.spice.run`` deletes every
+file that the deck's ``write`` and ``wrdata`` lines name, and the run's log,
+before it starts ngspice, so a run that fails cannot leave an older file to be
+read in its place. ``tests/test_spice.py`` covers both.
+
 Tests
 -----
 
 ``tests/test_measure.py`` checks each function against signals with exact
-answers: a sine of known phase, a differential pair, AM and PM tones with
-known sideband levels, unequal sidebands in both orders, a carrier away from
-its nominal frequency, exponential and oscillating tails and a supply current
-pulse. It also feeds each function missing, empty, non-finite, mismatched,
-two-dimensional and backward-running inputs, and a run that never locks. Run
-it with ``python3 -m pytest -q tests/test_measure.py``.
+answers: a sine of known phase, a differential pair, a loop at 17 times the
+reference that the error alone would pass, a cycle slip inside the hold,
+trapezoidal square waves with 3, 5 and 10 ps edges and known
+phase-modulation sidebands, a modulation of the rising edges alone, an off-bin
+tone 30 dB above the reference sideband, a carrier away from its nominal
+frequency, amplitude modulation that must not read, exponential and
+oscillating tails and a supply current pulse. It also feeds each function
+missing, empty, non-finite, mismatched, two-dimensional and backward-running
+inputs, and a run that never locks. Run it with
+``python3 -m pytest -q tests/test_measure.py``.
