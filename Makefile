@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_BENCHES = refbuf sampler pfd pump handover filter regulator bias divider outbuf cdac comparator
 
-.PHONY: test unit signoff lock tuning blocks clean
+.PHONY: test unit signoff lock convergence tuning blocks clean
 
 # Known-answer tests, then the whole sign-off
 test: unit signoff
@@ -20,6 +20,10 @@ signoff:
 lock:
 	HYARIN_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot doc/lock_$(CORNER).png
 
+# Settled phase error at half reltol and half the step, at tt
+convergence:
+	HYARIN_CORNER=tt $(PYTHON) benches/loop.py --convergence
+
 tuning:
 	$(PYTHON) doc/plots/tuning.py
 
@@ -31,3 +35,30 @@ blocks:
 
 clean:
 	rm -rf build
+
+# Logic bench around the model and the reset test, then a generic synthesis of rtl/
+.PHONY: logic logic-synth
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-synth:
+	yosys -q -p "read_slang -I rtl rtl/*.sv --top hyarin_ctrl; synth -top hyarin_ctrl; tee -o /dev/stdout stat"
+
+# Loop model: its bench at one corner, the block figures of every corner, the itrim table, the noise plot
+.PHONY: model model-blocks itrim-table phase-noise
+MODEL_CORNERS = tt ss_hot ff_cold
+
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+model-blocks:
+	for corner in $(MODEL_CORNERS); do \
+	    $(PYTHON) -m hyarin.characterise --corner $$corner --output tests/cases/blocks_$$corner.json || exit 1; \
+	done
+
+itrim-table:
+	$(PYTHON) -m hyarin.model $(foreach corner,$(MODEL_CORNERS),tests/cases/blocks_$(corner).json) \
+	    --output rtl/itrim_table.svh
+
+phase-noise:
+	$(PYTHON) doc/plots/phase_noise.py
