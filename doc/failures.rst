@@ -37,3 +37,34 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
    * - The loop stopped with "timestep too small" at a node of the tie sources.
      - The logic codes were ideal sources straight on transistor gates.
      - Every logic output drives its gates through 1 kOhm, as a gate output would.
+   * - The replica-referenced handover stopped the whole core's transient with "Timestep too
+       small" at the first divider edge at tt (closed run) and ff_cold (open run), while its
+       own bench passed at three corners.
+     - Not found. The run goes through when any one of refbuf, pump or handover is behavioural,
+       or with the first handover. Tighter tolerances, gear integration and extra node
+       capacitance did not help, and the model's own handover deck needs a 2 ps step with it.
+     - The core keeps the first handover, scaled to the 15 uA nominal
+       (doc/attempts/handover_law-2.rst).
+   * - With the first handover at 15 uA the law's midpoint fell to 2.3 ps at tt, so 44 % of the
+       current sat in the PFD pump at zero error (72 % at ff_cold).
+     - Its itotal diode and the bias mirrors were sized for 44 uA, so the charge current and
+       the reference offset fell with the current while the switch-node pedestal did not.
+     - itotal diode and tail cut from 16 to 6 fins, which gives the block about its 44 uA
+       currents at 15 uA (midpoint 22.8 ps at tt).
+   * - The PFD side put up to 0.26 fC a cycle on vctrl in lock, and in the offset bench one
+       seed in 20 at each corner had no zero in +-120 ps.
+     - The pump's dump buffer took its tail only from the N/16 diode, which carries ipfd, near
+       zero in lock, so the dump node sat 6 to 70 mV from vctrl and each reset shared the
+       source nodes' charge onto vctrl.
+     - A fixed 4.5 uA tail from a 100 kOhm leg, a larger buffer pair, and dummies on the source
+       nodes (doc/blocks/frequency-path.rst). Up to 0.1 fC remains at ss_hot.
+   * - At ss_hot the divider's first edge after release came one ring period late (the PFD saw
+       234 ps), and the loop slipped a cycle before it locked at 400 ns.
+     - Not established. The release time and the N - 1 parking were set from the tt ring.
+     - Not fixed yet (div_release_ss_hot in signoff/pending).
+   * - The whole core had no operating point at ff_cold even after refbuf and the sampler had
+       DC paths on every node.
+     - The divider's TSPC nodes reach the rails only through deep-subthreshold devices at -40
+       C, and no single node is the cause.
+     - The loop bench finds those nodes' voltages from an operating point with 1 GOhm aids and
+       holds them with .ic for the start. The divider still needs DC paths (divider_dc_path).

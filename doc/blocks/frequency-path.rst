@@ -120,49 +120,29 @@ c1             out        C1 node of the filter
 Handover
 --------
 
-The handover integrates the XOR of ``up`` and ``dn`` on ``vint`` and compares it with ``vref``,
-which a replica integrator makes. The difference drives a degenerated PMOS pair whose two drain
-currents set the split of itotal through a translinear stage. The slope of vint and most of the
-midpoint are ratios of currents and of resistors times the reference period, so they hold in
-picoseconds of error, and the split does not follow the itotal code.
+The core holds the first loop's handover, with its itotal diode and tail cut from 16 to 6 fins so
+that the 15 uA nominal gives it about the currents that 44 uA gave before. A PMOS source,
+mirrored from itotal through a PMOS bias of about a third of itotal, charges the integrator node
+``vint`` through two series PMOS switch paths, one conducting while only ``up`` is high and one
+while only ``dn`` is high. ``vint`` has 40 fF to ground and 1 MOhm to ``vb``, an NMOS diode near
+0.3 V. The steering pair (24 fins each) compares ``vint`` with ``vref``, which sits above ``vb``
+across a resistor carrying the bias current. The intermediate switch nodes charge to vdd while
+both paths are open and share that charge with ``vint`` once a cycle, and ``vref`` absorbs that
+pedestal. ``pe_large`` comes from a replica of the reference branch whose NMOS gate is ``vint``,
+followed by an inverter.
 
-A local reference (100 kOhm from vdd into an NMOS diode, about 4 uA at tt) biases every current
-of the block except itotal. Its NMOS sources are switched by a device whose gate is the itotal
-diode, so the block draws nothing while the bias is off.
-
-A PMOS source of eight times the local current charges ``vint`` (40 fF, 1 MOhm) through one of two
-paths, one for ``up`` alone and one for ``dn`` alone. Each path is a PMOS switch driven by one
-complement and an NMOS switch driven by the other, so both gates come through matched inverters
-and neither edge races. While ``up`` and ``dn`` agree, an idle path carries the current to an NMOS
-diode, so the source node stays near 0.5 V instead of rising to vdd and the switch nodes bring
-less charge to ``vint`` at each edge. What remains (about 0.09 V of ``vint`` at zero error at tt)
-is copied by the replica. ``vint`` rises about 5 mV for each picosecond of steady error.
-
-The replica is a copy of the charge source, switches and integrator. A copy of ``up`` two gates
-late and a second copy that rises two more gates later and falls with the first drive it as ``up``
-and ``dn`` drive the main paths in lock, so every switch node shares its charge in the same way.
-The replica integrator returns to a node that the local current lifts by 34 kOhm x rscale, and this
-offset sets most of the midpoint. In picoseconds the offset is
-(I_local / I_charge) x (Rm / Rleak) x T_ref, which holds over corners because every factor is a
-ratio or the reference period. The two gate delays of the replica pulse are the only part that
-follows the process.
-
-The control pair is slvt, with a tail of half the local current on each side and 3 kOhm between
-the sources. Its drain currents flow into two lvt NMOS diodes, and the slvt steering pair (192
-fins a side, tail = itotal) copies their ratio in weak inversion. Because the ratio, not the
-current, is copied, the law is the same at 7.5 and 45 uA. ``vint`` cannot rise much beyond 0.45 V
-at 0.665 V, which leaves room for little more than the control pair's own width. That width is
-about 2.8 nkT/q for 20 % to 80 %. At ss_hot, where vint also runs into its ceiling, the law
-takes 34 ps to go from 20 % to 80 %, against 18 ps at tt and 16 ps at ff_cold.
-
-``pe_large`` comes from a small comparator of ``vint`` against ``vref`` (PMOS pair, NMOS mirror)
-and an inverter, so it flags an error past the midpoint.
+Because every current of the block follows itotal, the law moves with the itotal code and with
+the corner, so it misses the 30 % window over corners (``handover_law`` in ``signoff/pending``).
+A handover whose midpoint is referenced to a replica pulse met the law at three corners and at
+both ends of the itotal range in this bench, but it stopped the whole core's transient at the
+first divider edge at tt and ff_cold. It is recorded in ``doc/attempts/handover_law-2.rst``
+and is not in the core.
 
 =========  =========  ===================================================================
 Port       Direction  Use
 =========  =========  ===================================================================
 up, dn     in         from the PFD
-itotal     in         sourced by the bias block into a 96-fin NMOS diode (80 nm)
+itotal     in         sourced by the bias block into a 6-fin NMOS diode
 iss        out        sinks the sampler's share
 ipfd       out        sinks the PFD pump's share
 pe_large   out        0/vdd, high while the error is past the midpoint
@@ -304,35 +284,30 @@ the run folder, for the model. The share at 15 ps must be at most 0.2, the share
 ==============================  ======  ======  =======
 Figure (schematic)              tt      ss_hot  ff_cold
 ==============================  ======  ======  =======
-share at 0 ps                   0.002   0.072   0.034
-share at 15 ps                  0.074   0.116   0.072
-share at 30 ps                  0.457   0.396   0.671
-share at 45 ps                  0.880   0.698   0.971
-share at 60 ps                  0.963   0.850   0.996
-error at 20 % share, ps         21.5    20.6    19.3
-midpoint (50 %), ps             31.2    34.9    26.2
-error at 80 % share, ps         39.6    55.1    35.5
-pe_large switches, ps           32.4    34.7    25.0
-share at 15 ps, 7.5 uA          0.078   0.119   0.080
-share at 60 ps, 7.5 uA          0.969   0.859   0.996
-share at 15 ps, 45 uA           0.077   0.119   0.073
-share at 60 ps, 45 uA           0.960   0.840   0.995
-iss + ipfd at 7.5 uA, uA        7.24    7.39    7.18
-iss + ipfd at 15 uA, uA         14.21   14.33   14.20
-iss + ipfd at 45 uA, uA         40.15   38.98   40.96
-vref, V                         0.317   0.318   0.307
-fitted settling of vint, ns     23.0    36.7    17.2
-power from vdd at 0 ps, uW      57.6    44.3    79.3
-bench CPU time, s               266     265     324
+share at 0 ps                   0.026   0.026   0.073
+share at 15 ps                  0.180   0.193   0.613
+share at 30 ps                  0.699   0.326   0.974
+share at 45 ps                  0.937   0.695   0.998
+share at 60 ps                  0.975   0.810   0.999
+error at 20 % share, ps         15.4    15.4    3.5
+midpoint (50 %), ps             22.8    35.6    11.9
+error at 80 % share, ps         34.8    58.8    19.2
+pe_large switches, ps           25.1    46.7    8.3
+share at 15 ps, 7.5 uA          0.713   0.618   0.948
+share at 60 ps, 7.5 uA          0.999   0.979   1.000
+share at 15 ps, 45 uA           0.010   0.071   0.004
+share at 60 ps, 45 uA           0.435   0.422   0.516
+iss + ipfd at 15 uA, uA         14.39   14.54   14.18
+fitted settling of vint, ns     28.5    43.4    18.2
+power from vdd at 0 ps, uW      8.9     7.9     10.2
 ==============================  ======  ======  =======
 
-The law is met at all three corners and at both ends of the itotal range. The midpoint moves
-from 26 to 35 ps, within 30 % of 30 ps. The 80 % point moves more (36 to 55 ps), because the
-control pair's own width follows kT/q and vint compresses near its ceiling at 0.665 V. iss plus ipfd falls 3 to
-13 % short of itotal, most at 45 uA, because the tail runs with about 0.1 V on its drain against
-the diode's 0.27 V. The model must take the measured total, not itotal. The power is over the
-plan's 0.05 mW because both charge currents (about 32 uA each at tt) flow all the time through
-the idle paths.
+With the first handover at the 15 uA nominal the law holds at tt and ss_hot (at most 0.2 at 15 ps,
+at least 0.8 at 60 ps), but at ff_cold its midpoint is 11.9 ps, and at 7.5 and 45 uA it moves far
+from 30 ps at every corner, because the integrator's charge current and the reference follow
+itotal. The table's codes run ff_cold near 0.5 of nominal and ss_hot near 1.5, which moves the law
+further in the directions shown (``handover_law`` in ``signoff/pending``). iss plus ipfd is 3 to
+5 % under itotal at 15 uA. Each corner's run took about 4 to 5 minutes of ngspice CPU.
 
 
 Failures
