@@ -112,6 +112,13 @@ def test_resistor_noise_far_outside_the_loop():
 
 
 # Time-domain loop against the linear loop
+def in_nanoseconds(numerator, denominator):
+    """Rescale s to 1/ns, because the coefficients in 1/s span 1e-30 to 1 and mislead the solver."""
+    scale = lambda poly: np.array([c * 1e9 ** (len(poly) - 1 - i) for i, c in enumerate(poly)])
+    numerator, denominator = scale(numerator), scale(denominator)
+    return numerator / denominator[0], denominator / denominator[0]
+
+
 def test_loop_follows_linear_model_on_a_small_step():
     print("small phase step against the linear loop")
     b = blocks()
@@ -127,7 +134,8 @@ def test_loop_follows_linear_model_on_a_small_step():
     denominator = np.polymul(np.polymul([b.r1 * b.c1 * b.c2, b.c1 + b.c2, 0, 0], [1, wp]),
                              [tau ** 2 / 12, tau / 2, 1])
     grid = np.linspace(0, times[-1], 4001)
-    _, response = signal.step(signal.lti(denominator, np.polyadd(denominator, numerator)), T=grid)
+    closed = signal.lti(*in_nanoseconds(denominator, np.polyadd(denominator, numerator)))
+    _, response = signal.step(closed, T=grid / 1e-9)
     linear = -step * np.interp(times, grid, response)
     assert errors[0] == pytest.approx(-step, rel=1e-3)
     assert np.max(np.abs(errors - linear)) < 0.12 * step
