@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before the circuits were drawn, by reading and hand calculation
 only. The first review (DR) looked for failures in ordinary operation, at limits and mode
 changes, and against the budgets. The second (SR) took six concrete cases through the logic, the
-pumps and the standby path. Each finding is kept below with its failing case, its severity, the
+pumps and the standby path. A third review (TL) took the netlists and runs of the first
+transistor loop against the plan. Each finding is kept below with its failing case, its severity, the
 fix and the bench or run that covers it. "Done" means that the fix is in the circuits and that
 the named bench was run. "To come" means that the part is not built yet, and the item is listed
 in ``signoff/pending``.
@@ -30,8 +31,10 @@ First review
      - high
      - The sampling pump takes at least a quarter of iss as tail current and is degenerated so
        that its linear range follows the ring waveform.
-     - ``benches/sampler.py`` charge against phase error over +-60 ps: done at tt. Model sweep of
-       phase margin against phase error: to come.
+     - ``benches/sampler.py`` charge against phase error at three corners: done. The sampler's
+       gain still falls at ss_hot and its linear range is short at ff_cold (TL-1). Model sweep of
+       phase margin against phase error: 59.9, 54.4 and 48.7 degrees at tt, ss_hot and ff_cold
+       (model), so ff_cold still misses (doc/attempts/phase_margin-1.rst).
    * - DR-2
      - With C2 = C1/15 and a slow regulator the window of crossover with 50 degrees at every
        corner is narrower than the gain spread.
@@ -67,14 +70,16 @@ First review
      - high
      - Regulator gain of 1.25 from vctrl to vreg, dropout stated at ss_hot, ring flavour chosen
        for 4.5 GHz at ss_hot.
-     - ``benches/regulator.py`` dropout and ``benches/osc.py`` at ss_hot: run at ss_hot, figures in
-       ``doc/blocks/oscillator.rst``.
+     - ``benches/regulator.py`` dropout (97.8 mV at ss_hot at the top band's 3.26 mA) and
+       ``benches/osc.py`` at ss_hot with the present regulator and the core's loads: done, figures
+       in ``doc/blocks/oscillator.rst``.
    * - DR-7
      - R1 = 6 kOhm puts 1.5 to 2.4 ps of jitter on the filter resistor alone.
      - medium
      - R1 = 1.5 kOhm, C1 = 72 pF, regulator noise at most 5 nV/rtHz.
-     - Filter values: done. Regulator noise in ``benches/regulator.py``: done. Model jitter
-       breakdown: to come.
+     - Filter values: done. Regulator noise in ``benches/regulator.py``: met at 3 nV/rtHz at three
+       corners after it had missed 5 nV/rtHz at ss_hot (TL-19). Model jitter by source: 2.96, 2.92
+       and 2.83 ps at tt, ss_hot and ff_cold, of which R1 gives 2.51 to 2.73 ps (model): done.
    * - DR-8
      - The loop run with full characterisation first was 30 to 87 minutes of CI.
      - medium
@@ -93,7 +98,7 @@ First review
      - high
      - The register block and the standby synchroniser stay clocked, NDIV or recalibrate clears
        codes valid.
-     - Logic bench case: to come.
+     - Logic bench cases ndiv_written_in_standby and recalibrate_in_standby: done.
    * - DR-11
      - refbuf without an enable draws 0.3 mW in standby.
      - medium
@@ -123,8 +128,9 @@ Second review
        so a locked loop can read 31 or 33 in a window and set loss_of_lock.
      - high
      - Capture the Gray count on ref_clk's falling edge, about 2 ns from the div edge in lock.
-     - Logic case that sweeps div's edge with jitter across both ref_clk edges: to come with the
-       logic.
+     - Logic bench case div_edge_sweep: done. The logic captures the Gray count on both edges of
+       ref_clk and counts a window wrong only when neither capture reads 32, which the sweep
+       needs (``doc/logic.rst``).
    * - SR-2
      - With a fixed degeneration resistor the sampling pump's gm falls only 15 % when iss
        halves, so the handover and itrim upset the gain balance.
@@ -145,7 +151,9 @@ Second review
      - high
      - Precharge vctrl to the stored voltage before the isolation switch closes, and make the
        final comparison with C1 connected.
-     - Standby bench restore_error_lsb at loop closure: to come.
+     - The logic makes the final comparison with C1 connected: done. The follower that holds
+       vctrl at c1 could not be built on the old ports and comes with the standby path, with the
+       standby bench's restore_error_lsb at loop closure: to come.
    * - SR-5
      - A PFD with no reset can start a wake with a false error of a whole reference cycle.
      - high
@@ -161,6 +169,166 @@ Second review
        DAC and its LSB.
      - Still open: the bias block has fixed references. Relock at N = 14 and 18 and after drift:
        to come.
+
+Third review
+------------
+
+The first transistor loop was reviewed against the plan by reading its netlists and runs, by the
+sign-off run of that commit, and by short operating-point runs. A review of the resulting changes
+added TL-15 to TL-19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - TL-1
+     - The sampler's degeneration was biased deep in subthreshold, so at ss_hot its gain fell to
+       0.37 of tt and its linear range to 8.5 ps, a loop gain near 0.3 of tt.
+     - high
+     - The degeneration is biased in strong inversion from a replica of iss, and the input pair
+       keeps over 100 mV of drain headroom at ss_hot.
+     - ``benches/sampler.py`` at three corners: gain at 30 uA within 25 % of tt at every corner,
+       headroom at least 150 mV at ss_hot: done. Gain at 15 uA is 0.74 of tt at ss_hot and the
+       linear range at ff_cold 0.47 of tt: listed as sampler_corners.
+   * - TL-2
+     - The pump's force switch leaked 17 nA from c1 at tt and 172 nA at ss_hot with force low, 36
+       to 49 ps of static error at ss_hot.
+     - high
+     - Two higher-threshold switches in series on each force path, the middle node parked on the
+       dump buffer while off.
+     - ``benches/pump.py`` at three corners: under 0.01 nA into c1 with force off, in either hold
+       state: done.
+   * - TL-3
+     - At ff_cold the whole core had no operating point, because MOS capacitors in refbuf and the
+       sampler's dummy hold nodes had only leakage to fix them.
+     - high
+     - Every node of refbuf and the sampler has a DC path at time zero, and the loop bench holds
+       the resets and the divider's dynamic nodes at the operating point.
+     - Sampler bench and offset bench at ff_cold: done. Whole-core operating point at ff_cold:
+       found with the divider's nodes held (the divider still lacks DC paths, listed as
+       divider_dc_path); the loop's open run at ff_cold still stops with "Timestep too small" at
+       the first divider edge (listed under lock).
+   * - TL-4
+     - The handover's midpoint was a fixed voltage less a process-dependent pedestal and its width
+       followed kT/q, so the midpoint was 25, 61 and 22 ps at tt, ss_hot and ff_cold.
+     - high
+     - The midpoint is referenced to a replica pulse through the same switches, and the steering
+       pair is degenerated so that its width is set by a current and a resistor.
+     - That handover met the law at three corners in ``benches/handover.py`` but stopped the core's
+       transient at PFD edges, so the core keeps the first handover scaled to 15 uA: to come
+       (doc/attempts/handover_law-2.rst, listed as handover_law).
+   * - TL-5
+     - The core had no divided output, so band search, the count windows and loss of lock could not
+       be built.
+     - high
+     - The divider gives a buffered div_clk to the logic, and its highest rate is stated.
+     - ``benches/divider.py``: div_clk delay and the highest input rate (10.25 GHz at ss_hot, N =
+       14) at three corners; logic bench case band_search_within_divider_range (5.5 GHz assumed):
+       done.
+   * - TL-6
+     - The loop bench certified a lock only within 200 ns and printed no other figure when it could
+       not.
+     - high
+     - Any lock up to 500 ns is certified, and every figure is printed when another fails.
+     - Loop bench at ss_hot (lock at 400 ns certified, every figure printed): done.
+   * - TL-7
+     - The lock check took each sample to the nearest ring crossing, so a loop at 17 times the
+       reference passed.
+     - high
+     - Lock requires exactly N ring periods in each reference period through the hold window.
+     - Known-answer tests of ``cycle_counts`` and ``lock_time`` with a loop at 17 times the
+       reference (``tests/test_measure.py``): done.
+   * - TL-8
+     - The loop ran at reltol 1e-3, and 1e-4 moved the settled phase error by about 2.5 ps.
+     - medium
+     - A convergence run at halved reltol and step is recorded, and the settled error is trusted to
+       0.5 ps.
+     - ``make convergence`` at tt: the settled error moved 0.38 ps (``doc/loop.rst``), run with the
+       first loop's handover; its tight run should trim its own preset (listed).
+   * - TL-9
+     - The spur measure resampled at 17 times the carrier, so clock harmonics folded onto the
+       sideband (a true -46 dBc read -34 dBc with 3 ps edges).
+     - medium
+     - The spur is read from the output's crossing times, which no clock harmonic folds onto.
+     - Known-answer tests with trapezoidal phase-modulated square waves (3 and 10 ps edges) and an
+       off-bin tone (``tests/test_measure.py``): done.
+   * - TL-10
+     - The offset bench placed its sweep with the tt refbuf delay and applied mismatch to the
+       sampler and the ref_s drivers only.
+     - medium
+     - The sweep is centred on each corner's measured zero, and mismatch is applied to every device
+       of the sampler, refbuf, PFD, pump and handover.
+     - ``benches/sampler_offset.py`` at three corners: 17.0 ps at tt and 13.6 ps at ss_hot; no
+       figure at ff_cold, where a mismatched seed fails (listed).
+   * - TL-11
+     - Restoring to one LSB leaves about 250 ns of settling, and with vctrl fallen to vss in
+       standby the reconnection costs 15 LSB.
+     - high
+     - A follower holds vctrl at c1 in standby, the restore path has its own current with coarse
+       and fine weights, and the wake corrects only beyond one LSB.
+     - The logic corrects only a drift confirmed beyond one LSB (logic bench case
+       wake_corrects_drift): done. Follower and restore current: to come with the standby path.
+   * - TL-12
+     - At Kvco 23 GHz/V and 44 uA the crossover was near 16 MHz at tt and 20 MHz at ff_cold, and
+       the trim reached only 0.71 of nominal.
+     - high
+     - The loop current's nominal is 15 uA, set from the model's bandwidth rows, and the trim runs
+       from 0.5 to 1.5 of nominal.
+     - ``benches/bias.py``: codes from 0.49 to 1.51 of nominal at three corners. Model bandwidth
+       over corners, bands and N: 7.41 to 9.07 MHz (model, CI run of this commit): done.
+   * - TL-13
+     - The fixed 48 mV DAC span misses lock points near the ends of the control range.
+     - medium
+     - A 3-bit window places the span across the control range, stored with the code.
+     - To come with the standby path (listed as coarse_reference).
+   * - TL-14
+     - The oscillator bench loaded each ring node with 0.5 fF instead of the core's 6.7 fF, so its
+       lock point read 3.7 % fast.
+     - medium
+     - The ring is characterised with its loads as in the core.
+     - ``benches/osc.py --core`` against the core's open run: -0.021 % at tt and +0.010 % at
+       ss_hot: done.
+   * - TL-15
+     - At ss_hot one LSB is 0.32 % of frequency and the slow pole takes 345 to 378 ns to reach 10
+       ps, so the relock is 0.48 to 0.52 us.
+     - high
+     - The bias doubles the loop current while boost is high, and the logic holds boost for 200 ns
+       after the divider's release.
+     - ``benches/bias.py`` boost factor 1.95 to 1.99; model relock with the logic's RTL: 283, 179
+       and 263 ns at tt, ss_hot and ff_cold (model): done.
+   * - TL-16
+     - At ff_cold N = 14 has no band whose lock point is above mid-range, so band search gave
+       cal_fail.
+     - high
+     - Band search accepts an end band whose lock point lies inside the control range.
+     - Logic bench case end_band_accepted; model cold start at N = 14 to 18 at three corners: 1923,
+       2567 and 1519 ns, no cal_fail (model): done.
+   * - TL-17
+     - A sampling tail of a quarter of its share gives 1.5 to 2 times the PFD path's gain, against
+       1.25.
+     - high
+     - The tail is a sixth of iss and its gm follows iss.
+     - Model gain ratio over corners, bands and N: 0.98 to 1.254 at tt, 0.68 to 0.87 at ss_hot and
+       1.28 to 1.64 at ff_cold (model): still missed (doc/attempts/pump_balance-1.rst).
+   * - TL-18
+     - One itrim entry a band cannot hold the bandwidth where two corners share a band (11.5
+       against 5.6 MHz).
+     - high
+     - The itrim table is indexed by band and N.
+     - ``rtl/itrim_table.svh`` from the three corners' blocks (``make itrim-table``); model
+       bandwidth: 7.41 to 9.07 MHz over three corners, bands and N (model): done.
+   * - TL-19
+     - At ff_cold R1 and a 5.5 nV/rtHz regulator give 5.1 ps of jitter in all.
+     - medium
+     - Regulator noise at most 3 nV/rtHz on vreg.
+     - ``benches/regulator.py``: 1.5, 2.5 and 1.1 nV/rtHz averaged over 100 kHz to 100 MHz at tt,
+       ss_hot and ff_cold: done. Model jitter by source: 2.96, 2.92 and 2.83 ps, of which the
+       filter resistor gives 2.51 to 2.73 ps (model): done.
 
 Changes to the plan
 -------------------
@@ -187,3 +355,15 @@ These changes follow measurements that disagreed with the plan. Each is in the c
   majority of eight decisions, as the plan allows.
 * The comparator is dynamic and takes no bias current, so the bias block's icmp output is left
   unconnected.
+* The loop current's nominal is 15 uA, with a 3-bit trim from 0.49 to 1.51 of it and a boost port
+  that doubles it. The model's bandwidth rows set it, and the itrim table by band and N
+  (``rtl/itrim_table.svh``) holds 7 to 10 MHz with no code to spare: ss_hot at N = 16 to 18 takes
+  the top code and ff_cold at N = 14 to 17 the bottom one.
+* The core has two more ports, ``boost`` and ``div_clk``, after ``cmp_clk``.
+* The core keeps the first loop's handover, with its itotal diode and tail scaled to the 15 uA
+  nominal, because the replica-referenced handover stopped the whole core's transient at the first
+  divider edge (``doc/attempts/handover_law-2.rst``).
+* The logic takes each comparator decision as a majority of nine, and captures the divider's Gray
+  count on both edges of ref_clk (``doc/logic.rst``).
+* The ring starts at every corner over vctrl from 0.1 V to vdd - 0.1 V, so the logic needs no
+  recovery from a stopped ring inside that range.

@@ -174,9 +174,12 @@ within them at every corner.
 Results
 -------
 
-The corner runs were made with ``signoff sim signoff/hyarin.toml loop --corner CORNER`` on the
-circuits of the working tree, with the pump and handover being reworked at the time (runs
-``loop_tt``, ``loop_ss_hot`` and ``loop_ff_cold``, schematic).
+The figures below are from the sign-off run of this commit's circuits (``.ci/run`` on a clean
+clone, bench ``loop``, schematic). In that run the bench was ``benches/loop.py`` alone. The
+``loop`` bench now runs through ``benches/model.py --loop``, which measures the blocks at the loop's
+band and N, runs the same transistor deck and prints ``model_error_pct`` as well. That script gave
+the same tt figures and 13.6 % of model error at tt (``signoff sim signoff/hyarin.toml loop
+--corner tt``, 1,490 s of ngspice CPU in all, 266 s of it for the block measurements).
 
 .. list-table::
    :header-rows: 1
@@ -192,69 +195,75 @@ circuits of the working tree, with the pump and handover being reworked at the t
      - 0, 0
      -
    * - pfd_offset_ps
-     - -0.3
+     - -0.2
      - 234.3
      - not reached
      - within 15 (plan)
    * - lock_ns
-     - not reached
-     - 400
+     - 136
+     - 336
      - not reached
      - at most 500
    * - static_phase_error_ps
-     - not reached
-     - 2.01 (the crossing leads the sampling instant)
+     - 5.52 (the crossing lags the sampling instant)
+     - 1.21 (the crossing leads)
      - not reached
      - at most 10
    * - ref_spur_dbc
-     - not reached
-     - -51.5
+     - -54.6
+     - -51.2
      - not reached
      - at most -32
    * - power_mw
-     - not reached
-     - 2.06
+     - 2.58
+     - 2.03
      - not reached
      - at most 12 (tt)
-   * - locked_error_ps
-     - not reached
-     - -12.0
+   * - locked_error_ps (before the step)
+     - -5.80
+     - -5.16
      - not reached
      -
    * - step_settle_ns, step_time_constant_ns
-     - not reached
-     - 149, 33.7
+     - 122, 19.1
+     - 117, 23.4
      - not reached
      -
    * - ngspice CPU (s), simulated time (ns)
-     - stopped at 19 ns
-     - 1,810, 686
+     - 1,003, 406
+     - 1,449, 606
      - stopped at 7 ns
      - 1,800 a corner
 
-At tt and ff_cold the run stopped with "Timestep too small" at a reference edge that meets a
-divider edge (the closed run at tt at 19.0 ns, the open run at ff_cold at 7.07 ns), so no figure
-of those corners was made. Short runs of the core at tt place the cause in the reworked handover
-together with the pump and the refbuf. The closed deck started in lock fails at the first
-divider edge (7.04 ns), and it runs through with any one of the three blocks behavioural, or with
-the handover of the first loop. At ff_cold the deck also needs the pump of the first loop to pass
-that edge, and even then a change of the stop time alone can move the failure, so the switching
-of these blocks at the PFD's edges leaves Newton's method with no margin.
+At ff_cold the open run stops with "Timestep too small" at the first reference edge that meets a
+divider edge, so no figure of that corner is made. At ss_hot the divider's first edge after
+release comes one ring period late against the sampler's crossing (pfd_offset_ps 234.3, one ring
+period is 250 ps), so the PFD pulls the loop the wrong way and it slips one ring cycle before it
+locks at 336 ns. Note that at tt the loop holds -5.8 ps before the step and +5.5 ps after it, so
+the static error depends on the side from which it settles.
 
-At ss_hot the lock point is band 15, the top band, and the divider's first edge after release
-came one ring period late against the sampler's crossing (pfd_offset_ps 234.3, one ring period
-is 250 ps). The PFD therefore pulled the loop the wrong way and it slipped one ring cycle at
-about 280 ns before it locked. Its settled error before the step (-12.0 ps) was still moving toward the
-final -2.0 ps, because the slow pole of R1 and C1 dominates the tail. The run took 1,810 s of
-ngspice CPU, 10 s over the 30 minutes that a whole transistor run may take, because the late
-lock made the run 686 ns long.
+The whole ``.ci/run`` of that commit took 1,951 s of wall time on 8 cores with an empty HOME. The
+benches' ngspice CPU per corner (tt, ss_hot, ff_cold) was: osc about 944, 750 and 893 s (its own
+runs), model 496, 467 and 492 s, sampler 299 and 407 s (ff_cold stopped), loop 1,003 and 1,449 s,
+and the logic bench 16 s once. With the block measurements that the loop bench now makes, the
+sign-off needs about 150 minutes of CPU, which two cores carry in about 75 minutes.
 
-``doc/lock_tt.png`` is still the plot of the first loop's tt run (44 uA of loop current, locked
-at 64 ns), because no tt run of the reworked core reached lock. ``make lock`` redraws it from a
-new run, and ``python3 benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` redraws it from the
-folder of an earlier run.
+Earlier runs with the replica-referenced handover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica-referenced handover (``doc/attempts/handover_law-2.rst``) was in the core for the first
+corner runs of this round. With it the loop locked at ss_hot (400 ns, 2.01 ps, -51.5 dBc, 2.06 mW,
+1,810 s of ngspice CPU for 686 ns), and at tt the closed run stopped with "Timestep too small" at
+19.0 ns, at a reference edge that meets a divider edge. Short runs of the core at tt placed the
+cause in that handover together with the pump and the refbuf: the closed deck started in lock
+failed at the first divider edge, and it ran through with any one of the three blocks behavioural,
+or with the first loop's handover. The core therefore keeps the first handover, scaled to the
+15 uA nominal.
 
 .. image:: lock_tt.png
+
+``doc/lock_tt.png`` is the tt run of this commit's circuits, redrawn with ``python3
+benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` from its run folder.
 
 Behavioural blocks
 ------------------

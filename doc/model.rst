@@ -220,6 +220,57 @@ and vctrl keeps its own on C2. Note also the following simplifications:
 Results
 -------
 
+The sign-off run of this commit's circuits (``.ci/run`` on a clean clone, bench ``model``), with the
+core's present handover (the first loop's, scaled to the 15 uA nominal), gives:
+
+.. list-table:: Model figures (sign-off run, present handover)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - bandwidth_min_mhz, bandwidth_max_mhz
+     - 7.736, 8.450
+     - 7.410, 8.627
+     - 7.527, 9.069
+     - 5 to 12
+   * - phase_margin_deg
+     - 59.88
+     - 54.42
+     - 48.74
+     - at least 50
+   * - gain_ratio_min, gain_ratio_max
+     - 0.9823, 1.2542
+     - 0.6810, 0.8683
+     - 1.2791, 1.6355
+     - 0.8 to 1.25
+   * - cold_start_ns
+     - 1923
+     - 2567
+     - 1519
+     - at most 4000
+   * - relock_ns
+     - 283
+     - 179
+     - 263
+     - at most 400
+   * - jitter_ps (resistor's share)
+     - 2.964 (2.727)
+     - 2.916 (2.509)
+     - 2.832 (2.654)
+     - at most 5 (stretch 3.5)
+   * - ngspice CPU, s
+     - 496
+     - 467
+     - 492
+     -
+
+The earlier runs below were made with the replica-referenced handover
+(``doc/attempts/handover_law-2.rst``), which the core no longer holds. The committed
+``tests/cases/blocks_CORNER.json`` come from those runs.
+
 The figures below come from the model with blocks measured on the schematic, in the runs
 ``signoff sim signoff/hyarin.toml model --corner CORNER`` named model_tt, model_ss_hot and
 model_ff_cold. Each run measured its own blocks, and their files are the committed ``tests/cases/blocks_CORNER.json``.

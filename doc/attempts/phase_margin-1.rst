@@ -10,7 +10,9 @@ Run
   ``signoff sim signoff/hyarin.toml model --corner CORNER`` at tt, ss_hot and ff_cold (model).
 
 Figures
-  56.4 degrees at tt, 54.1 at ss_hot and 41.5 at ff_cold, the worst at about +21 ps of error.
+  56.4 degrees at tt, 54.1 at ss_hot and 41.5 at ff_cold, the worst at about +21 ps of error. With
+  the core's present handover (the first one, scaled to 15 uA) the sign-off run of this commit
+  gives 59.9, 54.4 and 48.7 degrees.
 
 Why it missed
   At ff_cold the sampling pump saturates beyond about 15 ps of error, while the handover moves

@@ -11,6 +11,8 @@ Run
 Figures
   Sampling over PFD path loop gain per unit of steered current: 0.98 to 1.255 at tt, 0.684 to
   0.874 at ss_hot and 1.28 to 1.64 at ff_cold, over the bands and N that band search can choose.
+  The sign-off run of this commit, with the core's present handover, gives 0.98 to 1.254, 0.681 to
+  0.868 and 1.279 to 1.636.
 
 Why it missed
   The sampler gives 1.17, 0.83 and 1.53 units of charge per unit of iss at tt, ss_hot and ff_cold

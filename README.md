@@ -9,7 +9,8 @@ voltage, and a 4-bit capacitor bank sets its band. A 6-bit capacitor DAC and a c
 keep the control voltage through standby.
 
 This is a pre-layout design on the PDK's predictive models. Every circuit is a hand-written SPICE
-subcircuit in `circuits/`, run in ngspice.
+subcircuit in `circuits/`, run in ngspice. The control logic is SystemVerilog in `rtl/`, and a
+loop model in `hyarin/model.py` judges the loop's dynamics, cold start, relock and jitter.
 
 ## Block diagram
 
@@ -30,51 +31,100 @@ under `doc/blocks/`, and the wiring is `circuits/hyarin.sp`.
 
 ## Results
 
-Figures are from the schematic (ngspice on the PDK models) unless marked model. The run that made
-each figure is named beside it. Rows that are not met yet, and parts that are not built yet, are
-listed in `signoff/pending` with their reasons.
+Figures are from the schematic (ngspice on the PDK models) or from the loop model, as the Source
+column says. Model figures come from block measurements made in the same run at that corner.
+Jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
+The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run`), bench
+by bench, except the model agreement, which comes from `signoff sim signoff/hyarin.toml loop --corner
+tt` on the same circuits. Rows that are not met yet, and parts that are not built yet, are listed in
+`signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| Lock reached and held (transistor loop) | at most 500 ns | 64 ns | settles at 224 ns, not certified | operating point fails | `signoff run` (CI), bench `loop` |
-| Static phase error | at most 10 ps | 5.46 ps | not measured | not measured | `loop_tt`: `make lock` |
-| Reference spur at 4 GHz | at most -32 dBc | -53.4 dBc | not measured | not measured | `loop_tt` |
-| Locked power at 4 GHz | at most 12 mW | 2.02 mW | | | `signoff run`, bench `loop` |
-| Sampler offset, three sigma over 20 seeds | at most 10 ps | 7.28 ps | bench fails | bench fails | `signoff run`, bench `sampler` |
-| Lowest frequency of any band | at most 3.5 GHz | 0.64 GHz | 0.71 GHz | 0.63 GHz | `signoff run`, bench `osc` |
-| Highest frequency of any band | at least 4.5 GHz | 9.71 GHz | 6.06 GHz | 15.0 GHz | same |
-| Smallest overlap of adjacent bands | at least 4 % | 146 % | 111 % | 165 % | same |
-| Ring load step, ref_s held high against low | at most 0.1 % | 0.004 % | 0.013 % | 0.009 % | same |
+| Lowest frequency of any band | at most 3.5 GHz | 0.612 GHz | 0.653 GHz | 0.616 GHz | schematic, `osc` |
+| Highest frequency of any band | at least 4.5 GHz | 9.15 GHz | 5.64 GHz | 14.3 GHz | schematic, `osc` |
+| Smallest overlap of adjacent bands | at least 4 % | 149 % | 109 % | 166 % | schematic, `osc` |
+| Lock reached and held (transistor loop) | at most 500 ns | 136 ns | 336 ns | open run stops | schematic, `loop` |
+| Static phase error | at most 10 ps | 5.52 ps | 1.21 ps | not reached | schematic, `loop` |
+| Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -51.2 dBc | not reached | schematic, `loop` |
+| Locked power at 4 GHz | at most 12 mW | 2.58 mW | | | schematic, `loop` |
+| Sampler offset, three sigma over 20 seeds | at most 10 ps | 17.0 ps | 13.6 ps | a seed fails | schematic, `sampler` |
+| Model against transistor loop after a 50 ps step | at most 20 % | 13.6 % | next sign-off run | not reached | model and schematic, `loop` |
+| Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 7.74 to 8.45 MHz | 7.41 to 8.63 MHz | 7.53 to 9.07 MHz | model, `model` |
+| Phase margin through the handover and the boost | at least 50 deg | 59.9 deg | 54.4 deg | 48.7 deg | model, `model` |
+| Sampling over PFD path gain | 0.8 to 1.25 | 0.98 to 1.254 | 0.68 to 0.87 | 1.28 to 1.64 | model, `model` |
+| Cold start with band search, worst N | at most 4 us | 1.92 us | 2.57 us | 1.52 us | model with the RTL, `model` |
+| Relock after 100 us of standby | at most 400 ns | 283 ns | 179 ns | 263 ns | model with the RTL, `model` |
+| Integrated jitter, 100 kHz to 100 MHz (estimate) | at most 5 ps, stretch 3.5 ps | 2.96 ps | 2.92 ps | 2.83 ps | model, `model` |
+| Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | Icarus with the model, `logic` |
 
-All figures above are schematic. `signoff run` ends SIGNOFF OPEN: the rows not met yet and the parts
-not built yet are listed in `signoff/pending`. The loop model, and with it the bandwidth, phase
-margin, gain balance, relock, cold start and jitter rows, is not built yet, nor are the logic and
-the standby path. At ss_hot the loop settles 224 ns after its first edge, later than the 200 ns
-that the bench's step schedule can certify, and at ff_cold the whole core's operating point does
-not converge yet. `doc/loop.rst` describes the loop run and its CPU time, `doc/design_review.rst`
-the review findings and the changes to the plan, and `doc/failures.rst` the design failures met
-on the way.
+`signoff run` ends SIGNOFF OPEN. The loop locks on transistors at tt. At ff_cold the whole core's
+open run stops with "Timestep too small" at the first divider edge, so no loop figure is made
+there. The sampler's offset over mismatch, the phase margin at ff_cold and the balance of the two
+paths miss, and so does the handover's law over corners, because the core keeps the first
+handover (the one whose law holds over corners stops the core's transient). The standby path, the
+logic's OpenROAD flow, the wire-load report and the circuit faults are not built yet.
+`doc/loop.rst` describes the loop run and its CPU time, `doc/model.rst` the model,
+`doc/logic.rst` the logic, `doc/design_review.rst` the review findings and the changes to the
+plan, `doc/failures.rst` the design failures met on the way and `doc/attempts/` the recorded
+attempts at the rows still missed.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
+The plot is the loop bench's run at tt on the schematic (the same circuits as this commit, run
+with `signoff sim signoff/hyarin.toml loop --corner tt`), redrawn with `benches/loop.py --redraw`.
+
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
+## Logic
+
+The control logic (`rtl/`, SystemVerilog) runs on ref_clk and sequences power-up, band search,
+acquisition, lock detection, standby and wake, with a register port synchronous to ref_clk. Its
+states, registers and bench are in `doc/logic.rst`. It closes its loops around the loop model in
+Icarus through cocotb.
+
+| Port | Direction | Use |
+|---|---|---|
+| ref_clk | in | 250 MHz, from the refbuf's always-on squarer |
+| rst_n | in | asynchronous reset, a cold start |
+| standby | in | 1 parks the PLL and keeps its codes |
+| reg_addr[3:0], reg_wdata[7:0], reg_write | in | register port |
+| reg_rdata[7:0] | out | register read data |
+| div_clk, pe_large, cmp | in | from the core: divided clock, large-error flag, comparator |
+| lock, loss_of_lock, cal_done, cal_fail | out | status |
+| band, ndiv, itrim, boost, en_*, div_rst, pfd_rst, hold, force_up, force_dn, coarse, isolate, dac_rst, dac, window, cmp_clk | out | block controls |
+
+## Loop model
+
+`hyarin/model.py` is an edge-by-edge time-domain model of the loop (`doc/model.rst`). The model
+bench measures every block at the corner in ngspice (`hyarin/characterise.py`), builds the model
+from those figures and prints the bandwidth, phase margin, gain balance, cold start, relock and
+jitter rows. Cold start and relock run the logic's RTL in Icarus against the model. Jitter is an
+estimate from simulated sensitivities and device noise (`hyarin/noise.py`), not from a noisy
+transient, and is plotted by source in `doc/phase_noise_tt.png`.
+
 ## Running it
 
-The main job runs the closed transistor loop at the typical corner, prints its figures and writes
-the lock transient plot to `doc/lock_tt.png`:
-
-```
-make lock
-```
-
-It takes about 20 minutes on one thread. The tests (the known-answer tests of the
-measurement code, then the whole sign-off) run with:
+The tests (the known-answer tests of the measurement code and the model, then the whole sign-off)
+run with:
 
 ```
 make test
 ```
 
-`make blocks` runs every block bench at one corner (`CORNER=ss_hot make blocks`), and
-`make tuning` redraws `doc/tuning_tt.png`.
+`.ci/run` installs what it needs and runs this command. The sign-off part runs the osc, sampler,
+model, loop and logic benches at tt, ss_hot and ff_cold (the logic bench once) and the planted
+logic fault. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make lock` | closed transistor loop at one corner (`CORNER=tt`), and its plot `doc/lock_tt.png` |
+| `make convergence` | the loop at tt with reltol and the time step halved, and the move of the settled phase error |
+| `make model` | the model bench at one corner |
+| `make model-blocks`, `make itrim-table` | the block figures of the three corners, and `rtl/itrim_table.svh` from them |
+| `make logic`, `make logic-synth` | the logic bench, and a generic Yosys synthesis of `rtl/` |
+| `make phase-noise`, `make tuning` | `doc/phase_noise_tt.png`, `doc/tuning_tt.png` |
+| `make blocks` | every block bench at one corner (`CORNER=ss_hot make blocks`) |
 
 ## What you need
 
@@ -83,18 +133,21 @@ make test
 | `signoff` | The project's sign-off command. The project needs it; `.ci/run` does not install it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with OSDI | every simulation, with the PDK's compiled BSIM-CMG model |
 | ASAP7 PDK under `$PDK_ROOT` | `models/ngspice/7nm_{TT,SS,FF}.pm` and `models/osdi/bsimcmg.osdi` |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | benches, measurements, tests (`requirements.txt`) |
+| Icarus Verilog 12 or 13 | the logic bench and the reset test, and cold start and relock in the model bench |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 | benches, model, measurements, tests (`requirements.txt`) |
+| Yosys with `read_slang` | `make logic-synth` only |
 
-`.ci/run` installs the Python packages into `build/venv` and installs ngspice from the
-distribution if it is missing, then runs `make test`.
+`.ci/run` installs the Python packages into `build/venv`, and installs ngspice and Icarus from the
+distribution if they are missing, then runs `make test`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, and `hyarin.sp`, which wires them |
-| `benches/` | block benches (`NAME.sp` with its driver `NAME.py`), the oscillator bench, the loop bench, and the behavioural blocks in `benches/behavioural/` |
-| `hyarin/` | ngspice runner, waveform measurements, oscillator characterisation, loop deck |
+| `rtl/` | the control logic, and the generated itrim table |
+| `benches/` | block benches (`NAME.sp` with its driver `NAME.py`), the oscillator, sampler offset, model, loop and logic benches, and the behavioural blocks in `benches/behavioural/` |
+| `hyarin/` | ngspice runner, waveform measurements, oscillator characterisation, loop deck, block measurements, loop model, noise sources, logic co-simulation |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | design review, failures, loop run record, block design notes, plots |
-| `tests/` | known-answer tests of the measurement code and the sampler offset statistic |
+| `doc/` | design review, failures, recorded attempts, loop, model and logic notes, block design notes, plots |
+| `tests/` | known-answer tests, test cases (`tests/cases/`, the model's measured blocks) and the planted logic fault (`tests/faults/`) |
