@@ -42,7 +42,7 @@ logic:
 	$(PYTHON) benches/logic.py
 
 logic-synth:
-	yosys -q -p "read_slang -I rtl rtl/*.sv --top hyarin_ctrl; synth -top hyarin_ctrl; tee -o /dev/stdout stat"
+	yosys -q -p "read_slang -I . rtl/*.sv --top hyarin_ctrl; synth -top hyarin_ctrl; tee -o /dev/stdout stat"
 
 # Loop model: its bench at one corner, the block figures of every corner, the itrim table, the noise plot
 .PHONY: model model-blocks itrim-table phase-noise

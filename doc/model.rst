@@ -269,7 +269,8 @@ core's present handover (the first loop's, scaled to the 15 uA nominal), gives:
 
 The earlier runs below were made with the replica-referenced handover
 (``doc/attempts/handover_law-2.rst``), which the core no longer holds. The committed
-``tests/cases/blocks_CORNER.json`` come from those runs.
+``tests/cases/blocks_CORNER.json``, which the logic bench and the phase noise plot read, were
+measured again on the present circuits with ``python3 -m hyarin.characterise --corner CORNER``.
 
 The figures below come from the model with blocks measured on the schematic, in the runs
 ``signoff sim signoff/hyarin.toml model --corner CORNER`` named model_tt, model_ss_hot and

@@ -43,7 +43,7 @@ def build(folder):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     runner = get_runner("icarus")
-    runner.build(sources=sources(), includes=[str(RTL)], hdl_toplevel=TOP, always=True,
+    runner.build(sources=sources(), includes=[str(ROOT)], hdl_toplevel=TOP, always=True,
                  build_dir=str(Path(folder) / "sim_build"), timescale=("1ps", "1ps"),
                  log_file=str(Path(folder) / "build.log"))
     return runner

@@ -58,7 +58,7 @@ module hyarin_ctrl #(
     output logic       cmp_clk
 );
 
-    `include "itrim_table.svh"
+    `include "rtl/itrim_table.svh"
 
     typedef enum logic [3:0] {
         OFF     = 4'd0,
