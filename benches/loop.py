@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hyarin import loopdeck, measure, spice  # noqa: E402
+from hyarin.oscillator import bits  # noqa: E402
 
 TARGET_HZ = 4e9
 DIVIDE = 16
@@ -31,9 +32,10 @@ SETTLE_MIN = 150e-9      # run after the step, the model comparison's window
 SETTLE_MAX = 300e-9
 SETTLE_THRESHOLD = 1e-12
 TAIL_CYCLES = 10
-PRESET_TRIMS = 2         # open runs that move the preset onto the loaded ring's frequency
+PRESET_TRIMS = 3         # open runs before the last, the first setting the plates and the rest the preset
 PRESET_ERROR = 0.002     # largest frequency error left at the preset
 MAX_STEP = 5e-12
+FAST_STEP = 2.5e-12      # on the FF models, where 5 ps steps can stop the run at a divider or PFD edge
 RELTOL = 1e-3
 KVCO_GUESS = 20e9        # only moves the preset when the lock point comes without a Kvco
 ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
@@ -193,6 +195,65 @@ def divider_hints(folder, common):
     return ".ic " + " ".join(f"v(xcore.xdivider.{node})={float(values[node]):.6g}" for node in nodes)
 
 
+def ring_subcircuit(text):
+    found = re.search(r"^\.subckt\s+ring\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError("the netlist has no ring")
+    return found
+
+
+def plate_hints(cells, band, t, data, vdd, begin):
+    """Initial conditions that start the band capacitors' plates at their running average.
+
+    Each plate rests at vdd through 200 kOhm (up to 23 ns with its capacitor), but the operating
+    point charges it against the kicked ring, not against the mean of its swing. Started there,
+    the ring at ss_hot slows by 0.4 % over some 50 ns, after the preset's open runs have ended.
+    """
+    found = ring_subcircuit(cells)
+    ports = found.group(1).lower().split()
+    switched = {f"band{index}": bit for index, bit in enumerate(bits(band, 4))}
+
+    # Map each plate to its ring node and each switch to its plate pair
+    plates, pairs = {}, []
+    for line in found.group(2).splitlines():
+        fields = [field.lower() for field in line.split(";")[0].split()]
+        if len(fields) >= 3 and fields[0][0] == "c":
+            ends = fields[1:3]
+            inside = [node for node in ends if node not in ports]
+            outside = [node for node in ends if node in ports and node not in ("vdd", "vss", "vreg")]
+            if len(inside) == 1 and len(outside) == 1:
+                plates[inside[0]] = outside[0]
+        elif len(fields) >= 5 and fields[0][0] == "n" and fields[2] in switched:
+            pairs.append((fields[1], fields[3], switched[fields[2]]))
+    if not plates:
+        raise BenchError("the ring has no band capacitor plates")
+
+    # Find each ring node's mean over whole cycles and its operating point
+    ring = measure.crossings(t, data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
+    ring = ring[ring > begin]
+    if ring.size < 3:
+        raise BenchError("the ring does not run, so its plates get no starting charge")
+    inside = (t >= ring[0]) & (t <= ring[-1])
+    offset = {}
+    for node in set(plates.values()):
+        vector = f"v(xcore.{node})"
+        if vector not in data:
+            raise BenchError(f"the open run saved no {vector}")
+        mean = np.trapezoid(data[vector][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        offset[node] = mean - data[vector][0]
+
+    # Give each plate vdd less its node's offset, shared across a conducting switch
+    values = {plate: vdd - offset[node] for plate, node in plates.items()}
+    for first, second, bit in pairs:
+        if bit == 0 and first in values and second in values:
+            values[first] = values[second] = (values[first] + values[second]) / 2
+    return ".ic " + " ".join(f"v(xcore.xring.{plate})={value:.6g}" for plate, value in sorted(values.items()))
+
+
+def max_step():
+    return FAST_STEP if re.search(r"^\.include\s+\S*7nm_FF\.pm", spice.header(), re.MULTILINE) else MAX_STEP
+
+
 def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
     """Lock point, itrim and the preset of c1 and of the reference's phase, from short open runs."""
     vdd = spice.corner_value("vdd")
@@ -208,7 +269,7 @@ def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
             log(f"itrim {itrim} from the table for band {band}, N = {DIVIDE}"
                 + ("" if measured else " (placeholder table, every entry 4)"))
     folder = spice.stage(name, [block for block in spice.BLOCKS if block not in behavioural])
-    common = dict(behavioural=behavioural, band=band, divide=DIVIDE, itrim=itrim, step=MAX_STEP)
+    common = dict(behavioural=behavioural, band=band, divide=DIVIDE, itrim=itrim, step=max_step())
 
     # Hold the divider's dynamic nodes while the operating point is found
     if "divider" not in behavioural:
@@ -228,7 +289,13 @@ def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
             raise BenchError(f"open run {attempt}: the ring does not run")
         frequency = (ring.size - 1) / (ring[-1] - ring[0])
         log(f"open run {attempt}: vctrl {vlock:.4f} V gives {frequency / 1e9:.4f} GHz")
-        if attempt < PRESET_TRIMS:
+
+        # Start the band plates charged as in a running ring
+        if attempt == 0 and "ring" not in behavioural:
+            hints = plate_hints((folder / "cells.spice").read_text(), band, t, data, vdd, START)
+            common["extra"] = "\n".join(filter(None, [common.get("extra", ""), hints]))
+            log("ring: band capacitor plates start at their running charge")
+        elif attempt < PRESET_TRIMS:
             vlock += (TARGET_HZ - frequency) / kvco
     if abs(frequency / TARGET_HZ - 1) > PRESET_ERROR:
         raise BenchError(f"the preset gives {frequency / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
@@ -236,24 +303,25 @@ def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
     shift = errors[0] - INITIAL_ERROR
     log(f"open run: error {errors[0] * 1e12:.1f} ps at the first edge; reference moved by {shift * 1e12:.1f} ps")
 
-    # Offset between the PFD's zero and the sampler's
-    offset = None
-    divided = measure.crossings(t, data["v(xcore.div)"], vdd / 2, "rise")
-    references = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2, "rise")
-    if divided.size and references.size:
-        pfd_error = -measure.phase_errors(divided[:1], references)[0]
-        offset = pfd_error - errors[np.argmin(np.abs(samples - divided[0]))]
-        log(f"open run: the PFD sees {offset * 1e12:.1f} ps more than the sampler")
-    else:
-        log("open run: no divider or reference edge, so no PFD offset")
-    return dict(folder=folder, vdd=vdd, band=band, vlock=vlock, itrim=itrim, shift=shift, offset=offset,
+    return dict(folder=folder, vdd=vdd, band=band, vlock=vlock, itrim=itrim, shift=shift,
                 common=dict(common, vlock=vlock))
 
 
-def closed_deck(setup, stop, reltol=RELTOL, step=MAX_STEP):
+def pfd_offset(t, data, vdd, samples, errors):
+    """What the PFD sees at the first divider edge less what the sampler sees there, or None."""
+    divided = measure.crossings(t, data["v(xcore.div)"], vdd / 2, "rise")
+    references = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2, "rise")
+    if not divided.size or not references.size:
+        return None
+    pfd_error = -measure.phase_errors(divided[:1], references)[0]
+    return pfd_error - errors[np.argmin(np.abs(samples - divided[0]))]
+
+
+def closed_deck(setup, stop, reltol=RELTOL, step=None):
     shift = setup["shift"]
     return loopdeck.deck(edges=edge_times(shift, stop), stop=stop, release=START + shift + RELEASE,
-                         phase_step=STEP, control=False, reltol=reltol, **dict(setup["common"], step=step))
+                         phase_step=STEP, control=False, reltol=reltol,
+                         **dict(setup["common"], step=step or setup["common"]["step"]))
 
 
 def checkpoints(setup, first):
@@ -279,14 +347,12 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
     figures, failed = {}, {}
     setup = prepare(name, band, vlock, itrim, behavioural)
     figures.update(band=setup["band"], itrim=setup["itrim"], vlock_mv=setup["vlock"] * 1e3)
-    if setup["offset"] is not None:
-        figures["pfd_offset_ps"] = setup["offset"] * 1e12
-    else:
-        failed["pfd_offset_ps"] = "no divider edge in the open run"
 
     # Run to lock, step the reference, run until the step has settled
     stop = START + setup["shift"] + LOCK_LIMIT + LOCK_HOLD + SETTLE_MAX + 4 * CHECK
-    closed = ClosedRun(setup["folder"], name, closed_deck(setup, stop), MAX_STEP, stop, setup["vdd"])
+    step = setup["common"]["step"]
+    closed = ClosedRun(setup["folder"], name, closed_deck(setup, stop), step, stop, setup["vdd"],
+                       RUN_TIMEOUT * MAX_STEP / step)
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     step_at = None
     try:
@@ -325,6 +391,14 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
     samples, errors, counts = sample_errors(t, data, setup["vdd"])
     log(f"closed run: {run_statistics['Transient analysis time']:.0f} s, "
         f"{run_statistics['Transient timepoints']:.0f} points to {t[-1] * 1e9:.1f} ns")
+
+    # Compare the PFD with the sampler at the first divider edge
+    offset = pfd_offset(t, data, setup["vdd"], samples, errors)
+    if offset is None:
+        failed["pfd_offset_ps"] = "no divider or reference edge in the closed run"
+    else:
+        figures["pfd_offset_ps"] = offset * 1e12
+        log(f"closed run: the PFD sees {offset * 1e12:.1f} ps more than the sampler at the first divider edge")
 
     # Lock before the step
     before = samples < step_at if step_at is not None else np.ones(samples.size, dtype=bool)
@@ -395,10 +469,11 @@ def convergence(name="convergence", behavioural=()):
     """Settled phase error at the bench's tolerances and at half reltol and half the step."""
     setup = prepare(name, behavioural=behavioural)
     stop = START + setup["shift"] + LOCK_LIMIT + LOCK_HOLD + 4 * CHECK
-    runs = {"normal": ClosedRun(setup["folder"], f"{name}_normal", closed_deck(setup, stop), MAX_STEP, stop,
+    step = setup["common"]["step"]
+    runs = {"normal": ClosedRun(setup["folder"], f"{name}_normal", closed_deck(setup, stop), step, stop,
                                 setup["vdd"], 2 * RUN_TIMEOUT),
-            "tight": ClosedRun(setup["folder"], f"{name}_tight", closed_deck(setup, stop, RELTOL / 2, MAX_STEP / 2),
-                               MAX_STEP / 2, stop, setup["vdd"], 2 * RUN_TIMEOUT)}
+            "tight": ClosedRun(setup["folder"], f"{name}_tight", closed_deck(setup, stop, RELTOL / 2, step / 2),
+                               step / 2, stop, setup["vdd"], 2 * RUN_TIMEOUT)}
     figures = {}
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:

@@ -19,15 +19,17 @@ The bench works in five steps.
    gives the voltages of the divider's dynamic nodes. The later decks hold those nodes at these
    values with ``.ic`` while ngspice finds their own operating point, and release them at time
    zero (see `Operating point`_).
-3. Open runs of the whole core, with both pumps held, move the preset of c1 and vctrl until the
-   loaded ring runs within 0.2 % of 4 GHz, and give the ring's phase against the reference at the
-   preset. The same run also gives the offset between the PFD's zero and the sampler's
-   (``pfd_offset_ps``).
+3. A first open run of the whole core, with both pumps held, gives the mean of each ring node
+   over its swing, and every later deck starts the band capacitors' plates with the charge that
+   they hold in a running ring (see `Band capacitor plates`_). Three more open runs move the
+   preset of c1 and vctrl until the loaded ring runs within 0.2 % of 4 GHz, and give the ring's
+   phase against the reference at the preset.
 4. The closed run starts from the preset with the reference moved so that the ring's crossing
    comes 100 ps after the first sampling instant. The divider and the PFD are released 160 ps
-   after the first reference edge, as the logic releases them. ngspice runs as a session that
-   stops every five reference periods (20 ns), 3 ns after a reference edge. At each stop the
-   bench reads the phase errors so far, and once lock has held for 100 ns it makes every later
+   after the first reference edge, as the logic releases them. At the first divider edge the
+   bench compares the PFD's error with the sampler's (``pfd_offset_ps``). ngspice runs as a
+   session that stops every five reference periods (20 ns), 3 ns after a reference edge. At each
+   stop the bench reads the phase errors so far, and once lock has held for 100 ns it makes every later
    reference edge 50 ps late. The run then goes on until the fitted tail of the step is under
    1 ps, for at least 150 ns (the model comparison's window) and at most 300 ns. A loop that has
    not held lock 600 ns after its first sampling instant is stopped there, without a step.
@@ -64,7 +66,8 @@ fast lock costs no simulated time.
    * - ``step_time_constant_ns``
      - time constant of the fitted tail
    * - ``pfd_offset_ps``
-     - how much more phase error the PFD sees than the sampler at the preset
+     - how much more phase error the PFD sees than the sampler at the first divider edge of the
+       closed run
    * - ``band``, ``itrim``, ``vlock_mv``
      - the codes and the preset of c1 that the run used
    * - ``sim_cpu_s``, ``sim_points``, ``sim_time_ns``
@@ -122,11 +125,67 @@ them with ``.ic`` in every later deck. ``.ic`` acts only while ngspice finds the
 so the aids never load the running divider. The divider itself still needs a DC path on these
 nodes, and the refbuf and sampler must converge together at ff_cold.
 
+Band capacitor plates
+---------------------
+
+Each band capacitor's plates rest at vdd through 200 kOhm, which with the capacitor is a time
+constant of up to 23 ns. The operating point charges them against the ring's kicked start (p1
+held low), not against the mean of the running swing, so the plates of a ring started from the
+operating point drift for some 50 ns. At ss_hot, where band 15 leaves all four bits open, the
+ring ran at 4.000 GHz over the preset's window (3 to 13 ns) and settled at 3.985 GHz, so the
+preset was 0.37 % fast by the time the loop had to hold it. The phase error then grew from
+100 ps to 197 ps before the loop turned it, beyond the sampler's range of half a ring period,
+and the loop took 336 ns to lock. In the chip the band is set by the search long before
+acquisition, so the plates have settled.
+
+The bench therefore reads each ring node's mean over whole cycles of the first open run and its
+value at the operating point, and starts every plate at vdd less the difference, with ``.ic``.
+The two plates of a conducting switch share their charge and start at the mean of their two
+values. With the plates started this way the open run at ss_hot settles at 3.9855 GHz within
+6 ns and stays there to 25 ns. ``tests/test_loop_start.py`` checks the plate values on a known
+swing, for both switch states.
+
 Time step and tolerance
 -----------------------
 
+ngspice takes trapezoidal steps of at most 5 ps, and of at most 2.5 ps on the FF models. At
+ff_cold the whole core stopped with "Timestep too small" at a divider or PFD edge in about half
+of the runs at 5 ps. The stop is numerical. Newton fails at the 5 ps step across the edge and
+again at every shorter step, down to ngspice's minimum of 6e-24 s, after about 1 ns in which it
+needs ten times its usual iterations a point. Which edge fails moves with a 50 uV change of the
+preset, so a fix tried on one deck proves little. The node that ngspice names (``ref``) is only
+the first free node of its convergence check, because with ``ref`` driven by the source itself
+the stop names ``band0`` at the same edge. A hundredth of the charge tolerance (``chgtol`` =
+1e-16) and a 2 % damping of the trapezoidal rule (``xmu`` = 0.48) each let one failing deck
+through and stopped on another. A 10 GOhm shunt on the regulator's ``fb`` node let a third deck
+through, as a 50 uV change of the preset does as often. Gear integration ran through too, but put
+the divider's edge 33 ps late, and the Sparse solver and 40 iterations a point changed nothing.
+
+Five open runs at ff_cold, with presets 50 uV apart and 13 ns long, compare the two steps:
+
+.. list-table:: Open runs at ff_cold, schematic, band 0
+   :header-rows: 1
+
+   * - Maximum step
+     - Runs stopped
+     - Time points (13 ns)
+     - ngspice CPU (s)
+   * - 5 ps
+     - 3 of 5 (7.18, 11.19 and 11.31 ns)
+     - 2,647 where it ran through
+     - 36 to 39 where it ran through
+   * - 2.5 ps
+     - none
+     - 5,247
+     - 51 to 64
+
+At 2.5 ps the open run's sampling error and divider edge are within 0.7 ps and 2.2 ps of a run
+at 1 ps, against 3.7 ps and 9.3 ps at 5 ps. The tt and ss_hot corners keep 5 ps, at which no run
+has stopped, because 2.5 ps costs 1.65 times the CPU time there. ``make convergence`` compares
+the two steps at tt. Its recorded run below predates the band plate start and was not repeated.
+
 ``make convergence`` runs the closed loop at tt twice side by side from the same preset, once at
-the bench's settings (trapezoidal integration, 5 ps maximum step, reltol = 1e-3) and once at half
+the bench's settings (5 ps maximum step at tt, reltol = 1e-3) and once at half
 the step and half reltol. Both runs stop at the same checkpoint once both have held lock for
 100 ns, and the bench prints the settled phase error of each (the mean of the last ten errors)
 and the move between them. The move must be under 0.5 ps for the bench's phase error figures to
@@ -162,24 +221,22 @@ figures are converged to 0.4 ps, but a lock time is not comparable between the t
 CPU time
 --------
 
-ngspice's CPU time follows the simulated time, at about 2.3 s a nanosecond on one thread for the
-whole core at tt (run ``tt_try``, 546 ns in 1,227 s, on the working tree before the corner runs)
-and 2.6 s at ss_hot (run ``loop_ss_hot``, 686 ns in 1,810 s). The lock point search, the aided
-operating point and the three open runs add about four minutes. Because the step waits for the
-lock, a run lasts the lock time plus 100 ns of hold plus 150 to 300 ns of settling. A lock at
-500 ns therefore costs 750 to 900 ns of simulation, 29 to 39 minutes, against the 30 minutes that
-a whole transistor run may take at a corner, and a lock under about 400 ns is needed to stay
-within them at every corner.
+ngspice's CPU time follows the simulated time. In the runs below the closed run took 2.6 s a
+nanosecond at tt, 2.4 s at ss_hot and 4.1 s at ff_cold, where the 2.5 ps step doubles the time
+points. The block measurements add 250 to 300 s, and the aided operating point and the four
+open runs about another 220 s. Because the step waits for the lock, a run lasts
+the lock time plus 100 ns of hold plus 150 to 300 ns of settling. A lock at 500 ns would
+therefore cost 750 to 900 ns of simulation, up to 39 minutes at tt and over an hour at ff_cold,
+against the 30 minutes that a whole transistor run may take at a corner. With the locks below,
+ff_cold takes 37 minutes of CPU time in all and the other corners about 25.
 
 Results
 -------
 
-The figures below are from the sign-off run of this commit's circuits (``.ci/run`` on a clean
-clone, bench ``loop``, schematic). In that run the bench was ``benches/loop.py`` alone. The
-``loop`` bench now runs through ``benches/model.py --loop``, which measures the blocks at the loop's
-band and N, runs the same transistor deck and prints ``model_error_pct`` as well. That script gave
-the same tt figures and 13.6 % of model error at tt (``signoff sim signoff/hyarin.toml loop
---corner tt``, 1,490 s of ngspice CPU in all, 266 s of it for the block measurements).
+The figures below come from ``signoff sim signoff/hyarin.toml loop --corner CORNER`` on the
+circuits of this commit (schematic, runs ``r3_tt``, ``r3_ss_hot`` and ``r3_ff_cold``), which run
+the bench through ``benches/model.py --loop``. That script measures the blocks at the loop's
+band and N, runs the transistor deck and prints ``model_error_pct`` as well.
 
 .. list-table::
    :header-rows: 1
@@ -195,58 +252,61 @@ the same tt figures and 13.6 % of model error at tt (``signoff sim signoff/hyari
      - 0, 0
      -
    * - pfd_offset_ps
-     - -0.2
-     - 234.3
-     - not reached
+     - -0.6
+     - -15.5
+     - 7.6
      - within 15 (plan)
    * - lock_ns
-     - 136
-     - 336
-     - not reached
+     - 84
+     - 120
+     - 140
      - at most 500
    * - static_phase_error_ps
-     - 5.52 (the crossing lags the sampling instant)
-     - 1.21 (the crossing leads)
-     - not reached
+     - 4.39 (the crossing lags the sampling instant)
+     - 3.74 (the crossing leads)
+     - 2.54 (lags)
      - at most 10
    * - ref_spur_dbc
-     - -54.6
-     - -51.2
-     - not reached
+     - -53.6
+     - -51.1
+     - -55.9
      - at most -32
    * - power_mw
      - 2.58
      - 2.03
-     - not reached
+     - 3.27
      - at most 12 (tt)
    * - locked_error_ps (before the step)
-     - -5.80
-     - -5.16
-     - not reached
+     - -9.35
+     - -14.23
+     - -8.18
      -
    * - step_settle_ns, step_time_constant_ns
-     - 122, 19.1
-     - 117, 23.4
-     - not reached
+     - 176, 19.8
+     - 130, 26.0
+     - 150, 35.2
      -
-   * - ngspice CPU (s), simulated time (ns)
-     - 1,003, 406
-     - 1,449, 606
-     - stopped at 7 ns
+   * - model_error_pct
+     - 8.85
+     - 48.6
+     - 30.6
+     - at most 20
+   * - closed run: ngspice CPU (s), time points, simulated time (ns)
+     - 1,047, 83,650, 406
+     - 962, 83,640, 406
+     - 1,745, 172,960, 426
+     -
+   * - ngspice CPU of the whole bench (s)
+     - 1,564
+     - 1,428
+     - 2,233
      - 1,800 a corner
 
-At ff_cold the open run stops with "Timestep too small" at the first reference edge that meets a
-divider edge, so no figure of that corner is made. At ss_hot the divider's first edge after
-release comes one ring period late against the sampler's crossing (pfd_offset_ps 234.3, one ring
-period is 250 ps), so the PFD pulls the loop the wrong way and it slips one ring cycle before it
-locks at 336 ns. Note that at tt the loop holds -5.8 ps before the step and +5.5 ps after it, so
-the static error depends on the side from which it settles.
-
-The whole ``.ci/run`` of that commit took 1,951 s of wall time on 8 cores with an empty HOME. The
-benches' ngspice CPU per corner (tt, ss_hot, ff_cold) was: osc about 944, 750 and 893 s (its own
-runs), model 496, 467 and 492 s, sampler 299 and 407 s (ff_cold stopped), loop 1,003 and 1,449 s,
-and the logic bench 16 s once. With the block measurements that the loop bench now makes, the
-sign-off needs about 150 minutes of CPU, which two cores carry in about 75 minutes.
+The loop locks at every corner, and the first divider edge pairs with the sampler's crossing at
+every corner. Note that the loop holds a larger error before the step than after it (-9.35 ps
+and +4.39 ps at tt), so the static error depends on the side from which it settles. At tt the
+figures of the previous bench were 136 ns, 5.52 ps, -54.6 dBc and 2.58 mW. The earlier lock at
+ss_hot (336 ns) came from the start of the band plates (see `Band capacitor plates`_).
 
 Earlier runs with the replica-referenced handover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -258,12 +318,15 @@ corner runs of this round. With it the loop locked at ss_hot (400 ns, 2.01 ps, -
 cause in that handover together with the pump and the refbuf: the closed deck started in lock
 failed at the first divider edge, and it ran through with any one of the three blocks behavioural,
 or with the first loop's handover. The core therefore keeps the first handover, scaled to the
-15 uA nominal.
+15 uA nominal. That stop looks like the one at ff_cold (see `Time step and tolerance`_). The
+closed deck of the tt run with that handover in the core stopped at 7.11 ns at 5 ps and ran
+through 30 ns at 2.5 ps (12,182 points, 127 s), but one deck proves little.
 
 .. image:: lock_tt.png
 
-``doc/lock_tt.png`` is the tt run of this commit's circuits, redrawn with ``python3
-benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` from its run folder.
+``doc/lock_tt.png`` is the tt run of this commit's circuits with the bench before the band plates
+were started charged (lock at 136 ns). ``python3 benches/loop.py --redraw FOLDER --plot
+doc/lock_tt.png`` redraws it from a run folder.
 
 Behavioural blocks
 ------------------

@@ -16,7 +16,8 @@ BEHAVIOUR = {
     "beh_ds": 30e-12, "beh_tp": 250e-12, "beh_dd": 86e-12,
 }
 
-SAVED = ["ref", "ref_clk", "clk_p", "clk_n", "xcore.ref_s", "xcore.ref_d", "xcore.div", "xcore.p3", "xcore.n3",
+SAVED = ["ref", "ref_clk", "clk_p", "clk_n", "xcore.ref_s", "xcore.ref_d", "xcore.div", "xcore.p1", "xcore.n1",
+         "xcore.p2", "xcore.n2", "xcore.p3", "xcore.n3",
          "xcore.vctrl", "xcore.c1", "xcore.vreg", "xcore.up", "xcore.dn", "pe_large"]
 
 
