@@ -128,7 +128,8 @@ ring as it is loaded in ``circuits/hyarin.sp``, and every bench net carries cwir
      - ring with refbuf, divider and PFD, released 160 ps after an edge at N = 16
    * - handover law and time constant
      - PFD and handover with div late by 0, 15, 30, 45 and 60 ps for 60 ns each, the share of the
-       steered current in ipfd over each period fitted with one time constant for all segments
+       steered current in ipfd over each period fitted with one time constant for all segments, at
+       itrim codes 0, 4 and 7
    * - regulator pole
      - AC from vctrl to vreg with the ring's measured current and slope as its load
    * - R1, C1, C2, C1's leakage
@@ -208,7 +209,9 @@ and vctrl keeps its own on C2. Note also the following simplifications:
 
 - The sampling pump's charge curve is measured once, at the 4 GHz lock point, and scaled with iss.
   Its shape does not follow the ring's slope in other bands.
-- The handover law is measured at code 4 and taken to be independent of itotal.
+- The handover law is interpolated by itotal between the laws at codes 0, 4 and 7. A boosted
+  current above code 7's takes code 7's law, and the time constant and the pe_large midpoint come
+  from code 4.
 - The bias starts and the ring runs in the period in which ``en_bias`` and ``en_reg`` are both
   high. Band switching is immediate.
 - Bands other than 0, 5, 10 and 15 come from the fit of the period against the band code. The

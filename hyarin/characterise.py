@@ -27,6 +27,7 @@ PICO = 1e-12
 SAMPLER_TARGETS = (-80, -60, -45, -34, -26, -20, -15, -11, -8, -5, -2, 1, 4, 7, 10, 14, 19, 25, 33, 44,
                    58, 80)
 HANDOVER_OFFSETS = (0, 15, 30, 45, 60)
+HANDOVER_CODES = (0, 4, 7)
 HANDOVER_SEGMENT = 60e-9
 COMPARATOR_CYCLES = 24
 COMPARATOR_SPAN = 6e-3
@@ -795,6 +796,11 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
     divided = divider(folder, netlist, band, vlock, 16 * REFERENCE_HZ)
     lap("divider")
     law = handover(folder, netlist, bias_result["itotal"][4])
+    law["laws"] = []
+    for code in HANDOVER_CODES:
+        current = bias_result["itotal"][code]
+        found = law if code == 4 else handover(folder, netlist, current)
+        law["laws"].append({"itotal": current, "share": found["share"]})
     lap("handover")
     filter_values = passives(folder, netlist, vlock)
     lap("filter")

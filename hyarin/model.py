@@ -157,6 +157,17 @@ class Blocks:
         self.handover_tau = _value("handover.time_constant", handover.get("time_constant"))
         self.midpoint = self.handover_midpoint()
 
+        # The law at each measured loop current, where the blocks carry more than one
+        laws = handover.get("laws") or [{"itotal": None, "share": handover.get("share")}]
+        self.handover_itotal = np.array([law.get("itotal") or 0.0 for law in laws], dtype=float)
+        self.handover_laws = np.array([_curve("handover.laws.share", law.get("share"), self.handover_error.size)
+                                       for law in laws])
+        if self.handover_itotal.size > 1 and np.any(np.diff(self.handover_itotal) <= 0):
+            raise ParameterError("handover.laws must be given at rising itotal")
+        if np.any(np.diff(self.handover_laws, axis=1) < 0) or np.any(self.handover_laws < 0) \
+                or np.any(self.handover_laws > 1):
+            raise ParameterError("every handover law must rise within 0 to 1")
+
         # Divider and PFD
         divider = _section(data, "divider")
         self.divider_delay = _value("divider.delay", divider.get("delay"))
@@ -277,9 +288,16 @@ class Blocks:
             raise ParameterError(f"no pump figures for N = {divide}")
         return float(np.interp(vctrl, self.pump_vctrl, table[divide]))
 
-    def share(self, error):
-        """Share of the steered current in the PFD pump at a PFD error magnitude (s)."""
-        return float(np.interp(abs(error), self.handover_error, self.handover_share))
+    def share(self, error, itotal=None):
+        """Share of the steered current in the PFD pump at a PFD error magnitude (s).
+
+        With itotal given, the laws measured at the nearest loop currents are interpolated, and a
+        current beyond the measured ones takes the nearest law.
+        """
+        if itotal is None or self.handover_itotal.size < 2:
+            return float(np.interp(abs(error), self.handover_error, self.handover_share))
+        shares = [np.interp(abs(error), self.handover_error, law) for law in self.handover_laws]
+        return float(np.interp(itotal, self.handover_itotal, shares))
 
     def handover_midpoint(self):
         if self.handover_share[-1] < 0.5 or self.handover_share[0] > 0.5:
@@ -526,7 +544,7 @@ class Loop:
         self.ring_on = bool(c["en_bias"] and c["en_reg"])
         regulator_on = bool(c["en_reg"])
         itotal = b.loop_current(c["itrim"], c["boost"]) if c["en_bias"] else 0.0
-        share = b.share(self.handover)
+        share = b.share(self.handover, itotal)
         iss, ipfd = (1 - share) * itotal, share * itotal
         vctrl, c1 = float(self.state[0]), float(self.state[1])
         frequency = self._ring_frequency(self.state[2], band)
@@ -647,7 +665,7 @@ def detector_gain(blocks, band, divide, itrim, error=None, boost=0, itotal=None)
         raise ParameterError(f"band {band} has no lock point for N = {divide}")
     error = b.sampler_offset if error is None else error
     itotal = b.loop_current(itrim, boost) if itotal is None else itotal * (b.boost_factor if boost else 1.0)
-    share = b.share(error + b.pfd_offset)
+    share = b.share(error + b.pfd_offset, itotal)
     iss, ipfd = (1 - share) * itotal, share * itotal
     sampling = iss / b.sampler_iss * b.sampler_slope(error)
     pfd_error = error + b.pfd_offset

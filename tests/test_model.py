@@ -201,6 +201,28 @@ def test_round_trip(tmp_path):
     assert again.frequency(5, 0.35) == pytest.approx(b.frequency(5, 0.35))
 
 
+def test_handover_law_follows_the_loop_current():
+    print("handover laws at two currents")
+    data = synthetic()
+    low = [0.4, 0.5, 0.7, 0.9, 1.0]
+    high = [0.0, 0.1, 0.3, 0.6, 0.8]
+    data["handover"] = dict(data["handover"], phase_error=[0.0, 15e-12, 30e-12, 45e-12, 60e-12], share=high,
+                            laws=[{"itotal": 10e-6, "share": low}, {"itotal": 20e-6, "share": high}])
+    b = model.Blocks(data)
+    assert b.share(30e-12, 10e-6) == pytest.approx(0.7)
+    assert b.share(30e-12, 20e-6) == pytest.approx(0.3)
+    assert b.share(30e-12, 15e-6) == pytest.approx(0.5)
+    assert b.share(-30e-12, 15e-6) == pytest.approx(0.5)
+    assert b.share(30e-12, 40e-6) == pytest.approx(0.3)
+    assert b.share(30e-12, 5e-6) == pytest.approx(0.7)
+    assert b.share(30e-12) == pytest.approx(0.3)
+
+    print("laws given at falling current")
+    data["handover"]["laws"] = data["handover"]["laws"][::-1]
+    with pytest.raises(model.ParameterError):
+        model.Blocks(data)
+
+
 def garble(case):
     data = synthetic()
     if case == "missing section":
