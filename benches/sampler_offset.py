@@ -120,22 +120,29 @@ def three_sigma(values):
 
 
 def with_mismatch(cells, seed, sigma_fin, blocks=BLOCKS):
-    """The cell netlist with a delvtrand on every transistor of the given blocks."""
-    rng = np.random.default_rng(seed)
-    lines, block = [], None
+    """The cell netlist with a delvtrand on every transistor of the given blocks.
+
+    Each block draws from its own generator, seeded by the seed and the block's place in BLOCKS,
+    so a device gets the same shift whichever blocks are mismatched and in whatever order the
+    netlist lists them (signoff writes them in the bench's cell order).
+    """
+    lines, block, rng = [], None, None
     for line in cells.splitlines():
         words = line.split()
         lowered = line.lower()
         if lowered.startswith(".subckt"):
             block = words[1].lower()
+            if block in BLOCKS:
+                rng = np.random.default_rng([seed, BLOCKS.index(block)])
         elif lowered.startswith(".ends"):
             block = None
-        elif words and words[0][0] in "NnMm" and block in blocks:
+        elif words and words[0][0] in "NnMm" and block in BLOCKS:
             device, _, comment = line.partition(";")
             nfin = number(re.search(r"\bnfin=(\S+)", device, re.IGNORECASE).group(1))
             length = number(re.search(r"\bl=(\S+)", device, re.IGNORECASE).group(1))
             shift = rng.normal(0.0, sigma_fin / np.sqrt(nfin * length / 20e-9))
-            line = f"{device.rstrip()} delvtrand={shift:.6g}" + (f" ;{comment}" if comment else "")
+            if block in blocks:
+                line = f"{device.rstrip()} delvtrand={shift:.6g}" + (f" ;{comment}" if comment else "")
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -277,11 +284,13 @@ def main():
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold (ignored under signoff)")
     parser.add_argument("--mismatch", nargs="+", default=BLOCKS, choices=BLOCKS,
                         help="blocks whose transistors get a threshold shift (all five unless given)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = args.corner
     started = time.monotonic()
-    folder = spice.stage("sampler_offset", BLOCKS)
+    partial = sorted(args.mismatch) != sorted(BLOCKS)
+    folder = spice.stage("sampler_offset" + ("_" + "_".join(args.mismatch) if partial else ""), BLOCKS)
     cells = (folder / "cells.spice").read_text()
     block_text = instances(cells)
     sigma_fin = spice.corner_value("sigma_vt_fin")
@@ -311,7 +320,7 @@ def main():
         return zero, used
 
     try:
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(args.workers) as pool:
             done = list(pool.map(one, SEEDS))
     except spice.SimulationError as error:
         print(error, file=sys.stderr)

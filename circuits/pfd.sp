@@ -8,6 +8,7 @@ Nna1 x_up reset vss vss nmos_lvt l=20n nfin=2 ; clears x_up within the reset pul
 Npa3 upb x_up vdd vdd pmos_lvt l=20n nfin=2 ; lifts upb on reset
 Nna2 upb ref_d upm vss nmos_lvt l=20n nfin=2 ; pulls upb low on the ref_d edge
 Nna3 upm x_up vss vss nmos_lvt l=20n nfin=2 ; armed by the precharged x_up
+Rupm upm vss {10meg*rscale} ; DC path while Nna2 and Nna3 are both off
 Npa4 up upb vdd vdd pmos_lvt l=20n nfin=3 ; drives the pump and handover gates
 Nna4 up upb vss vss nmos_lvt l=20n nfin=2 ; drives the pump and handover gates
 
@@ -18,6 +19,7 @@ Nnb1 x_dn reset vss vss nmos_lvt l=20n nfin=2 ; clears x_dn within the reset pul
 Npb3 dnb x_dn vdd vdd pmos_lvt l=20n nfin=2 ; lifts dnb on reset
 Nnb2 dnb div dnm vss nmos_lvt l=20n nfin=2 ; pulls dnb low on the div edge
 Nnb3 dnm x_dn vss vss nmos_lvt l=20n nfin=2 ; armed by the precharged x_dn
+Rdnm dnm vss {10meg*rscale} ; as Rupm
 Npb4 dn dnb vdd vdd pmos_lvt l=20n nfin=3 ; drives the pump and handover gates
 Nnb4 dn dnb vss vss nmos_lvt l=20n nfin=2 ; drives the pump and handover gates
 
@@ -27,6 +29,7 @@ Npr2 rs_a dn vdd vdd pmos_lvt l=20n nfin=1 ; AOI pull-up, dn branch
 Npr3 reset_b rst rs_a vdd pmos_lvt l=20n nfin=1 ; AOI pull-up, rst in series
 Nnr1 reset_b up rs_b vss nmos_lvt l=40n nfin=1 ; long channel slows the reset edge
 Nnr2 rs_b dn vss vss nmos_lvt l=40n nfin=1 ; long channel slows the reset edge
+Rrs_b rs_b vss {10meg*rscale} ; as Rupm
 Nnr3 reset_b rst vss vss nmos_lvt l=20n nfin=1 ; rst holds reset regardless of the edges
 Npr4 reset reset_b vdd vdd pmos_lvt l=40n nfin=1 ; delay stage, slow rising edge sets the reset width
 Nnr4 reset reset_b vss vss nmos_lvt l=40n nfin=1 ; weak, its falling edge sets the reset width

@@ -42,18 +42,19 @@ Nid4 dn_d dn_b vss vss nmos_lvt l=20n nfin=2 ; late copy of dn for the dn dummy
 * Nsw1 and Nsw4 switch one inverter after the other switch of their pair, so each moves its gate
 * charge out of vctrl at one edge and gives it back to the dump node at the other. A dummy driven
 * one inverter later again returns that charge to vctrl. Size them with the lock bench.
-* Each dummy's source reaches its drain through 1 Ohm, because with both on one node the
-* operating point of the sampler offset bench failed at ff_cold (singular matrix).
+* Each dummy's source reaches its drain through 10 kOhm, because with both on one node the
+* operating point of the sampler offset bench failed at ff_cold (singular matrix). 1 Ohm with the
+* node's wire load was a time constant under a femtosecond, which stopped the PFD bench at tt.
 Nud asrc up_d up_dummy vdd pmos_slvt l=20n nfin=4 ; up dummy, 4 fins for the least lock charge over corners
-Rud up_dummy asrc {1*rscale}
+Rud up_dummy asrc {10k*rscale}
 Ndd bsrc dn_d dn_dummy vss nmos_slvt l=20n nfin=2 ; dn dummy, 2 fins for the least lock charge over corners
-Rdd dn_dummy bsrc {1*rscale}
+Rdd dn_dummy bsrc {10k*rscale}
 
 * dump buffer, unity gain from vctrl
-Nbf1 bfm vctrl bcs vss nmos_slvt l=80n nfin=32 ; input pair, slvt for vctrl down to 0.2 V, large because each mV of offset puts 4.5 aC a cycle on vctrl
-Nbf2 dump dump bcs vss nmos_slvt l=80n nfin=32 ; input pair, output fed back
-Nbf3 bfm bfm vdd vdd pmos_lvt l=80n nfin=32 ; mirror load, sized like the pair because its mismatch adds to the offset
-Nbf4 dump bfm vdd vdd pmos_lvt l=80n nfin=32 ; mirror load
+Nbf1 bfm vctrl bcs vss nmos_slvt l=80n nfin=128 ; input pair, slvt for vctrl down to 0.2 V, large because each mV of offset puts 4.5 aC a cycle on vctrl
+Nbf2 dump dump bcs vss nmos_slvt l=80n nfin=128 ; input pair, output fed back
+Nbf3 bfm bfm vdd vdd pmos_lvt l=80n nfin=64 ; mirror load, 1.6 mV sigma, half the pair's fins to keep the load on bfm small
+Nbf4 dump bfm vdd vdd pmos_lvt l=80n nfin=64 ; mirror load
 Nbf5 bcs nref vss vss nmos_lvt l=80n nfin=16 ; tail from nref, so the buffer keeps the parked nodes through hold
 Nbf6 bcs bbias vss vss nmos_lvt l=80n nfin=4 ; fixed tail, about 4.5 uA at tt
 * In lock the handover leaves ipfd near zero, which starves the nref tail. The fixed leg keeps the

@@ -33,30 +33,27 @@ Nd2_p ref_d dd vdd vdd pmos_lvt l=20n nfin=4 ; ref_d driver
 Cdelay dd vss {14f*cscale} ; ref_d 49 ps after the fall of ref_s at tt
 
 * pulse start, once the held voltage and the pump have settled
-* The start and end delays charge the gates of equal inverters through long transmission
-* gates. Their conductance falls and rises over corners with that of the sampler's
-* degeneration, so Tp moves against the pump's gm and gm x Tp holds. The PMOS carries the
-* rising edge that sets Tp, and rvt spreads most over corners (Tp 1.35 times tt at ss_hot,
-* 0.75 at ff_cold). The capacitor inverters drive dummy nodes (ac, bc) because MOS
-* capacitors with drain, source and bulk tied left the operating point singular at -40 C.
+* Each delay charges the gate of an inverter through a long transmission gate, whose conductance
+* falls and rises over corners with that of the sampler's degeneration, so Tp moves against the
+* pump's gm and gm x Tp holds. The rvt PMOS carries the rising edge, and rvt spreads most over
+* corners. The inverter on each slow ramp is also its capacitor, 8 fins at 100 nm, because the
+* threshold offset of a 1-fin inverter moved its trip by 40 to 95 ps on these ramps.
 Na1_n a1 ref_s vss vss nmos_lvt l=20n nfin=1 ; drives the start delay, a1 rises with ref
 Na1_p a1 ref_s vdd vdd pmos_lvt l=20n nfin=1 ; drives the start delay
-Nrs_p a1 vss a2 vdd pmos_rvt l=670n nfin=1 ; start delay resistance, pulse about 500 ps after ref rises at tt
-Nrs_n a1 vdd a2 vss nmos_lvt l=670n nfin=1 ; returns a2 to ground between pulses
-Nac_n ac a2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the start delay
-Nac_p ac a2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
-Na3_n a3 a2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge, low from the start of the pulse
-Na3_p a3 a2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
+Nrs_p a1 vss a2 vdd pmos_rvt l=745n nfin=1 ; start delay resistance, pulse about 500 ps after ref rises at tt
+Nrs_n a1 vdd a2 vss nmos_lvt l=745n nfin=1 ; returns a2 to ground between pulses
+Na3_n a3 a2 vss vss nmos_lvt l=100n nfin=8 ; squares the slow edge and loads it, 4 mV sigma
+Na3_p a3 a2 vdd vdd pmos_lvt l=100n nfin=8 ; as Na3_n
 
 * pulse end, Tp after its start
-Nb1_n b1 ref_s vss vss nmos_lvt l=20n nfin=1 ; drives the end delay
-Nb1_p b1 ref_s vdd vdd pmos_lvt l=20n nfin=1 ; drives the end delay
-Nrl_p b1 vss b2 vdd pmos_rvt l=980n nfin=1 ; end delay resistance, Tp about 250 ps at tt
-Nrl_n b1 vdd b2 vss nmos_lvt l=980n nfin=1 ; returns b2 to ground between pulses
-Ncap_n bc b2 vss vss nmos_lvt l=100n nfin=8 ; gate capacitance of the end delay
-Ncap_p bc b2 vdd vdd pmos_lvt l=100n nfin=8 ; gate capacitance, keeps it even over the swing
-Nb3_n b3 b2 vss vss nmos_lvt l=20n nfin=1 ; squares the slow edge
-Nb3_p b3 b2 vdd vdd pmos_lvt l=20n nfin=1 ; squares the slow edge
+* The end delay starts from the fall of a3 rather than from ref_s, so its ramp spans Tp alone and
+* the start delay's spread stays out of Tp.
+Nb1_n b1 a3 vss vss nmos_lvt l=20n nfin=1 ; drives the end delay, b1 rises at the start of the pulse
+Nb1_p b1 a3 vdd vdd pmos_lvt l=20n nfin=1 ; drives the end delay
+Nrl_p b1 vss b2 vdd pmos_rvt l=395n nfin=1 ; end delay resistance, Tp about 250 ps at tt
+Nrl_n b1 vdd b2 vss nmos_lvt l=395n nfin=1 ; returns b2 to ground between pulses
+Nb3_n b3 b2 vss vss nmos_lvt l=100n nfin=8 ; squares the slow edge and loads it, 4 mV sigma
+Nb3_p b3 b2 vdd vdd pmos_lvt l=100n nfin=8 ; as Nb3_n
 Nb4_n b4 b3 vss vss nmos_lvt l=20n nfin=1 ; low until the end of the pulse
 Nb4_p b4 b3 vdd vdd pmos_lvt l=20n nfin=1 ; low until the end of the pulse
 
@@ -74,11 +71,9 @@ Cw_g g vss {cwire}
 Cw_dd dd vss {cwire}
 Cw_a1 a1 vss {cwire}
 Cw_a2 a2 vss {cwire}
-Cw_ac ac vss {cwire}
 Cw_a3 a3 vss {cwire}
 Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
-Cw_bc bc vss {cwire}
 Cw_b3 b3 vss {cwire}
 Cw_b4 b4 vss {cwire}
 Cw_pm pm vss {cwire}

@@ -43,6 +43,8 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
      - Not found. The run goes through when any one of refbuf, pump or handover is behavioural,
        or with the first handover. Tighter tolerances, gear integration and extra node
        capacitance did not help, and the model's own handover deck needs a 2 ps step with it.
+       With a 2.5 ps largest step one tt closed deck ran through 30 ns, so it may be the same
+       numerical stop as the ff_cold one below.
      - The core keeps the first handover, scaled to the 15 uA nominal
        (doc/attempts/handover_law-2.rst).
    * - With the first handover at 15 uA the law's midpoint fell to 2.3 ps at tt, so 44 % of the
@@ -58,10 +60,22 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
        source nodes' charge onto vctrl.
      - A fixed 4.5 uA tail from a 100 kOhm leg, a larger buffer pair, and dummies on the source
        nodes (doc/blocks/frequency-path.rst). Up to 0.1 fC remains at ss_hot.
-   * - At ss_hot the divider's first edge after release came one ring period late (the PFD saw
-       234 ps), and the loop slipped a cycle before it locked at 400 ns.
-     - Not established. The release time and the N - 1 parking were set from the tt ring.
-     - Not fixed yet (div_release_ss_hot in signoff/pending).
+   * - At ss_hot the loop slipped a cycle before it locked at 336 ns, and the open run showed the
+       divider's first edge one ring period late (the PFD saw 234 ps).
+     - The band capacitors' plates rest at vdd through 200 kOhm and the operating point charges
+       them against the kicked ring, so the ring fell from 4.000 to 3.985 GHz over some 50 ns
+       after the preset was trimmed, and the error grew past half a ring period. In the open run
+       the ring crossed 108 ps before the sampling instant, so the divider's reset fell after
+       the next clock edge; the closed run's first edge paired correctly.
+     - The loop bench starts every plate at its running charge, taken from a first open run, and
+       reads the PFD offset at the closed run's first divider edge (lock at 120 ns).
+   * - The whole core's open run at ff_cold stopped with "Timestep too small" at a divider or
+       PFD edge.
+     - Numerical: Newton fails at every step below a 5 ps trapezoidal step across such an edge
+       on the FF models. The failing edge moves with a 50 uV change of the preset, and no node
+       or device was found at fault.
+     - The loop bench runs the FF models at a 2.5 ps largest step (5 of 5 presets ran through,
+       against 2 of 5 at 5 ps). The loop locks at ff_cold at 140 ns.
    * - The whole core had no operating point at ff_cold even after refbuf and the sampler had
        DC paths on every node.
      - The divider's TSPC nodes reach the rails only through deep-subthreshold devices at -40

@@ -63,6 +63,16 @@ def test_mismatch_marks_the_right_devices():
     assert shifts(sampler_offset.with_mismatch(CELLS, 2, 0.025)) != found
 
 
+def test_mismatch_does_not_depend_on_block_order_or_selection():
+    blocks = CELLS.split(".ends\n")
+    swapped = blocks[1] + ".ends\n" + blocks[0] + ".ends\n" + blocks[2]
+    found = shifts(sampler_offset.with_mismatch(CELLS, 3, 0.025))
+    assert shifts(sampler_offset.with_mismatch(swapped, 3, 0.025)) == found
+    alone = shifts(sampler_offset.with_mismatch(CELLS, 3, 0.025, ["sampler"]))
+    assert set(alone) == {"Nwide", "Nlong"}
+    assert alone == {name: found[name] for name in ("Nwide", "Nlong")}
+
+
 def test_mismatch_sigma_scales_with_area():
     wide = [shifts(sampler_offset.with_mismatch(CELLS, seed, 0.025))["Nwide"] for seed in range(1, 401)]
     long = [shifts(sampler_offset.with_mismatch(CELLS, seed, 0.025))["Nlong"] for seed in range(1, 401)]

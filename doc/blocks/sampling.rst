@@ -290,15 +290,18 @@ carry the handover's 40 ns memory of earlier errors into the zero. The bench
 first finds the nominal zero at that corner, then repeats for seeds 1 to 20,
 each with a threshold shift ``delvtrand`` on every transistor of the five
 blocks, drawn with sigma_vt_fin / sqrt(nfin x l / 20 nm), starting at the
-nominal zero. It prints three sigma of the seeds' zero shifts as
-``offset_ps``, their mean as ``offset_mean_ps``, the nominal zero, the local
-slope, the ngspice CPU time and the wall time. Two seeds run at a time.
-A seed whose zero is not found within 12 runs stops the bench, which prints
-the points it tried. ``--mismatch sampler refbuf`` limits the threshold
-shifts to those blocks. A
-run that stops with timestep too small, in its operating point or later, is
-run once more at a 1.5 ps step, which at ff_cold happens on most runs and
-doubles its CPU time. Its
+nominal zero. Each block draws its shifts from a generator of its own,
+seeded by the seed and the block, so a device gets the same shift whatever
+order the netlist lists the blocks in (signoff writes them in the bench's
+cell order) and whichever blocks are mismatched. It prints three sigma of
+the seeds' zero shifts as ``offset_ps``, their mean as ``offset_mean_ps``,
+the nominal zero, the local slope, the ngspice CPU time and the wall time.
+Two seeds run at a time (``--workers``). A seed whose zero is not found
+within 12 runs stops the bench, which prints the points it tried.
+``--mismatch pump`` limits the threshold shifts to the blocks given, and
+such a run works in a folder of its own. A run that stops with timestep
+too small, in its operating point or later, is run once more at a 1.5 ps
+step. Its
 statistic, mismatch netlist, zero search and cycle measure have tests in
 ``tests/test_sampler_offset.py``. Run it with ``signoff sim
 signoff/hyarin.toml sampler --corner CORNER`` and the project's virtual
@@ -446,16 +449,83 @@ nodes discharge, and at the start of each pulse they return a charge that
 grows with the held signal. Between a seventh and a quarter of the charge
 difference between ±12 ps comes in the first 50 ps of the pulse.
 
-The offset testbench was run with ``signoff sim signoff/hyarin.toml sampler
---corner CORNER`` at the three corners, with mismatch on all five blocks
-(run folders ``build/signoff/hyarin.sim.sampler/spec/sampler/CORNER``, the
-pump, PFD and handover netlists as they stood in the checkout at the time).
+Offset over mismatch
+~~~~~~~~~~~~~~~~~~~~
 
-None of the three runs gives ``offset_ps``. At every corner one seed has no
-zero of charge anywhere between −120 and +120 ps (seed 5 at tt and ff_cold,
-seed 4 at ss_hot), so the bench stops with the points it tried and the row
-has no value. The seeds that did converge, and the nominal zero of the whole
-path, are:
+The ``sampler`` bench of signoff gives the offset of the whole sampling path
+in lock, with a threshold shift on every transistor of the refbuf, sampler,
+PFD, PFD pump and handover. You can find the block that sets it by running
+the bench with ``--mismatch BLOCK``, which shifts only that block's
+transistors. Because each block draws its shifts from its own generator, a
+device gets the same shift in such a run as in the run with all five blocks.
+
+The split below was made at tt with seeds 1 to 20 (schematic, ``python3
+benches/sampler_offset.py --corner tt --mismatch BLOCK``). The first column
+is the netlist of the previous round, the second the netlist described here.
+
+.. list-table:: three-sigma offset at tt, one block mismatched, schematic
+   :header-rows: 1
+
+   * - Block mismatched
+     - Previous netlist (ps)
+     - This netlist (ps)
+   * - refbuf
+     - 6.38
+     - 0.82
+   * - sampler
+     - 5.68
+     - not run again
+   * - pump
+     - 3.71
+     - 2.24
+   * - handover
+     - 2.26
+     - not run again
+   * - PFD
+     - 0.79
+     - not run again
+
+The refbuf's share came from Tp. Each pulse edge was the trip of a 1-fin
+inverter on a ramp of 0.3 to 0.4 mV/ps, so a one-sigma threshold shift of
+that inverter moved the edge by 40 to 95 ps. The end of the pulse was timed
+from the fall of ref_s, so Tp carried the spread of both delays. In lock the
+sampling pump works off its own zero, because its charge must cancel that of
+the PFD side (−0.05 fC in the nominal ff_cold cycle), so a change of Tp moves
+the path's zero. The inverter on each ramp is now also its capacitor (8 fins,
+100 nm, 4 mV sigma), and the end ramp starts at the fall of a3, so it spans
+Tp alone. With a one-sigma shift on each refbuf transistor in turn, the root
+sum of the Tp changes at tt fell from 131 ps to 6.6 ps (refbuf testbench,
+before the delays were trimmed again). The pulse delays keep their rvt
+transmission gates, and Tp is 257, 355 and 190 ps at tt, ss_hot and ff_cold
+(1.38 and 0.74 of tt). The refbuf has four transistors fewer and its power with
+en high fell from 7.55 to 5.61 uW at tt. The load on the ring and the
+drivers of the sampler's clocks are unchanged.
+
+The pump's share came from the dump buffer's offset, which the source nodes
+share with vctrl at each reset (4.5 aC a cycle per mV). The buffer's pair is
+now 128 fins and its load 64 fins, all at 80 nm, which by the area rule
+brings its sigma from about 4.4 to 2.7 mV. The tail current and the power
+are unchanged. The pair adds 96 fins of 80 nm gate to vctrl, which carries
+C2 of 2.4 pF. The larger buffer moved the pump testbench's nominal lock
+charge at 0.35 V from −0.019 to −0.026 fC at tt, and the path's nominal zero
+at tt by under 0.1 ps. A pair of 32 fins at 320 nm with a load of 32 fins at
+160 nm gave about the same lock charge (−0.029 fC). At ss_hot the pump's
+share is still 4.30 ps, and on its two largest seeds the buffer's pair, its
+load and its tail each move the zero by similar amounts (up to 2.0, 0.9 and
+0.7 ps), so a larger pair or load alone will not remove it. A load of 64
+fins at 160 nm lowered the buffer's part by about 15 % and moved the
+nominal zero by +0.5 ps, so it was not kept.
+
+The sampler's share comes from its output mirrors. On the two largest seeds
+at tt their shifts alone moved the zero by +3.7 and −2.6 ps, against under
+1 ps for the pair, the tails, the degeneration or the switches. Mirrors of
+four times the area at the same W/L moved the nominal zero from +3.5 to
++40 ps and did not lower the sampler's share (6.2 ps), so the sampler's
+sizes are unchanged.
+
+The three corners with all five blocks mismatched were run with ``signoff
+sim signoff/hyarin.toml sampler --corner CORNER``. The seeds at tt come from
+the same bench run by hand, which gave the same three sigma.
 
 .. list-table:: offset testbench, all five blocks mismatched, schematic
    :header-rows: 1
@@ -464,75 +534,61 @@ path, are:
      - tt
      - ss_hot
      - ff_cold
-   * - nominal zero of the path (ps)
-     - +3.6
-     - −14.2
-     - +14.4
-   * - local slope (fC/ps)
-     - 0.0213
-     - 0.0146
-     - 0.0116
-   * - ref_d after the fall of ref_s in the deck (ps)
-     - 39.0
-     - 62.5
-     - 21.5
-   * - offsets of the converged seeds (ps)
-     - +3.8, +4.2, −13.4, −20.8, −5.8, −3.4, −37.1, −2.5, −15.0, +3.3, −6.2 (seeds 1 to 4 and 6 to 12)
-     - −24.4, +7.4, −20.1, −4.3 (seeds 1, 2, 3, 6)
-     - +5.5, −22.5, −3.1, −31.6, −5.3, −28.0, −1.0, +5.3 (seeds 2, 3, 1, 4, 6, 8, 9, 11)
-   * - seed without a zero
-     - 5, charge −0.33 to −0.96 fC at every error
-     - 4, charge +0.08 to +0.55 fC at every error
-     - 5, charge −0.63 to −1.53 fC at every error
-
-The ff_cold column comes from the run before the ref_d stage was widened.
-The ff_cold run after it found the nominal zero at +14.1 ps and seeds 1, 2
-and 4 at −2.4, +5.2 and −30.8 ps, and then stopped because the operating
-point of seed 3 did not converge at −40 C, even at a 1.5 ps step ("trouble
-with node in_p"). The same seed converges with its shifts on any one block
-alone.
-
-The sampler's own zero at 15 uA is −1.2, −3.5 and −1.0 ps (sampler bench),
-so about +4.8, −10.7 and +15.4 ps of the nominal zero come from the PFD
-side. For tt seed 5, before the ref_d stage was widened, a single cycle at the
-nominal zero with mismatch on the refbuf and the PFD pump alone moved the
-charge by −0.34 fC, while either alone moved it by under 0.1 fC, and the
-refbuf's mismatch moved ref_d by only 0.6 ps. Widening the ref_d stage did
-not change the outcome of that seed. At the operating point the handover
-holds vint at 0.04 V against vref at 0.20 V, so ipfd is near zero. The
-likely cause is that the PFD
-pump's current-source nodes float between the short up and dn pulses and
-share their charge with vctrl when the switches open, by an amount that a
-sub-picosecond skew between up and dn changes by more than the sampling
-pump's whole range.
-
-With the threshold shifts on the sampler and refbuf alone (``python3
-benches/sampler_offset.py --corner tt --mismatch sampler refbuf``, after the
-ref_d stage was widened, run folder ``build/sampling/offset_sampling_tt``)
-all 20 seeds converge:
-
-.. list-table:: offset testbench at tt, sampler and refbuf mismatched, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Value
    * - offset_ps (three sigma)
-     - 10.6
+     - 8.62
+     - 10.50
+     - 20.75
    * - offset_mean_ps
-     - +0.25
+     - +0.19
+     - −0.16
+     - +0.40
    * - nominal zero of the path (ps)
-     - +3.6
-   * - largest seeds (ps)
-     - +11.3 (seed 6), −6.8 (seed 9), the other 18 within ±3.4
-   * - ngspice CPU, wall time (s)
-     - 233, 138
+     - +3.47
+     - −5.63
+     - +13.47
+   * - local slope (fC/ps)
+     - 0.0235
+     - 0.0118
+     - 0.0119
+   * - ref_d after the fall of ref_s in the deck (ps)
+     - 39.3
+     - 62.8
+     - 23.4
+   * - largest seed offsets (ps)
+     - +6.8 (seed 17), +5.2 (15), −5.0 (7)
+     - −6.7 (seed 7), −6.3 (9), +5.4 (15)
+     - +23.0 (seed 17), −9.7 (7), −9.0 (14)
+   * - ngspice CPU time (s)
+     - 198
+     - 228
+     - 191
 
-Seed 6 alone gives about half of the three sigma. A cycle at the nominal
-zero with its shifts on the sampler alone moves the zero by about +3 ps and
-on the refbuf alone by about +5 ps, so the timing of ref_s, ref_sb and pulse
-matters as much as the pump. The DC sensitivity of the pump alone at tt is
-7.4 ps at three sigma (see Limitations), and the transient gain is about
-twice the DC gain. The ss_hot and ff_cold runs of this case were not made.
+The row's limit is met at tt only. The nominal zero adds to the loop's
+static phase error. At ff_cold it lies near the edge of the sampling pump's
+linear range, where the gain compresses, so a seed that adds to it (seed 17)
+moves the zero much further than at the other corners.
+
+Operating point at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of this deck needs gmin stepping at every corner and
+for every seed. At ff_cold gmin and source stepping failed for about one
+seed and phase in 30 ("trouble with node in_p"). The failure came and went
+with a 0.3 % change of one resistor or a 1 ps change of the stand-in's
+phase, and with any one block's shifts removed it converged, so no single
+block's mismatch causes it. The PFD had three nodes
+that only leakage fixed at time zero, the middles of its two input stacks
+(upm, dnm) and of its reset pull-down (rs_b). Each now has 10 MOhm to
+ground, which leaves the PFD testbench's figures within 0.2 ps. At one phase
+the operating point then converged for all of seeds 1 to 60, against 58 of
+60 without them, but the first full ff_cold run with them still lost seed 13
+at its own phase. The runs in the table above converged on every seed, with
+no run needing the 1.5 ps retry. The cause of the stepping failures is not
+settled.
+
+The PFD pump's dummies reach their drains through 10 kOhm rather than 1
+Ohm. With 1 Ohm and the node's wire load the time constant was under a
+femtosecond, and the PFD testbench stopped at tt with timestep too small.
 
 Limitations
 -----------
