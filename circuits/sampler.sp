@@ -32,47 +32,52 @@ Rgp hp gp {20meg*rscale} ; as Rdp
 Rgn hn gn {20meg*rscale} ; as Rdp
 
 * tail mirror from iss
-Niss iss iss vdd vdd pmos_lvt l=960n nfin=192 ; takes iss from the handover, reference of the 1:12 tails, long for their matching
+Niss iss iss vdd vdd pmos_lvt l=960n nfin=192 ; takes iss from the handover, reference of the 1:6 tails, long for their matching
 Nhold vt hold vdd vdd pmos_lvt l=20n nfin=4 ; hold = 1 cuts both tails and the replica, about 10 mV drop when on
-Nt1 s1 iss vt vdd pmos_lvt l=960n nfin=16 ; iss/12 per side, a sixth of iss in all, from the gain balance, 0.9 mV sigma
-Nt2 s2 iss vt vdd pmos_lvt l=960n nfin=16 ; as Nt1
+Nt1 s1 iss vt vdd pmos_lvt l=960n nfin=32 ; iss/6 per side, a third of iss in all, so the mirrors settle within the hold and the linear range covers the handover
+Nt2 s2 iss vt vdd pmos_lvt l=960n nfin=32 ; as Nt1
 Nrs x iss vt vdd pmos_lvt l=960n nfin=4 ; iss/48 into the replica, equal to what Nir1 and Nir2 sink
-Noff d2 iss vt vdd pmos_lvt l=960n nfin=2 ; iss/96 into the load of Np2, cancels the zero that the switches' tracking lag leaves
+Noff d2 iss vt vdd pmos_lvt l=960n nfin=5 ; iss/38 into the load of Np2, cancels the zero that the switches' tracking lag leaves
 
 * input pair
 Np1 d1 gp s1 vdd pmos_rvt l=20n nfin=16 ; rvt lifts s1 and s2 so that the degeneration has room for its overdrive, 6 mV sigma
 Np2 d2 gn s2 vdd pmos_rvt l=20n nfin=16 ; as Np1
 
 * degeneration
-* Ndeg is a triode device whose gate sits one replica gate voltage (Nb at iss/48) and iss/48
-* times Rdeg below the common mode of s1 and s2, so its overdrive, and with it the pump's gm,
-* grows with iss. Nrs sources the replica current, so Rcm1 and Rcm2 only sense.
-Ndeg s1 gd s2 vdd pmos_slvt l=3000n nfin=1 ; triode, its length sets k near 0.24 per volt at 15 uA
+* Ndeg and Ndeg_l are triode devices whose gate sits one replica gate voltage (Nb at iss/48) and
+* iss/48 times Rdeg below the common mode of s1 and s2, so their overdrive, and with it the pump's
+* gm, grows with iss. Nrs sources the replica current, so Rcm1 and Rcm2 only sense.
+* Both sit above the replica's threshold (rvt and lvt against slvt), where their conductance
+* rises with temperature. The rvt share rises faster and the lvt share slower, and the mix of the
+* two holds the charge per cycle at 15 uA within 3 % of tt at ss_hot and ff_cold.
+Ndeg s1 gd s2 vdd pmos_rvt l=1900n nfin=1 ; rvt share of the degeneration, about half of k at tt
+Ndeg_l s1 gd s2 vdd pmos_lvt l=3800n nfin=1 ; lvt share, the other half of k at tt
 Rcm1 s1 x {3meg*rscale} ; common-mode sense, under a tenth of Ndeg's conductance at 15 uA
 Rcm2 s2 x {3meg*rscale} ; as Rcm1
-Nb y y x vdd pmos_slvt l=3000n nfin=8 ; replica of Ndeg's threshold, same length and flavour
-Rdeg y gd {50k*rscale} ; adds 16 mV at 15 uA to the overdrive, growing with iss
+Nb y y x vdd pmos_slvt l=3000n nfin=8 ; slvt replica, so the gate of Ndeg and Ndeg_l sits close to their threshold
+Rdeg y gd {25k*rscale} ; adds 8 mV at 15 uA to the overdrive, growing with iss
 Cgd gd vss {20f*cscale} ; holds Ndeg's gate over the cycle
-Nir1 gd d1 ir1 vss nmos_slvt l=120n nfin=4 ; sinks iss/96, an eighth of its load's current
-Nir2 gd d2 ir2 vss nmos_slvt l=120n nfin=4 ; as Nir1, the two halves cancel the signal
+Nir1 gd d1 ir1 vss nmos_slvt l=120n nfin=2 ; sinks iss/96, a sixteenth of its load's current
+Nir2 gd d2 ir2 vss nmos_slvt l=120n nfin=2 ; as Nir1, the two halves cancel the signal
 
 * loads and output mirrors
 * The mirrors run in weak inversion, where a threshold offset moves the current most, so each
 * has a source resistor of about 50 mV at 15 uA. More would take the pair's drain headroom at
-* 30 uA.
+* 30 uA. Their settling sets how much of the previous sample is left at the pulse start, so they
+* run at iss/6 each with half the resistance, which keeps the same drop and halves the time.
 Nl1 d1 d1 l1 vss nmos_slvt l=120n nfin=32 ; load of Np1, area of 8 fins at 480 nm with lower gate drive for the pair's headroom
 Nl2 d2 d2 l2 vss nmos_slvt l=120n nfin=32 ; load of Np2
 Nm1 pd d1 m1 vss nmos_slvt l=120n nfin=32 ; copies Np1 current to the PMOS mirror, sized as Nl1
 Npd pd pd pdr vdd pmos_lvt l=320n nfin=8 ; diode of the sourcing mirror, 2.2 mV sigma
 Npo so pd por vdd pmos_lvt l=320n nfin=8 ; sources Np1 current into vctrl
 Nno si d2 no vss nmos_slvt l=120n nfin=32 ; sinks Np2 current from vctrl
-Rl1 l1 vss {40k*rscale} ; 50 mV at 15 uA, cuts the mirror's threshold sensitivity by about 2.5
-Rl2 l2 vss {40k*rscale} ; as Rl1
-Rm1 m1 vss {40k*rscale} ; as Rl1
-Rno no vss {40k*rscale} ; as Rl1
-Rpd vdd pdr {40k*rscale} ; as Rl1, more costs compliance at vctrl 0.5 V
-Rpo vdd por {40k*rscale} ; as Rpd
-Rir1 ir1 vss {320k*rscale} ; eight times Rl1 for the 1:8 copy
+Rl1 l1 vss {20k*rscale} ; 50 mV at 15 uA, cuts the mirror's threshold sensitivity by about 2.5
+Rl2 l2 vss {20k*rscale} ; as Rl1
+Rm1 m1 vss {20k*rscale} ; as Rl1
+Rno no vss {20k*rscale} ; as Rl1
+Rpd vdd pdr {20k*rscale} ; as Rl1, more costs compliance at vctrl 0.5 V
+Rpo vdd por {20k*rscale} ; as Rpd
+Rir1 ir1 vss {320k*rscale} ; sixteen times Rl1 for the 1:16 copy
 Rir2 ir2 vss {320k*rscale} ; as Rir1
 
 * pulse gating

@@ -223,10 +223,13 @@ and vctrl keeps its own on C2. Note also the following simplifications:
 Results
 -------
 
-The sign-off run of this commit's circuits (``.ci/run`` on a clean clone, bench ``model``), with the
-core's present handover (the first loop's, scaled to the 15 uA nominal), gives:
+The figures below come from the model bench on the present circuits (model, blocks measured on
+the schematic), run as ``signoff sim signoff/hyarin.toml model --corner CORNER --out
+build/signoff/a3f_CORNER`` after ``make model-blocks`` and ``make itrim-table``. The sampler
+has tails of a third of iss and a degeneration of an rvt and an lvt device
+(``doc/attempts/pump_balance-3.rst``).
 
-.. list-table:: Model figures (sign-off run, present handover)
+.. list-table:: Model figures (runs a3f_tt, a3f_ss_hot, a3f_ff_cold)
    :header-rows: 1
 
    * - Figure
@@ -235,103 +238,54 @@ core's present handover (the first loop's, scaled to the 15 uA nominal), gives:
      - ff_cold
      - Limit
    * - bandwidth_min_mhz, bandwidth_max_mhz
-     - 7.736, 8.450
-     - 7.410, 8.627
-     - 7.527, 9.069
+     - 7.422, 8.095
+     - 7.926, 8.991
+     - 7.870, 9.255
      - 5 to 12
    * - phase_margin_deg
-     - 59.88
-     - 54.42
-     - 48.74
+     - 59.11
+     - 54.56
+     - 53.42
      - at least 50
    * - gain_ratio_min, gain_ratio_max
-     - 0.9823, 1.2542
-     - 0.6810, 0.8683
-     - 1.2791, 1.6355
+     - 1.2345, 1.5762
+     - 0.9646, 1.2299
+     - 1.2391, 1.5843
      - 0.8 to 1.25
    * - cold_start_ns
-     - 1923
-     - 2567
+     - 1907
+     - 2535
      - 1519
      - at most 4000
    * - relock_ns
-     - 283
+     - 315
      - 179
-     - 263
+     - 251
      - at most 400
    * - jitter_ps (resistor's share)
-     - 2.964 (2.727)
-     - 2.916 (2.509)
-     - 2.832 (2.654)
+     - 3.033 (2.779)
+     - 3.011 (2.583)
+     - 2.604 (2.434)
      - at most 5 (stretch 3.5)
    * - ngspice CPU, s
-     - 496
-     - 467
-     - 492
+     - 495.6
+     - 436.1
+     - 453.7
      -
 
-The earlier runs below were made with the replica-referenced handover
-(``doc/attempts/handover_law-2.rst``), which the core no longer holds. The committed
-``tests/cases/blocks_CORNER.json``, which the logic bench and the phase noise plot read, were
-measured again on the present circuits with ``python3 -m hyarin.characterise --corner CORNER``.
+The sampling path's charge per second of error per unit of iss at its zero is 1.47, 1.17 and
+1.48 at tt, ss_hot and ff_cold, against 1.06 to 1.09 for the PFD pump per unit of ipfd at N = 16.
+That slope is a line fitted within 6 ps of the zero. Fitted within 12 ps it is 1.24, 1.17 and
+1.47, and within 20 ps 1.15, 1.10 and 1.38. The samples of the run that jumps through the errors
+still scatter about those of the slow run by up to 0.1 fC, which moves the 6 ps fit by up to 20 %.
 
-The figures below come from the model with blocks measured on the schematic, in the runs
-``signoff sim signoff/hyarin.toml model --corner CORNER`` named model_tt, model_ss_hot and
-model_ff_cold. Each run measured its own blocks, and their files are the committed ``tests/cases/blocks_CORNER.json``.
-The runs read an itrim table made from an earlier measurement of the same circuits. The table made
-from the runs' own blocks differs from it in two entries, band 7 at N = 15 and band 11 at N = 18,
-which no corner's band search keeps, so the figures below hold for the committed table.
+Before the sampler was changed, the sign-off run of the first loop's circuits (``.ci/run`` on a
+clean clone) gave bandwidths of 7.4 to 9.1 MHz, phase margins of 59.9, 54.4 and 48.7 degrees,
+gain ratios of 0.98 to 1.254, 0.681 to 0.868 and 1.279 to 1.636, cold starts of 1923, 2567 and
+1519 ns, relocks of 283, 179 and 263 ns and 2.96, 2.92 and 2.83 ps of jitter at tt, ss_hot and
+ff_cold.
 
-.. list-table:: Model figures (runs model_tt, model_ss_hot, model_ff_cold)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - bandwidth_min_mhz
-     - 7.875
-     - 7.179
-     - 7.686
-     - at least 5
-   * - bandwidth_max_mhz
-     - 8.632
-     - 8.725
-     - 9.258
-     - at most 12
-   * - phase_margin_deg
-     - 56.42
-     - 54.06
-     - 41.49
-     - at least 50
-   * - gain_ratio_min
-     - 0.9826
-     - 0.6837
-     - 1.2791
-     - at least 0.8
-   * - gain_ratio_max
-     - 1.2549
-     - 0.8737
-     - 1.6355
-     - at most 1.25
-   * - cold_start_ns
-     - 1931.0
-     - 2547.0
-     - 1519.0
-     - at most 4000
-   * - relock_ns
-     - 279.0
-     - 175.0
-     - 259.0
-     - at most 400
-   * - jitter_ps
-     - 2.9404
-     - 2.9275
-     - 2.7964
-     - at most 5 (stretch 3.5)
-
-.. list-table:: Jitter by source, ps rms at 4 GHz (model)
+.. list-table:: Jitter by source, ps rms at 4 GHz (model, runs a3f_CORNER)
    :header-rows: 1
 
    * - Source
@@ -339,59 +293,49 @@ which no corner's band search keeps, so the figures below hold for the committed
      - ss_hot
      - ff_cold
    * - resistor
-     - 2.7058
-     - 2.5199
-     - 2.6220
+     - 2.7789
+     - 2.5833
+     - 2.4337
    * - regulator
-     - 0.6974
-     - 0.8618
-     - 0.6148
+     - 0.7162
+     - 0.8814
+     - 0.5678
    * - ring
-     - 0.8439
-     - 1.1771
-     - 0.6515
+     - 0.8647
+     - 1.2037
+     - 0.6070
    * - sampler
-     - 0.2847
-     - 0.2309
-     - 0.3100
+     - 0.4080
+     - 0.3489
+     - 0.3565
    * - pump
-     - 0.2073
-     - 0.1851
-     - 0.2135
+     - 0.2228
+     - 0.1974
+     - 0.2028
    * - refbuf
-     - 0.0412
-     - 0.0653
-     - 0.0286
+     - 0.0401
+     - 0.0636
+     - 0.0305
 
-The bandwidth rows, cold start, relock and jitter are met at all three corners. Three rows
-are missed:
+The bandwidth rows, the phase margin, cold start, relock and jitter are met at all three
+corners. ``pump_balance_low`` is met at all three and ``pump_balance_high`` at ss_hot only. At
+tt and ff_cold the ratio reaches 1.58 at N = 14 (``doc/attempts/pump_balance-3.rst``).
 
-- ``pump_balance_high`` at tt (1.255 at N = 14) and ff_cold (1.64), and ``pump_balance_low`` at
-  ss_hot (0.68 at N = 18). The sampling pump gives 1.17 (tt), 0.83 (ss_hot) and 1.53 (ff_cold)
-  of charge per second of error per unit of iss at its zero, while the PFD pump gives 1.07 to 1.10
-  per unit of ipfd at N = 16 at every corner. Its N/16 scaling moves the ratio by a further 14/16
-  to 18/16 across N.
-- ``phase_margin_deg`` at ff_cold (41.5 deg). The sampling pump saturates beyond about 15 ps of error,
-  while the handover moves only 3 % of the current at 15 ps and 67 % at 30 ps. At +21 ps the two
-  paths together give 3.9 uA of charge per second of error against 14.2 uA in lock, so the
-  crossover falls towards the filter's zero.
-
-Bandwidths of 7 to 10 MHz need 0.65 to 0.99 of the nominal loop current at tt, 1.14 to 2.01 at
-ss_hot and 0.38 to 0.66 at ff_cold (``make itrim-table`` prints these). Every case that band
-search can keep reaches the 7 to 10 MHz target, but ss_hot at N = 16 to 18 takes the top code
-and ff_cold at N = 14 to 17 the bottom one, so the 15 uA nominal holds with no code to spare at
-either end.
+Bandwidths of 7 to 10 MHz need 0.53 to 0.81 of the nominal loop current at tt, 0.88 to 1.54 at
+ss_hot and 0.40 to 0.70 at ff_cold (``make itrim-table`` prints these). One entry of the table,
+band 14 at N = 18, gives 4.8 MHz at ss_hot, where band search does not keep it.
 
 The jitter is dominated by R1's thermal noise, which peaks near the loop's bandwidth. The plot
-below is the tt estimate from ``doc/plots/phase_noise.py`` (``make phase-noise``), with the blocks
-of ``tests/cases/blocks_tt.json`` and the noise sources measured at band 9 with itrim 2.
+below is the tt estimate from ``doc/plots/phase_noise.py`` (``make phase-noise``), made with the
+blocks of the earlier sampler and the noise sources measured at band 9 with itrim 2. It was not
+made again for the present blocks.
 
 .. image:: phase_noise_tt.png
 
 CPU time
 --------
 
-.. list-table:: ngspice CPU time of the model bench, seconds
+.. list-table:: ngspice CPU time of the model bench, seconds (runs a3f_CORNER)
    :header-rows: 1
 
    * - Part
@@ -399,50 +343,41 @@ CPU time
      - ss_hot
      - ff_cold
    * - bias
+     - 20
      - 18
-     - 12
-     - 27
+     - 16
    * - tuning
-     - 99
-     - 93
-     - 135
-   * - regulator
-     - 0
-     - 0
-     - 0
-   * - pump
-     - 1
-     - 1
-     - 1
+     - 138
+     - 113
+     - 122
+   * - pump, regulator, filter
+     - 2
+     - 2
+     - 2
    * - sampler
-     - 127
-     - 144
-     - 132
+     - 160
+     - 134
+     - 145
    * - divider
-     - 37
-     - 22
-     - 33
+     - 29
+     - 27
+     - 35
    * - handover
-     - 245
-     - 67
-     - 217
-   * - filter
-     - 0
-     - 0
-     - 0
+     - 39
+     - 41
+     - 36
    * - comparator
-     - 5
+     - 6
      - 4
-     - 5
+     - 4
    * - whole bench
-     - 618.6
-     - 439.4
-     - 654.0
+     - 495.6
+     - 436.1
+     - 453.7
 
 The whole bench adds the noise sources of ``hyarin/noise.py`` and the Icarus runs, which use no
-ngspice. It runs past the 8 minutes a corner that it aims at, at tt and ff_cold. The handover run
-takes most of the excess, because the PFD's reset edge stalls a 5 ps step there (``Timestep too
-small``), so the bench runs it again at 2 ps.
+ngspice. It takes about 8 minutes of ngspice CPU a corner. The sampler and the tuning curves take
+most of it.
 
 What was not run
 ----------------

@@ -109,30 +109,33 @@ Their time constant (about 100 ns) leaves the cycle alone.
 Pump
 ~~~~
 
-An rvt PMOS pair with split tails takes iss/12 per side from the iss mirror,
-so its tail current is a sixth of iss. rvt lifts the sources s1 and s2, which
+An rvt PMOS pair with split tails takes iss/6 per side from the iss mirror,
+so its tail current is a third of iss. rvt lifts the sources s1 and s2, which
 gives the degeneration room for its overdrive and keeps the pair over 100 mV
-from its drains at ss_hot. A long triode slvt PMOS (``Ndeg``) between the two
-sources degenerates it. Its gate (gd) sits one gate voltage of the replica
-``Nb`` (same flavour and length) and a drop of iss/48 times ``Rdeg`` below
-the common mode of s1 and s2, which ``Rcm1`` and ``Rcm2`` sense. ``Nrs``
-sources the replica current iss/48 from the iss mirror, and ``Nir1`` and
-``Nir2`` sink it as an eighth of each load's current, so the sense resistors
-carry no DC. The threshold of ``Ndeg`` is cancelled by that of ``Nb``, so its
-overdrive and the pump's gm grow with iss and do not collapse when hot.
-``Cgd`` holds the gate over the cycle.
+from its drains at ss_hot. Two long triode devices between the two sources
+degenerate it, ``Ndeg`` (rvt) and ``Ndeg_l`` (lvt) in parallel. Their gate
+(gd) sits one gate voltage of the slvt replica ``Nb`` and a drop of iss/48
+times ``Rdeg`` below the common mode of s1 and s2, which ``Rcm1`` and ``Rcm2``
+sense. ``Nrs`` sources the replica current iss/48 from the iss mirror, and
+``Nir1`` and ``Nir2`` sink it as a sixteenth of each load's current, so the
+sense resistors carry no DC. Because the replica is slvt, both degeneration
+devices sit near their own threshold, where their conductance rises with
+temperature (see Holding the gain). ``Cgd`` holds the gate over the cycle.
 
 NMOS loads copy the two drain currents to the output. The current of the
 side whose gate is lower (in_p below in_n when sampled, so the ring is late)
 is sourced into vctrl and the other side's is sunk, so a late ring raises
 vctrl. Every mirror device runs in weak inversion at these currents, where a
 threshold offset moves the current most, so each has a source resistor of
-about 50 mV at 15 uA. ``Noff`` adds iss/96 to the load of Np2. This sinks a
-current that cancels the zero left by the tracking lag of the switches
-(about 5 ps). Because it scales with iss, the zero stays within 3.5 ps over
-7.5 to 30 uA, except 5.2 ps at ss_hot and 30 uA. Two switches pass the
-output only during pulse. hold = 1 turns off ``Nhold``, which cuts the
-tails, the replica and ``Noff``, so nothing is pumped.
+about 50 mV at 15 uA. The mirrors must settle on each new held value before
+the pulse starts. At iss/12 a side with 40 kOhm source resistors they kept
+about half of the previous cycle's charge, so they now run at iss/6 with
+20 kOhm, which keeps the same drop and halves their time constant. ``Noff``
+adds iss/38 to the load of Np2. This sinks a current that cancels the zero
+left by the tracking lag of the switches (about 5 ps) and sets the zero of
+the whole path near 0 ps, which the relock needs (see Failures). Two switches pass the
+output only during pulse. hold = 1 turns off ``Nhold``, which cuts the tails,
+the replica and ``Noff``, so nothing is pumped.
 
 .. list-table:: sampler ports
    :header-rows: 1
@@ -162,7 +165,7 @@ tails, the replica and ``Noff``, so nothing is pumped.
      - output
      - pump current, on only during pulse
 
-The sampler has 32 transistors.
+The sampler has 33 transistors.
 
 Holding the gain
 ~~~~~~~~~~~~~~~~
@@ -172,17 +175,26 @@ as the PFD path, whose pump carries ipfd x N/16. The sampling path gives
 gm x S x Tp per cycle, where S is the ring's differential slope at its
 crossing (16.4, 15.7 and 17.0 mV/ps at tt, ss_hot and ff_cold, from the
 oscillator bench) and Tp the pulse width. With gm = k x iss the balance at
-N = 16 is k x S x Tp = 1, so k must be near 0.25 per volt. The tail (a sixth
-of iss) is sized from that gm and the degeneration's linear range.
+N = 16 is k x S x Tp = 1, so k must be near 0.25 per volt. The tail (a third
+of iss) is sized for the mirrors' settling and the linear range, and the
+degeneration for k.
 
-The degeneration's conductance follows the mobility of slvt PMOS. In a DC
-sweep k at 15 uA is 0.69 of tt at ss_hot and 1.35 times tt at ff_cold. The
-pulse delays are rvt PMOS transmission gates, so Tp spreads the other way
-(1.35 times tt at ss_hot, 0.75 at ff_cold) and the DC part of gm x Tp holds
-within about 8 %. No resistor or capacitor spread enters Tp. The charge that
-the pump returns at each pulse start adds more gain when cold than when hot,
-so the measured gain per cycle at 15 uA is 0.74 of tt at ss_hot and 1.19
-times tt at ff_cold (see Limitations). k also falls as iss rises.
+Of these factors k moves the most. With a slvt degeneration k at 15 uA was
+0.55 of tt at ss_hot and 1.59 times tt at ff_cold, while S moves by under 4 %
+and the PFD pump's current per unit of ipfd by under 3 %. The pulse delays
+are rvt PMOS transmission gates, so Tp spreads the other way (1.35 times tt
+at ss_hot, 0.75 at ff_cold). No resistor or capacitor spread enters Tp. The
+rest of k's spread came from the charge that the slow mirrors carried over
+from the previous cycle, which is larger when cold.
+
+The degeneration now sits near its own threshold, one flavour step above the
+slvt replica that sets its gate, so its conductance rises with temperature.
+An rvt device alone overcorrects once the mirrors settle (0.83 of tt at
+ff_cold) and an lvt device alone undercorrects (1.08 times tt), so the two
+share the conductance about equally. The charge per cycle at 15 uA is then
+0.97 of tt at ss_hot and 1.02 times tt at ff_cold in the sampler testbench.
+At 30 uA ff_cold gives only 0.80 of tt, because there the gain still grows
+more slowly than iss.
 
 Key sizes
 ~~~~~~~~~
@@ -203,35 +215,35 @@ Key sizes
      - slvt, 2 fins
      - passes the held value within the hold half, small charge injection
    * - Niss, Nt1, Nt2
-     - lvt, l = 960 nm, 192 and 16 fins
-     - tails of iss/12 each (a sixth of iss in all), 0.9 mV sigma
+     - lvt, l = 960 nm, 192 and 32 fins
+     - tails of iss/6 each (a third of iss in all), mirrors settle before the pulse
    * - Np1, Np2
      - rvt, 16 fins
      - 6.2 mV sigma, sources high enough for the degeneration's overdrive
-   * - Ndeg
-     - slvt, l = 3 um, 1 fin
-     - sets k near 0.24 per volt at 15 uA
+   * - Ndeg, Ndeg_l
+     - rvt, l = 1.9 um, 1 fin, and lvt, l = 3.8 um, 1 fin
+     - k near 0.25 per volt at 15 uA, each about half, balanced over temperature
    * - Nb
      - slvt, l = 3 um, 8 fins
-     - cancels the threshold of Ndeg, same flavour and length
+     - replica one flavour step below the degeneration, so its conductance rises when hot
    * - Nrs, Nir1, Nir2
-     - iss/48 and iss/96 each
+     - iss/48 and iss/96 each (Nir 2 fins, a sixteenth of the load)
      - replica current through Nb and Rdeg, sourced and sunk equally
    * - Rdeg
-     - 50k x rscale
+     - 25k x rscale
      - adds a drop proportional to iss to the overdrive of Ndeg
    * - Rcm1, Rcm2
      - 3M x rscale
      - common-mode sense, under a tenth of Ndeg's conductance
    * - Nl1, Nl2, Nm1, Nno
-     - slvt, l = 120 nm, 32 fins, 40k x rscale at the source
+     - slvt, l = 120 nm, 32 fins, 20k x rscale at the source
      - 1.8 mV sigma, low gate drive for the pair's drain headroom
    * - Npd, Npo
-     - lvt, l = 320 nm, 8 fins, 40k x rscale at the source
+     - lvt, l = 320 nm, 8 fins, 20k x rscale at the source
      - 2.2 mV sigma, the resistor costs compliance at vctrl 0.5 V
    * - Noff
-     - lvt, l = 960 nm, 2 fins
-     - iss/96, cancels the switches' tracking lag
+     - lvt, l = 960 nm, 5 fins
+     - iss/38, cancels the switches' tracking lag
    * - Nd1, Nd2 (refbuf)
      - lvt, 4 fins
      - 12.5 mV sigma on the ref_d delay
@@ -378,76 +390,81 @@ stand.
      - ss_hot
      - ff_cold
    * - gain at zero error, iss 45 / 30 / 15 / 7.5 uA (fC/ps)
-     - 0.0339 / 0.0268 / 0.0175 / 0.0113
-     - 0.0309 / 0.0236 / 0.0129 / 0.0086
-     - 0.0327 / 0.0309 / 0.0207 / 0.0120
+     - 0.0540 / 0.0359 / 0.0172 / 0.0095
+     - 0.0496 / 0.0359 / 0.0167 / 0.0092
+     - 0.0400 / 0.0287 / 0.0176 / 0.0107
    * - gain at 15 uA to tt
      - 1
-     - 0.74
-     - 1.19
+     - 0.97
+     - 1.02
    * - gain at 30 uA to tt
      - 1
-     - 0.88
-     - 1.15
+     - 1.00
+     - 0.80
    * - gain ratio, 15 to 30 uA (half)
-     - 0.651
-     - 0.547
-     - 0.671
+     - 0.478
+     - 0.465
+     - 0.612
    * - gain ratio, 7.5 to 30 uA (a quarter)
-     - 0.420
-     - 0.366
-     - 0.388
+     - 0.264
+     - 0.256
+     - 0.375
    * - gain ratio, 45 to 30 uA
-     - 1.26
-     - 1.31
-     - 1.06
+     - 1.50
+     - 1.38
+     - 1.40
    * - linear range at 30 uA and 15 uA (ps)
-     - 19.7, 14.0
-     - 15.7, 19.3
-     - 9.2, 12.0
+     - 8.2, 15.0
+     - 12.8, 20.8
+     - 9.6, 8.2
    * - zero at 30, 15 and 7.5 uA (ps)
-     - +2.6, −1.2, +2.9
-     - +5.2, −3.5, −0.8
-     - +0.4, −1.0, +3.3
+     - +5.0, +1.9, +6.7
+     - +7.0, +0.8, +1.1
+     - +5.5, +3.3, +8.4
    * - charge at +60 ps and −60 ps, 30 uA (fC)
-     - 0.82, −1.13
-     - 0.52, −0.92
-     - 0.95, −1.18
+     - 1.11, −1.67
+     - 0.70, −1.55
+     - 1.18, −1.52
    * - gain change over vctrl 0.2 to 0.5 V, 15 uA (%)
-     - 13.0
-     - 20.3
-     - 4.7
+     - 10.6
+     - 4.1
+     - 4.2
    * - zero shift over vctrl 0.2 to 0.5 V, 15 uA (ps)
-     - 13.1
-     - 35.7
-     - 8.7
+     - 13.2
+     - 12.9
+     - 10.6
    * - Tp in the same run (ps)
      - 256.3
      - 347.1
-     - 191.1
+     - 191.0
    * - k at 15 uA (per volt)
-     - 0.287
-     - 0.157
-     - 0.455
+     - 0.282
+     - 0.203
+     - 0.386
    * - S x Tp of the stand-in (V)
      - 4.06
      - 5.46
-     - 3.04
+     - 3.03
    * - load on in_p, track and hold (fF)
      - 6.19, 6.19
-     - 6.97, 6.98
+     - 5.37, 5.37
      - 5.37, 5.37
 
-With the ring's own slope (16.4, 15.7 and 17.0 mV/ps) the balance k x S x Tp
-at N = 16 and 15 uA is 1.20 at tt, 0.86 at ss_hot and 1.48 at ff_cold. The
-sampler's own supply current was not measured by these testbenches.
+These runs are on the present netlists (run folders ``build/benches/sampler``, one corner at a
+time). The linear range is the half-width within 10 % of a straight line fitted over ±12 ps, and
+the curve at 30 uA bends early enough to make it short, although the charge keeps growing well
+past it. With the ring's own slope (16.4, 15.7 and 17.0 mV/ps) the balance k x S x Tp at
+N = 16 and 15 uA is 1.19 at tt, 1.11 at ss_hot and 1.25 at ff_cold. The sampler's own supply current was not measured by these
+testbenches. The load at ss_hot came out at 5.37 fF, the same as at ff_cold and against 6.97 fF
+in the earlier table, and the switches were not changed, so one of the two figures is in doubt.
 
-The charge per cycle is about 2.3 times what the DC transconductance gives at
-tt (k of 0.127 per volt in a DC sweep), 1.8 times at ss_hot and 2.6 times at
-ff_cold. Between pulses so and si run to the rails and the mirrors' source
-nodes discharge, and at the start of each pulse they return a charge that
-grows with the held signal. Between a seventh and a quarter of the charge
-difference between ±12 ps comes in the first 50 ps of the pulse.
+With the mirrors at iss/12 a side the charge per cycle was about 2.3 times what the DC
+transconductance gives at tt, 1.8 times at ss_hot and 2.6 times at ff_cold, because the mirrors
+still carried part of the previous cycle's charge when the pulse started. That share is smaller
+with the faster mirrors, and the DC sweep was not repeated.
+
+The offset figures below were made with the earlier sampler (tails of a sixth of iss and a slvt
+degeneration) and were not run again.
 
 Offset over mismatch
 ~~~~~~~~~~~~~~~~~~~~
@@ -593,25 +610,27 @@ femtosecond, and the PFD testbench stopped at tt with timestep too small.
 Limitations
 -----------
 
-* The gain per unit iss falls as iss rises: the gain at 15 uA is 0.65 of
-  the gain at 30 uA rather than 0.5, and 7.5 uA gives 0.42 rather than 0.25.
-  The replica ``Nb`` runs in weak inversion, so its gate voltage and with it
-  the overdrive of ``Ndeg`` grow slowly with iss, and ``Rdeg``'s share of the
-  overdrive (16 mV at 15 uA) is small. It cannot grow, because the gate of
-  ``Ndeg`` is already within about 0.1 V of ground at ss_hot and 30 uA. The
-  balance with the PFD path therefore holds within 25 % only over about 2 to
-  1 of iss, not the 7 to 45 uA of the loop's trim and boost.
-* The balance k x S x Tp at 15 uA spans 0.86 (ss_hot) to 1.48 (ff_cold), so
-  no setting of k puts all three corners inside 0.8 to 1.25. The gain at
-  15 uA at ss_hot is 0.74 of tt, just outside 25 %. The pulse delays move Tp
-  against the DC transconductance as intended, but the pulse-start charge
-  described above makes the gain 1.8 (ss_hot) to 2.6 (ff_cold) times the DC
-  gain.
-* The linear range at ff_cold and 30 uA is 9.2 ps, 0.47 of tt, and at
-  ss_hot and 15 uA it is 19.3 ps, 1.38 of tt. At ff_cold the gain from 30 to
-  45 uA rises only 6 %, so the pump is near its limit there.
-* The zero moves by 13 ps at tt and 36 ps at ss_hot over vctrl 0.2 to 0.5 V,
-  and the gain by 13 % and 20 %, because so and si share charge with vctrl
+* At tt and ss_hot the gain now follows iss. The gain at 15 uA is 0.48
+  and 0.47 of the gain at 30 uA, and 7.5 uA gives 0.26. At ff_cold the
+  gain still grows more slowly (0.61 and 0.37), so at 30 uA it is 0.80 of
+  tt while at 15 uA it is 1.02 times.
+* The balance in the model bench does not follow the testbench. The
+  sampler testbench gives the same charge per cycle at 15 uA within
+  3 % at the three corners, while the model bench's blocks give a
+  slope per unit of iss of 1.47, 1.17 and 1.48 at tt, ss_hot and ff_cold
+  (``doc/model.rst``), fitted within 6 ps of the zero. Fitted within
+  20 ps they give 1.15, 1.10 and 1.38. The samples near the zero still
+  scatter, and the real ring at ff_cold is steeper than the stand-in.
+* The pump still keeps part of the previous cycle's charge when its pulse
+  starts. At ff_cold and 13.5 uA a run of the testbench's deck that jumps
+  0.618 of a ring period each cycle differs from the slow sweep by 0.09 fC
+  rms and 0.19 fC at most (0.26 and 0.46 fC with the mirrors at iss/12),
+  measured before Noff was raised to iss/38.
+  Tails of iss/3 a side with 10 kOhm took it to 0.064 fC rms, but moved the
+  charge per cycle to 1.13 times tt at ss_hot and 0.71 at ff_cold, and
+  that sizing was not taken.
+* The zero moves by 13 ps at tt and 12.9 ps at ss_hot over vctrl 0.2 to
+  0.5 V, and the gain by 11 % and 4.1 %, because so and si share charge with vctrl
   at each pulse start and the sourcing mirror's source resistor costs
   compliance near 0.5 V. In lock vctrl stays within 0.33 to 0.36 V at 4 GHz.
 * A version that steers both output currents into a node held at vctrl by a
@@ -695,3 +714,12 @@ Failures
    * - The offset testbench stopped with timestep too small at a 5 ps step.
      - The tanh ring stand-in stalls the step control near the sampling instant.
      - A 3 ps step, and one run again at 1.5 ps if it still stalls.
+   * - In the model bench the sampler's charge curve scattered by up to 0.46 fC a cycle at ff_cold, and the loop's gain was negative at -25 ps.
+     - The load and output mirrors settled with a time constant near 0.6 ns at about 1 uA and 40 kOhm, and the pulse starts about 460 ps after the sampling instant, so about half of the previous cycle's charge was still there.
+     - Tails of iss/6 a side and 20 kOhm source resistors, the same drop at twice the current, 0.09 fC rms against a slow sweep.
+   * - With the faster mirrors an rvt degeneration gave 0.83 of the tt gain at ff_cold and an lvt one 1.08 times.
+     - The rvt device had been sized to offset the carried-over charge, which was larger when cold.
+     - An rvt and an lvt device in parallel, each about half of k.
+   * - Relock at tt took 459 ns in the model bench.
+     - With the faster mirrors the path's zero moved to -4.4 ps, so the loop settled near -8 ps and crept into the 10 ps window along the filter's slow tail.
+     - Noff raised from iss/96 to iss/38, which moves the zero by about +3.5 ps.
