@@ -193,8 +193,9 @@ added TL-15 to TL-19.
      - The degeneration is biased in strong inversion from a replica of iss, and the input pair
        keeps over 100 mV of drain headroom at ss_hot.
      - ``benches/sampler.py`` at three corners: gain at 30 uA within 25 % of tt at every corner,
-       headroom at least 150 mV at ss_hot: done. Gain at 15 uA is 0.74 of tt at ss_hot and the
-       linear range at ff_cold 0.47 of tt: listed as sampler_corners.
+       headroom at least 150 mV at ss_hot: done. Gain at 15 uA is now within 3 % of tt at every
+       corner, but the linear range at 15 uA is 8.2 ps at ff_cold against 15.0 at tt: listed as
+       sampler_corners.
    * - TL-2
      - The pump's force switch leaked 17 nA from c1 at tt and 172 nA at ss_hot with force low, 36
        to 49 ps of static error at ss_hot.
@@ -211,8 +212,8 @@ added TL-15 to TL-19.
        the resets and the divider's dynamic nodes at the operating point.
      - Sampler bench and offset bench at ff_cold: done. Whole-core operating point at ff_cold:
        found with the divider's nodes held (the divider still lacks DC paths, listed as
-       divider_dc_path); the loop's open run at ff_cold still stops with "Timestep too small" at
-       the first divider edge (listed under lock).
+       divider_dc_path). The whole loop runs and locks at ff_cold (72 ns in the sign-off run) with
+       a 2.5 ps largest step on the FF models (listed as loop_ff_step).
    * - TL-4
      - The handover's midpoint was a fixed voltage less a process-dependent pedestal and its width
        followed kT/q, so the midpoint was 25, 61 and 22 ps at tt, ss_hot and ff_cold.
@@ -220,8 +221,11 @@ added TL-15 to TL-19.
      - The midpoint is referenced to a replica pulse through the same switches, and the steering
        pair is degenerated so that its width is set by a current and a resistor.
      - That handover met the law at three corners in ``benches/handover.py`` but stopped the core's
-       transient at PFD edges, so the core keeps the first handover scaled to 15 uA: to come
-       (doc/attempts/handover_law-2.rst, listed as handover_law).
+       transient at PFD edges. A handover with a local reference meets the law at every itrim
+       code and corner and runs in the core (doc/attempts/handover_law-3.rst), but with it the
+       loop at ff_cold held the sampler's own zero (15.6 ps) on the earlier sampler, so the core
+       keeps the first handover scaled to 15 uA, and the model takes its law at three codes: to
+       come (listed as handover_law).
    * - TL-5
      - The core had no divided output, so band search, the count windows and loss of lock could not
        be built.
@@ -235,7 +239,8 @@ added TL-15 to TL-19.
        not.
      - high
      - Any lock up to 500 ns is certified, and every figure is printed when another fails.
-     - Loop bench at ss_hot (lock at 400 ns certified, every figure printed): done.
+     - Loop bench at three corners (lock at 84, 132 and 72 ns certified in the sign-off run, every
+       figure printed): done.
    * - TL-7
      - The lock check took each sample to the nearest ring crossing, so a loop at 17 times the
        reference passed.
@@ -249,7 +254,8 @@ added TL-15 to TL-19.
      - A convergence run at halved reltol and step is recorded, and the settled error is trusted to
        0.5 ps.
      - ``make convergence`` at tt: the settled error moved 0.38 ps (``doc/loop.rst``), run with the
-       first loop's handover; its tight run should trim its own preset (listed).
+       first loop's handover and before the band plates' start and the present circuits; its
+       tight run should trim its own preset, and it is to be run again (listed).
    * - TL-9
      - The spur measure resampled at 17 times the carrier, so clock harmonics folded onto the
        sideband (a true -46 dBc read -34 dBc with 3 ps edges).
@@ -263,8 +269,8 @@ added TL-15 to TL-19.
      - medium
      - The sweep is centred on each corner's measured zero, and mismatch is applied to every device
        of the sampler, refbuf, PFD, pump and handover.
-     - ``benches/sampler_offset.py`` at three corners: 17.0 ps at tt and 13.6 ps at ss_hot; no
-       figure at ff_cold, where a mismatched seed fails (listed).
+     - ``benches/sampler_offset.py`` at three corners, every seed converging: 13.7, 15.1 and
+       16.7 ps in the sign-off run, against the 10 ps row (listed, doc/attempts/sampler_offset-3.rst).
    * - TL-11
      - Restoring to one LSB leaves about 250 ns of settling, and with vctrl fallen to vss in
        standby the reconnection costs 15 LSB.
@@ -313,8 +319,10 @@ added TL-15 to TL-19.
        1.25.
      - high
      - The tail is a sixth of iss and its gm follows iss.
-     - Model gain ratio over corners, bands and N: 0.98 to 1.254 at tt, 0.68 to 0.87 at ss_hot and
-       1.28 to 1.64 at ff_cold (model): still missed (doc/attempts/pump_balance-1.rst).
+     - Model gain ratio over corners, bands and N in the sign-off run: 1.18 to 1.51 at tt, 0.99 to
+       1.26 at ss_hot and 1.25 to 1.60 at ff_cold (model), with the sampler's mirrors made fast
+       and its degeneration balanced over corners: the low row is met and the high row is still
+       missed after three attempts (doc/attempts/pump_balance-3.rst).
    * - TL-18
      - One itrim entry a band cannot hold the bandwidth where two corners share a band (11.5
        against 5.6 MHz).

@@ -82,3 +82,29 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
        C, and no single node is the cause.
      - The loop bench finds those nodes' voltages from an operating point with 1 GOhm aids and
        holds them with .ic for the start. The divider still needs DC paths (divider_dc_path).
+   * - The sampling pump's charge curve fell near -25 ps at ff_cold, so the model's detector
+       gain came out negative there and the phase margin read -180 degrees.
+     - The sampler's output mirrors settled with a time constant near 0.6 ns at about 1 uA
+       behind 40 kOhm, so each pulse carried about half of the previous cycle's charge.
+     - The mirrors run at iss/6 with 20 kOhm (the same 50 mV), and an rvt and an lvt
+       degeneration in parallel hold the gain over corners (doc/attempts/pump_balance-3.rst).
+   * - With the faster mirrors the loop at tt settled near -8 ps and relocked in 459 ns in the
+       model.
+     - The sampling path's zero had moved to -4.4 ps.
+     - The offset leg Noff was raised from 2 to 5 fins (iss/38).
+   * - The refbuf's Tp spread by 131 ps (one sigma) over mismatch, the largest share of the
+       sampler offset.
+     - Each pulse edge was the trip of a 1-fin inverter on a slow ramp, and the end delay was
+       timed from ref_s, so one sigma of threshold moved an edge by 40 to 95 ps.
+     - 8-fin, 100 nm inverters that are also the delay capacitors, and the end ramp started from
+       a3, so it spans Tp alone (spread 6.6 ps, doc/attempts/sampler_offset-3.rst).
+   * - The PFD bench stopped at tt with "Timestep too small".
+     - The pump's dummies joined source and drain through 1 Ohm beside about 0.15 fF, a time
+       constant under a femtosecond.
+     - 10 kOhm in place of the 1 Ohm.
+   * - The first handover put 0.66 to 0.86 of the current in the PFD pump at zero error at itrim
+       code 0, at every corner, and its law moved with the code.
+     - The XOR charge current and the midpoint reference follow itotal, while the steering
+       pair's transition width and the switches' pedestal on vint do not.
+     - The model measures the law at codes 0, 4 and 7. A handover with a local reference meets
+       the law at every code (doc/attempts/handover_law-3.rst) but is not in the core yet.

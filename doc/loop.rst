@@ -233,10 +233,10 @@ ff_cold takes 37 minutes of CPU time in all and the other corners about 25.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/hyarin.toml loop --corner CORNER`` on the
-circuits of this commit (schematic, runs ``r3_tt``, ``r3_ss_hot`` and ``r3_ff_cold``), which run
-the bench through ``benches/model.py --loop``. That script measures the blocks at the loop's
-band and N, runs the transistor deck and prints ``model_error_pct`` as well.
+The figures below come from the sign-off run of this commit's circuits (``.ci/run`` on a clean
+clone, schematic), which runs the bench through ``benches/model.py --loop``. That script measures
+the blocks at the loop's band and N, runs the transistor deck and prints ``model_error_pct`` as
+well.
 
 .. list-table::
    :header-rows: 1
@@ -248,28 +248,28 @@ band and N, runs the transistor deck and prints ``model_error_pct`` as well.
      - Limit
    * - band, itrim
      - 9, 2
-     - 15, 7
-     - 0, 0
+     - 15, 4
+     - 0, 1
      -
    * - pfd_offset_ps
-     - -0.6
-     - -15.5
-     - 7.6
+     - -0.8
+     - -15.8
+     - 7.4
      - within 15 (plan)
    * - lock_ns
      - 84
-     - 120
-     - 140
+     - 132
+     - 72
      - at most 500
    * - static_phase_error_ps
-     - 4.39 (the crossing lags the sampling instant)
-     - 3.74 (the crossing leads)
-     - 2.54 (lags)
+     - 6.11 (the crossing lags the sampling instant)
+     - 1.67 (the crossing leads)
+     - 2.26 (lags)
      - at most 10
    * - ref_spur_dbc
-     - -53.6
-     - -51.1
-     - -55.9
+     - -54.6
+     - -50.9
+     - -55.4
      - at most -32
    * - power_mw
      - 2.58
@@ -277,36 +277,40 @@ band and N, runs the transistor deck and prints ``model_error_pct`` as well.
      - 3.27
      - at most 12 (tt)
    * - locked_error_ps (before the step)
-     - -9.35
-     - -14.23
-     - -8.18
+     - -8.86
+     - -13.16
+     - -15.28
      -
    * - step_settle_ns, step_time_constant_ns
-     - 176, 19.8
-     - 130, 26.0
-     - 150, 35.2
+     - 131, 22.6
+     - 144, 30.6
+     - 312, 73.8
      -
    * - model_error_pct
-     - 8.85
-     - 48.6
-     - 30.6
+     - 22.7
+     - 40.8
+     - 42.1
      - at most 20
    * - closed run: ngspice CPU (s), time points, simulated time (ns)
-     - 1,047, 83,650, 406
-     - 962, 83,640, 406
-     - 1,745, 172,960, 426
+     - 974, 79,530, 386
+     - 930, 83,640, 406
+     - 2,032, 205,500, 506
      -
    * - ngspice CPU of the whole bench (s)
-     - 1,564
-     - 1,428
-     - 2,233
+     - 1,611
+     - 1,556
+     - 2,697
      - 1,800 a corner
 
 The loop locks at every corner, and the first divider edge pairs with the sampler's crossing at
-every corner. Note that the loop holds a larger error before the step than after it (-9.35 ps
-and +4.39 ps at tt), so the static error depends on the side from which it settles. At tt the
-figures of the previous bench were 136 ns, 5.52 ps, -54.6 dBc and 2.58 mW. The earlier lock at
-ss_hot (336 ns) came from the start of the band plates (see `Band capacitor plates`_).
+every corner. Note that the loop holds a larger error before the step than after it (-8.86 ps
+and +6.11 ps at tt), so the static error depends on the side from which it settles. At ff_cold
+the step settles with a 74 ns tail, which makes that corner's run the longest (2,697 s of
+ngspice CPU, over the 30 minutes a corner). The runs of the loop bench alone on the circuits
+before the sampler of ``doc/attempts/pump_balance-3.rst`` and the refbuf of
+``doc/attempts/sampler_offset-3.rst`` (``doc/attempts/lock-3.rst``) gave 84, 120 and 140 ns of
+lock and 4.39, 3.74 and 2.54 ps of static error. The earlier lock at ss_hot (336 ns) came from
+the start of the band plates (see `Band capacitor plates`_).
 
 Earlier runs with the replica-referenced handover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,9 +328,8 @@ through 30 ns at 2.5 ps (12,182 points, 127 s), but one deck proves little.
 
 .. image:: lock_tt.png
 
-``doc/lock_tt.png`` is the tt run of this commit's circuits with the bench before the band plates
-were started charged (lock at 136 ns). ``python3 benches/loop.py --redraw FOLDER --plot
-doc/lock_tt.png`` redraws it from a run folder.
+``doc/lock_tt.png`` is the tt run of the sign-off run above (lock at 84 ns).
+``python3 benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` redraws it from a run folder.
 
 Behavioural blocks
 ------------------

@@ -223,13 +223,13 @@ and vctrl keeps its own on C2. Note also the following simplifications:
 Results
 -------
 
-The figures below come from the model bench on the present circuits (model, blocks measured on
-the schematic), run as ``signoff sim signoff/hyarin.toml model --corner CORNER --out
-build/signoff/a3f_CORNER`` after ``make model-blocks`` and ``make itrim-table``. The sampler
-has tails of a third of iss and a degeneration of an rvt and an lvt device
-(``doc/attempts/pump_balance-3.rst``).
+The figures below come from the sign-off run of this commit's circuits (``.ci/run`` on a clean
+clone, bench ``model``; model, with the blocks measured on the schematic in the same run). The
+sampler has tails of a third of iss and a degeneration of an rvt and an lvt device
+(``doc/attempts/pump_balance-3.rst``), the refbuf is that of ``doc/attempts/sampler_offset-3.rst``,
+and the handover's law is measured at codes 0, 4 and 7.
 
-.. list-table:: Model figures (runs a3f_tt, a3f_ss_hot, a3f_ff_cold)
+.. list-table:: Model figures (sign-off run)
    :header-rows: 1
 
    * - Figure
@@ -238,39 +238,39 @@ has tails of a third of iss and a degeneration of an rvt and an lvt device
      - ff_cold
      - Limit
    * - bandwidth_min_mhz, bandwidth_max_mhz
-     - 7.422, 8.095
-     - 7.926, 8.991
-     - 7.870, 9.255
+     - 8.293, 9.502
+     - 7.770, 9.224
+     - 7.688, 8.139
      - 5 to 12
    * - phase_margin_deg
-     - 59.11
-     - 54.56
-     - 53.42
+     - 57.29
+     - 53.50
+     - 56.17
      - at least 50
    * - gain_ratio_min, gain_ratio_max
-     - 1.2345, 1.5762
-     - 0.9646, 1.2299
-     - 1.2391, 1.5843
+     - 1.1810, 1.5080
+     - 0.9890, 1.2611
+     - 1.2477, 1.5953
      - 0.8 to 1.25
    * - cold_start_ns
-     - 1907
-     - 2535
-     - 1519
+     - 1911
+     - 2511
+     - 1563
      - at most 4000
    * - relock_ns
-     - 315
+     - 279
      - 179
-     - 251
+     - 255
      - at most 400
    * - jitter_ps (resistor's share)
-     - 3.033 (2.779)
-     - 3.011 (2.583)
-     - 2.604 (2.434)
+     - 2.881 (2.638)
+     - 2.983 (2.559)
+     - 2.843 (2.653)
      - at most 5 (stretch 3.5)
    * - ngspice CPU, s
-     - 495.6
-     - 436.1
-     - 453.7
+     - 575.0
+     - 552.2
+     - 539.7
      -
 
 The sampling path's charge per second of error per unit of iss at its zero is 1.47, 1.17 and
@@ -285,7 +285,7 @@ gain ratios of 0.98 to 1.254, 0.681 to 0.868 and 1.279 to 1.636, cold starts of 
 1519 ns, relocks of 283, 179 and 263 ns and 2.96, 2.92 and 2.83 ps of jitter at tt, ss_hot and
 ff_cold.
 
-.. list-table:: Jitter by source, ps rms at 4 GHz (model, runs a3f_CORNER)
+.. list-table:: Jitter by source, ps rms at 4 GHz (model, sign-off run)
    :header-rows: 1
 
    * - Source
@@ -293,49 +293,49 @@ ff_cold.
      - ss_hot
      - ff_cold
    * - resistor
-     - 2.7789
-     - 2.5833
-     - 2.4337
+     - 2.6382
+     - 2.5585
+     - 2.6525
    * - regulator
-     - 0.7162
-     - 0.8814
-     - 0.5678
+     - 0.6802
+     - 0.8737
+     - 0.6225
    * - ring
-     - 0.8647
-     - 1.2037
-     - 0.6070
+     - 0.8246
+     - 1.1932
+     - 0.6587
    * - sampler
-     - 0.4080
-     - 0.3489
-     - 0.3565
+     - 0.3817
+     - 0.3447
+     - 0.4003
    * - pump
-     - 0.2228
-     - 0.1974
-     - 0.2028
+     - 0.2263
+     - 0.2095
+     - 0.2479
    * - refbuf
-     - 0.0401
-     - 0.0636
-     - 0.0305
+     - 0.0421
+     - 0.0643
+     - 0.0283
 
 The bandwidth rows, the phase margin, cold start, relock and jitter are met at all three
-corners. ``pump_balance_low`` is met at all three and ``pump_balance_high`` at ss_hot only. At
-tt and ff_cold the ratio reaches 1.58 at N = 14 (``doc/attempts/pump_balance-3.rst``).
+corners. ``pump_balance_low`` is met at all three and ``pump_balance_high`` at none. At tt and
+ff_cold the ratio reaches 1.51 and 1.60 at N = 14 (``doc/attempts/pump_balance-3.rst``).
 
-Bandwidths of 7 to 10 MHz need 0.53 to 0.81 of the nominal loop current at tt, 0.88 to 1.54 at
-ss_hot and 0.40 to 0.70 at ff_cold (``make itrim-table`` prints these). One entry of the table,
-band 14 at N = 18, gives 4.8 MHz at ss_hot, where band search does not keep it.
+Bandwidths of 7 to 10 MHz need 0.62 to 0.90 of the nominal loop current at tt, 0.90 to 1.50 at
+ss_hot and 0.53 to 0.76 at ff_cold (``make itrim-table`` prints these). One entry of the table,
+band 14 at N = 18, gives 4.9 MHz at ss_hot, where band search does not keep it.
 
 The jitter is dominated by R1's thermal noise, which peaks near the loop's bandwidth. The plot
 below is the tt estimate from ``doc/plots/phase_noise.py`` (``make phase-noise``), made with the
-blocks of the earlier sampler and the noise sources measured at band 9 with itrim 2. It was not
-made again for the present blocks.
+present blocks (``tests/cases/blocks_tt.json``) and the noise sources measured at band 9 with
+itrim 2 (2.88 ps).
 
 .. image:: phase_noise_tt.png
 
 CPU time
 --------
 
-.. list-table:: ngspice CPU time of the model bench, seconds (runs a3f_CORNER)
+.. list-table:: ngspice CPU time of the model bench, seconds (sign-off run)
    :header-rows: 1
 
    * - Part
@@ -344,39 +344,39 @@ CPU time
      - ff_cold
    * - bias
      - 20
-     - 18
-     - 16
+     - 20
+     - 24
    * - tuning
-     - 138
-     - 113
-     - 122
+     - 132
+     - 134
+     - 125
    * - pump, regulator, filter
      - 2
-     - 2
+     - 1
      - 2
    * - sampler
-     - 160
-     - 134
-     - 145
+     - 168
+     - 146
+     - 137
    * - divider
-     - 29
-     - 27
+     - 40
      - 35
-   * - handover
-     - 39
-     - 41
-     - 36
+     - 28
+   * - handover, three codes
+     - 120
+     - 121
+     - 133
    * - comparator
      - 6
-     - 4
-     - 4
+     - 5
+     - 5
    * - whole bench
-     - 495.6
-     - 436.1
-     - 453.7
+     - 575.0
+     - 552.2
+     - 539.7
 
 The whole bench adds the noise sources of ``hyarin/noise.py`` and the Icarus runs, which use no
-ngspice. It takes about 8 minutes of ngspice CPU a corner. The sampler and the tuning curves take
+ngspice. It takes about 9 to 10 minutes of ngspice CPU a corner. The sampler and the tuning curves take
 most of it.
 
 What was not run

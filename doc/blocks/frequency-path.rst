@@ -81,7 +81,7 @@ the largest current.
 
 Each source is steered by a pair of slvt switches between vctrl and a dump node. A five-transistor
 unity-gain buffer holds the dump node at vctrl, so the source drains do not move when the switches
-change. Its pair and load are 32 fins at 80 nm, because in lock every millivolt between the dump
+change. Its pair is 128 fins and its load 64 fins at 80 nm, because in lock every millivolt between the dump
 node and vctrl is shared onto vctrl at each reset pulse (about 4.5 aC a cycle at tt). The buffer
 has two tails. One is mirrored from the N/16 diode and scales with the pump current. The other
 is a fixed leg of its own (100 kOhm into a diode, about 4.5 uA at tt), which keeps the buffer
@@ -255,22 +255,11 @@ rest the up/dn source mismatch that the buffer absorbs between pulses, so that c
 largest charge. With the sampler's gain of about 0.02 fC/ps the worst row (0.100 fC) is worth
 about 5 ps of static phase error. The lock runs take about 30 s of the bench's CPU time.
 
-With this pump the sampling path offset bench (``python3 benches/sampler_offset.py --corner
-CORNER``, mismatch in the refbuf, sampler, PFD, pump and handover, 20 seeds, schematic) gives:
-
-=========================  ======  ======  =======
-Figure                     tt      ss_hot  ff_cold
-=========================  ======  ======  =======
-seeds with a zero          20      20      19
-three-sigma offset, ps     9.9     17.7    n/a
-nominal zero, ps           +2.0    -11.6   +11.7
-ngspice CPU time, s        205     366     n/a
-=========================  ======  ======  =======
-
-At ff_cold seed 20 stops because its operating point fails at the sampler input (``in_p``). It
-fails the same way with the dummies removed and the earlier dump buffer, so that corner has no
-three-sigma figure. The ss_hot column was run before the 1 Ohm resistors were added to the
-dummies, which moved the lock charge by up to 0.012 fC.
+The sampling path's offset over mismatch, with this pump and the larger dump buffer, is given in
+``doc/blocks/sampling.rst`` (Offset over mismatch) and in ``doc/attempts/sampler_offset-3.rst``.
+The PFD table above was run before the PFD got 10 MOhm from upm, dnm and rs_b to ground, which
+give those nodes a DC path and move the reset pulse by under 0.1 ps. The PFD bench on the present
+netlist gives reset pulses of 44.3, 59.2 and 33.3 ps at tt, ss_hot and ff_cold.
 
 Handover (``python3 benches/handover.py --corner CORNER``). The bench drives the PFD with a static
 offset between ref_d and div, loads ``up`` and ``dn`` with the pump's measured gate charge (0.64 fF
@@ -341,7 +330,8 @@ Failures
    * - The sampler offset bench's operating point failed at ff_cold (singular matrix at the dn
        dummy)
      - The dummy had its source and drain on the same node
-     - The source reaches the drain through 1 Ohm on both dummies
+     - The source reaches the drain through 10 kOhm on both dummies (1 Ohm at first, which stopped
+       the PFD bench with a sub-femtosecond time constant)
    * - Parked nodes would float in hold
      - The dump buffer's tail came from the gated source bias, which hold grounds
      - The tail is mirrored from the N/16 diode, which hold leaves running

@@ -34,45 +34,48 @@ under `doc/blocks/`, and the wiring is `circuits/hyarin.sp`.
 Figures are from the schematic (ngspice on the PDK models) or from the loop model, as the Source
 column says. Model figures come from block measurements made in the same run at that corner.
 Jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
-The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run`), bench
-by bench, except the model agreement, which comes from `signoff sim signoff/hyarin.toml loop --corner
-tt` on the same circuits. Rows that are not met yet, and parts that are not built yet, are listed in
-`signoff/pending` with their reasons.
+The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run` on a
+clean clone), bench by bench. Rows that are not met yet, and parts that are not built yet, are
+listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
 | Lowest frequency of any band | at most 3.5 GHz | 0.612 GHz | 0.653 GHz | 0.616 GHz | schematic, `osc` |
 | Highest frequency of any band | at least 4.5 GHz | 9.15 GHz | 5.64 GHz | 14.3 GHz | schematic, `osc` |
 | Smallest overlap of adjacent bands | at least 4 % | 149 % | 109 % | 166 % | schematic, `osc` |
-| Lock reached and held (transistor loop) | at most 500 ns | 136 ns | 336 ns | open run stops | schematic, `loop` |
-| Static phase error | at most 10 ps | 5.52 ps | 1.21 ps | not reached | schematic, `loop` |
-| Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -51.2 dBc | not reached | schematic, `loop` |
-| Locked power at 4 GHz | at most 12 mW | 2.58 mW | | | schematic, `loop` |
-| Sampler offset, three sigma over 20 seeds | at most 10 ps | 17.0 ps | 13.6 ps | a seed fails | schematic, `sampler` |
-| Model against transistor loop after a 50 ps step | at most 20 % | 13.6 % | next sign-off run | not reached | model and schematic, `loop` |
-| Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 7.74 to 8.45 MHz | 7.41 to 8.63 MHz | 7.53 to 9.07 MHz | model, `model` |
-| Phase margin through the handover and the boost | at least 50 deg | 59.9 deg | 54.4 deg | 48.7 deg | model, `model` |
-| Sampling over PFD path gain | 0.8 to 1.25 | 0.98 to 1.254 | 0.68 to 0.87 | 1.28 to 1.64 | model, `model` |
-| Cold start with band search, worst N | at most 4 us | 1.92 us | 2.57 us | 1.52 us | model with the RTL, `model` |
-| Relock after 100 us of standby | at most 400 ns | 283 ns | 179 ns | 263 ns | model with the RTL, `model` |
-| Integrated jitter, 100 kHz to 100 MHz (estimate) | at most 5 ps, stretch 3.5 ps | 2.96 ps | 2.92 ps | 2.83 ps | model, `model` |
+| Lock reached and held (transistor loop) | at most 500 ns | 84 ns | 132 ns | 72 ns | schematic, `loop` |
+| Static phase error | at most 10 ps | 6.11 ps | 1.67 ps | 2.26 ps | schematic, `loop` |
+| Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -50.9 dBc | -55.4 dBc | schematic, `loop` |
+| Locked power at 4 GHz | at most 12 mW | 2.58 mW | 2.03 mW | 3.27 mW | schematic, `loop` (judged at tt) |
+| Sampler offset, three sigma over 20 seeds | at most 10 ps | 13.7 ps | 15.1 ps | 16.7 ps | schematic, `sampler` |
+| Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 42.1 % | model and schematic, `loop` |
+| Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.29 to 9.50 MHz | 7.77 to 9.22 MHz | 7.69 to 8.14 MHz | model, `model` |
+| Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.5 deg | 56.2 deg | model, `model` |
+| Sampling over PFD path gain | 0.8 to 1.25 | 1.18 to 1.51 | 0.99 to 1.26 | 1.25 to 1.60 | model, `model` |
+| Cold start with band search, worst N | at most 4 us | 1.91 us | 2.51 us | 1.56 us | model with the RTL, `model` |
+| Relock after 100 us of standby | at most 400 ns | 279 ns | 179 ns | 255 ns | model with the RTL, `model` |
+| Integrated jitter, 100 kHz to 100 MHz (estimate) | at most 5 ps, stretch 3.5 ps | 2.88 ps | 2.98 ps | 2.84 ps | model, `model` |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | Icarus with the model, `logic` |
 
-`signoff run` ends SIGNOFF OPEN. The loop locks on transistors at tt. At ff_cold the whole core's
-open run stops with "Timestep too small" at the first divider edge, so no loop figure is made
-there. The sampler's offset over mismatch, the phase margin at ff_cold and the balance of the two
-paths miss, and so does the handover's law over corners, because the core keeps the first
-handover (the one whose law holds over corners stops the core's transient). The standby path, the
-logic's OpenROAD flow, the wire-load report and the circuit faults are not built yet.
-`doc/loop.rst` describes the loop run and its CPU time, `doc/model.rst` the model,
-`doc/logic.rst` the logic, `doc/design_review.rst` the review findings and the changes to the
-plan, `doc/failures.rst` the design failures met on the way and `doc/attempts/` the recorded
-attempts at the rows still missed.
+`signoff run` ends SIGNOFF OPEN. The loop locks on transistors at all three corners and meets its
+static phase error, spur and power there, and the model meets bandwidth, phase margin, cold start,
+relock and jitter at every corner. The sampler's offset over mismatch misses at every corner
+(8.6 ps at tt was reached with the earlier sampler, whose gain balance was worse), the sampling
+path's gain sits about 1.2 to 1.6 times the PFD path's, and the model's step response differs
+from the transistor loop's by 23 to 42 % of the step, because the transistor loop settles about a
+zero that moves with the handover's memory. The first handover's law moves with the itrim code,
+and the one that holds at every code is not yet in the core. The standby path, the logic's
+OpenROAD flow, the wire-load report and the circuit faults are not built yet. `doc/loop.rst`
+describes the loop run and its CPU time, `doc/model.rst` the model, `doc/logic.rst` the logic,
+`doc/design_review.rst` the review findings and the changes to the plan, `doc/failures.rst` the
+design failures met on the way and `doc/attempts/` the recorded attempts at the rows still
+missed.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot is the loop bench's run at tt on the schematic (the same circuits as this commit, run
-with `signoff sim signoff/hyarin.toml loop --corner tt`), redrawn with `benches/loop.py --redraw`.
+The plot is the loop bench's run at tt on the schematic, from the `.ci/run` sign-off run of these
+circuits, redrawn from its run folder with `benches/loop.py --redraw`. The phase noise plot below
+is the model's estimate at tt from `make phase-noise` on `tests/cases/blocks_tt.json` (2.88 ps).
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
