@@ -62,3 +62,34 @@ itrim-table:
 
 phase-noise:
 	$(PYTHON) doc/plots/phase_noise.py
+
+# Cornered benches again with the wire load doubled, then the report against a sign-off run
+.PHONY: wireload wireload-runs wireload-report
+JOBS ?= 2
+SIGNOFF_RUN ?= build/signoff/hyarin
+WIRELOAD_REPORT ?= doc/wire_load.rst
+WIRELOAD ?= build/wireload
+WIRELOAD_RUNS = $(shell $(PYTHON) -m hyarin.wireload --list-runs)
+
+wireload:
+	rm -rf $(WIRELOAD)
+	mkdir -p $(WIRELOAD)
+	test -n "$(WIRELOAD_RUNS)"
+	echo "$$(git rev-parse HEAD) $$(git status --porcelain --untracked-files=no | grep -q . && echo dirty)" \
+	    > $(WIRELOAD)/source.txt
+	$(MAKE) -j$(JOBS) wireload-runs
+	$(MAKE) wireload-report
+
+wireload-runs: $(foreach run,$(WIRELOAD_RUNS),$(WIRELOAD)/$(run).status)
+
+# Keep going past a failed run, because signoff sim also exits 1 when a row is missed. The report
+# tells the two apart and ends non-zero on a failed run.
+$(WIRELOAD)/%.status:
+	@bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	echo "== $$bench at $$corner, cwire 0.3 fF"; \
+	signoff sim signoff/hyarin.toml $$bench --corner $$corner --at cwire=0.3e-15 --out $(WIRELOAD)/$* \
+	    > $(WIRELOAD)/$*.stdout 2> $(WIRELOAD)/$*.stderr; \
+	echo $$? > $@; echo "== $$bench at $$corner ended with status $$(cat $@)"
+
+wireload-report:
+	$(PYTHON) -m hyarin.wireload --signoff-run $(SIGNOFF_RUN) --runs $(WIRELOAD) --output $(WIRELOAD_REPORT)

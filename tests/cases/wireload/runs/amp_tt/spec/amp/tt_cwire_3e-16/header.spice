@@ -1,0 +1,3 @@
+* corner tt
+.param vdd=0.7
+.param cwire=3e-16
