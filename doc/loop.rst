@@ -161,7 +161,24 @@ through and stopped on another. A 10 GOhm shunt on the regulator's ``fb`` node l
 through, as a 50 uV change of the preset does as often. Gear integration ran through too, but put
 the divider's edge 33 ps late, and the Sparse solver and 40 iterations a point changed nothing.
 
-Five open runs at ff_cold, with presets 50 uV apart and 13 ns long, compare the two steps:
+On the present core two of the same five presets stopped at 5 ps, both just after 7.18 ns, where
+the divider's clock falls by 0.3 V in each 5 ps step and its dynamic nodes stand up to 0.16 V
+above vdd. The last accepted points are ordinary (every step is 5 ps and no node is out of
+range). Note that the step never shrinks ahead of such an edge, because the truncation error
+does not limit it: the runs took exactly the same time points with ``trtol`` = 1, 2 and the
+default 7. Once Newton fails at the 5 ps step, ngspice retries at an eighth of the step, and the
+compiled models are evaluated from the last Newton iterate, not from the last accepted point,
+which is the likely reason why no shorter step recovers. None of these changed either stop:
+``abstol`` = 1e-10, ``vntol`` = 1e-5, ``trtol`` = 1 or 2, KLU, or 10 GOhm to vss on every
+internal node of the divider, of refbuf, sampler, PFD, pump, handover and filter, or of bias,
+cdac and comparator. ``xmu`` = 0.3 stopped both earlier (4.6 and 7.1 ns). A 10 GOhm shunt on
+every node (``rshunt`` = 1e10) or on the regulator's ``fb`` alone let both through, but each
+changes the circuit. The aid on ``fb`` moves vreg by about 0.1 %, as a change of the preset
+does, and ``rshunt`` = 1e10 draws some 34 pA from each of c1 and vctrl, ten times C1's own
+leakage.
+
+Open runs at ff_cold, 13 ns long, with the five presets 50 uV apart around the sign-off run's
+and five more 25 uV beyond them, compare the steps:
 
 .. list-table:: Open runs at ff_cold, schematic, band 0
    :header-rows: 1
@@ -171,17 +188,62 @@ Five open runs at ff_cold, with presets 50 uV apart and 13 ns long, compare the 
      - Time points (13 ns)
      - ngspice CPU (s)
    * - 5 ps
-     - 3 of 5 (7.18, 11.19 and 11.31 ns)
+     - 3 of 5 (7.18, 11.19 and 11.31 ns) on the earlier core, 2 of 5 (7.18 ns) on the present one
      - 2,647 where it ran through
-     - 36 to 39 where it ran through
+     - 24 to 39 where it ran through
+   * - 4 ps
+     - none of 10
+     - 3,287
+     - 25 to 43
    * - 2.5 ps
-     - none
+     - none of 5
      - 5,247
      - 51 to 64
 
 At 2.5 ps the open run's sampling error and divider edge are within 0.7 ps and 2.2 ps of a run
-at 1 ps, against 3.7 ps and 9.3 ps at 5 ps. The tt and ss_hot corners keep 5 ps, at which no run
-has stopped, because 2.5 ps costs 1.65 times the CPU time there. ``make convergence`` compares
+at 1 ps, against 3.7 ps and 9.3 ps at 5 ps. On the sign-off run's preset the run at 4 ps gives
+a sampling error 1.1 ps and a divider edge 3.8 ps away from the run at 2.5 ps, and its ring runs
+0.05 % slow (3.1 ps, 7.7 ps and 0.1 % at 5 ps). The preset is trimmed at the bench's own step,
+so that frequency error does not reach the closed run. The tt and ss_hot corners keep 5 ps, at
+which no run has stopped.
+
+The whole ff_cold bench at 4 ps (``signoff sim signoff/hyarin.toml loop --corner ff_cold``,
+schematic) ran through, but its figures are not those of 2.5 ps:
+
+.. list-table:: Loop bench at ff_cold, schematic, by largest step
+   :header-rows: 1
+
+   * - Figure
+     - 2.5 ps (sign-off run)
+     - 4 ps
+   * - lock_ns
+     - 72
+     - 220
+   * - locked_error_ps (before the step)
+     - -15.28
+     - 3.29
+   * - static_phase_error_ps
+     - 2.26
+     - 7.02
+   * - ref_spur_dbc, power_mw
+     - -55.4, 3.27
+     - -54.3, 3.28
+   * - step_settle_ns, step_time_constant_ns
+     - 312, 73.8
+     - 123, 29.5
+   * - model_error_pct
+     - 42.1
+     - 6.69
+   * - closed run: ngspice CPU (s), time points, simulated time (ns)
+     - 1,877, 205,452, 506
+     - 1,592, 134,429, 526
+
+The loop held its error near -15 ps from 72 ns at 2.5 ps, but drifted through it to +3 ps at
+4 ps, so the phase error figures at ff_cold move with the step by far more than the 0.5 ps that
+``make convergence`` allows, and a run at a shorter step would be needed to tell which is
+nearer. The FF models therefore keep 2.5 ps. Note also that the closed run cost 3.0 s a
+nanosecond at 4 ps against 3.7 s at 2.5 ps, because the longer steps need more Newton iterations,
+so a 4 ps step would save less than its time points suggest. ``make convergence`` compares
 the two steps at tt. Its recorded run below predates the band plate start and was not repeated.
 
 ``make convergence`` runs the closed loop at tt twice side by side from the same preset, once at
@@ -224,7 +286,21 @@ CPU time
 ngspice's CPU time follows the simulated time. In the runs below the closed run took 2.6 s a
 nanosecond at tt, 2.4 s at ss_hot and 4.1 s at ff_cold, where the 2.5 ps step doubles the time
 points. The block measurements add 250 to 300 s, and the aided operating point and the four
-open runs about another 220 s. Because the step waits for the lock, a run lasts
+open runs about another 220 s.
+
+In the loop bench the blocks are measured at the loop's band only, and the handover law only at
+the codes that the model uses at the loop's own itrim code. The model interpolates the laws
+linearly in itotal and takes the time constant and the pe_large midpoint from code 4, so code 4
+is always measured, together with code 0 where the loop's code lies below 4 and code 7 where it
+lies above. The laws at the other codes cannot change ``model_error_pct``. Recomputed from the
+blocks and phase errors of the sign-off run with the unused law left out, the figure is the
+same to four decimals at every corner (22.7347, 40.7982 and 42.0523 %), and
+``tests/test_characterise_loop.py`` checks that the share at every code's itotal is unchanged.
+The model bench still measures all three codes. In ``signoff sim signoff/hyarin.toml loop
+--corner tt`` (schematic) every printed figure came out the same as in the sign-off run, and the
+two laws took 72 s of ngspice CPU against 151 s for three there. ngspice's CPU time moves with
+the machine's load, though: the same sampler runs took 126 s against 200 s, and the same closed
+run 1,127 s against 1,016 s. The bench took 1,455 s in all (1,611 s in the sign-off run). Because the step waits for the lock, a run lasts
 the lock time plus 100 ns of hold plus 150 to 300 ns of settling. A lock at 500 ns would
 therefore cost 750 to 900 ns of simulation, up to 39 minutes at tt and over an hour at ff_cold,
 against the 30 minutes that a whole transistor run may take at a corner. With the locks below,

@@ -28,6 +28,8 @@ SAMPLER_TARGETS = (-80, -60, -45, -34, -26, -20, -15, -11, -8, -5, -2, 1, 4, 7, 
                    58, 80)
 HANDOVER_OFFSETS = (0, 15, 30, 45, 60)
 HANDOVER_CODES = (0, 4, 7)
+LOOP_DIVIDE = 16
+ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
 HANDOVER_SEGMENT = 60e-9
 COMPARATOR_CYCLES = 24
 COMPARATOR_SPAN = 6e-3
@@ -513,6 +515,32 @@ def handover_deck(netlist, edges, offsets, stop, itotal, step=5e-12):
         f"tran {step:.3g} {stop:.6g}", "set filetype=binary", "write handover.raw", ".endc", ".end", ""])
 
 
+def loop_code(band, divide=LOOP_DIVIDE, path=ITRIM_TABLE):
+    """The itrim table's code for the loop's band and N, or None where the table has none."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        return None
+    found = re.search(r"\{4'd" + str(band) + r",\s*5'd" + str(divide) + r"\}:\s*itrim_lookup\s*=\s*3'd(\d+);", text)
+    return int(found.group(1)) if found else None
+
+
+def handover_codes(code=None):
+    """Codes whose laws the model needs at one loop code, or every code.
+
+    Code 4 is always measured, because its law also gives the midpoint and the time constant. The
+    model interpolates the laws linearly in itotal, so at a code between two measured ones only
+    those two count, and the law at a measured code is taken as it is.
+    """
+    if code is None:
+        return HANDOVER_CODES
+    if not HANDOVER_CODES[0] <= code <= HANDOVER_CODES[-1]:
+        raise ValueError(f"itrim code {code} is outside {HANDOVER_CODES[0]} to {HANDOVER_CODES[-1]}")
+    below = max(value for value in HANDOVER_CODES if value <= code)
+    above = min(value for value in HANDOVER_CODES if value >= code)
+    return tuple(sorted({4, below, above}))
+
+
 def handover(folder, netlist, itotal=NOMINAL_ITOTAL, offsets=HANDOVER_OFFSETS, segment=HANDOVER_SEGMENT):
     """Share of the steered current in the PFD pump at each static error, and the integrator's time constant."""
     from scipy import optimize
@@ -765,6 +793,7 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
         spent[part] = round(now - began, 2)
         began = now
 
+    loop_mode = band is not None
     log(f"characterising the blocks at {corner} in {folder}")
     bias_result, (vlo, vhi) = loop_current(folder, netlist)
     lap("bias")
@@ -795,9 +824,17 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
     lap("sampler")
     divided = divider(folder, netlist, band, vlock, 16 * REFERENCE_HZ)
     lap("divider")
+    codes = HANDOVER_CODES
+    if loop_mode:
+        code = loop_code(band)
+        if code is None:
+            log(f"  no itrim code for band {band} in {ITRIM_TABLE.name}, so every law is measured")
+        else:
+            codes = handover_codes(code)
+            log(f"  handover laws at codes {', '.join(map(str, codes))} for the loop's code {code}")
     law = handover(folder, netlist, bias_result["itotal"][4])
     law["laws"] = []
-    for code in HANDOVER_CODES:
+    for code in codes:
         current = bias_result["itotal"][code]
         found = law if code == 4 else handover(folder, netlist, current)
         law["laws"].append({"itotal": current, "share": found["share"]})

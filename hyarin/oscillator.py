@@ -1,6 +1,7 @@
 """Ring oscillator tuning with its regulator and bias"""
 
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,8 +25,15 @@ STEP = 2e-12
 MINIMUM_CYCLES = 3
 LOCK_PROBES = 6
 SLOW_WINDOW = 10e-9
+SLOW_STEP = 5e-12
 BOTTOM_WINDOW = 500e-9
 BOTTOM_STEP = 100e-12
+BOTTOM_EDGES = MINIMUM_CYCLES + 2
+
+# ngspice reports a WHEN measure that never triggers as an error, which is the answer when the ring
+# does not start
+UNMET_EDGES = re.compile(r"^Error: measure\s+ring_edges\s+when\(WHEN\) : out of interval\s*$|"
+                         r"^\s*\.meas tran ring_edges .* failed!\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class OscillatorError(RuntimeError):
@@ -86,8 +94,11 @@ def core_loads(sampler, vdd):
     return lines
 
 
-def deck(band, levels, vdd, raw, extra="", window=WINDOW, step=STEP, sampler=None):
-    """Ring, regulator and bias at one band with the core's ring loads, vctrl stepped through levels."""
+def deck(band, levels, vdd, raw, extra="", window=WINDOW, step=STEP, sampler=None, stop_after=None):
+    """Ring, regulator and bias at one band with the core's ring loads, vctrl stepped through levels.
+
+    With stop_after the run ends at that rising crossing of p3/n3 after the first window opens.
+    """
     if not 0 <= band < BANDS:
         raise OscillatorError(f"band {band} is outside 0 to {BANDS - 1}")
     if not levels:
@@ -135,11 +146,18 @@ def deck(band, levels, vdd, raw, extra="", window=WINDOW, step=STEP, sampler=Non
     if extra:
         lines += ["", extra]
 
+    # End the run at a given crossing
+    options = "method=trap rshunt=1e10"
+    if stop_after:
+        lines += ["", "* end the run once the ring has made its cycles",
+                  f".meas tran ring_edges when v(p3)=v(n3) rise={stop_after} td={windows[0][0]:.6g}"]
+        options += " autostop"
+
     # Kick the ring from p1 low so that both halves start in antiphase. The sampler's open
     # switches leave its hold and dummy capacitors floating at dc, so every node gets 10 GOhm.
     lines += ["",
               ".ic v(p1)=0",
-              ".options method=trap rshunt=1e10",
+              f".options {options}",
               f".tran {step:.6g} {stop:.6g}",
               ".control",
               "run",
@@ -209,10 +227,10 @@ def run_band(folder, band, levels, name=None, extra="", strict=True):
     spice.run(deck(band, levels, vdd, f"{name}.raw", extra), folder, name)
     results = analyse(spice.read_raw(Path(folder) / f"{name}.raw"), levels)
 
-    # Run slow levels again with a longer window
+    # Run slow levels again from rest with a longer window
     slow = [level for level, result in zip(levels, results) if result is None]
     if slow:
-        spice.run(deck(band, slow, vdd, f"{name}_slow.raw", extra, SLOW_WINDOW), folder, f"{name}_slow")
+        spice.run(deck(band, slow, vdd, f"{name}_slow.raw", extra, SLOW_WINDOW, SLOW_STEP), folder, f"{name}_slow")
         again = iter(analyse(spice.read_raw(Path(folder) / f"{name}_slow.raw"), slow, SLOW_WINDOW))
         results = [result if result is not None else next(again) for result in results]
     for level, result in zip(levels, results):
@@ -227,11 +245,13 @@ def starts(folder, band, vctrl, name=None):
 
     The window is long and the step coarse, because near the bottom of the control range the
     ring runs at some 10 MHz. It runs if it makes MINIMUM_CYCLES cycles whose last one still
-    swings over half of the full differential swing (2 vreg).
+    swings over half of the full differential swing (2 vreg). The run ends at the
+    BOTTOM_EDGES-th rising crossing in the window, so the swing is read on the cycle before it.
     """
     name = name or f"start{band}_{round(vctrl * 1000)}"
     vdd = spice.corner_value("vdd")
-    spice.run(deck(band, [vctrl], vdd, f"{name}.raw", window=BOTTOM_WINDOW, step=BOTTOM_STEP), folder, name)
+    text = deck(band, [vctrl], vdd, f"{name}.raw", window=BOTTOM_WINDOW, step=BOTTOM_STEP, stop_after=BOTTOM_EDGES)
+    run_to_edges(text, folder, name)
     data = spice.read_raw(Path(folder) / f"{name}.raw")
     result = analyse(data, [vctrl], BOTTOM_WINDOW)[0]
     if result is None:
@@ -244,6 +264,17 @@ def starts(folder, band, vctrl, name=None):
     if np.ptp(differential[last]) < result["vreg"]:
         return None
     return result
+
+
+def run_to_edges(text, folder, name):
+    """Run a deck that ends at a ring crossing; a crossing that never comes is no failure."""
+    try:
+        spice.run(text, folder, name)
+    except spice.SimulationError:
+        log = (Path(folder) / f"{name}.log").read_text()
+        if not UNMET_EDGES.search(log):
+            raise
+        spice.check(UNMET_EDGES.sub("", log), Path(folder) / name)
 
 
 def stage(name, blocks=None):

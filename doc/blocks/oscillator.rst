@@ -210,18 +210,26 @@ divider's and the output buffer's inputs, the dummy capacitors are copied from
 ``circuits/hyarin.sp``, and every ring node carries cwire. Where the netlist
 has no sampler, 6.4 fF x cscale stands in for it. vctrl is driven through
 10 Ohm and stepped through its levels in one transient a band, with 2 ns to
-settle and a 3 ns window a level (10 ns for levels that give fewer than three
-cycles). Frequency is the mean period between rising differential crossings of
-p3/n3 in the window. ``lock_point(target_hz)`` bisects the bands at mid-range
-(vctrl 0.35 V), finds where the two neighbouring bands reach the target, and
-returns the one nearest mid-range with its Kvco from vctrl and from vreg. The
-usable control range is the constant ``CONTROL_RANGE`` (0.20 to 0.50 V).
+settle and a 3 ns window a level. A level that gives fewer than three cycles
+(0.2 V, near 0.6 GHz) is run again from rest in a deck of its own with a 10 ns
+window, at a 5 ps largest step, which still gives over 300 steps a cycle there
+and reads the same frequency as 2 ps to 0.002 % (band 0 at tt). Frequency is
+the mean period between rising differential crossings of p3/n3 in the window.
+``lock_point(target_hz)`` bisects the bands at mid-range (vctrl 0.35 V), finds
+where the two neighbouring bands reach the target, and returns the one nearest
+mid-range with its Kvco from vctrl and from vreg. The usable control range is
+the constant ``CONTROL_RANGE`` (0.20 to 0.50 V).
 
 ``run_band(..., strict=False)`` returns None for a level at which the ring
 does not run, where the default raises. ``starts(folder, band, vctrl)`` starts
 the ring from rest at a low vctrl with a 500 ns window and a 100 ps step, and
 returns None unless it makes three cycles whose last one still swings over
-half of the full swing.
+half of the full swing. The run ends at the fifth rising crossing in the window
+(a ``.meas`` with ``autostop``), so the swing is read on the fourth cycle. At
+0.1 V that is 55 to 99 ns at tt and 14 to 30 ns at ss_hot, where the ring runs
+at 43 to 94 and 178 to 435 MHz, but 390 to 440 ns at ff_cold, where it runs
+near 10 MHz. A ring that does not start leaves the measure unmet, which ngspice
+prints as an error, and ``starts`` takes that line alone as the answer None.
 
 ``hyarin.noise`` gives the sources of the jitter estimate (see Noise sources).
 
@@ -286,6 +294,17 @@ regulator and loads.
      - 750
      - 893
      -
+
+With the start runs ended at their fifth crossing and the slow levels rerun at
+5 ps, the bench takes 808, 711 and 1,050 s of ngspice CPU at tt, ss_hot and
+ff_cold, as it prints it (``signoff sim signoff/hyarin.toml osc --corner
+CORNER``, schematic), against 1,259, 1,160 and 1,318 s in the sign-off run of
+commit 3293af1. CPU time moves with the machine's load, but the time points of
+all runs fell by the same shares, from 410,552, 373,012 and 418,060 to 279,210,
+255,260 and 335,941. Every row came out the same to the printed digit except the
+overlap, which moved by 0.01 points at tt and ff_cold (148.60 and 165.90 %).
+ff_cold gains least, because its ring starts near 10 MHz at 0.1 V and its start
+runs still last 390 to 440 ns.
 
 The ring starts from rest at both ends of the reach at every corner. At vctrl
 0.1 V the regulator has lost its tail, vreg sits near 0.13 to 0.15 V and the
