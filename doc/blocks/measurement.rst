@@ -196,3 +196,83 @@ oscillating tails and a supply current pulse. It also feeds each function
 missing, empty, non-finite, mismatched, two-dimensional and backward-running
 inputs, and a run that never locks. Run it with
 ``python3 -m pytest -q tests/test_measure.py``.
+
+Planted faults
+--------------
+
+Each fault below is a patch in ``tests/faults/`` that stands for a slip a
+designer could make in a circuit. You can run them with ``signoff run
+signoff/hyarin.toml --only faults``, which applies each patch to a copy of
+the project, reruns the bench of its row at the three corners and expects
+that row to fail while the bench still completes. A bench that exits with an
+error does not count as a catch. Run on its own, ``--only faults`` also runs
+the clean specification, osc and loop benches included, so expect it to take
+hours.
+
+.. list-table:: circuit faults
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that must fail
+   * - ``filter_c2_decade``
+     - C2 of the loop filter written as C1/10 in place of C1/30, so the
+       filter's pole falls from 31 to 11 times its zero
+     - ``phase_margin`` (model bench)
+   * - ``sampler_offset_leg``
+     - ``Noff`` in the sampler with 2 fins in place of 5, so it feeds about
+       iss/96 rather than iss/38 into the load of ``Np2``
+     - ``sampler_zero`` (sampler bench)
+
+The figures under a fault come from ``signoff sim signoff/hyarin.toml BENCH
+--corner CORNER`` on a patched copy of the project under ``build/faults/``,
+except those of ``filter_c2_decade`` at ss_hot and ff_cold, which come from
+its rerun inside ``--only faults``. The clean ``nominal_offset_ps`` comes
+from the same command on the project itself, and the clean phase margins
+from the last sign-off run. All are schematic figures.
+
+.. list-table:: figures with and without each fault
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``phase_margin_deg``, clean
+     - 57.29
+     - 53.50
+     - 56.17
+   * - ``phase_margin_deg``, ``filter_c2_decade``
+     - 39.96
+     - 35.30
+     - 40.33
+   * - ``nominal_offset_ps``, clean
+     - −0.13
+     - −3.77
+     - −0.47
+   * - ``nominal_offset_ps``, ``sampler_offset_leg``
+     - −7.08
+     - −12.49
+     - −7.33
+   * - ngspice CPU of the rerun, ``filter_c2_decade`` (s)
+     - 582
+     - 510
+     - 582
+   * - ngspice CPU of the rerun, ``sampler_offset_leg`` (s)
+     - 234
+     - 256
+     - 209
+
+Under ``filter_c2_decade`` the cold start and the relock still settle
+(1,851 and 287 ns at tt), so the bench completes and phase_margin is the
+row that leaves its limit. The sampler's own
+rows, ``sampler_zero`` (−5 to +5 ps) and ``ref_d_delay`` (10 to 100 ps),
+are judged on the figures that the sampler bench already prints. Its
+``slope_fc_per_ps`` is not judged, because it is the secant through the
+search's last runs and scatters (0.008 fC/ps at tt under
+``sampler_offset_leg``, against 0.0178 clean).
+
+A hold capacitor of 50 fF on ``hn`` alone moved the zero as well (−10.4 ps
+at tt, −8.3 ps at ff_cold), but at ss_hot the charge of seed 5 stayed
+negative from −117 to +113 ps and the bench stopped, so that slip is not
+used as a fault.
