@@ -20,8 +20,11 @@ LOW_CURRENTS = (15e-6, 4e-6)
 CODE_CURRENTS = (7.44e-6, 9.28e-6, 12.03e-6, 13.86e-6, 16.61e-6, 18.44e-6, 21.18e-6, 23.01e-6)
 # In lock up and dn pulse together for the PFD's reset width (pfd bench), with ipfd at the
 # handover's PFD share at zero error of a 15 uA loop current (handover bench).
-LOCK_IPFD = {"tt": 0.002 * 15e-6, "ss_hot": 0.072 * 15e-6, "ff_cold": 0.034 * 15e-6}
-LOCK_WIDTH = {"tt": "47p", "ss_hot": "63p", "ff_cold": "36p"}
+LOCK_IPFD = {"tt": 0.002 * 15e-6, "ss_hot": 0.072 * 15e-6, "ff_cold": 0.034 * 15e-6,
+             "ss_cold": 0.0007 * 15e-6, "ff_hot": 0.199 * 15e-6, "tt_rlow": 0.040 * 15e-6,
+             "tt_rhigh": 0.019 * 15e-6}
+LOCK_WIDTH = {"tt": "47p", "ss_hot": "63p", "ff_cold": "36p",
+              "ss_cold": "55p", "ff_hot": "41p", "tt_rlow": "45p", "tt_rhigh": "43p"}
 LOCK_VCTRL = (0.25, 0.35, 0.45)
 LOCK_CONTROL = """.control
 tran 1p 25n
@@ -53,6 +56,12 @@ def lock_charge(folder, name, **levels):
     if "charge" not in measures or "settle" not in measures:
         raise spice.SimulationError(f"{name}: the lock run printed no charge")
     return measures["charge"], measures["charge"] - measures["settle"]
+
+
+def lock_corner():
+    """The corner whose lock settings apply, a crossing by its own name."""
+    name = spice.header().splitlines()[0].lstrip("* ").strip()
+    return name if name in spice.CROSSINGS else characterise.corner_name()
 
 
 def compliance(vctrl, current):
@@ -157,7 +166,7 @@ def main():
     figures["cin_dn_ff"] = -np.trapezoid(edge["i(vdn)"][window], time[window]) / vdd * 1e15
 
     # take the net charge of a locked cycle onto vctrl
-    corner = characterise.corner_name()
+    corner = lock_corner()
     print(f"running lock cycles at {corner}: ipfd {LOCK_IPFD[corner] * 1e9:.0f} nA, "
           f"up and dn for {LOCK_WIDTH[corner]}s", flush=True)
     worst = 0.0

@@ -27,21 +27,54 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Crossings of the specification's ranges that the sign-off corners miss, each a sign-off
+# corner with some of its conditions moved
+CROSSINGS = {
+    "ss_cold": ("ss_hot", {"temp": -40}),
+    "ff_hot": ("ff_cold", {"temp": 125, "vdd": 0.665}),
+    "tt_rlow": ("tt", {"rscale": 0.8, "cscale": 1.2}),
+    "tt_rhigh": ("tt", {"rscale": 1.2, "cscale": 0.8}),
+}
+CONDITIONS = ("vdd", "temp")
+
+
 def corners():
+    """The locked sign-off corners."""
     limits = tomllib.loads((ROOT / "signoff/hyarin.limits.toml").read_text())
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def moved(base, name, overrides):
+    """A copy of a corner under a new name with conditions and parameters replaced."""
+    result = {**base, "name": name, "params": dict(base["params"])}
+    for key, value in overrides.items():
+        if key in CONDITIONS:
+            result[key] = value
+        elif key in result["params"]:
+            result["params"][key] = value
+        else:
+            raise SimulationError(f"corner {base['name']} has no parameter {key}")
+    return result
+
+
+def corner(name):
+    """A sign-off corner or a crossing, with its process, conditions and parameters."""
+    locked = corners()
+    if name in locked:
+        return locked[name]
+    if name in CROSSINGS:
+        base, overrides = CROSSINGS[name]
+        return moved(locked[base], name, overrides)
+    raise SimulationError(f"no corner named {name!r}; there are {', '.join([*locked, *CROSSINGS])}")
+
+
 def corner_header(name, **overrides):
     """The models, temperature and parameters of a corner, as signoff writes them."""
-    try:
-        corner = corners()[name]
-    except KeyError:
-        raise SimulationError(f"no corner named {name!r}") from None
-    params = {"vdd": corner["vdd"], **corner["params"], **overrides}
+    chosen = moved(corner(name), name, overrides)
+    params = {"vdd": chosen["vdd"], **chosen["params"]}
     lines = [f"* {name}",
-             f".include {PDK_ROOT / 'asap7/models/ngspice' / MODELS[corner['process']]}",
-             f".temp {corner['temp']}"]
+             f".include {PDK_ROOT / 'asap7/models/ngspice' / MODELS[chosen['process']]}",
+             f".temp {chosen['temp']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -67,11 +100,11 @@ def corner_value(key, default=None):
     value = os.environ.get(f"SIGNOFF_{key.upper()}")
     if value is not None:
         return float(value)
-    corner = corners()[os.environ.get("HYARIN_CORNER", "tt")]
-    if key in corner:
-        return float(corner[key])
-    if key in corner["params"]:
-        return float(corner["params"][key])
+    chosen = corner(os.environ.get("HYARIN_CORNER", "tt"))
+    if key in CONDITIONS:
+        return float(chosen[key])
+    if key in chosen["params"]:
+        return float(chosen["params"][key])
     if default is None:
         raise SimulationError(f"no corner value {key}")
     return default
