@@ -109,10 +109,28 @@ def simulate(folder, name, iss, vctrl):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when signoff gives no header")
+    parser.add_argument("--nominal-only", action="store_true",
+                        help="run only the curve at the nominal iss and print its figures")
     args = parser.parse_args()
     if args.corner:
         os.environ["HYARIN_CORNER"] = args.corner
-    folder = spice.stage("sampler", ["refbuf", "sampler"])
+    folder = spice.stage("sampler" + ("_nominal" if args.nominal_only else ""), ["refbuf", "sampler"])
+
+    # run the nominal curve alone when asked
+    if args.nominal_only:
+        try:
+            curve, (slope, width) = simulate(folder, "nominal", ISS_NOMINAL, 0.35)
+        except spice.SimulationError as error:
+            print(error, file=sys.stderr)
+            return 1
+        result = figures(*curve)
+        print(f"gain_fc_per_ps_iss{round(ISS_NOMINAL * 1e6)} = {result['gain']:.5f}")
+        print(f"linear_range_ps_nominal = {result['range']:.1f}")
+        print(f"mean_offset_ps_nominal = {result['offset']:.2f}")
+        print(f"slope_mv_per_ps = {slope * 1e-9:.3f}")
+        print(f"pulse_width_ps = {width * 1e12:.1f}")
+        print(f"k_per_v = {result['gain'] * 1e-3 / (ISS_NOMINAL * slope * width):.4f}")
+        return 0
 
     # sweep phase error at each iss
     curves, results, shapes = {}, {}, {}

@@ -119,13 +119,16 @@ def three_sigma(values):
     return 3.0 * values.std(ddof=1)
 
 
-def with_mismatch(cells, seed, sigma_fin, blocks=BLOCKS):
+def with_mismatch(cells, seed, sigma_fin, blocks=BLOCKS, devices=None):
     """The cell netlist with a delvtrand on every transistor of the given blocks.
 
     Each block draws from its own generator, seeded by the seed and the block's place in BLOCKS,
     so a device gets the same shift whichever blocks are mismatched and in whatever order the
-    netlist lists them (signoff writes them in the bench's cell order).
+    netlist lists them (signoff writes them in the bench's cell order). Given devices (instance
+    names, any case), only those of the given blocks are shifted, each by its usual draw.
     """
+    chosen = None if devices is None else {name.lower() for name in devices}
+    shifted = set()
     lines, block, rng = [], None, None
     for line in cells.splitlines():
         words = line.split()
@@ -141,9 +144,12 @@ def with_mismatch(cells, seed, sigma_fin, blocks=BLOCKS):
             nfin = number(re.search(r"\bnfin=(\S+)", device, re.IGNORECASE).group(1))
             length = number(re.search(r"\bl=(\S+)", device, re.IGNORECASE).group(1))
             shift = rng.normal(0.0, sigma_fin / np.sqrt(nfin * length / 20e-9))
-            if block in blocks:
+            if block in blocks and (chosen is None or words[0].lower() in chosen):
                 line = f"{device.rstrip()} delvtrand={shift:.6g}" + (f" ;{comment}" if comment else "")
+                shifted.add(words[0].lower())
         lines.append(line)
+    if chosen is not None and chosen - shifted:
+        raise ValueError(f"no such transistor in {' '.join(blocks)}: {' '.join(sorted(chosen - shifted))}")
     return "\n".join(lines) + "\n"
 
 
@@ -284,18 +290,28 @@ def main():
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold (ignored under signoff)")
     parser.add_argument("--mismatch", nargs="+", default=BLOCKS, choices=BLOCKS,
                         help="blocks whose transistors get a threshold shift (all five unless given)")
+    parser.add_argument("--devices", nargs="+",
+                        help="only these transistors of the mismatched blocks get their shift, for a share")
     parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = args.corner
     started = time.monotonic()
     partial = sorted(args.mismatch) != sorted(BLOCKS)
-    folder = spice.stage("sampler_offset" + ("_" + "_".join(args.mismatch) if partial else ""), BLOCKS)
+    suffix = ("_" + "_".join(args.mismatch) if partial else "") + ("_" + "_".join(args.devices) if args.devices else "")
+    folder = spice.stage("sampler_offset" + suffix, BLOCKS)
     cells = (folder / "cells.spice").read_text()
     block_text = instances(cells)
     sigma_fin = spice.corner_value("sigma_vt_fin")
-    print(f"sigma_vt_fin {sigma_fin * 1e3:.1f} mV, itotal {ITOTAL * 1e6:.0f} uA, mismatch in {' '.join(args.mismatch)}",
-          flush=True)
+
+    # refuse a device name that no mismatched block holds before any run
+    try:
+        with_mismatch(cells, SEEDS[0], sigma_fin, args.mismatch, args.devices)
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"sigma_vt_fin {sigma_fin * 1e3:.1f} mV, itotal {ITOTAL * 1e6:.0f} uA, mismatch in {' '.join(args.mismatch)}"
+          + (f", devices {' '.join(args.devices)}" if args.devices else ""), flush=True)
 
     # find the zero of the nominal path, then the ref_d delay there
     try:
@@ -313,7 +329,7 @@ def main():
 
     # repeat with each seed's mismatch
     def one(seed):
-        netlist = with_mismatch(cells, seed, sigma_fin, args.mismatch)
+        netlist = with_mismatch(cells, seed, sigma_fin, args.mismatch, args.devices)
         zero, _, _, used = find_zero(folder, f"seed{seed}", netlist, nominal, delay, slope, SEED_TOLERANCE_PS,
                                      block_text)
         print(f"seed {seed}: zero {zero:+.2f} ps, offset {zero - nominal:+.2f} ps", flush=True)

@@ -73,6 +73,23 @@ def test_mismatch_does_not_depend_on_block_order_or_selection():
     assert alone == {name: found[name] for name in ("Nwide", "Nlong")}
 
 
+def test_mismatch_of_chosen_devices_keeps_their_draws():
+    found = shifts(sampler_offset.with_mismatch(CELLS, 4, 0.025))
+    one = shifts(sampler_offset.with_mismatch(CELLS, 4, 0.025, ["sampler"], ["nlong"]))
+    assert one == {"Nlong": found["Nlong"]}
+    two = shifts(sampler_offset.with_mismatch(CELLS, 4, 0.025, sampler_offset.BLOCKS, ["Nwide", "Ns_n"]))
+    assert two == {"Nwide": found["Nwide"], "Ns_n": found["Ns_n"]}
+
+
+def test_mismatch_refuses_an_unknown_or_unselected_device():
+    with pytest.raises(ValueError):
+        sampler_offset.with_mismatch(CELLS, 4, 0.025, ["sampler"], ["Nmissing"])
+    with pytest.raises(ValueError):
+        sampler_offset.with_mismatch(CELLS, 4, 0.025, ["sampler"], ["Nin_n"])
+    with pytest.raises(ValueError):
+        sampler_offset.with_mismatch(CELLS, 4, 0.025, ["sampler"], ["Nring"])
+
+
 def test_mismatch_sigma_scales_with_area():
     wide = [shifts(sampler_offset.with_mismatch(CELLS, seed, 0.025))["Nwide"] for seed in range(1, 401)]
     long = [shifts(sampler_offset.with_mismatch(CELLS, seed, 0.025))["Nlong"] for seed in range(1, 401)]
