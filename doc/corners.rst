@@ -63,17 +63,19 @@ osc bench, schematic
 =================  ======  ======  =======  =======  =======  =======  ========  ============
 Figure             tt      ss_hot  ff_cold  ss_cold  ff_hot   tt_rlow  tt_rhigh  Limit
 =================  ======  ======  =======  =======  =======  =======  ========  ============
-f_low_ghz          0.6123  0.6527  0.6164   0.3531   1.5599   0.5209   not run   at most 3.5
-f_high_ghz         9.1545  5.6420  14.3432  7.0077   10.7218  8.1205   not run   at least 4.5
-band_overlap_pct   148.59  109.14  165.89   90.06    105.82   147.25   not run   at least 4
-start_vctrl_max_v  0.100   0.100   0.100    0.125    0.100    0.100    not run   0.1 (bench)
-run_failures       0       0       0        8        0        0        not run   0 (bench)
-load_step_pct      0.0015  0.0029  0.0003   0.0025   0.0003   0.0024   not run
-ngspice CPU (s)    1259    1160    1318     1202     760      983      not run
+f_low_ghz          0.6123  0.6527  0.6164   0.3531   1.5599   0.5209   0.7437    at most 3.5
+f_high_ghz         9.1545  5.6420  14.3432  7.0077   10.7218  8.1205   10.5080   at least 4.5
+band_overlap_pct   148.59  109.14  165.89   90.06    105.82   147.25   148.81    at least 4
+start_vctrl_max_v  0.100   0.100   0.100    0.125    0.100    0.100    0.100     0.1 (bench)
+run_failures       0       0       0        8        0        0        0         0 (bench)
+load_step_pct      0.0015  0.0029  0.0003   0.0025   0.0003   0.0024   0.0004
+ngspice CPU (s)    1259    1160    1318     1202     760      983      652
 =================  ======  ======  =======  =======  =======  =======  ========  ============
 
-The three rows are met at every crossing that was run. ss_cold gives the smallest band overlap of
-all (90 %). The bench was not run at tt_rhigh.
+The three rows are met at every crossing. ss_cold gives the smallest band overlap of all (90 %).
+The tt_rhigh column comes from the bench with the shorter start and slow-level runs of
+``doc/blocks/oscillator.rst`` (commit 0a613ab), which gave the sign-off corners' figures within
+0.01 %. The other crossings were run with the bench before that change.
 
 At ss_cold the bench counts eight levels at which a band did not run (bands 0 to 7 at vctrl
 0.20 V), and no band starts from rest at vctrl 0.100 V. The waveforms show that the ring runs at
@@ -97,20 +99,26 @@ device of the refbuf, sampler, PFD, pump and handover over its fixed seeds
 
 sampler bench, schematic
 
-=======================  =======  =======  =======  =======  =======  ==========
-Figure                   tt       ss_hot   ff_cold  ss_cold  ff_hot   Limit
-=======================  =======  =======  =======  =======  =======  ==========
-offset_ps (three sigma)  13.694   15.091   16.715   4.175    11.915   at most 10
-offset_mean_ps           1.074    0.280    2.827    0.618    1.228
-nominal_offset_ps        -0.132   -3.773   -0.469   1.405    -14.622
-slope_fc_per_ps          0.01778  0.01366  0.02025  0.05074  0.02789
-ref_d_after_ref_s_ps     39.26    62.76    23.35    57.28    28.87
-ngspice CPU (s)          318      424      324      403      211
-=======================  =======  =======  =======  =======  =======  ==========
+=======================  =======  =======  =======  =======  =======  =======  ========  ==============
+Figure                   tt       ss_hot   ff_cold  ss_cold  ff_hot   tt_rlow  tt_rhigh  Limit
+=======================  =======  =======  =======  =======  =======  =======  ========  ==============
+offset_ps (three sigma)  13.694   15.091   16.715   4.175    11.915   17.230   13.752    at most 10
+offset_mean_ps           1.074    0.280    2.827    0.618    1.228    1.895    1.307
+nominal_offset_ps        -0.132   -3.773   -0.469   1.405    -14.622  -3.425   2.391     -5 to 5 (own)
+slope_fc_per_ps          0.01778  0.01366  0.02025  0.05074  0.02789  0.01167  0.02786
+ref_d_after_ref_s_ps     39.26    62.76    23.35    57.28    28.87    45.91    32.46     10 to 100 (own)
+ngspice CPU (s)          318      424      324      403      211      176      133
+=======================  =======  =======  =======  =======  =======  =======  ========  ==============
 
-The row stays missed at ff_hot and is met at ss_cold, where the local slope of the sampling path
-is 2.9 times that at tt and divides the same mismatch charge into fewer picoseconds. The bench was
-not run at tt_rlow and tt_rhigh.
+The row stays missed at ff_hot and at both crossed-passive points, and is met at ss_cold, where
+the local slope of the sampling path is 2.9 times that at tt and divides the same mismatch charge
+into fewer picoseconds. The project's own rows on the path's zero (``sampler_zero``) and on the
+order of ref_s and ref_d (``ref_d_delay``) are met at every crossing but ff_hot, where the
+path's zero lies at -14.6 ps. That zero is listed in ``signoff/pending`` (``crossing_ff_hot_zero``).
+Its cause was not traced; the handover's share at 15 ps and the PFD pump's lock charge also miss
+their targets there (below).
+The tt_rlow and tt_rhigh columns were run with the offset bench of commit 342ee78, whose
+default runs are those of the sign-off run.
 
 Block benches
 -------------
