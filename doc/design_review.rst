@@ -195,7 +195,8 @@ added TL-15 to TL-19.
      - ``benches/sampler.py`` at three corners: gain at 30 uA within 25 % of tt at every corner,
        headroom at least 150 mV at ss_hot: done. Gain at 15 uA is now within 3 % of tt at every
        corner, but the linear range at 15 uA is 8.2 ps at ff_cold against 15.0 at tt: listed as
-       sampler_corners.
+       sampler_corners. At the ss_cold crossing the gain at 15 uA is 2.2 times tt (block bench,
+       doc/corners.rst): listed as sampler_gain_ss_cold.
    * - TL-2
      - The pump's force switch leaked 17 nA from c1 at tt and 172 nA at ss_hot with force low, 36
        to 49 ps of static error at ss_hot.
@@ -203,7 +204,7 @@ added TL-15 to TL-19.
      - Two higher-threshold switches in series on each force path, the middle node parked on the
        dump buffer while off.
      - ``benches/pump.py`` at three corners: under 0.01 nA into c1 with force off, in either hold
-       state: done.
+       state: done. The same at the four crossings (at most 0.009 nA, doc/corners.rst): done.
    * - TL-3
      - At ff_cold the whole core had no operating point, because MOS capacitors in refbuf and the
        sampler's dummy hold nodes had only leakage to fix them.
@@ -225,7 +226,10 @@ added TL-15 to TL-19.
        code and corner and runs in the core (doc/attempts/handover_law-3.rst), but with it the
        loop at ff_cold held the sampler's own zero (15.6 ps) on the earlier sampler, so the core
        keeps the first handover scaled to 15 uA, and the model takes its law at three codes: to
-       come (listed as handover_law).
+       come (listed as handover_law). On the present sampler the local-reference handover in the
+       core gave a larger model error at tt and ss_hot (doc/attempts/model_agreement-4.rst), so it
+       is still not in the core. At the crossings the first handover's share at 15 ps is 0.40 at
+       ff_hot and 0.275 at tt_rlow (listed).
    * - TL-5
      - The core had no divided output, so band search, the count windows and loss of lock could not
        be built.
@@ -270,7 +274,9 @@ added TL-15 to TL-19.
      - The sweep is centred on each corner's measured zero, and mismatch is applied to every device
        of the sampler, refbuf, PFD, pump and handover.
      - ``benches/sampler_offset.py`` at three corners, every seed converging: 13.7, 15.1 and
-       16.7 ps in the sign-off run, against the 10 ps row (listed, doc/attempts/sampler_offset-3.rst).
+       16.7 ps in the sign-off run, against the 10 ps row (listed, doc/attempts/sampler_offset-4.rst).
+       At the crossings: 4.2 ps at ss_cold, 11.9 at ff_hot, 17.2 at tt_rlow and 13.8 at tt_rhigh
+       (doc/corners.rst).
    * - TL-11
      - Restoring to one LSB leaves about 250 ns of settling, and with vctrl fallen to vss in
        standby the reconnection costs 15 LSB.
@@ -291,7 +297,8 @@ added TL-15 to TL-19.
      - The fixed 48 mV DAC span misses lock points near the ends of the control range.
      - medium
      - A 3-bit window places the span across the control range, stored with the code.
-     - To come with the standby path (listed as coarse_reference).
+     - To come with the standby path (listed as coarse_reference). At the ff_hot crossing the
+       4 GHz lock point (0.341 V) lies above vhi (0.332 V), so the fixed span misses N = 16 there.
    * - TL-14
      - The oscillator bench loaded each ring node with 0.5 fF instead of the core's 6.7 fF, so its
        lock point read 3.7 % fast.
@@ -335,7 +342,7 @@ added TL-15 to TL-19.
      - medium
      - Regulator noise at most 3 nV/rtHz on vreg.
      - ``benches/regulator.py``: 1.5, 2.5 and 1.1 nV/rtHz averaged over 100 kHz to 100 MHz at tt,
-       ss_hot and ff_cold: done. Model jitter by source: 2.96, 2.92 and 2.83 ps, of which the
+       ss_hot and ff_cold, and at most 2.12 nV/rtHz at the four crossings: done. Model jitter by source: 2.96, 2.92 and 2.83 ps, of which the
        filter resistor gives 2.51 to 2.73 ps (model): done.
 
 Changes to the plan

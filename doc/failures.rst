@@ -108,3 +108,24 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
        pair's transition width and the switches' pedestal on vint do not.
      - The model measures the law at codes 0, 4 and 7. A handover with a local reference meets
        the law at every code (doc/attempts/handover_law-3.rst) but is not in the core yet.
+   * - The pump bench stopped at the ss_cold crossing, and at ff_hot it would have taken
+       ss_hot's PFD reset width and handover share.
+     - It picked its lock settings from the locked corner's name.
+     - Each crossing takes the reset width and share that the PFD and handover benches measure
+       there (doc/corners.rst).
+   * - The auto-zeroed sampling pump of sampler_offset-4 lost its trim (the trim node fell
+       106 mV when si fell after tracking), and without a short across the pair's gates the trim
+       took out most of the signal (0.0123 fC/ps at tt).
+     - The trim node had only the trim device's gate capacitance, and the pair saw the ring's
+       difference while the trim settled.
+     - 8 fF on the trim node (under 6 mV of droop) and a switch across the pair's gates while
+       tracking. That sampler is not in the core (its ff_cold zero is +10.8 ps).
+   * - The offset bench's operating point with the auto-zeroed sampler failed at ff_cold
+       ("trouble with node in_p", every node NaN).
+     - No solution was found from zero for the trim loop at -40 C on the FF models.
+     - A nodeset that starts the trim node at vctrl, kept with that sampler's patch.
+   * - The PFD pump's charge deck with an ideal clamp on vctrl stopped with "Timestep too small"
+       at the first pulse.
+     - An ideal source straight on the pump's output.
+     - 100 Ohm and 2.4 pF between the clamp and vctrl (model_agreement-4, not in the project's
+       measurements yet).
