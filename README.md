@@ -116,8 +116,17 @@ make test
 ```
 
 `.ci/run` installs what it needs and runs this command. The sign-off part runs the osc, sampler,
-model, loop and logic benches at tt, ss_hot and ff_cold (the logic bench once) and the planted
-logic fault. Other targets:
+model, loop and logic benches at tt, ss_hot and ff_cold (the logic bench once) and the three planted
+faults below. Each fault is a patch that signoff applies to a copy of the project, and it must
+fail its row there.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `logic_count_either_capture` | the lock detector calls a count window wrong when either capture misses it | `logic_bench` |
+| `filter_c2_decade` | C2 of the loop filter written as C1/10 in place of C1/30 | `phase_margin` (model bench) |
+| `sampler_offset_leg` | the sampler's offset leg with 2 fins in place of 5 | `sampler_zero` (sampler bench) |
+
+Other targets:
 
 | Target | What it does |
 |---|---|
@@ -128,6 +137,8 @@ logic fault. Other targets:
 | `make logic`, `make logic-synth` | the logic bench, and a generic Yosys synthesis of `rtl/` |
 | `make phase-noise`, `make tuning` | `doc/phase_noise_tt.png`, `doc/tuning_tt.png` |
 | `make blocks` | every block bench at one corner (`CORNER=ss_hot make blocks`) |
+| `make wireload` | every cornered bench at 0.3 fF of wire load on every local net (`JOBS=2`), then `doc/wire_load.rst` against a sign-off run (`SIGNOFF_RUN=build/signoff/hyarin`) |
+| `make wireload-report` | `doc/wire_load.rst` again from runs that exist |
 
 ## What you need
 
@@ -152,5 +163,5 @@ distribution if they are missing, then runs `make test`.
 | `benches/` | block benches (`NAME.sp` with its driver `NAME.py`), the oscillator, sampler offset, model, loop and logic benches, and the behavioural blocks in `benches/behavioural/` |
 | `hyarin/` | ngspice runner, waveform measurements, oscillator characterisation, loop deck, block measurements, loop model, noise sources, logic co-simulation |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | design review, failures, recorded attempts, loop, model and logic notes, block design notes, plots |
-| `tests/` | known-answer tests, test cases (`tests/cases/`, the model's measured blocks) and the planted logic fault (`tests/faults/`) |
+| `doc/` | design review, failures, recorded attempts, loop, model and logic notes, block design notes, the crossings (`corners.rst`), the wire-load report (`wire_load.rst`), plots |
+| `tests/` | known-answer tests, test cases (`tests/cases/`, the model's measured blocks) and the planted faults (`tests/faults/`) |
