@@ -112,10 +112,10 @@ ring as it is loaded in ``circuits/hyarin.sp``, and every bench net carries cwir
      - Run
    * - tuning curves, regulator gain
      - ring, regulator and bias at bands 0, 5, 10 and 15, vctrl 0.25 to 0.5 V in 50 mV steps,
-       2 ns windows; a level at which the ring does not run is left out, and the other bands are
-       interpolated with the period quadratic in the band code
+       2 ns windows, 2 ps step; a level at which the ring does not run is left out, and the other
+       bands are interpolated with the period quadratic in the band code
    * - itotal against code, boost factor, DAC span
-     - bias at each code into the handover's input, operating point
+     - bias at each code into the handover's input, transient from the enable, read at 20 ns
    * - PFD pump per unit of ipfd against vctrl and N, force currents onto c1
      - pump with ipfd = 13.5 uA, DC sweep of vctrl for up and dn at N = 14 to 18
    * - sampling pump charge against error
@@ -123,7 +123,8 @@ ring as it is loaded in ``circuits/hyarin.sp``, and every bench net carries cwir
        edges. In the first the reference slips by 0.618 of a ring period each cycle. Its ring
        crossings place the edges of the second at errors from -80 to +80 ps, 3 ps apart near the
        crossing. The charge into vctrl in each period is read from the clamp, and the gain is a line
-       fitted within 6 ps of each error
+       fitted within 6 ps of each error. Both runs take a 5 ps step, and the second ends 2 ns
+       after its last sample
    * - divider delay, release rule, PFD offset
      - ring with refbuf, divider and PFD, released 160 ps after an edge at N = 16
    * - handover law and time constant
@@ -335,7 +336,115 @@ itrim 2 (2.88 ps).
 CPU time
 --------
 
-.. list-table:: ngspice CPU time of the model bench, seconds (sign-off run)
+Every transient of the block measurements runs at its largest time step for nearly all of its
+span, so its CPU time follows the simulated time over that step. The time points below do not
+depend on the machine's load, which moves the seconds by up to half.
+
+.. list-table:: Transients of the block measurements, time points at tt
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - Largest step
+     - Time points
+   * - tuning, each of bands 0, 5, 10 and 15
+     - 27 ns
+     - 2 ps
+     - 13,538
+   * - bias at every code
+     - 22 ns, read at 20 ns
+     - 10 ps
+     - (not kept)
+   * - sampler, spread run
+     - 101 ns
+     - 5 ps
+     - 20,504
+   * - sampler, placed run
+     - to 2 ns after its last sample (97 ns, 101 ns before)
+     - 5 ps
+     - 20,507 for 101 ns
+   * - divider
+     - 11.5 ns
+     - 2 ps
+     - 5,793
+   * - handover, each code
+     - 302 ns
+     - 5 ps
+     - 61,944
+   * - comparator
+     - 100 ns
+     - 5 ps
+     - 20,302
+
+The bias run stops at 22 ns and the placed sampler run 2 ns after its last sample, which moves no
+block figure by more than 1e-4. Coarser steps were also tried against finer runs at tt on the same
+blocks, and only the bias and the sampler's stop were kept:
+
+- Tuning (kept at 2 ps). Under trapezoidal integration the ring runs slow by an amount that grows with the
+  square of the step times the frequency. Against a 1 ps run, a 2 ps step reads band 10 at
+  0.35 V (4.32 GHz) 0.02 % low and a 4 ps step 0.10 % low, and band 15 at 0.5 V (9.17 GHz)
+  0.10 % and 0.48 % low. At 4 ps every entry of the frequency table between 3.5 and 4.5 GHz is
+  0.05 to 0.09 % below the 2 ps one at each corner, and Kvco at the lock point is 0.17 % lower.
+  The step still gives 50 steps a cycle up to 4.5 GHz.
+- Bias. The currents read at 20 ns are within 8e-5 of those at 38 ns at ss_hot, where the bias
+  starts slowest, and within 7e-6 at tt and 4e-6 at ff_cold. The DAC span moves by less than
+  3 uV.
+- Handover. Its fitted shares are the least settled in the step, so it stays at 5 ps. At code 4
+  at tt the share at 30 ps is 0.705 at 5 ps, 0.678 at 2.5 ps and 0.551 at 7.5 ps, and a largest
+  step of 10 ps or more stops with ``Timestep too small`` on ref_d.
+- Sampler (kept at 5 ps). The slope at the sampler's zero is a line through the few samples that fall within
+  6 ps of it, so it does not settle with the step. At tt it is 0.0160, 0.0190 and 0.0177 fC/ps at
+  4, 5 and 6.25 ps. At 5 ps, moving the lock point by -0.1 and +0.1 mV gives 0.0206 and
+  0.0166 fC/ps against 0.0190, and at ff_cold 0.0292 and 0.0163 against 0.0201. The 6.25 ps run
+  lies no further from the 4 ps run than the 5 ps run does.
+
+A 4 ps tuning step moves the lock point by 0.1 to 0.2 mV, and with it the phase of every
+spread sample, so the sampler's slope moves by as much as that shift alone moves it. Every other
+block parameter (Kvco, divider delay and PFD offset, handover shares, bias currents, regulator,
+filter, comparator) moved by less than 0.2 % (0.03 ps for the PFD offset). The model's figures
+follow the slope, as the table shows for the runs ``signoff sim signoff/hyarin.toml model
+--corner CORNER`` on the schematic with a 4 ps tuning step and a 6.25 ps sampler step against the
+sign-off run. Because those moves come from the sampler's scatter and not from the blocks (listed
+as model_sampler_scatter), the steps stay at 2 and 5 ps until the sampler's slope is measured in a
+way that settles.
+
+.. list-table:: Model figures, sign-off run against the runs with the coarser steps (not kept)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sampler slope at its zero, fC/ps
+     - 0.0190, 0.0159
+     - 0.0162, 0.0162
+     - 0.0201, 0.0242
+   * - sampler zero, ps
+     - 1.00, 1.44
+     - 1.49, 0.29
+     - 2.39, 2.82
+   * - bandwidth_min_mhz, bandwidth_max_mhz
+     - 8.293, 9.502 and 7.364, 8.478
+     - 7.770, 9.224 and 7.727, 9.159
+     - 7.688, 8.139 and 8.167, 8.648
+   * - phase_margin_deg
+     - 57.29, 55.23
+     - 53.50, 51.43
+     - 56.17, 57.40
+   * - gain_ratio_min, gain_ratio_max
+     - 1.181, 1.508 and 0.984, 1.257
+     - 0.989, 1.261 and 0.987, 1.258
+     - 1.248, 1.595 and 1.502, 1.921
+   * - cold_start_ns, relock_ns
+     - 1911, 279 and 1907, 267
+     - 2511, 179 and 2507, 179
+     - 1563, 255 and 1559, 255
+   * - jitter_ps
+     - 2.881, 3.111
+     - 2.983, 2.974
+     - 2.843, 2.751
+
+.. list-table:: CPU time of the model bench with the coarser steps (not kept), seconds
    :header-rows: 1
 
    * - Part
@@ -343,47 +452,56 @@ CPU time
      - ss_hot
      - ff_cold
    * - bias
-     - 20
-     - 20
-     - 24
+     - 8
+     - 13
+     - 15
    * - tuning
-     - 132
-     - 134
-     - 125
+     - 61
+     - 68
+     - 80
    * - pump, regulator, filter
-     - 2
      - 1
      - 2
+     - 3
    * - sampler
-     - 168
-     - 146
-     - 137
-   * - divider
-     - 40
-     - 35
-     - 28
-   * - handover, three codes
-     - 120
+     - 160
      - 121
-     - 133
+     - 104
+   * - divider
+     - 32
+     - 26
+     - 27
+   * - handover, three codes
+     - 112
+     - 146
+     - 146
    * - comparator
+     - 4
+     - 5
      - 6
-     - 5
-     - 5
-   * - whole bench
-     - 575.0
-     - 552.2
-     - 539.7
+   * - ``characterise_cpu_s``
+     - 378.9
+     - 381.3
+     - 380.4
+   * - ``ngspice_cpu_s``
+     - 480.3
+     - 472.9
+     - 503.9
+   * - the bench's own Python, at most
+     - 9.0
+     - 8.5
+     - 9.4
 
-The whole bench adds the noise sources of ``hyarin/noise.py`` and the Icarus runs, which use no
-ngspice. It takes about 9 to 10 minutes of ngspice CPU a corner. The sampler and the tuning curves take
-most of it.
+``ngspice_cpu_s`` counts the user time of every child process of the bench, so it also holds the
+Icarus runs. The bench's own Python time is at most the user and system time of ``signoff sim``
+(``/usr/bin/time -v``) less ``ngspice_cpu_s``. Counted in time points, the coarser steps took half
+of the tuning's and 79 % of the sampler's, and the bias run simulates 55 % of its former 40 ns.
 
 What was not run
 ----------------
 
-The ``--loop`` comparison was run once at tt (``python3 benches/model.py --loop --corner tt``). The
-model's part ran, and the loop bench's first open run of the transistor core stopped with
-``Timestep too small``, so ``model_error_pct`` has no value yet. The bench was not run at the
-crossings or with the wire load doubled.
+The model bench was not run at the crossings of ``doc/corners.rst``, because the block
+measurements name their corner from the run's header and cannot name a crossing (listed as
+model_crossings). Its runs with the wire load doubled are those of ``make wireload``
+(``doc/wire_load.rst``).
 

@@ -15,6 +15,7 @@ PERIOD = model.PERIOD
 LEVELS = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 MEASURED_BANDS = (0, 5, 10, 15)
 TUNING_WINDOW = 2e-9
+TUNING_STEP = 2e-12
 CONTROL_RANGE = oscillator.CONTROL_RANGE
 NOMINAL_ITOTAL = 15e-6
 LOCK_SHARE = 0.1
@@ -31,6 +32,10 @@ HANDOVER_CODES = (0, 4, 7)
 LOOP_DIVIDE = 16
 ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
 HANDOVER_SEGMENT = 60e-9
+BIAS_SETTLED = 20e-9
+SAMPLE_WINDOW = (1e-9, 1.5e-9)
+# The sampler's charge scatters from sample to sample by more than this step's error
+SAMPLER_STEP = 5e-12
 COMPARATOR_CYCLES = 24
 COMPARATOR_SPAN = 6e-3
 RUN_LIMIT = 900
@@ -99,9 +104,9 @@ def core_loads():
 
 
 def tuning_deck(band, levels, vdd, raw):
-    deck = oscillator.deck(band, list(levels), vdd, raw, window=TUNING_WINDOW)
+    deck = oscillator.deck(band, list(levels), vdd, raw, window=TUNING_WINDOW, step=TUNING_STEP)
     if "cdummy_" not in deck.lower():
-        deck = oscillator.deck(band, list(levels), vdd, raw, core_loads(), window=TUNING_WINDOW)
+        deck = oscillator.deck(band, list(levels), vdd, raw, core_loads(), window=TUNING_WINDOW, step=TUNING_STEP)
     return deck
 
 
@@ -217,9 +222,10 @@ def bias_deck(netlist):
             lines.append(f"n{node} {node} {node} 0 0 nmos_lvt l=40n nfin=4")
 
     # Start the bias in a transient, because its operating point with start-up is hard to find cold
-    lines += [".options method=trap rshunt=1e10", ".control", "tran 10p 40n",
-              *(f"meas tran it{index} find i(vit{index}) at=38n" for index in range(len(cases))),
-              "meas tran vlo find v(vlo4) at=38n", "meas tran vhi find v(vhi4) at=38n",
+    at = f"at={BIAS_SETTLED:.3g}"
+    lines += [".options method=trap rshunt=1e10", ".control", f"tran 10p {BIAS_SETTLED + 2e-9:.3g}",
+              *(f"meas tran it{index} find i(vit{index}) {at}" for index in range(len(cases))),
+              f"meas tran vlo find v(vlo4) {at}", f"meas tran vhi find v(vhi4) {at}",
               ".endc", ".end", ""]
     return cases, "\n".join(lines)
 
@@ -398,17 +404,27 @@ def sample_charges(folder, name, vdd, settle=2):
     samples = measure.crossings(t, data["v(ref_s)"], vdd / 2, "fall")
     ring = measure.crossings(t, data["v(p3)"] - data["v(n3)"], 0.0, "rise")
     period = float(np.median(np.diff(ring)))
-    samples = samples[(samples > ring[0] + period) & (samples < min(ring[-1] - period, t[-1] - 1.5e-9))][settle:]
+    before, after = SAMPLE_WINDOW
+    samples = samples[(samples > ring[0] + period) & (samples < min(ring[-1] - period, t[-1] - after))][settle:]
     errors = measure.phase_errors(samples, ring)
     charges = []
     for sample in samples:
-        window = (t >= sample - 1e-9) & (t <= sample + 1.5e-9)
+        window = (t >= sample - before) & (t <= sample + after)
         charges.append(float(np.trapezoid(data["i(vctrl)"][window], t[window])))
     return errors, np.array(charges), ring, samples
 
 
+def sampler_end(last_sample):
+    """Stop time of a sampler run whose last sample is at last_sample.
+
+    The margin past the charge window keeps a ring crossing after the sample, which
+    sample_charges needs to keep it.
+    """
+    return last_sample + SAMPLE_WINDOW[1] + 0.5e-9
+
+
 def sampling(folder, netlist, band, vctrl, frequency, iss=NOMINAL_ITOTAL * (1 - LOCK_SHARE)):
-    """Sampling pump charge against phase error, in two runs of the same length.
+    """Sampling pump charge against phase error, in two runs.
 
     The first lets the reference slip by 0.618 of a ring period each cycle, which spreads its
     samples over the period whatever the ring's exact frequency. Its ring crossings then place each
@@ -420,8 +436,8 @@ def sampling(folder, netlist, band, vctrl, frequency, iss=NOMINAL_ITOTAL * (1 - 
     ring_period = 1 / frequency
     edges = [start + index * (16 * ring_period + 0.618 * ring_period) for index in range(cycles)]
     stop = start + (cycles + 0.5) * PERIOD
-    simulate(ring_deck(netlist, band, vctrl, ["sampler"], edges, 1e-9, stop, iss=iss, name="sampler_spread"),
-             folder, "sampler_spread")
+    simulate(ring_deck(netlist, band, vctrl, ["sampler"], edges, 1e-9, stop, iss=iss, step=SAMPLER_STEP,
+                       name="sampler_spread"), folder, "sampler_spread")
     spread_errors, spread_charges, ring, samples = sample_charges(folder, "sampler_spread", vdd)
     delay = float(np.median(samples - np.array(edges)[np.searchsorted(edges, samples) - 1]))
 
@@ -431,8 +447,10 @@ def sampling(folder, netlist, band, vctrl, frequency, iss=NOMINAL_ITOTAL * (1 - 
     for index, target in enumerate(targets):
         crossing = ring[np.argmin(np.abs(ring - (start + index * PERIOD + delay)))]
         edges.append(crossing - target * PICO - delay)
-    simulate(ring_deck(netlist, band, vctrl, ["sampler"], edges, 1e-9, stop, iss=iss, name="sampler"),
-             folder, "sampler")
+
+    stop = min(stop, sampler_end(edges[-1] + delay))
+    simulate(ring_deck(netlist, band, vctrl, ["sampler"], edges, 1e-9, stop, iss=iss, step=SAMPLER_STEP,
+                       name="sampler"), folder, "sampler")
     placed_errors, placed_charges, _, _ = sample_charges(folder, "sampler", vdd)
 
     # Merge both runs
