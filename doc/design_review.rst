@@ -85,7 +85,11 @@ First review
      - medium
      - Phase-only preset, fitted settling tail, the loop bench measures only its band and N.
      - CPU time, simulated time and step count of the tt run are recorded in ``doc/loop.rst``:
-       done.
+       done. The circuit faults rerun the model and sampler benches, the shortest that can catch
+       them, and the osc bench and the loop bench's block measurements were cut (``doc/loop.rst``,
+       ``doc/model.rst``). ``.ci/run`` on commit ac9e951 took 211 CPU minutes (user time, three
+       faults included), about 106 minutes on 2 cores if packed perfectly; it was not run on a
+       2-core machine. The ff_cold loop run is still over 30 minutes (listed as loop_cpu).
    * - DR-9
      - DAC references from vdd shift the restored voltage by 4.6 LSB when vdd moves between
        save and wake.

@@ -309,8 +309,8 @@ ff_cold takes 37 minutes of CPU time in all and the other corners about 25.
 Results
 -------
 
-The figures below come from the sign-off run of this commit's circuits (``.ci/run`` on a clean
-clone, schematic), which runs the bench through ``benches/model.py --loop``. That script measures
+The figures below come from the sign-off run of commit ac9e951, whose circuits are this commit's
+(``.ci/run`` on a clean clone, schematic), which runs the bench through ``benches/model.py --loop``. That script measures
 the blocks at the loop's band and N, runs the transistor deck and prints ``model_error_pct`` as
 well.
 
@@ -368,21 +368,22 @@ well.
      - 42.1
      - at most 20
    * - closed run: ngspice CPU (s), time points, simulated time (ns)
-     - 974, 79,530, 386
-     - 930, 83,640, 406
-     - 2,032, 205,500, 506
+     - 823, 79,530, 386
+     - 903, 83,640, 406
+     - 1,773, 205,500, 506
      -
    * - ngspice CPU of the whole bench (s)
-     - 1,611
-     - 1,556
-     - 2,697
+     - 1,470
+     - 1,440
+     - 2,422
      - 1,800 a corner
 
 The loop locks at every corner, and the first divider edge pairs with the sampler's crossing at
 every corner. Note that the loop holds a larger error before the step than after it (-8.86 ps
 and +6.11 ps at tt), so the static error depends on the side from which it settles. At ff_cold
-the step settles with a 74 ns tail, which makes that corner's run the longest (2,697 s of
-ngspice CPU, over the 30 minutes a corner). The runs of the loop bench alone on the circuits
+the step settles with a 74 ns tail, which makes that corner's run the longest (2,422 s of
+ngspice CPU for the whole bench, over the 30 minutes a corner, of which the closed run takes
+1,773 s). The runs of the loop bench alone on the circuits
 before the sampler of ``doc/attempts/pump_balance-3.rst`` and the refbuf of
 ``doc/attempts/sampler_offset-3.rst`` (``doc/attempts/lock-3.rst``) gave 84, 120 and 140 ns of
 lock and 4.39, 3.74 and 2.54 ps of static error. The earlier lock at ss_hot (336 ns) came from

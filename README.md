@@ -48,6 +48,8 @@ listed in `signoff/pending` with their reasons.
 | Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -50.9 dBc | -55.4 dBc | schematic, `loop` |
 | Locked power at 4 GHz | at most 12 mW | 2.58 mW | 2.03 mW | 3.27 mW | schematic, `loop` (judged at tt) |
 | Sampler offset, three sigma over 20 seeds | at most 10 ps | 13.7 ps | 15.1 ps | 16.7 ps | schematic, `sampler` |
+| Sampling path's zero with no mismatch (own row) | -5 to 5 ps | -0.13 ps | -3.77 ps | -0.47 ps | schematic, `sampler` |
+| ref_d after the fall of ref_s (own row) | 10 to 100 ps | 39.3 ps | 62.8 ps | 23.4 ps | schematic, `sampler` |
 | Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 42.1 % | model and schematic, `loop` |
 | Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.29 to 9.50 MHz | 7.77 to 9.22 MHz | 7.69 to 8.14 MHz | model, `model` |
 | Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.5 deg | 56.2 deg | model, `model` |
@@ -59,13 +61,17 @@ listed in `signoff/pending` with their reasons.
 
 `signoff run` ends SIGNOFF OPEN. The loop locks on transistors at all three corners and meets its
 static phase error, spur and power there, and the model meets bandwidth, phase margin, cold start,
-relock and jitter at every corner. The sampler's offset over mismatch misses at every corner
-(8.6 ps at tt was reached with the earlier sampler, whose gain balance was worse), the sampling
-path's gain sits about 1.2 to 1.6 times the PFD path's, and the model's step response differs
+relock and jitter at every corner. The sampler's offset over mismatch misses at every corner,
+and the sampling path's gain sits about 1.2 to 1.6 times the PFD path's. An auto-zeroed sampling
+pump met the offset at tt and ss_hot (6.9 and 5.8 ps) and the gain balance at every corner, but it
+puts the path's zero at +10.8 ps at ff_cold, so it is not in the core
+(`doc/attempts/sampler_offset-4.rst`). The model's step response differs
 from the transistor loop's by 23 to 42 % of the step, because the transistor loop settles about a
 zero that moves with the handover's memory. The first handover's law moves with the itrim code,
-and the one that holds at every code is not yet in the core. The standby path, the logic's
-OpenROAD flow, the wire-load report and the circuit faults are not built yet. `doc/loop.rst`
+and the one that holds at every code is not yet in the core. The standby path and the logic's
+OpenROAD flow are not built yet. `doc/corners.rst` gives every bench at the crossings of the
+corners' conditions (ss at -40 C, ff at 125 C and 0.665 V, and the passives crossed), and
+`doc/wire_load.rst` every row's margin with the wire load doubled. `doc/loop.rst`
 describes the loop run and its CPU time, `doc/model.rst` the model, `doc/logic.rst` the logic,
 `doc/design_review.rst` the review findings and the changes to the plan, `doc/failures.rst` the
 design failures met on the way and `doc/attempts/` the recorded attempts at the rows still
