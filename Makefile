@@ -87,6 +87,8 @@ wireload-runs: $(foreach run,$(WIRELOAD_RUNS),$(WIRELOAD)/$(run).status)
 $(WIRELOAD)/%.status:
 	@bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
 	echo "== $$bench at $$corner, cwire 0.3 fF"; \
+	echo "$$(git rev-parse HEAD) $$(git status --porcelain --untracked-files=no | grep -q . && echo dirty)" \
+	    > $(WIRELOAD)/$*.source; \
 	signoff sim signoff/hyarin.toml $$bench --corner $$corner --at cwire=0.3e-15 --out $(WIRELOAD)/$* \
 	    > $(WIRELOAD)/$*.stdout 2> $(WIRELOAD)/$*.stderr; \
 	echo $$? > $@; echo "== $$bench at $$corner ended with status $$(cat $@)"

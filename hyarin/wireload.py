@@ -52,6 +52,7 @@ class Run:
     problem: str = ""
     date: str = ""
     cpu_seconds: float | None = None
+    commit: str = ""
 
 
 @dataclass
@@ -320,13 +321,17 @@ def differing(checkout, commit, inputs):
     return changed
 
 
-def wire_source(runs):
-    """Commit and state of the tree the 0.3 fF runs were made from, as the target recorded them."""
-    path = runs / "source.txt"
-    if not path.exists():
-        return "", False
-    words = path.read_text().split()
-    return (words[0] if words else ""), "dirty" in words
+def wire_source(runs, name=None):
+    """Commit and state of the tree a 0.3 fF run was made from.
+
+    A run's own BENCH_CORNER.source, written as it starts, comes first, then the target's
+    source.txt.
+    """
+    for path in ([runs / f"{name}.source"] if name else []) + [runs / "source.txt"]:
+        if path.exists():
+            words = path.read_text().split()
+            return (words[0] if words else ""), "dirty" in words
+    return "", False
 
 
 # causes
@@ -434,7 +439,8 @@ def render(lines, runs, source):
     moved_lines = [line for line in lines if line.moved]
     signoff = (f"``{source['signoff']}`` (commit {source['signoff_commit'] or 'unknown'}, "
                f"run {source['signoff_date'] or 'at an unknown date'})")
-    wire = (f"``{source['runs']}`` (commit {source['wire_commit'] or 'unknown'}, "
+    word = "commits" if "," in source["wire_commit"] else "commit"
+    wire = (f"``{source['runs']}`` ({word} {source['wire_commit'] or 'unknown'}, "
             f"run {source['wire_date'] or 'at an unknown date'})")
 
     # provenance and the design
@@ -489,9 +495,9 @@ def render(lines, runs, source):
                       "and it is given only where that commit's circuits equal the ones the run read.")
     for problem in source["problems"]:
         text += paragraph(f"Note that {problem}.")
-    body = [[run.bench, run.corner, f"``{run.folder}``", run.date or "", show(run.cpu_seconds, 5),
-             run.problem or "ran"] for run in runs]
-    text += table(["Bench", "Corner", "Folder", "Date", "ngspice CPU (s)", "Status"], body)
+    body = [[run.bench, run.corner, f"``{run.folder}``", run.commit or "unknown", run.date or "",
+             show(run.cpu_seconds, 5), run.problem or "ran"] for run in runs]
+    text += table(["Bench", "Corner", "Folder", "Commit", "Date", "ngspice CPU (s)", "Status"], body)
     return "\n".join(text).rstrip() + "\n"
 
 
@@ -538,23 +544,29 @@ def main(argv=None):
     wire = {(run.bench, run.corner): run for run in runs}
 
     # compare the sources of both loads
-    wire_commit, dirty = wire_source(runs_folder)
+    commits = {}
+    for run in runs:
+        commit, dirty = wire_source(runs_folder, f"{run.bench}_{run.corner}")
+        run.commit = commit[:7] + " with local changes" * dirty if commit else ""
+        commits.setdefault(commit, []).append(run)
     source = {
         "command": "python3 -m hyarin.wireload (make wireload-report)",
         "signoff": str(signoff), "signoff_commit": signoff_commit(signoff, report),
         "signoff_date": signoff_date(signoff), "runs": str(runs_folder),
-        "wire_commit": wire_commit[:7] + " with local changes" * dirty,
+        "wire_commit": ", ".join(sorted({run.commit for run in runs if run.commit})),
         "wire_date": folder_date([path for run in runs for path in run.folder.glob("spec/*/*/command.log")]),
         "problems": [],
     }
-    if not wire_commit:
-        source["problems"].append(f"{runs_folder / 'source.txt'} is missing, so the runs' commit is unknown "
-                                  "and the two loads may not be of the same circuits")
-    elif report.get("inputs"):
-        changed = differing(ROOT, wire_commit, report["inputs"])
-        if changed:
-            source["problems"].append(f"the sign-off run's circuits differ from commit {wire_commit[:7]} in "
-                                      + ", ".join(changed) + ", so the two loads are not of the same circuits")
+    for commit, made in commits.items():
+        if not commit:
+            names = ", ".join(f"{run.bench} at {run.corner}" for run in made)
+            source["problems"].append(f"{runs_folder / 'source.txt'} is missing and no run's own source names "
+                                      f"its commit ({names}), so the two loads may not be of the same circuits")
+        elif report.get("inputs"):
+            changed = differing(ROOT, commit, report["inputs"])
+            if changed:
+                source["problems"].append(f"the sign-off run's circuits differ from commit {commit[:7]} in "
+                                          + ", ".join(changed) + ", so the two loads are not of the same circuits")
 
     # write the report, then stop on what is missing
     lines = lines_of(rows, benches, base, wire, causes)

@@ -221,7 +221,20 @@ def test_runs_without_a_recorded_commit_fail(case, capsys):
     code, text = generate(case)
     assert code == 1
     assert "source.txt is missing" in " ".join(text.split())
-    assert "runs' commit is unknown" in capsys.readouterr().err
+    assert "no run's own source names its commit" in capsys.readouterr().err
+
+
+def test_each_run_keeps_its_own_commit(case):
+    (case / "runs" / "amp_tt.source").write_text("1111111111111111111111111111111111111111\n")
+    (case / "runs" / "amp_ff_cold.source").write_text("2222222222222222222222222222222222222222 dirty\n")
+    _, text = generate(case)
+    print("each run names its own commit, the rest the target's")
+    body = " ".join(text.split("Wire load\n=========")[1].split())
+    assert "(commits 0000000, 1111111, 2222222 with local changes," in body
+    runs = text[text.index("Runs\n----"):]
+    assert table_row(runs, "amp", "tt")[3] == "1111111"
+    assert table_row(runs, "amp", "ss_hot")[3] == "0000000"
+    assert table_row(runs, "amp", "ff_cold")[3] == "2222222 with local changes"
 
 
 def test_truncated_figure_line_of_a_run_fails(case, capsys):
