@@ -1,34 +1,63 @@
 # hyarin
-PYTHON ?= python3
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python3
 CORNER ?= tt
+N ?= 16
 BLOCK_BENCHES = refbuf sampler pfd pump handover filter regulator bias divider outbuf cdac comparator
 
-.PHONY: test unit signoff lock convergence tuning blocks clean
+# Benches, signoff's commands and the tests all run from the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+ENVIRONMENT = $(VENV)/.installed
+
+.PHONY: test unit signoff lock lock-ends osc-starts convergence tuning blocks clean venv
 
 # Known-answer tests, then the whole sign-off
 test: unit signoff
 
-unit:
+venv: $(ENVIRONMENT)
+
+$(ENVIRONMENT): requirements.txt
+	@echo "== python environment in $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(ENVIRONMENT)
 	@echo "== pending"
 	@cat signoff/pending
 	signoff run signoff/hyarin.toml
 
-# Lock at the typical corner, with its transient plot
-lock:
-	HYARIN_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot doc/lock_$(CORNER).png
+# Closed loop at one corner and N, with its transient plot (doc/ holds the 4 GHz plots)
+LOCK_PLOT = $(if $(filter 16,$(N)),doc/lock_$(CORNER).png,build/lock_$(CORNER)_n$(N).png)
+
+lock: $(ENVIRONMENT)
+	HYARIN_CORNER=$(CORNER) $(PYTHON) benches/loop.py --divide $(N) --name loop_$(CORNER)_n$(N) \
+	    --plot $(LOCK_PLOT)
+
+# Loop where the bands end: 3.5 GHz at ff_cold and 4.5 GHz at ss_hot, side by side
+lock-ends: $(ENVIRONMENT)
+	$(MAKE) -j2 lock-end-ff_cold-14 lock-end-ss_hot-18
+
+lock-end-%: $(ENVIRONMENT)
+	$(MAKE) lock CORNER=$(word 1,$(subst -, ,$*)) N=$(word 2,$(subst -, ,$*)) \
+	    > build/lock_$*.log 2>&1; status=$$?; tail -25 build/lock_$*.log; exit $$status
 
 # Settled phase error at half reltol and half the step, at tt
-convergence:
+convergence: $(ENVIRONMENT)
 	HYARIN_CORNER=tt $(PYTHON) benches/loop.py --convergence
 
-tuning:
+# Starts over the reach, four-level tuning curves and the sampler's load step, outside CI
+osc-starts: $(ENVIRONMENT)
+	$(PYTHON) benches/osc.py --starts --corner $(CORNER)
+
+tuning: $(ENVIRONMENT)
 	$(PYTHON) doc/plots/tuning.py
 
 # Every block bench at one corner
-blocks:
+blocks: $(ENVIRONMENT)
 	for bench in $(BLOCK_BENCHES); do \
 	    echo "== $$bench"; HYARIN_CORNER=$(CORNER) $(PYTHON) benches/$$bench.py || exit 1; \
 	done
@@ -38,29 +67,29 @@ clean:
 
 # Logic bench around the model and the reset test, then a generic synthesis of rtl/
 .PHONY: logic logic-synth
-logic:
+logic: $(ENVIRONMENT)
 	$(PYTHON) benches/logic.py
 
-logic-synth:
+logic-synth: $(ENVIRONMENT)
 	yosys -q -p "read_slang -I . rtl/*.sv --top hyarin_ctrl; synth -top hyarin_ctrl; tee -o /dev/stdout stat"
 
 # Loop model: its bench at one corner, the block figures of every corner, the itrim table, the noise plot
 .PHONY: model model-blocks itrim-table phase-noise
 MODEL_CORNERS = tt ss_hot ff_cold
 
-model:
+model: $(ENVIRONMENT)
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-model-blocks:
+model-blocks: $(ENVIRONMENT)
 	for corner in $(MODEL_CORNERS); do \
 	    $(PYTHON) -m hyarin.characterise --corner $$corner --output tests/cases/blocks_$$corner.json || exit 1; \
 	done
 
-itrim-table:
+itrim-table: $(ENVIRONMENT)
 	$(PYTHON) -m hyarin.model $(foreach corner,$(MODEL_CORNERS),tests/cases/blocks_$(corner).json) \
 	    --output rtl/itrim_table.svh
 
-phase-noise:
+phase-noise: $(ENVIRONMENT)
 	$(PYTHON) doc/plots/phase_noise.py
 
 # Cornered benches again with the wire load doubled, then the report against a sign-off run
@@ -69,9 +98,9 @@ JOBS ?= 2
 SIGNOFF_RUN ?= build/signoff/hyarin
 WIRELOAD_REPORT ?= doc/wire_load.rst
 WIRELOAD ?= build/wireload
-WIRELOAD_RUNS = $(shell $(PYTHON) -m hyarin.wireload --list-runs)
+WIRELOAD_RUNS = $(shell python3 -m hyarin.wireload --list-runs)
 
-wireload:
+wireload: $(ENVIRONMENT)
 	rm -rf $(WIRELOAD)
 	mkdir -p $(WIRELOAD)
 	test -n "$(WIRELOAD_RUNS)"
@@ -93,5 +122,5 @@ $(WIRELOAD)/%.status:
 	    > $(WIRELOAD)/$*.stdout 2> $(WIRELOAD)/$*.stderr; \
 	echo $$? > $@; echo "== $$bench at $$corner ended with status $$(cat $@)"
 
-wireload-report:
+wireload-report: $(ENVIRONMENT)
 	$(PYTHON) -m hyarin.wireload --signoff-run $(SIGNOFF_RUN) --runs $(WIRELOAD) --output $(WIRELOAD_REPORT)

@@ -17,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hyarin import loopdeck, measure, spice  # noqa: E402
 from hyarin.oscillator import bits  # noqa: E402
 
-TARGET_HZ = 4e9
-DIVIDE = 16
+DIVIDE = 16              # 4 GHz, the sign-off point
+DIVIDES = range(14, 19)
 PERIOD = loopdeck.PERIOD
 START = 3e-9             # first reference edge, once the ring has started
 INITIAL_ERROR = 100e-12  # ring crossing after the sampling instant at the first edge
@@ -26,6 +26,7 @@ LOCK_TOLERANCE = 10e-12  # the relock row's window: error within 10 ps of its se
 LOCK_HOLD = 100e-9
 LOCK_LIMIT = 500e-9      # latest lock that the run waits for
 RELEASE = 160e-12        # divider and PFD released after the first reference edge, as the logic does
+RELEASE_RAMP = 20e-12
 STEP = 50e-12            # reference made late by this much once lock has held
 CHECK = 5 * PERIOD       # the run stops this often to look for lock and settling
 SETTLE_MIN = 150e-9      # run after the step, the model comparison's window
@@ -41,6 +42,18 @@ KVCO_GUESS = 20e9        # only moves the preset when the lock point comes witho
 ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
 ITRIM_DEFAULT = 4
 RUN_TIMEOUT = 2400
+SETTLING_BLOCKS = ("ring", "divider")  # behavioural in the settling run of the two-run form
+# Keep the FF step in the settling run. At ff_cold a settling run at 4 ps held 6.89 ps of static
+# error after the step against 1.68 ps at 2.5 ps, as the whole core did (7.02 against 2.26 ps).
+SETTLING_STEP = FAST_STEP
+CHECK_CYCLES = 10        # reference cycles of the transistor run
+CHECK_ERROR = 25e-12     # the transistor run starts with the ring this much later than its settled error
+CHECK_TRIMS = 1          # with the plate run, whose trim starts from the settling run's c1
+SETTLING_TRIMS = 1       # the fitted ring starts within 0.1 % of its target
+SETTLING_CHECK = PERIOD  # the settling run looks for lock and settling every period, to end sooner
+# Raise the operating point's iteration limit in both runs of the two-run form. At ff_cold the core with
+# a behavioural ring found no operating point at the default 100 for one of two presets 57 uV apart.
+TWO_RUN_OPTIONS = ".option itl1=1000"
 STATISTICS = ("Transient timepoints", "Transient iterations", "Transient analysis time")
 
 
@@ -86,15 +99,15 @@ def itrim_code(band, divide):
     return entries[band, divide], not re.search(r"measured blocks:\s*none", text)
 
 
-def lock_point(band, vlock, behavioural):
-    """Band, control voltage and Kvco that give TARGET_HZ at this corner."""
+def lock_point(band, vlock, behavioural, target, name="loop", kvco=None):
+    """Band, control voltage and Kvco that give the target frequency at this corner."""
+    if band is not None and vlock is not None:
+        return band, vlock, kvco or KVCO_GUESS
     if "ring" in behavioural:
         values = loopdeck.BEHAVIOUR
         return values["beh_band0"], values["beh_v0"] / values["beh_greg"], values["beh_kv"] * values["beh_greg"]
-    if band is not None and vlock is not None:
-        return band, vlock, KVCO_GUESS
     from hyarin import oscillator
-    point = oscillator.lock_point(TARGET_HZ)
+    point = oscillator.lock_point(target, name=f"{name}_lock")
     return point["band"], point["vctrl"], point.get("kvco", KVCO_GUESS)
 
 
@@ -140,14 +153,20 @@ class ClosedRun:
         self.session.close()
 
 
-def certified_lock(samples, errors, counts):
+def target_hz(divide):
+    if divide not in DIVIDES:
+        raise BenchError(f"N = {divide} is outside {DIVIDES[0]} to {DIVIDES[-1]}")
+    return divide * loopdeck.REFERENCE_HZ
+
+
+def certified_lock(samples, errors, counts, divide=DIVIDE):
     """Lock time if the run already shows the hold, else None."""
     if samples.size <= TAIL_CYCLES:
         return None
     final = measure.static_phase_error(errors, TAIL_CYCLES)
     try:
         return measure.lock_time(samples, errors, LOCK_TOLERANCE, LOCK_HOLD, final=final, counts=counts,
-                                 expected=DIVIDE)
+                                 expected=divide)
     except ValueError:
         return None
 
@@ -193,6 +212,16 @@ def divider_hints(folder, common):
     if missing:
         raise BenchError(f"the aided operating point gives no voltage for divider nodes {missing}")
     return ".ic " + " ".join(f"v(xcore.xdivider.{node})={float(values[node]):.6g}" for node in nodes)
+
+
+def drop_subcircuits(text, names):
+    """The netlist without the named subcircuits."""
+    for name in names:
+        text, count = re.subn(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?", "", text,
+                              flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if count != 1:
+            raise BenchError(f"the netlist holds {count} subcircuits {name}, not one")
+    return text
 
 
 def ring_subcircuit(text):
@@ -250,35 +279,65 @@ def plate_hints(cells, band, t, data, vdd, begin):
     return ".ic " + " ".join(f"v(xcore.xring.{plate})={value:.6g}" for plate, value in sorted(values.items()))
 
 
+def divider_timing(t, data, vdd, release, divide):
+    """The divider's lag behind the ring crossing that makes each div edge after release, and the ring
+    cycles from release to the first edge, less N (as the divider bench gives them)."""
+    ring = measure.crossings(t, data["v(xcore.p3)"] - data["v(xcore.n3)"], 0.0, "rise")
+    divided = measure.crossings(t, data["v(xcore.div)"], vdd / 2, "rise")
+    if not ring.size:
+        raise BenchError("the ring does not run")
+    divided = divided[(divided > release) & (divided > ring[0])]
+    if not divided.size:
+        raise BenchError("no divider edge follows a ring crossing after release")
+    index = np.searchsorted(ring, divided) - 1
+    return float(np.mean(divided - ring[index])), int(index[0] - np.searchsorted(ring, release)) - divide
+
+
 def max_step():
     return FAST_STEP if re.search(r"^\.include\s+\S*7nm_FF\.pm", spice.header(), re.MULTILINE) else MAX_STEP
 
 
-def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
-    """Lock point, itrim and the preset of c1 and of the reference's phase, from short open runs."""
+def prepare(name, band=None, vlock=None, itrim=None, behavioural=(), divide=DIVIDE, params=None, kvco=None,
+            trims=PRESET_TRIMS, step=None, divider=None, error=INITIAL_ERROR, extra="", trim_with_plates=False):
+    """Lock point, itrim and the preset of c1 and of the reference's phase, from short open runs.
+
+    With a behavioural divider and the divider bench's figures (delay, release_cycles_less_n), the
+    model's beh_ddiv and beh_icount are moved after the first open run so that its div edges lag
+    the ring and follow the release as the transistor divider's do. With trim_with_plates the open
+    run that sets the plates also trims the preset, for a preset that is already near lock.
+    """
     vdd = spice.corner_value("vdd")
-    band, vlock, kvco = lock_point(band, vlock, behavioural)
+    target = target_hz(divide)
+    params = dict(params or {})
+    band, vlock, kvco = lock_point(band, vlock, behavioural, target, name, kvco)
     log(f"lock point: band {band}, vctrl {vlock:.4f} V, {kvco / 1e9:.2f} GHz/V")
     if itrim is None:
         try:
-            itrim, measured = itrim_code(band, DIVIDE)
+            itrim, measured = itrim_code(band, divide)
         except (OSError, BenchError) as error:
             log(f"no itrim table ({error}), code {ITRIM_DEFAULT}")
             itrim = ITRIM_DEFAULT
         else:
-            log(f"itrim {itrim} from the table for band {band}, N = {DIVIDE}"
+            log(f"itrim {itrim} from the table for band {band}, N = {divide}"
                 + ("" if measured else " (placeholder table, every entry 4)"))
     folder = spice.stage(name, [block for block in spice.BLOCKS if block not in behavioural])
-    common = dict(behavioural=behavioural, band=band, divide=DIVIDE, itrim=itrim, step=max_step())
+
+    # Take the behavioural blocks out of a netlist that signoff gave whole
+    if behavioural and os.environ.get("SIGNOFF_NETLIST"):
+        cells = folder / "cells.spice"
+        cells.write_text(drop_subcircuits(cells.read_text(), behavioural))
+    common = dict(behavioural=behavioural, band=band, divide=divide, itrim=itrim, step=step or max_step(),
+                  params=params, extra=extra)
 
     # Hold the divider's dynamic nodes while the operating point is found
     if "divider" not in behavioural:
-        common["extra"] = divider_hints(folder, dict(common, vlock=vlock))
+        common["extra"] = "\n".join(filter(None, [extra, divider_hints(folder, dict(common, vlock=vlock))]))
         log("divider: dynamic nodes held at an aided operating point for the start")
 
     # Trim the preset to the ring's loaded frequency, then find its phase there
     stop = START + 2.5 * PERIOD
-    for attempt in range(PRESET_TRIMS + 1):
+    lag = first = None
+    for attempt in range(trims + 1):
         spice.run(loopdeck.deck(edges=edge_times(0.0, stop), hold=True, stop=stop, release=START + RELEASE,
                                 raw="open.raw", vlock=vlock, **common), folder, "open")
         data = spice.read_raw(folder / "open.raw")
@@ -289,22 +348,37 @@ def prepare(name, band=None, vlock=None, itrim=None, behavioural=()):
             raise BenchError(f"open run {attempt}: the ring does not run")
         frequency = (ring.size - 1) / (ring[-1] - ring[0])
         log(f"open run {attempt}: vctrl {vlock:.4f} V gives {frequency / 1e9:.4f} GHz")
+        if attempt == 0:
+            first_frequency = frequency
+
+        # Fit the behavioural divider's lag and first edge to the divider bench
+        if "divider" in behavioural:
+            lag, first = divider_timing(t, data, vdd, START + RELEASE + RELEASE_RAMP / 2, divide)
+            log(f"open run {attempt}: behavioural divider lags the ring by {lag * 1e12:.1f} ps, first edge "
+                f"N{first:+d} ring cycles after release")
+            if attempt == 0 and divider is not None:
+                params["beh_ddiv"] = params.get("beh_ddiv", loopdeck.BEHAVIOUR["beh_ddiv"]) + divider["delay"] - lag
+                params["beh_icount"] = (params.get("beh_icount", loopdeck.BEHAVIOUR["beh_icount"])
+                                        + first - divider["release_cycles_less_n"])
+                common["params"] = params
 
         # Start the band plates charged as in a running ring
-        if attempt == 0 and "ring" not in behavioural:
+        plates = attempt == 0 and "ring" not in behavioural
+        if plates:
             hints = plate_hints((folder / "cells.spice").read_text(), band, t, data, vdd, START)
             common["extra"] = "\n".join(filter(None, [common.get("extra", ""), hints]))
             log("ring: band capacitor plates start at their running charge")
-        elif attempt < PRESET_TRIMS:
-            vlock += (TARGET_HZ - frequency) / kvco
-    if abs(frequency / TARGET_HZ - 1) > PRESET_ERROR:
-        raise BenchError(f"the preset gives {frequency / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
+        if attempt < trims and (trim_with_plates or not plates):
+            vlock += (target - frequency) / kvco
+    if abs(frequency / target - 1) > PRESET_ERROR:
+        raise BenchError(f"the preset gives {frequency / 1e9:.4f} GHz, not {target / 1e9:g} GHz")
     samples, errors, _ = sample_errors(t, data, vdd)
-    shift = errors[0] - INITIAL_ERROR
+    shift = errors[0] - error
     log(f"open run: error {errors[0] * 1e12:.1f} ps at the first edge; reference moved by {shift * 1e12:.1f} ps")
 
-    return dict(folder=folder, vdd=vdd, band=band, vlock=vlock, itrim=itrim, shift=shift,
-                common=dict(common, vlock=vlock))
+    return dict(folder=folder, vdd=vdd, band=band, vlock=vlock, itrim=itrim, shift=shift, divide=divide,
+                common=dict(common, vlock=vlock), divider_lag=lag, divider_start=first, first_frequency=first_frequency,
+                frequency=frequency)
 
 
 def pfd_offset(t, data, vdd, samples, errors):
@@ -324,7 +398,7 @@ def closed_deck(setup, stop, reltol=RELTOL, step=None):
                          **dict(setup["common"], step=step or setup["common"]["step"]))
 
 
-def checkpoints(setup, first):
+def checkpoints(setup, first, every=CHECK):
     """Checkpoints from first on, each 3/4 of a period after a reference edge.
 
     Both reference copies are low there, so the step can be switched in without a glitch.
@@ -333,20 +407,23 @@ def checkpoints(setup, first):
     index = int(np.ceil((first - origin) / PERIOD))
     while True:
         yield origin + index * PERIOD
-        index += int(round(CHECK / PERIOD))
+        index += int(round(every / PERIOD))
 
 
-def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural=(), plot=None):
+def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural=(), plot=None, divide=DIVIDE,
+        params=None, kvco=None, step=None, divider=None, extra="", every=CHECK, trims=PRESET_TRIMS):
     """Run the closed transistor loop through lock and a 50 ps reference step.
 
     Returns the printed figures, the sampling instants after the step (seconds from the
-    step) with the phase error at each, and the figures that could not be made.
+    step) with the phase error at each, the figures that could not be made, and the
+    settled state (c1, vctrl and signed phase error over the last ten cycles).
     """
     if corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = corner
     figures, failed = {}, {}
-    setup = prepare(name, band, vlock, itrim, behavioural)
-    figures.update(band=setup["band"], itrim=setup["itrim"], vlock_mv=setup["vlock"] * 1e3)
+    setup = prepare(name, band, vlock, itrim, behavioural, divide, params=params, kvco=kvco, step=step,
+                    divider=divider, extra=extra, trims=trims)
+    figures.update(band=setup["band"], itrim=setup["itrim"], vlock_mv=setup["vlock"] * 1e3, divide=divide)
 
     # Run to lock, step the reference, run until the step has settled
     stop = START + setup["shift"] + LOCK_LIMIT + LOCK_HOLD + SETTLE_MAX + 4 * CHECK
@@ -356,11 +433,11 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     step_at = None
     try:
-        for check in checkpoints(setup, START + LOCK_HOLD + TAIL_CYCLES * PERIOD):
+        for check in checkpoints(setup, START + LOCK_HOLD + TAIL_CYCLES * PERIOD, every):
             closed.advance(check)
             samples, errors, counts = closed.measure()
             if step_at is None:
-                lock_at = certified_lock(samples, errors, counts)
+                lock_at = certified_lock(samples, errors, counts, divide)
                 if lock_at is not None:
                     closed.apply_step()
                     step_at = check + 0.25 * PERIOD
@@ -407,7 +484,7 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
         settled = measure.static_phase_error(errors[before], TAIL_CYCLES)
         figures["locked_error_ps"] = settled * 1e12
         lock_at = measure.lock_time(samples[before], errors[before], LOCK_TOLERANCE, LOCK_HOLD, final=settled,
-                                    counts=counts[:np.count_nonzero(before) - 1], expected=DIVIDE)
+                                    counts=counts[:np.count_nonzero(before) - 1], expected=divide)
         figures["lock_ns"] = (lock_at - samples[0]) * 1e9
     except ValueError as error:
         failed["lock_ns"] = str(error)
@@ -433,9 +510,9 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
         static = measure.static_phase_error(errors, TAIL_CYCLES)
         figures["static_phase_error_ps"] = abs(static) * 1e12
         figures["signed_phase_error_ps"] = static * 1e12
-        wrong = counts[-TAIL_CYCLES + 1:] != DIVIDE
+        wrong = counts[-TAIL_CYCLES + 1:] != divide
         if np.any(wrong):
-            raise ValueError(f"{np.count_nonzero(wrong)} of the last reference periods do not hold {DIVIDE} "
+            raise ValueError(f"{np.count_nonzero(wrong)} of the last reference periods do not hold {divide} "
                              "ring periods")
     except ValueError as error:
         failed["static_phase_error_ps"] = str(error)
@@ -443,7 +520,7 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
     inside = (t >= window[0] - PERIOD) & (t <= window[1])
     try:
         output = data["v(clk_p)"][inside] - data["v(clk_n)"][inside]
-        figures["ref_spur_dbc"] = measure.reference_spur_dbc(t[inside], output, TARGET_HZ, loopdeck.REFERENCE_HZ,
+        figures["ref_spur_dbc"] = measure.reference_spur_dbc(t[inside], output, target_hz(divide), loopdeck.REFERENCE_HZ,
                                                              TAIL_CYCLES)
     except ValueError as error:
         failed["ref_spur_dbc"] = str(error)
@@ -451,6 +528,11 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
         figures["power_mw"] = measure.supply_power(t, setup["vdd"], data["i(vdd)"], *window) * 1e3
     except ValueError as error:
         failed["power_mw"] = str(error)
+    settled = {"c1": mean_between(t, data["v(xcore.c1)"], *window),
+               "vctrl": mean_between(t, data["v(xcore.vctrl)"], *window),
+               "error": figures.get("signed_phase_error_ps", np.nan) * 1e-12,
+               "divider_lag": setup["divider_lag"], "divider_start": setup["divider_start"],
+               "params": setup["common"]["params"]}
     figures["sim_cpu_s"] = run_statistics["Transient analysis time"]
     figures["sim_points"] = run_statistics["Transient timepoints"]
     figures["sim_time_ns"] = t[-1] * 1e9
@@ -462,7 +544,131 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
                                                              "lock_at": lock_at}))
     if plot:
         draw(plot, t, data, samples, errors, step_at, lock_at)
-    return {"figures": figures, "times": times, "errors": errors_after, "failed": failed}
+    return {"figures": figures, "times": times, "errors": errors_after, "failed": failed, "settled": settled}
+
+
+def mean_between(t, y, begin, end):
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        return float("nan")
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def two_run_form():
+    """Whether the loop bench takes the two-run form here.
+
+    The FF models need the 2.5 ps step, which puts the whole transistor run at ff_cold over the 30
+    minutes of CPU that a corner may take (2,422 s in the sign-off run of commit ac9e951).
+    """
+    return max_step() == FAST_STEP
+
+
+def made_by(figure, form):
+    """The run that makes a figure in the given form (1 the whole transistor run, 2 the two-run form)."""
+    if figure == "loop_form":
+        return "the form that ran"
+    if form == 1:
+        return "whole transistor run (schematic)"
+    if figure.startswith("transistor_"):
+        return "transistor run (schematic, ten reference cycles from lock)"
+    return "settling run (ring and divider behavioural, fitted at this corner; the other blocks schematic)"
+
+
+def check_figures(samples, errors, counts, divide, settled_error):
+    """Count and correction figures of a run started in lock with a known extra phase error.
+
+    The correction is the move of a straight line fitted to the errors over the run. Its sign is
+    right (1) when it opposes the start's departure from the settled error, and wrong (-1) otherwise.
+    """
+    samples, errors, counts = np.asarray(samples, float), np.asarray(errors, float), np.asarray(counts)
+    if samples.size < CHECK_CYCLES + 1 or counts.size != samples.size - 1:
+        raise BenchError(f"the transistor run gave {samples.size} sampling instants, not {CHECK_CYCLES + 1}")
+    if not np.all(np.isfinite(errors)) or not np.all(np.diff(samples) > 0):
+        raise BenchError("the transistor run's phase errors are not a time series")
+    samples, errors, counts = samples[:CHECK_CYCLES + 1], errors[:CHECK_CYCLES + 1], counts[:CHECK_CYCLES]
+    departure = errors[0] - settled_error
+    slope, _ = np.polyfit(samples - samples[0], errors, 1)
+    move = slope * (samples[-1] - samples[0])
+    return {"transistor_count_errors": int(np.count_nonzero(counts != divide)),
+            "transistor_correction_sign": 1 if move * departure < 0 else -1,
+            "transistor_error_start_ps": errors[0] * 1e12,
+            "transistor_error_end_ps": errors[-1] * 1e12,
+            "transistor_error_move_ps": move * 1e12}
+
+
+def transistor_check(band, vlock, itrim, settled_error, name="loop_transistors", divide=DIVIDE, kvco=None):
+    """Ten reference cycles of the whole core on transistors, started in lock with CHECK_ERROR more error."""
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    setup = prepare(name, band, vlock, itrim, divide=divide, kvco=kvco, trims=CHECK_TRIMS,
+                    error=settled_error + CHECK_ERROR, extra=TWO_RUN_OPTIONS, trim_with_plates=True)
+    prepared = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Run ten cycles from the settled phase
+    shift = setup["shift"]
+    stop = START + shift + (CHECK_CYCLES + 0.5) * PERIOD
+    text = loopdeck.deck(edges=edge_times(shift, stop), stop=stop, release=START + shift + RELEASE,
+                         raw=f"{name}.raw", **setup["common"])
+    spice.clear(setup["folder"], [f"{name}.raw"])
+    spice.run(text, setup["folder"], name, timeout=RUN_TIMEOUT)
+    run_statistics = statistics((setup["folder"] / f"{name}.log").read_text(), setup["folder"] / name)
+    data = spice.read_raw(setup["folder"] / f"{name}.raw")
+    t = data["time"]
+    samples, errors, counts = sample_errors(t, data, setup["vdd"])
+    figures = check_figures(samples, errors, counts, divide, settled_error)
+    vctrl = data["v(xcore.vctrl)"]
+    figures.update({
+        "transistor_settled_error_ps": settled_error * 1e12,
+        "transistor_preset_frequency_error_pct": (setup["first_frequency"] / target_hz(divide) - 1) * 100,
+        "transistor_vlock_mv": setup["vlock"] * 1e3,
+        "transistor_vctrl_move_mv": (mean_between(t, vctrl, samples[-2], samples[-1]) - setup["vlock"]) * 1e3,
+        "transistor_sim_cpu_s": run_statistics["Transient analysis time"],
+        "transistor_sim_points": run_statistics["Transient timepoints"],
+        "transistor_sim_time_ns": t[-1] * 1e9,
+        "transistor_prepare_cpu_s": prepared - began,
+        "transistor_ngspice_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began,
+    })
+    log(f"transistor run: {figures['transistor_count_errors']} of {CHECK_CYCLES} reference periods off N = "
+        f"{divide}; error {figures['transistor_error_start_ps']:.1f} ps to {figures['transistor_error_end_ps']:.1f} ps "
+        f"against {settled_error * 1e12:.1f} ps settled, vctrl moved {figures['transistor_vctrl_move_mv']:+.2f} mV")
+    return figures
+
+
+def two_runs(point, divider, itrim=None, name="loop", divide=DIVIDE):
+    """The settling run with a behavioural ring and divider, then ten cycles on transistors.
+
+    point is the ring bench's lock point at this corner, and divider the divider bench's figures
+    (delay, release_cycles_less_n); both fit the behavioural blocks. Returns run()'s result with
+    the transistor run's figures added.
+    """
+    params = loopdeck.fitted_behaviour(point, target_hz(divide), divider["delay"])
+    log("settling run: behavioural " + ", ".join(SETTLING_BLOCKS) + "; " +
+        ", ".join(f"{key} {value:.4g}" for key, value in params.items()))
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = run(point["band"], point["vctrl"], itrim, name=f"{name}_settling", behavioural=SETTLING_BLOCKS,
+                 divide=divide, params=params, kvco=point.get("kvco"), step=SETTLING_STEP,
+                 divider=divider, extra=TWO_RUN_OPTIONS, every=SETTLING_CHECK, trims=SETTLING_TRIMS)
+    result["figures"]["settling_ngspice_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    settled = result["settled"]
+    result["figures"]["settling_divider_lag_ps"] = settled["divider_lag"] * 1e12
+    result["figures"]["settling_divider_start_less_n"] = settled["divider_start"]
+    if not np.isfinite(settled["error"]) or not np.isfinite(settled["c1"]):
+        result["failed"]["transistor_count_errors"] = "the settling run did not settle"
+        return result
+    result["figures"].update(transistor_check(point["band"], settled["c1"], result["figures"]["itrim"],
+                                              settled["error"], f"{name}_transistors", divide, point.get("kvco")))
+    return result
+
+
+def two_run_bench(name, itrim=None, divide=DIVIDE):
+    """The two-run form from this corner's ring and divider benches."""
+    from hyarin import characterise, oscillator
+
+    point = oscillator.lock_point(target_hz(divide), name=f"{name}_lock")
+    log(f"ring bench: band {point['band']}, vctrl {point['vctrl']:.4f} V, vreg {point['vreg']:.4f} V")
+    folder = spice.stage(f"{name}_divider")
+    divider = characterise.divider(folder, (folder / "cells.spice").read_text(), point["band"], point["vctrl"],
+                                   target_hz(divide), divide)
+    return two_runs(point, divider, itrim, name, divide)
 
 
 def convergence(name="convergence", behavioural=()):
@@ -548,9 +754,13 @@ def main():
     parser.add_argument("--itrim", type=int)
     parser.add_argument("--plot", help="write the lock transient PNG here")
     parser.add_argument("--name", default="loop")
+    parser.add_argument("--divide", type=int, default=DIVIDE, help=f"N, {DIVIDES[0]} to {DIVIDES[-1]}")
     parser.add_argument("--redraw", help="draw --plot from the run folder given here, without simulating")
     parser.add_argument("--convergence", action="store_true",
                         help="compare the settled phase error with a run at half reltol and half the step")
+    parser.add_argument("--two-run", action="store_true",
+                        help="run the two-run form: a settling run with the ring and divider behavioural, "
+                             "then ten cycles on transistors")
     args = parser.parse_args()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = args.corner
@@ -572,9 +782,16 @@ def main():
         sys.exit(0 if figures["settled_error_move_ps"] < 0.5 else 1)
 
     # Run the bench and print every figure that it made
-    result = run(args.band, args.vlock, args.itrim, name=args.name, behavioural=behavioural, plot=args.plot)
+    if args.two_run:
+        result, form = two_run_bench(args.name, args.itrim, args.divide), 2
+    else:
+        result = run(args.band, args.vlock, args.itrim, name=args.name, behavioural=behavioural, plot=args.plot,
+                     divide=args.divide)
+        form = 1
+    print(f"loop_form = {form}")
     for key, value in result["figures"].items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+        log(f"{key}: {made_by(key, form)}")
     for key, reason in result["failed"].items():
         log(f"{key} not made: {reason}")
     sys.exit(1 if result["failed"] else 0)

@@ -114,7 +114,7 @@ def jitter(blocks, table, folder, figures):
     """Integrated jitter at 4 GHz from the noise sources at the band that band search keeps."""
     from hyarin import noise
 
-    divide = 16
+    divide = model.MEASURED_DIVIDE
     band = searched_band(blocks, divide)
     vctrl = blocks.lock_voltage(band, divide * blocks.reference_hz)
     log(f"  noise sources at band {band}, vctrl {vctrl:.4f} V, itrim {table[band, divide]}")
@@ -145,7 +145,7 @@ def cold_start(path, folder, figures):
 def relock(path, folder, figures):
     from hyarin import cosim
 
-    found = cosim.run(path, "relock", folder / "relock", seed=1, ndiv=16, standby_ns=STANDBY_NS)
+    found = cosim.run(path, "relock", folder / "relock", seed=1, ndiv=model.MEASURED_DIVIDE, standby_ns=STANDBY_NS)
     value = found.get("relock_ns")
     log(f"  relock after {STANDBY_NS / 1e3:g} us of standby: {value} ns")
     if value is None or not math.isfinite(float(value)):
@@ -153,18 +153,31 @@ def relock(path, folder, figures):
     figures.put("relock_ns", float(value), ".1f")
 
 
-def compare_loop(blocks, band, vlock, code, figures):
-    """The loop bench's transistor deck after a 50 ps step, against the model's trajectory."""
+def compare_loop(blocks, band, vlock, code, figures, ring_point=None, divider=None):
+    """The loop bench's closed loop after a 50 ps step, against the model's trajectory.
+
+    On the FF models the loop runs in the two-run form, whose settling run gives the step.
+    """
     sys.path.insert(0, str(ROOT / "benches"))
     import loop
 
-    model_times, model_errors = model.step_trajectory(blocks, band, 16, code, step=STEP)
-    result = loop.run(band=band, vlock=vlock, itrim=code)
+    model_times, model_errors = model.step_trajectory(blocks, band, model.MEASURED_DIVIDE, code, step=STEP)
+    if loop.two_run_form():
+        log("loop: two-run form, a settling run with the ring and divider behavioural and ten cycles on transistors")
+        result = loop.two_runs(ring_point, divider, itrim=code)
+        form = 2
+    else:
+        result = loop.run(band=band, vlock=vlock, itrim=code)
+        form = 1
+    figures.put("loop_form", form, "d")
+    log(f"  loop_form: {loop.made_by('loop_form', form)}")
     for name, value in result["figures"].items():
         if isinstance(value, (int, float)):
             figures.put(name, value, ".4g")
+            log(f"  {name}: {loop.made_by(name, form)}")
     error = model.model_error_pct(model_times, model_errors, result["times"], result["errors"], STEP)
     figures.put("model_error_pct", error, ".2f")
+    log(f"  model_error_pct: the model against the {loop.made_by('step_settle_ns', form)}")
     if result.get("failed"):
         raise RuntimeError("the loop run left figures out: " +
                            "; ".join(f"{name}: {why}" for name, why in result["failed"].items()))
@@ -185,9 +198,10 @@ def main():
     # Measure the blocks at this corner
     if arguments.loop:
         from hyarin import oscillator
-        point = figures.part("lock point", lambda: oscillator.lock_point(16 * model.REFERENCE_HZ))
+        point = figures.part("lock point", lambda: oscillator.lock_point(model.MEASURED_DIVIDE * model.REFERENCE_HZ))
         if point is None:
             sys.exit(1)
+        ring_point = point
         data = figures.part("blocks", lambda: characterise.characterise(arguments.name, band=point["band"],
                                                                         vlock=point["vctrl"]))
     else:
@@ -209,7 +223,8 @@ def main():
         point = data["lock_point"]
         if table is not None:
             figures.part("loop comparison", lambda: compare_loop(blocks, point["band"], point["vctrl"],
-                                                                 table[point["band"], 16], figures))
+                                                                 table[point["band"], model.MEASURED_DIVIDE], figures,
+                                                                 ring_point, data["divider"]))
     else:
         if table is not None:
             figures.part("dynamics", lambda: loop_dynamics(blocks, table, figures))

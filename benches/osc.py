@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band coverage, overlap, start over the control reach and sampler load step"""
+"""Oscillator bench: band range and overlap"""
 
 import argparse
 import csv
@@ -32,6 +32,10 @@ def levels():
     return [round(value, 6) for value in np.linspace(low, high, LEVELS)]
 
 
+def ends():
+    return [round(value, 6) for value in oscillator.CONTROL_RANGE]
+
+
 def top_level():
     return round(spice.corner_value("vdd") - oscillator.REACH, 6)
 
@@ -58,8 +62,15 @@ def overlaps(ranges):
     return found
 
 
-def write_curves(folder, curves):
-    path = Path(folder) / "tuning.csv"
+def print_ranges(curves):
+    ranges = band_ranges(curves)
+    print(f"f_low_ghz = {min(low for low, _ in ranges.values()) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(high for _, high in ranges.values()) / 1e9:.4f}")
+    print(f"band_overlap_pct = {min(overlaps(ranges)):.2f}")
+
+
+def write_curves(folder, curves, name="tuning.csv"):
+    path = Path(folder) / name
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "vreg_v", "frequency_hz", "ring_current_a", "slope_v_per_s"])
@@ -86,12 +97,12 @@ def sweep_band(folder, band):
     for level in BOTTOM_LEVELS:
         found = oscillator.starts(folder, band, level)
         if found is not None:
-            lowest = (level, found["frequency"])
+            lowest = (level, found["frequency"], found["vreg"])
             break
 
     text = ", ".join(f"{p['vctrl']:.2f} V {p['frequency'] / 1e9:.3f} GHz" if p else "no run" for p in curve)
     top_text = f"{started_top['frequency'] / 1e9:.2f} GHz" if started_top else "does not start"
-    bottom_text = (f"starts at {lowest[0]:.3f} V ({lowest[1] / 1e6:.1f} MHz)" if lowest
+    bottom_text = (f"starts at {lowest[0]:.3f} V ({lowest[1] / 1e6:.1f} MHz, vreg {lowest[2]:.3f} V)" if lowest
                    else f"does not start at or below {BOTTOM_LEVELS[-1]:.3f} V")
     log(f"band {band}: {text}; top {top:.3f} V {top_text}; bottom {bottom_text}")
     return curve, started_top, lowest
@@ -145,21 +156,37 @@ def core_check():
     print(f"lock_point_error_pct = {100.0 * (TARGET_HZ / frequency - 1):.3f}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--core", action="store_true",
-                        help="compare the 4 GHz lock point with the whole core's open run instead")
-    args = parser.parse_args()
-    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["HYARIN_CORNER"] = args.corner
-
-    if args.core:
-        core_check()
-        return
-
-    with_sampler = oscillator.sampler_available()
+def band_check():
+    """Both ends of the control range at every band, which bound the tuning curves."""
     folder = oscillator.stage("osc")
+    log(f"osc: running in {folder}")
+
+    # Start each end from rest in a deck of its own, and run a slow one again with a longer window.
+    # A level reached by a step from another reads up to 16 % off, because vreg and the bank
+    # plates are still settling when its window opens.
+    jobs = [(band, level) for band in range(oscillator.BANDS) for level in ends()]
+
+    def run(job):
+        band, level = job
+        found = oscillator.run_band(folder, band, [level], name=f"band{band}_{round(level * 1000)}", strict=False)[0]
+        text = f"{found['frequency'] / 1e9:.4f} GHz" if found else "no run"
+        log(f"band {band}, vctrl {level:.2f} V: {text}")
+        return found
+
+    # Share the ends between the workers
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = dict(zip(jobs, pool.map(run, jobs)))
+    curves = {band: [found[band, level] for level in ends()] for band in range(oscillator.BANDS)}
+    log(f"band ends written to {write_curves(folder, curves, 'ends.csv')}")
+
+    print_ranges(curves)
+    print(f"run_failures = {sum(point is None for curve in curves.values() for point in curve)}")
+
+
+def starts_check():
+    """Starts at the top of the reach and from rest at the bottom, the four-level curves and the load step."""
+    with_sampler = oscillator.sampler_available()
+    folder = oscillator.stage("osc_starts")
     log(f"osc: running in {folder}")
 
     # Run every band over the control range and at both ends of the reach
@@ -174,10 +201,7 @@ def main():
     failures += sum(result[1] is None for result in results.values())
     lowest = [result[2][0] if result[2] else top_level() for result in results.values()]
 
-    ranges = band_ranges(curves)
-    print(f"f_low_ghz = {min(low for low, _ in ranges.values()) / 1e9:.4f}")
-    print(f"f_high_ghz = {max(high for _, high in ranges.values()) / 1e9:.4f}")
-    print(f"band_overlap_pct = {min(overlaps(ranges)):.2f}")
+    print_ranges(curves)
     print(f"start_vctrl_max_v = {max(lowest):.3f}")
     print(f"run_failures = {failures}")
 
@@ -186,6 +210,27 @@ def main():
         print(f"load_step_pct = {load_step(folder):.4f}")
     else:
         log("the netlist has no sampler: no load_step_pct")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--core", action="store_true",
+                        help="compare the 4 GHz lock point with the whole core's open run instead")
+    parser.add_argument("--starts", action="store_true",
+                        help="start every band at the top of the reach and from rest at the bottom, run the "
+                             "four-level curves and the sampler load step instead (outside the sign-off)")
+    args = parser.parse_args()
+    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["HYARIN_CORNER"] = args.corner
+
+    if args.core:
+        core_check()
+        return
+    if args.starts:
+        starts_check()
+    else:
+        band_check()
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"osc: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s")

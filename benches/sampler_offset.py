@@ -8,6 +8,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -270,36 +271,55 @@ def next_error(points, slope):
     return error + step, slope
 
 
-def find_zero(folder, name, cells, guess_ps, delay_ps, slope, tolerance_ps, block_text):
-    """Zero-charge phase error (ps), local slope (fC/ps), ref_d delay (ps) and CPU time (s) of one netlist."""
+class Zero(NamedTuple):
+    """The zero-charge phase error (ps), local slope (fC/ps), ref_d delay (ps) and CPU time (s) of
+    one netlist, and the stand-in start (ps) for a run at that error."""
+    error: float
+    slope: float
+    delay: float
+    cpu: float
+    start: float
+
+
+def find_zero(folder, name, cells, start_ps, delay_ps, slope, tolerance_ps, block_text):
+    """Search the zero of one netlist from a stand-in start (ps) and a slope (fC/ps)."""
     points, cpu = [], 0.0
     for attempt in range(TRIES):
-        errors, charges, delay, used = simulate(folder, name, cells, guess_ps, delay_ps, SINGLE, block_text)
+        errors, charges, delay, used = simulate(folder, name, cells, start_ps, delay_ps, SINGLE, block_text)
         cpu += used
         points.append((errors[0], charges[0]))
         zero, slope = next_error(points, slope)
+        start_ps += zero - errors[0]
         if abs(zero - errors[0]) <= tolerance_ps:
-            return zero, slope, delay, cpu
-        guess_ps += zero - errors[0]
+            return Zero(zero, slope, delay, cpu, start_ps)
     tried = ", ".join(f"{error:+.1f} ps {charge:+.4f} fC" for error, charge in points)
     raise spice.SimulationError(f"{name}: zero not within {tolerance_ps} ps of a run after {TRIES} runs ({tried})")
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold (ignored under signoff)")
+    parser.add_argument("--nominal", action="store_true",
+                        help="stop after the zero and ref_d delay without mismatch")
     parser.add_argument("--mismatch", nargs="+", default=BLOCKS, choices=BLOCKS,
                         help="blocks whose transistors get a threshold shift (all five unless given)")
     parser.add_argument("--devices", nargs="+",
                         help="only these transistors of the mismatched blocks get their shift, for a share")
     parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run side by side")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
+    if args.nominal and (args.devices or sorted(args.mismatch) != sorted(BLOCKS)):
+        parser.error("--nominal runs without mismatch and takes no --mismatch or --devices")
+    return args
+
+
+def main():
+    args = arguments()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = args.corner
     started = time.monotonic()
     partial = sorted(args.mismatch) != sorted(BLOCKS)
     suffix = ("_" + "_".join(args.mismatch) if partial else "") + ("_" + "_".join(args.devices) if args.devices else "")
-    folder = spice.stage("sampler_offset" + suffix, BLOCKS)
+    folder = spice.stage("sampler_zero" if args.nominal else "sampler_offset" + suffix, BLOCKS)
     cells = (folder / "cells.spice").read_text()
     block_text = instances(cells)
     sigma_fin = spice.corner_value("sigma_vt_fin")
@@ -310,30 +330,43 @@ def main():
     except ValueError as error:
         print(error, file=sys.stderr)
         return 1
-    print(f"sigma_vt_fin {sigma_fin * 1e3:.1f} mV, itotal {ITOTAL * 1e6:.0f} uA, mismatch in {' '.join(args.mismatch)}"
-          + (f", devices {' '.join(args.devices)}" if args.devices else ""), flush=True)
+    if args.nominal:
+        print(f"itotal {ITOTAL * 1e6:.0f} uA, no mismatch", flush=True)
+    else:
+        devices = f", devices {' '.join(args.devices)}" if args.devices else ""
+        print(f"sigma_vt_fin {sigma_fin * 1e3:.1f} mV, itotal {ITOTAL * 1e6:.0f} uA, "
+              f"mismatch in {' '.join(args.mismatch)}{devices}", flush=True)
 
-    # find the zero of the nominal path, then the ref_d delay there
+    # find the zero of the nominal path, then again with div retimed by the ref_d delay there
     try:
         print("running nominal", flush=True)
-        nominal, slope, delay, cpu = find_zero(folder, "nominal", cells, 0.0, 50.0, SLOPE_GUESS,
-                                               NOMINAL_TOLERANCE_PS, block_text)
-        print(f"nominal zero {nominal:+.2f} ps, slope {slope:.4f} fC/ps, ref_d {delay:.1f} ps after ref_s", flush=True)
-        nominal, slope, delay, used = find_zero(folder, "nominal", cells, nominal, delay, slope,
-                                                NOMINAL_TOLERANCE_PS, block_text)
-        cpu += used
+        first = find_zero(folder, "nominal", cells, 0.0, 50.0, SLOPE_GUESS, NOMINAL_TOLERANCE_PS, block_text)
+        print(f"nominal zero {first.error:+.2f} ps, slope {first.slope:.4f} fC/ps, ref_d {first.delay:.1f} ps "
+              f"after ref_s", flush=True)
+        nominal = find_zero(folder, "nominal", cells, first.start, first.delay, first.slope, NOMINAL_TOLERANCE_PS,
+                            block_text)
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
-    print(f"nominal zero {nominal:+.3f} ps with div retimed {delay:.1f} ps", flush=True)
+    cpu = first.cpu + nominal.cpu
+    print(f"nominal zero {nominal.error:+.3f} ps with div retimed {first.delay:.1f} ps", flush=True)
 
-    # repeat with each seed's mismatch
+    # report the nominal figures alone
+    if args.nominal:
+        print(f"nominal_offset_ps = {nominal.error:.3f}")
+        print(f"slope_fc_per_ps = {nominal.slope:.5f}")
+        print(f"ref_d_after_ref_s_ps = {nominal.delay:.2f}")
+        print(f"ngspice_cpu_s = {cpu:.1f}")
+        print(f"wall_s = {time.monotonic() - started:.1f}")
+        return 0
+
+    # repeat with each seed's mismatch, starting where the nominal path has its zero
     def one(seed):
         netlist = with_mismatch(cells, seed, sigma_fin, args.mismatch, args.devices)
-        zero, _, _, used = find_zero(folder, f"seed{seed}", netlist, nominal, delay, slope, SEED_TOLERANCE_PS,
-                                     block_text)
-        print(f"seed {seed}: zero {zero:+.2f} ps, offset {zero - nominal:+.2f} ps", flush=True)
-        return zero, used
+        found = find_zero(folder, f"seed{seed}", netlist, nominal.start, nominal.delay, nominal.slope,
+                          SEED_TOLERANCE_PS, block_text)
+        print(f"seed {seed}: zero {found.error:+.2f} ps, offset {found.error - nominal.error:+.2f} ps", flush=True)
+        return found
 
     try:
         with ThreadPoolExecutor(args.workers) as pool:
@@ -341,14 +374,14 @@ def main():
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
-    zeros = np.array([zero for zero, _ in done])
-    cpu += sum(used for _, used in done)
+    offsets = np.array([found.error for found in done]) - nominal.error
+    cpu += sum(found.cpu for found in done)
 
-    print(f"offset_ps = {three_sigma(zeros - nominal):.3f}")
-    print(f"offset_mean_ps = {np.mean(zeros - nominal):.3f}")
-    print(f"nominal_offset_ps = {nominal:.3f}")
-    print(f"slope_fc_per_ps = {slope:.5f}")
-    print(f"ref_d_after_ref_s_ps = {delay:.2f}")
+    print(f"offset_ps = {three_sigma(offsets):.3f}")
+    print(f"offset_mean_ps = {np.mean(offsets):.3f}")
+    print(f"nominal_offset_ps = {nominal.error:.3f}")
+    print(f"slope_fc_per_ps = {nominal.slope:.5f}")
+    print(f"ref_d_after_ref_s_ps = {nominal.delay:.2f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
     return 0

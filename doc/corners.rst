@@ -54,9 +54,10 @@ so a signoff run at ss_cold stops there and a run at ff_hot (125 C, 0.665 V) is 
 Oscillator
 ----------
 
-``signoff sim signoff/hyarin.toml osc`` at each crossing, with the bench as described in
-``doc/blocks/oscillator.rst``. The sign-off corners' columns are from the CI run of the present
-netlists. The CPU time is that of ngspice over both workers.
+``signoff sim signoff/hyarin.toml osc`` at each crossing, with the bench as it was before it was
+cut to its three rows, so these runs include the starts and the load step that ``benches/osc.py
+--starts`` now runs outside CI (``doc/blocks/oscillator.rst``). The sign-off corners' columns are
+from the CI run of the present netlists. The CPU time is that of ngspice over both workers.
 
 osc bench, schematic
 

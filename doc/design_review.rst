@@ -5,10 +5,12 @@ The plan was reviewed twice before the circuits were drawn, by reading and hand 
 only. The first review (DR) looked for failures in ordinary operation, at limits and mode
 changes, and against the budgets. The second (SR) took six concrete cases through the logic, the
 pumps and the standby path. A third review (TL) took the netlists and runs of the first
-transistor loop against the plan. Each finding is kept below with its failing case, its severity, the
-fix and the bench or run that covers it. "Done" means that the fix is in the circuits and that
-the named bench was run. "To come" means that the part is not built yet, and the item is listed
-in ``signoff/pending``.
+transistor loop against the plan. A fourth review (CR) took the loop once it locked at three
+corners, and a follow-up (R3) checked the fixes that it proposed. Each finding is kept below with
+its failing case, its severity, the fix and the bench or run that covers it. "Done" means that the
+fix is in the circuits and that the named bench was run. "To come" means that the part is not
+built yet, and the item is listed in ``signoff/pending`` or, from the fourth review on, under the
+later work that takes it. "In this change" marks work under way whose run is not recorded yet.
 
 Where a measurement disagreed with the plan, the measurement was taken and the change is listed
 under `Changes to the plan`_.
@@ -62,8 +64,8 @@ First review
        -14 to -30 dBc.
      - high
      - The sampler presents a constant load in both halves of the reference cycle.
-     - ``benches/osc.py`` prints load_step_pct (limit 0.1 %), and the loop run prints the spur:
-       done at tt.
+     - ``benches/osc.py --starts`` prints load_step_pct (limit 0.1 %; 0.0015 % at tt, outside
+       CI), and the loop run prints the spur: done at tt.
    * - DR-6
      - At ss_hot the pumps' compliance caps vctrl near 0.55 V and the pass device drops 100 mV,
        so the top band reaches only 4.0 GHz.
@@ -348,6 +350,360 @@ added TL-15 to TL-19.
      - ``benches/regulator.py``: 1.5, 2.5 and 1.1 nV/rtHz averaged over 100 kHz to 100 MHz at tt,
        ss_hot and ff_cold, and at most 2.12 nV/rtHz at the four crossings: done. Model jitter by source: 2.96, 2.92 and 2.83 ps, of which the
        filter resistor gives 2.51 to 2.73 ps (model): done.
+
+Fourth review
+-------------
+
+After the loop had locked at all three corners, a further review read its netlists, model and
+logic. The reading was backed by short runs of single blocks at one corner (operating points,
+handover and PFD transients, and threshold shifts of single devices in the sampler), by
+linearising the committed block figures in Python, and by extra sequences in a copy of the logic
+bench. No row was eased. Every fix except CR-14's is still open, and each row names the later
+work that takes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - CR-1
+     - While off, the XOR's PMOS switch nodes (xsrc, xa, xb) rise to vdd, and every reset dumps
+       about 0.4 fC of that charge onto vint. At zero error vint therefore sits about 100 mV over
+       vb, beyond the 90 mV or so of vref - vb at code 0, and the PFD pump there holds 0.64 of the
+       current at tt, 0.69 at ss_hot and 0.53 at ff_cold (0.11 with 15 uA at tt). The loop
+       settles between the PFD's zero and the sampler's, in the ratio of their gains. The handover
+       bench starts vint low and stops after two time constants, so it reads 0.026, and the offset
+       bench keeps the PFD in reset and reads 0.003.
+     - high
+     - The pedestal is removed. Either the XOR's current is steered without a break between vint
+       and an idle node that follows vint, with matched complementary devices, or vref is taken
+       from a replica integrator with the same pedestal. A local reference, not itotal, supplies the
+       charge and midpoint currents, so the code does not move the law. At ff_cold the law's 20 %
+       point must lie within the sampler's linear range.
+     - Handover bench run for four time constants or more at each itrim code and at three
+       corners, with its own row limiting the PFD pump's share at zero error to 0.05, and the
+       offset bench starting vint where the loop holds it. To come (the frequency path at every
+       corner). Listed as handover_law, which gives 0.66 to 0.86 in the PFD pump at zero error
+       at code 0, and under TL-4.
+   * - CR-2
+     - Mismatch in the sampler's load and output mirrors sets its offset. Each mirror runs at
+       iss/6 with roughly 14 uS for every uA, whereas the degenerated pump's pulsed Gm is near
+       4 uS, so the input sees the mirrors' mismatch magnified about 15 times. On hold nodes that
+       move 16 mV/ps, one mV of mirror threshold shifts the zero by 0.6 to 1.0 ps. At three sigma
+       the six mirror devices give 11.6 ps, the tails 3 ps and the pair 1.7 ps.
+     - high
+     - The sampler is chopped at half the reference rate, with gp and gn and the two outputs'
+       roles exchanged on alternate cycles. Mirrors, tails and pair then cancel, to about 4.5 ps
+       in all. Mirrors of four times the area with Gm doubled and Tp halved (about 5.8 ps) were
+       the alternative, and R3-1 drops them. A higher current at a fixed Gm would raise the
+       offset. Power allows either (2.6 mW against 12 mW).
+     - Offset bench with its mismatch split into device groups at tt, then the sampler bench at
+       three corners and the loop run's spur with the chopper. To come (the sampler chopped,
+       steered and biased for every corner). Listed as sampler_offset (13.7, 15.1 and 16.7 ps
+       in the sign-off run) and under TL-10.
+   * - CR-3
+     - The model measures the sampler's slope once (a single band at N = 16 and 4 GHz, iss
+       13.5 uA) and scales it by 16/N with the PFD pump. The gain ratio then spans exactly 18/14
+       at each corner (1.18 to 1.51 at tt), and at N = 14 and 18 the loop gain can be 12.5 %
+       wrong. In the circuit the sampling slope tracks the ring's frequency and swing, which
+       leaves the ratio almost constant over N (1.33 at tt, 1.11 at ss_hot, 1.41 at ff_cold).
+       Nor is the gain proportional to iss at the currents used in lock (3.5 uA at ff_cold).
+       Halving 15 uA leaves 0.55 to 0.61 of the gain.
+     - high
+     - The sampler is measured at the band and vreg of every N's lock point and at the iss used
+       in lock. The PFD pump's gain for each unit of ipfd is raised about 1.23 times in its
+       mirror, which centres the ratio near 1.05.
+     - Model gain ratio at each corner, band and N, built on the new measurements. To come (the
+       frequency path at every corner). Listed as pump_balance_high and sampler_gain_vs_iss, and
+       under TL-17.
+   * - CR-4
+     - Between pulses the sampler's outputs rest at the rails (so at 0.7 V, si at 0 V), and
+       their path to vctrl is a pair of 1-fin switches driven barely above threshold. A static
+       input then pushes +0.092, -0.084 and -0.299 fC a cycle into vctrl with vctrl at 0.2, 0.35
+       and 0.5 V. With a gain of 0.0163 fC/ps the zero wanders 24 ps across the control range,
+       and 3 ps of the offset comes from the pulse switches.
+     - high
+     - The output mirrors keep running, and wider switches steer their currents either to vctrl
+       or to a dump node that follows vctrl, as in the PFD pump.
+     - Sampler compliance rows (the zero and the gain with vctrl from 0.2 to 0.5 V) at tt,
+       ss_hot, ff_cold and ff_hot, with the switches as a group of their own in the offset
+       split. To come (the sampler chopped, steered and biased for every corner). Listed as
+       sampler_compliance.
+   * - CR-5
+     - With R1 times C1 at 108 ns (tt), the closed loop has a slow pole near 1.8 to 1.95 MHz, a
+       time constant of about 85 ns. The loop bench applies its step some 100 ns after the error
+       first settles inside 10 ps, still within that tail, and takes its figures 150 to 300 ns
+       later. Even a linear loop is 5.2 ps off 100 ns after a 50 ps step. At least part of the
+       8 ps band held on each side of the step, which has been put down to handover memory, is
+       therefore the tail, and the tail also feeds the static error and the model agreement.
+     - high
+     - The step is applied only once the tail is gone (after 350 ns of lock or more), or the model
+       is started from the state that the transistor loop has at the step. The static error is
+       read once settled, and each corner's loop run stays under 30 minutes.
+     - Loop bench at tt stepping later, or the model seeded with the transistor state, with
+       the error on each side of the step compared against the sampler's offset. To come (the
+       loop bench read after settling, pe_large in lock and the logic's status pins). Listed as
+       loop_static_error_step.
+   * - CR-6
+     - The two loops in the model see different sampler gains. For the linear loop a straight
+       line is fitted within 6 ps of the zero, and the edge-by-edge loop interpolates among
+       points 0.3 to 1.6 ps apart, scattered by 0.1 to 0.2 fC. For a small step the edge-by-edge
+       gain is 0.86 (tt), 0.84 (ss_hot) and 1.15 (ff_cold) of the linear gain without the boost,
+       and two to four times it with the boost. Fitting the response gives 6.70 MHz at ss_hot,
+       while 8.12 MHz is printed.
+     - high
+     - A single smooth charge curve, a local fit spanning some 12 ps each way, feeds both loops
+       and is linearised at the settled error.
+     - Known-answer test requiring the two loops' bandwidths to agree to 5 %. To come (the
+       model's loop gain, phase margin and noise). Listed as model_sampler_scatter.
+   * - CR-7
+     - The phase margin row samples 17 errors on a 10 ps pitch from -80 to +80 ps. Evaluated
+       every 1 ps, the model's own function finds 50.1 degrees at ss_hot, where 53.5 is printed.
+       The row also leaves out the share path, through which an error shifts the share via the
+       14 to 40 ns integrator, and which matches the direct gain in mid-handover with the boost.
+       The loop delay is taken as half a reference period, while the loop samples with a pulse
+       some 0.6 ns after the reference edge. Beyond 60 ps the law is held constant, and it was
+       measured only with div late and below the boosted current. The best estimate at ss_hot is
+       49.6 degrees (band 15, N = 18, boosted, at +58 ps).
+     - high
+     - The margin is computed every 1 ps over positive and negative errors, with the gain of the
+       share path, a sampled loop at the measured pulse delay, and a law measured out to 100 ps
+       each way at the boosted current.
+     - Model bench phase margin at three corners, with a known-answer test of the share path's
+       term. To come (the model's loop gain, phase margin and noise). The margins under DR-1
+       come from the 10 ps pitch.
+   * - CR-8
+     - In the jitter estimate the ring's noise is at the thermal limit (a FoM of -164.7 dB taken
+       from vreg's power, the limit being about -165 dB), its impulse sensitivity uses kicks of
+       2 fC, the band switches add no noise, and the sampler and pump noise are taken at 40 and
+       4 uA. In lock these currents are 3.5 to 10.7 uA and 2.6 to 8.1 uA.
+     - medium
+     - Kicks near 0.2 fC, the band switches' noise in the ring, and sampler and pump noise at the
+       currents that the itrim table sets in lock. The bench prints the ring's FoM with the
+       estimate.
+     - Model bench jitter by source at three corners. To come (the model's loop gain, phase
+       margin and noise). Listed as noise_fixed_currents. The jitter figures under DR-7 and
+       TL-19 were made with the present sources.
+   * - CR-9
+     - The filter that the model fits gives the C1 isolation switch 10 % of R1 at tt, 13 % at
+       ss_hot and 7 % at ff_cold, against the netlist's stated 5 %. The zero and the bandwidth
+       therefore shift with vctrl.
+     - medium
+     - Either the switch stays below 5 % of R1 across the control range at each corner, or R1 is
+       trimmed so that the two in series come to the design value.
+     - Filter bench resistance with vctrl from 0.2 to 0.5 V at three corners. To come (the
+       frequency path at every corner). Listed as filter_switch_low_vctrl.
+   * - CR-10
+     - When a wake finds valid codes, the phase is inside 10 ps by 279 ns, yet the lock pin
+       rises only 512 to 548 ns after the standby pin's fall. The logic skips the first count
+       window after the release and then wants two exact windows, 138 reference cycles or more.
+       Anything that waits on lock is therefore held beyond the 0.4 us row.
+     - high
+     - Following a wake, lock is decided by the phase within the relock row, for instance from
+       one exact window after the doubled current stops. The relock row is printed both for the
+       phase and for the pin.
+     - Model relock with the RTL at three corners, requiring the phase (within 10 ps) and the
+       lock pin by 0.4 us. To come (the loop bench read after settling, pe_large in lock and the
+       logic's status pins). The relock figures under TL-15 are for the phase only.
+   * - CR-11
+     - If the reference stops, lock stays asserted. Every flip-flop runs on ref_clk, and lock is
+       decoded from the state register.
+     - medium
+     - A check of reference activity, clocked by div_clk or by the bias, forces loss of lock once
+       ref_clk stops.
+     - Logic bench case holding the reference for 1 us with div_clk running, in which lock must
+       fall and loss_of_lock set. To come (the loop bench read after settling, pe_large in lock
+       and the logic's status pins).
+   * - CR-12
+     - lock is decoded combinationally from several state bits, so a transition that changes more
+       than one of them (band search or wake into acquire) can glitch it.
+     - medium
+     - Every status output is registered.
+     - Reset test, and a check in the flow that registers drive the status outputs. To come (the
+       loop bench read after settling, pe_large in lock and the logic's status pins). The flow
+       check needs the logic's flow, listed as flow.
+   * - CR-13
+     - No refused flag is set for writes to read-only registers, unused addresses or reserved
+       bits, which are simply dropped. After reset CTRL reads 0x11, ITRIM 0x41 and STATUS 0x40,
+       which are not the values in the register table. A stored code of 0 or 63 wraps on a wake's
+       first comparison, since the code is stepped by one without saturation.
+     - low
+     - Every refused write is flagged, the register table gives the values read after reset, and
+       the code saturates at its ends.
+     - Logic bench case that writes each address. To come (the loop bench read after settling,
+       pe_large in lock and the logic's status pins).
+   * - CR-14
+     - On eight cores CI used 209 CPU minutes in 49.6 minutes of wall time. Packed perfectly
+       onto two cores that is about 106 minutes, close to the 120-minute limit with the standby
+       and flow benches still to add. At ff_cold the loop bench alone takes 2,422 s, above the
+       30 minutes a corner at which the two-run form is meant to take over.
+     - high
+     - The loop bench runs within 30 minutes a corner, in the two-run form on the FF models. The
+       osc bench is cut to its three rows, and the sampler's zero has a short bench of its own
+       (``zero``), so that its fault reruns only that bench. The whole ``.ci/run`` is timed
+       pinned to two cores and recorded in ``doc/loop.rst``.
+     - ``.ci/run`` on a clean clone pinned to two cores, with the CPU of each bench. In this
+       change, with the two-core timing to come in the CPU time section of ``doc/loop.rst``.
+       Listed as loop_cpu and osc_cpu, and under DR-8.
+   * - CR-15
+     - At ff_cold pe_large is asserted in lock. In the sign-off run's transistor loop it stays
+       high from 20 to 160 ns and for 87 % of the final 60 ns, the window of the static error,
+       where tt and ss_hot show 0 % after 160 ns. With ff_cold's code (itrim 1, 11.55 uA) the
+       flag sets at about 9.2 ps, and the loop keeps the PFD some 7 to 10 ps from the sampler's
+       zero, since the PFD's zero is trimmed at tt alone. Lock waits for 64 cycles free of
+       pe_large, so at ff_cold a cold start would finish in cal_fail and a loop already locked
+       would raise loss_of_lock. The model does not show it, because it uses code 4's midpoint
+       for pe_large whatever the code.
+     - high
+     - The PFD's zero is aligned with the sampler's at each corner, band and N. pe_large's
+       threshold comes from a local reference rather than itotal, and the model reads pe_large
+       off the law measured at the loop's code.
+     - Loop bench rows for the fraction of time that pe_large is high, over the hold and over
+       the final ten cycles, at three corners (its own row, limit 0), to come (the loop bench
+       read after settling, pe_large in lock and the logic's status pins). The PFD's zero at
+       every corner and a model cold start with the measured threshold, to come (the frequency
+       path at every corner). Listed as pfd_alignment_band.
+   * - CR-16
+     - The sampling pump's gain at 15 uA comes out 2.2 to 3.7 times tt's at the ss_cold crossing
+       in transient runs, and its DC transconductance is 2.94 uS against 1.98 uS. With the other
+       blocks taken from the locked corners, an estimate (the model does not run at crossings)
+       puts the loop at 16 to 30 MHz of bandwidth with 16 to 38 degrees of margin and a gain
+       ratio from 2.6 to 4.7. The degeneration's drift with temperature offsets the process
+       spread only on the diagonal from ss_hot to ff_cold.
+     - high
+     - The sampler's gain is biased from a constant-gm or replica reference that holds against
+       process and temperature independently, and the model is made to run at the crossings.
+     - Sampler bench gain inside 25 % of tt at ss_cold and ff_hot, with the model's rows at the
+       crossings run outside CI. To come (the sampler chopped, steered and biased for every
+       corner). Listed as sampler_gain_ss_cold and model_crossings, and under TL-1.
+   * - CR-17
+     - When the divider is released 4.525 to 4.545 ps before a ring crossing at tt, or 11.00 to
+       11.075 ps before one at ss_hot, its first div edge arrives 3 to 7 ring cycles too soon,
+       after 8, 11 or 12 cycles where 15 are due (9 for 13 with N = 14 at ss_hot). Wakes release
+       at an arbitrary ring phase, so roughly 1 to 4 in 10,000 fall in this window, and those need
+       376 to 600 ns to settle plus the wake's front end, beyond the relock row.
+     - medium
+     - rst is retimed on the divider's ring clock, so that counting begins from a synchronised
+       release.
+     - Divider bench moving rst in 0.01 ps steps around its set-up point at three corners, with
+       N - 1 or N cycles at every step. To come (the frequency path at every corner). The
+       divider bench's release_ok takes eight ring phases only (SR-5).
+   * - CR-18
+     - Each handover law in the model comes from 60 ns segments, although its time constant is
+       40.6 to 72.6 ns, and is then made monotonic. At tt code 0 gives 0.875 at both 0 and 15
+       ps, where 320 ns runs give 0.641 and 0.730. For the loop's code 2 the model uses 0.457 at
+       0 ps, and 0.259 is measured. Every code borrows the time constant of code 4.
+     - medium
+     - Every law point settles over five time constants or more, or starts close to its final
+       value, and the time constant and pe_large's threshold are taken code by code.
+     - Every law within 0.05 of a long bench run, at codes 0, 4 and 7. To come (the loop bench
+       read after settling, pe_large in lock and the logic's status pins). The use of code 4's
+       time constant and midpoint is stated in ``doc/model.rst``.
+   * - CR-19
+     - Only the error after the step counts as static. Ahead of the step the loop sat at
+       -13.2 ps at ss_hot and -15.3 ps at ff_cold, outside the 10 ps row, with lock certified at
+       132 and 72 ns.
+     - medium
+     - The static error is the larger of the settled errors before and after the step, both read
+       once the slow tail of CR-5 has gone.
+     - Loop bench at three corners. To come (the loop bench read after settling, pe_large in lock
+       and the logic's status pins). Listed as loop_static_error_step and lock_held_error.
+   * - CR-20
+     - Nhold, the hold switch, is in series with the sources of the sampler's tails but not with
+       their diode's source. At tt the tails therefore carry 0.89 of iss/6 at 7.5 uA and 0.68 of
+       it at 45 uA.
+     - low
+     - A matching device, always on, is placed in the diode's source, or the tails are switched
+       off at their gates instead.
+     - Sampler bench tail ratio held within 5 % between 7.5 and 45 uA. To come (the sampler
+       chopped, steered and biased for every corner). The gain against iss is listed beside it
+       as sampler_gain_vs_iss.
+   * - CR-21
+     - ref_clk clocks the logic and is also a node of the sampling clock chain, which runs from
+       ref_clk through the NAND to ref_s and ref_d. The load and noise of the logic's clock tree
+       therefore reach the sampling instant, and every bench puts only 2 fF on ref_clk.
+     - low
+     - ref_clk is driven from the squarer through a separate buffer.
+     - Refbuf bench with the routed logic's clock input as its load. To come (the logic's flow
+       and the standby path). The routed logic is listed as flow.
+
+Follow-up review
+----------------
+
+The fixes that the fourth review proposed were checked again by reading and hand calculation
+(R3), and the plan changed once more. None of them is in the circuits yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R3-1
+     - Mirrors with four times the area at the same W/L carry four times the gate capacitance for
+       the same weak-inversion gm. The part of one cycle's charge left over into the next grows
+       from about 0.1 to between 0.55 and 0.63, which adds 10 to 16 degrees of lag at 6 to
+       8 MHz and leaves about 37 to 44 degrees of margin at ss_hot. Doubling Gm also halves the
+       linear range, to 7.5 ps at tt, 10.4 at ss_hot and 4.1 at ff_cold, within the handover's
+       20 % point. Larger mirrors had already put the nominal zero at +40 ps
+       (``doc/attempts/sampler_offset-3.rst``).
+     - high
+     - The larger mirrors are dropped and the sampler is chopped instead (CR-2). Should mirror
+       area be added later, the pulse's start is set from the measured carry-over, which the
+       model treats as a pole.
+     - Sampler bench rows giving the carried-over share and the linear range at the iss used in
+       lock, at three corners. To come (the sampler chopped, steered and biased for every
+       corner).
+   * - R3-2
+     - Under chopping, Noff (the deliberate offset that counters the switches' tracking lag) is
+       inside the chopper and is averaged away, which brings the zero back near -6 ps. The dump
+       buffer of the PFD pump (4.3 ps at ss_hot) stays outside the chopper, the random part is
+       still about 6 ps root-sum-square at ss_hot, and the total comes to about 12 to 19 ps.
+     - high
+     - The tracking lag is compensated outside the chopper, or by moving the sampling edge, and
+       the dump buffer's offset is cancelled too. The budget takes one line for each block, with no
+       more than 4 ps systematic and 6 ps random (root-sum-square).
+     - Offset bench with the chopper on and both chopper phases at every point, split by block,
+       at three corners, and the loop run at ss_hot for N = 14 and N = 18. To come (the sampler
+       chopped, steered and biased for every corner). Listed as sampler_offset and
+       static_phase_error_with_offset.
+   * - R3-3
+     - The planned cuts leave CI above 150 CPU minutes. The loop bench now takes 89 CPU minutes,
+       the osc bench 49, the model bench 28, the sampler bench 26 and the faults 54, and sampler
+       curves for each N together with a chopped offset bench would add some 58 more.
+     - high
+     - The same work as CR-14, with the CPU of each bench recorded beside the two-core timing.
+     - ``.ci/run`` on a clean clone pinned to two cores, with the CPU of each bench. In this
+       change, with the two-core timing to come in the CPU time section of ``doc/loop.rst``.
+       Listed as loop_cpu and osc_cpu.
+   * - R3-4
+     - Setting the PFD's gain factor to 1.23 from figures at 13.5 uA gives, at the currents used
+       in lock, 1.19 to 1.27 at ff_cold and 0.90 to 0.94 at ss_hot, so ff_cold misses the 1.25
+       row at code 0.
+     - medium
+     - A PFD gain code is stored next to itrim in the table by band and N, or the factor is
+       chosen from the currents in lock with the chopper on.
+     - Model gain ratio at each band and N at the new table's currents, at three corners. To come
+       (the frequency path at every corner). Listed as pump_balance_high.
+   * - R3-5
+     - pe_large falls at the law's midpoint, now 25 ps at tt, 47 at ss_hot and 8 at ff_cold. A
+       lock pin made from the counts and pe_large would therefore rise after a wake with 10 to
+       30 ps of error left, and requiring 64 cycles free of pe_large alone delays it to 409 ns
+       or more.
+     - medium
+     - Following a wake, lock is asserted a fixed time after the divider's release, taken from the
+       model's worst relock over the corners, provided that every count since the release was
+       exact and pe_large was low through the last 32 cycles.
+     - Model relock with the RTL at three corners, printing when the pin rises and the phase
+       error at that time (limits 0.4 us and 10 ps). To come (the loop bench read after
+       settling, pe_large in lock and the logic's status pins).
 
 Changes to the plan
 -------------------

@@ -129,3 +129,17 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
      - An ideal source straight on the pump's output.
      - 100 Ohm and 2.4 pF between the clamp and vctrl (model_agreement-4, not in the project's
        measurements yet).
+   * - The osc bench read the 0.20 V end of some bands up to 16 % off (band 15 at tt read
+       1.190 GHz against 1.406 GHz), so its band overlap was 148.6 % at tt where the ends
+       started from rest give 146.4 %.
+     - Each band's levels were reached by steps from the top of the reach, and vreg and the
+       bank plates were still settling in the 2 ns before each window.
+     - The osc bench starts each end of the control range from rest in a deck of its own
+       (``doc/blocks/oscillator.rst``).
+   * - Two loop runs made by hand side by side (N = 14 at ff_cold and N = 18 at ss_hot) took
+       band 1 for 4.5 GHz at ss_hot, whose open run then gave 1.96 GHz.
+     - Both runs found their lock points in the one folder ``build/benches/lock``, so each read
+       the other's decks, written on the other corner's models.
+     - The loop bench finds its lock point in a folder named after its own run
+       (``NAME_lock``). Runs under signoff were not affected, because each has a folder of its
+       own.

@@ -4,7 +4,9 @@ Closed loop
 The loop bench (``benches/loop.py``) runs the whole analog core of ``circuits/hyarin.sp`` as
 transistors in one ngspice thread, with the logic's outputs tied to their codes through 1 kOhm.
 It is the ``loop`` bench of ``signoff/hyarin.toml``. ``make lock`` runs it at tt and draws
-``doc/lock_tt.png``, and ``make convergence`` checks its time step and tolerance.
+``doc/lock_tt.png``, and ``make convergence`` checks its time step and tolerance. On the FF models
+the bench takes the specification's two-run form, with a behavioural ring and divider, described in
+`Two-run form`_.
 
 Run
 ---
@@ -102,9 +104,14 @@ returns a dict:
      - the phase error at each of those instants, in seconds
    * - ``failed``
      - the figures that could not be made, each with its reason
+   * - ``settled``
+     - c1, vctrl and the signed phase error over the last ten cycles, with the behavioural
+       parameters that the run used
 
 Without ``band`` and ``vlock`` the lock point is measured, and without ``itrim`` the table's
 entry is used. ``corner`` selects tt, ss_hot or ff_cold when signoff has given no header.
+``two_runs(point, divider, itrim)`` runs the two-run form from the ring bench's lock point and the
+divider bench's figures, and returns the same dict with the transistor run's figures added.
 
 Operating point
 ---------------
@@ -304,7 +311,208 @@ run 1,127 s against 1,016 s. The bench took 1,455 s in all (1,611 s in the sign-
 the lock time plus 100 ns of hold plus 150 to 300 ns of settling. A lock at 500 ns would
 therefore cost 750 to 900 ns of simulation, up to 39 minutes at tt and over an hour at ff_cold,
 against the 30 minutes that a whole transistor run may take at a corner. With the locks below,
-ff_cold takes 37 minutes of CPU time in all and the other corners about 25.
+ff_cold takes 37 minutes of CPU time in all and the other corners about 25. The two-run form brings ff_cold to
+about 30 minutes at the step that its figures need (see `Two-run results`_).
+
+Two-run form
+------------
+
+The specification allows two runs in place of the whole transistor run where that run would take
+over 30 minutes a corner: a settling run with a behavioural oscillator and divider, fitted to their
+benches at that corner, and ten reference cycles on transistors alone, started in lock.
+``benches/loop.py`` builds that form (``python3 benches/loop.py --two-run``, or ``two_runs()``
+from Python). The ``loop`` bench takes it on the FF models (``two_run_form()`` in
+``benches/loop.py``), where the 2.5 ps step puts the whole transistor run at 2,422 s, and runs the
+whole transistor run at tt and ss_hot. At that step the two-run form itself took 1,819 s of ngspice
+CPU at ff_cold in its first run, still over the 1,800 s a corner, so the CPU goal stays listed as
+``loop_cpu`` in ``signoff/pending`` (see `Two-run results`_ and `CPU of the sign-off run`_).
+The count and the sign of the transistor run are own rows of ``signoff/hyarin.toml``
+(``two_run_count``, ``two_run_correction``), judged at ff_cold.
+
+Settling run
+~~~~~~~~~~~~
+
+The settling run is the closed run of `Run`_ with the ring and the divider replaced by
+``benches/behavioural/ring.sp`` and ``divider.sp``. Every other block is the transistor netlist,
+and the run starts from a preset with a 100 ps phase error, waits for lock, steps the reference by
+50 ps and runs until the step has settled, by the same rules as the whole run. It looks for lock
+and settling every reference period rather than every five, which ends the run sooner and does not
+change a figure. Under signoff the netlist holds every block, so the bench removes the ring and the
+divider from the staged ``cells.spice`` before the models are added.
+
+The behavioural blocks are fitted at the run's corner from measurements made in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted to
+   * - ``beh_band0``, ``beh_f0``, ``beh_v0``
+     - the ring bench's lock point (``oscillator.lock_point``): its band, 4 GHz and the vreg there
+   * - ``beh_kv``
+     - the ring bench's frequency against vreg at that point
+   * - ``beh_sharp``
+     - the ring bench's slope of p3 - n3 at its rising crossing, which is 2 pi f vreg ``beh_sharp``
+       in the model
+   * - ``beh_iring``, ``beh_gring``
+     - the ring's mean current from vreg at the lock point, and its change with vreg, as a load on
+       the transistor regulator
+   * - ``beh_cring``
+     - 1 pF on vreg, the ring's stand-in in the regulator bench
+   * - ``beh_ddiv``, ``beh_icount``
+     - the divider bench's delay from the ring's crossing to div and its ring cycles from release to
+       the first edge (``characterise.divider``), both checked in the first open run and moved by
+       the difference
+
+With the ring's current as a load, the transistor regulator holds vreg 0.13 mV below the ring
+bench's at the same vctrl (ff_cold), which leaves the fitted ring 0.07 % slow before the preset is
+trimmed. One open run trims the preset and a second gives the ring's phase.
+
+The ring model keeps its phase in an XSPICE controlled sine and shapes p3 and n3 from it with a
+tanh. A model that held the phase on a capacitor and took the sine in a B source failed at every
+resumed stop of the session at ff_cold: Newton failed at the first point after ``resume`` and at
+every shorter step. The transistor core and the core with the XSPICE phase also fail Newton once at
+that point, and go on after one shorter step. The divider passes its release through a latch that
+is open only while the ring clock is low, because a release in the clock's high half otherwise
+counted an extra edge and put the first divider edge one ring period early (``pfd_offset_ps`` of
+-243 ps). ``tests/test_behavioural_divider.py`` checks the first edge at four release phases.
+
+Both runs find their operating point with ``.option itl1=1000``. At the default 100 iterations the
+core with a behavioural ring found no operating point at one of two presets 57 uV apart.
+
+Transistor run
+~~~~~~~~~~~~~~
+
+The transistor run is the whole core on transistors for ten reference cycles, started in lock. It
+takes the settling run's settled c1 as the preset, holds the divider's nodes from its aided
+operating point, and makes two 13 ns open runs. The first starts the band plates and trims the
+preset to 4 GHz, and the second gives the ring's phase. The reference is placed so that the ring's
+first crossing comes 25 ps later than the settling run's settled phase error, and the closed run
+lasts ten reference periods from the first sampling instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``transistor_count_errors``
+     - reference periods of the ten that do not hold exactly N ring periods (0 when right)
+   * - ``transistor_correction_sign``
+     - 1 when a straight line fitted to the ten cycles' phase errors moves against the start's
+       departure from the settled error, else -1
+   * - ``transistor_error_start_ps``, ``transistor_error_end_ps``, ``transistor_error_move_ps``
+     - the first and last phase errors, and the fitted line's move over the run
+   * - ``transistor_settled_error_ps``
+     - the settling run's settled error that the start is placed against
+   * - ``transistor_preset_frequency_error_pct``
+     - the transistor ring's frequency error at the settling run's c1, before the trim
+   * - ``transistor_vctrl_move_mv``
+     - vctrl over the last reference period less the preset
+
+Figures and runs
+~~~~~~~~~~~~~~~~
+
+``loop_form`` is 2 in the two-run form, and the bench names on stderr the run that made each
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Run
+   * - ``lock_ns``, ``static_phase_error_ps``, ``signed_phase_error_ps``, ``ref_spur_dbc``,
+       ``power_mw``, ``locked_error_ps``, ``step_settle_ns``, ``step_time_constant_ns``,
+       ``pfd_offset_ps``, ``band``, ``itrim``, ``vlock_mv``, ``sim_cpu_s``, ``sim_points``,
+       ``sim_time_ns``, ``settling_*``
+     - settling run (ring and divider behavioural, the other blocks schematic)
+   * - ``transistor_*``
+     - transistor run (schematic)
+
+The model comparison takes ``model_error_pct`` from the settling run's step. Note that the
+settling run's ``power_mw`` leaves out the divider's own current, and its ``pfd_offset_ps`` and
+``ref_spur_dbc`` come from the behavioural divider and ring.
+
+Two-run results
+~~~~~~~~~~~~~~~
+
+All runs below are at ff_cold on the schematic. The whole transistor run is the sign-off run of
+`Results`_. The two-run form ran through ``signoff sim signoff/hyarin.toml loop --corner ff_cold``
+with the bench switched to it, once with the settling run at 2.5 ps and once at 4 ps. The same two
+runs at 2.5 ps, started from Python outside signoff, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole transistor run
+     - Two-run form, 2.5 ps
+     - Two-run form, 4 ps
+   * - lock_ns
+     - 72
+     - 72.0
+     - 72
+   * - locked_error_ps (before the step)
+     - -15.28
+     - -19.57
+     - -20.32
+   * - static_phase_error_ps
+     - 2.26
+     - 1.68
+     - 6.89
+   * - ref_spur_dbc
+     - -55.4
+     - -66.9
+     - -65.5
+   * - power_mw
+     - 3.27
+     - 3.27
+     - 3.27
+   * - step_settle_ns, step_time_constant_ns
+     - 312, 73.8
+     - 320, 76.3
+     - 159, 35.8
+   * - pfd_offset_ps
+     - 7.4
+     - 7.43
+     - 8.72
+   * - model_error_pct
+     - 42.1
+     - 54.0
+     - 57.2
+   * - transistor_count_errors, transistor_correction_sign
+     -
+     - 0, 1
+     - 0, 1
+   * - transistor run: error start, end (ps), against the settled error
+     -
+     - 26.6 to 4.7, against 1.7
+     - 31.8 to 6.1, against 6.9
+   * - closed or settling run: ngspice CPU (s), time points, simulated time (ns)
+     - 1,773, 205,500, 506
+     - 1,164, 198,277, 486
+     - 565, 104,601, 406
+   * - settling run with its preset, ngspice CPU (s)
+     -
+     - 1,208
+     - 609
+   * - transistor run: preset (aided operating point, two open runs) and closed run, ngspice CPU (s)
+     -
+     - 159 and 191
+     - 124 and 163
+   * - ngspice CPU of the whole bench (s)
+     - 2,422
+     - 1,819
+     - 1,253
+
+The settling run at 2.5 ps reproduces the whole transistor run to within 4.3 ps of error before the
+step, 0.6 ps of static error and 4 % of the step's time constant. Note that the spur is read from a
+ring whose waveform the model sets, so it is about 11 dB below the transistor ring's. At 4 ps the
+static error and the step's tail move as they did in the whole core at 4 ps (7.02 ps, 29.5 ns; see
+`Time step and tolerance`_), so the settling run keeps 2.5 ps. Its cost is set by the blocks that
+stay transistors: the closed run took 2.4 s a nanosecond at 2.5 ps against 3.5 s for the whole core,
+and the 4 ps run 1.4 s. The bench at 2.5 ps took 1,819 s in all (the lock point 26 s, the block
+measurements 225 s, the settling run 1,208 s and the transistor run 360 s). The block measurements
+took 315 s in the 4 ps run, so the total moves by some 100 s with the machine's load.
 
 Results
 -------
@@ -407,6 +615,79 @@ through 30 ns at 2.5 ps (12,182 points, 127 s), but one deck proves little.
 
 ``doc/lock_tt.png`` is the tt run of the sign-off run above (lock at 84 ns).
 ``python3 benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` redraws it from a run folder.
+
+Ends of the range
+-----------------
+
+The sign-off bench runs the loop at N = 16 (4 GHz). ``make lock`` takes N (14 to 18) as it takes
+the corner, and ``make lock-ends`` runs the two cases where the bands are used at their ends:
+N = 14 (3.5 GHz) at ff_cold, which needs band 0, and N = 18 (4.5 GHz) at ss_hot, which needs band
+15. Both are whole transistor runs made by ``benches/loop.py`` alone, outside CI, with the same
+preset, lock, step and reading as the sign-off bench, but without the block measurements and the
+model comparison.
+
+.. list-table:: Runs ``loop_ff_cold_n14`` and ``loop_ss_hot_n18`` (``make lock-ends``), schematic
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold, N = 14
+     - ss_hot, N = 18
+     - Limit
+   * - band, itrim, preset of c1 (mV)
+     - 0, 1, 320.0
+     - 15, 5, 379.5
+     -
+   * - pfd_offset_ps
+     - 8.0
+     - -16.8
+     -
+   * - lock_ns
+     - 68
+     - 128
+     - at most 500
+   * - locked_error_ps (before the step)
+     - -14.92
+     - -13.74
+     -
+   * - static_phase_error_ps (after the step)
+     - 3.01 (the crossing lags)
+     - 0.20 (leads)
+     - at most 10
+   * - ref_spur_dbc
+     - -55.7
+     - -50.7
+     - at most -32
+   * - power_mw
+     - 2.89
+     - 2.32
+     - at most 12 (judged at tt)
+   * - step_settle_ns, step_time_constant_ns
+     - 285, 67.8
+     - 132, 24.1
+     -
+   * - closed run: ngspice CPU (s), time points, simulated time (ns)
+     - 1,994, 197,275, 486
+     - 998, 83,659, 406
+     -
+
+The loop locks at both ends and every reference period of the hold holds exactly N ring periods.
+The error after the step is within the static phase error's limit at both. Note that before the
+step the loop held about -15 and -14 ps, over the 10 ps limit, as it does at N = 16 at these
+corners (listed as loop_static_error_step). At ff_cold the whole transistor run at N = 14 takes
+33 minutes of ngspice CPU for the closed run alone, which is why the sign-off bench takes the
+two-run form there.
+
+CPU of the sign-off run
+-----------------------
+
+CI must finish within 120 minutes on a machine that may have only two cores, so the whole
+``.ci/run`` is held to 180 CPU minutes and is timed once pinned to two cores (``taskset -c 0,1``,
+CI=true, an empty HOME, a clean clone), where it must end within 100 minutes. The benches run
+only what their rows need. The osc bench runs the two ends of the control range of every band
+(``doc/blocks/oscillator.rst``), the sampler's zero has a bench of its own (``zero``) so that its
+planted fault reruns only that search, and the loop bench takes the two-run form on the FF models.
+
+TIMING_TABLE
 
 Behavioural blocks
 ------------------

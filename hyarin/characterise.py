@@ -29,7 +29,7 @@ SAMPLER_TARGETS = (-80, -60, -45, -34, -26, -20, -15, -11, -8, -5, -2, 1, 4, 7, 
                    58, 80)
 HANDOVER_OFFSETS = (0, 15, 30, 45, 60)
 HANDOVER_CODES = (0, 4, 7)
-LOOP_DIVIDE = 16
+LOOP_DIVIDE = model.MEASURED_DIVIDE
 ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
 HANDOVER_SEGMENT = 60e-9
 BIAS_SETTLED = 20e-9
@@ -821,13 +821,13 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
     if band is None:
         levels, table, residual, stopped = fill_bands(measured)
         frequency_rows = [row.tolist() for row in table]
-        band, vlock = lock_band(measured, 16 * REFERENCE_HZ)
+        band, vlock = lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)
     else:
         levels = [point["vctrl"] for point in measured[band]]
         frequency_rows = [None] * model.BANDS
         frequency_rows[band] = [point["frequency"] for point in measured[band]]
         residual, stopped = 0.0, []
-        vlock = vlock if vlock is not None else lock_band(measured, 16 * REFERENCE_HZ)[1]
+        vlock = vlock if vlock is not None else lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)[1]
     lap("tuning")
     log(f"  4 GHz lock point: band {band}, vctrl {vlock:.4f} V")
 
@@ -838,9 +838,9 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
 
     pump_result, force = pump(folder, netlist)
     lap("pump")
-    sampler = sampling(folder, netlist, band, vlock, 16 * REFERENCE_HZ)
+    sampler = sampling(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ)
     lap("sampler")
-    divided = divider(folder, netlist, band, vlock, 16 * REFERENCE_HZ)
+    divided = divider(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ)
     lap("divider")
     codes = HANDOVER_CODES
     if loop_mode:

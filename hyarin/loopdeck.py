@@ -1,5 +1,7 @@
 """The closed-loop deck: the analog core with its logic outputs tied to codes."""
 
+import math
+
 from . import spice
 from .oscillator import bits
 
@@ -13,12 +15,44 @@ BEHAVIOUR = {
     "beh_sharp": 1.5, "beh_n": 16, "beh_ddiv": 44e-12, "beh_reset": 40e-12, "beh_iforce": 100e-6,
     "beh_tail": 0.25, "beh_gm_per_a": 0.333, "beh_ixor": 20e-3, "beh_vmid": 0.15, "beh_vspread": 0.08,
     "beh_greg": 1.25, "beh_freg": 300e6, "beh_itotal": 44e-6, "beh_vmid_dac": 0.34,
-    "beh_ds": 30e-12, "beh_tp": 250e-12, "beh_dd": 86e-12,
+    "beh_ds": 30e-12, "beh_tp": 250e-12, "beh_dd": 86e-12, "beh_iring": 0.0, "beh_gring": 0.0, "beh_cring": 0.0,
+    "beh_icount": 1,
 }
+
+# The behavioural divider lags the ring's crossing by beh_ddiv plus about this much: half its 10 ps output
+# ramp, its 1 kOhm into the PFD and the adc_bridge's wait for the next time point (10.1 ps at ff_cold, 4 ps steps)
+DIVIDER_OUTPUT_LAG = 10e-12
 
 SAVED = ["ref", "ref_clk", "clk_p", "clk_n", "xcore.ref_s", "xcore.ref_d", "xcore.div", "xcore.p1", "xcore.n1",
          "xcore.p2", "xcore.n2", "xcore.p3", "xcore.n3",
          "xcore.vctrl", "xcore.c1", "xcore.vreg", "xcore.up", "xcore.dn", "pe_large"]
+
+
+def fitted_behaviour(point, frequency, divider_delay, ring_capacitance=1e-12):
+    """Behavioural ring and divider parameters from the block measurements at one lock point.
+
+    point is the ring bench's lock point (band, vreg, kvco_vreg, slope, ring_current, ring_conductance)
+    at frequency, and divider_delay the divider bench's lag from the ring's crossing to div.
+    """
+    vreg = float(point["vreg"])
+    kvco = float(point["kvco_vreg"])
+    slope = float(point["slope"])
+    current = float(point["ring_current"])
+    if not 0.1 < vreg < 1.0:
+        raise ValueError(f"vreg {vreg:.4g} V at the lock point is not a supply level")
+    if kvco <= 0 or slope <= 0:
+        raise ValueError(f"the ring's tuning slope ({kvco:.3g} Hz/V) and crossing slope ({slope:.3g} V/s) "
+                         "must both be positive")
+    if current <= 0:
+        raise ValueError(f"the ring draws {current:.3g} A from vreg")
+    if not 0 < divider_delay < 0.5 / frequency:
+        raise ValueError(f"divider delay {divider_delay * 1e12:.1f} ps is outside half a ring period")
+
+    # Match the differential crossing slope, which is vreg*sharp*2*pi*f in the model
+    sharp = slope / (2 * math.pi * frequency * vreg)
+    return {"beh_band0": int(point["band"]), "beh_f0": float(frequency), "beh_v0": vreg, "beh_kv": kvco,
+            "beh_sharp": sharp, "beh_iring": current, "beh_gring": max(float(point["ring_conductance"]), 0.0),
+            "beh_cring": ring_capacitance, "beh_ddiv": max(divider_delay - DIVIDER_OUTPUT_LAG, 1e-12)}
 
 
 def reference(edges, stop):
@@ -33,7 +67,7 @@ def reference(edges, stop):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0, edges=None,
+def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, edges=None,
          release=None, hold=False, stop=600e-9, step=2e-12, raw="loop.raw", params=None, extra="", reltol=1e-3,
          phase_step=None, control=True):
     """Deck text for one closed-loop run.
@@ -94,8 +128,7 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, ring_phase=0.0,
         "xcore vdd 0 ref clk_p clk_n ref_clk pe_large cmp band0 band1 band2 band3",
         "+ ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 t0 t1 t2 en_bias en_reg en_ref en_out release release hold",
         "+ force_up force_dn isolate dac_rst d0 d1 d2 d3 d4 d5 cmp_clk boost div_clk hyarin",
-        f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g} " +
-        (f"v(xcore.xring.phase)={ring_phase:.6g}" if "ring" in behavioural else "v(xcore.p1)=0"),
+        f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g}" + ("" if "ring" in behavioural else " v(xcore.p1)=0"),
         extra,
         f".option method=trap reltol={reltol:g} maxord=2 rshunt=1e12",
     ]

@@ -174,3 +174,34 @@ def test_cycle_charges_known_ramp():
     errors, charges = sampler_offset.cycle_charges(raw, 0.7)
     assert errors == pytest.approx([3.0, 3.0], abs=0.05)
     assert charges == pytest.approx([0.2, 0.2])
+
+
+def test_nominal_mode_arguments():
+    assert not sampler_offset.arguments([]).nominal
+    args = sampler_offset.arguments(["--nominal", "--corner", "ss_hot"])
+    assert args.nominal and args.corner == "ss_hot"
+    with pytest.raises(SystemExit):
+        sampler_offset.arguments(["--nominal", "--mismatch", "pump"])
+    with pytest.raises(SystemExit):
+        sampler_offset.arguments(["--nominal", "--devices", "Noff"])
+
+
+def test_find_zero_returns_the_start_that_lands_on_the_zero(monkeypatch):
+    # the error trails the start by 3 ps, and the charge is zero at an error of 1 ps
+    starts = []
+
+    def simulate(folder, name, cells, start_ps, delay_ps, settings, block_text):
+        starts.append(start_ps)
+        error = start_ps - 3.0
+        return np.array([error]), np.array([0.02 * (error - 1.0)]), 40.0, 1.0
+
+    monkeypatch.setattr(sampler_offset, "simulate", simulate)
+    found = sampler_offset.find_zero(None, "line", "", 0.0, 50.0, 0.015, 0.3, "")
+    assert found.error == pytest.approx(1.0, abs=0.3)
+    assert found.start == pytest.approx(4.0, abs=1e-6)
+    assert found.cpu == len(starts)
+
+    starts.clear()
+    again = sampler_offset.find_zero(None, "line", "", found.start, 40.0, found.slope, 0.3, "")
+    assert len(starts) == 1
+    assert again.error == pytest.approx(1.0)

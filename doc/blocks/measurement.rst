@@ -222,7 +222,7 @@ hours.
    * - ``sampler_offset_leg``
      - ``Noff`` in the sampler with 2 fins in place of 5, so it feeds about
        iss/96 rather than iss/38 into the load of ``Np2``
-     - ``sampler_zero`` (sampler bench)
+     - ``sampler_zero`` (zero bench)
 
 The figures under a fault come from ``signoff sim signoff/hyarin.toml BENCH
 --corner CORNER`` on a patched copy of the project under ``build/faults/``,
@@ -262,12 +262,23 @@ from the last sign-off run. All are schematic figures.
      - 234
      - 256
      - 209
+   * - ``nominal_offset_ps``, ``sampler_offset_leg``, zero bench
+     - −7.09
+     - −12.36
+     - −7.25
+   * - ngspice CPU of the rerun on the zero bench (s)
+     - 23
+     - 28
+     - 32
 
 Under ``filter_c2_decade`` the cold start and the relock still settle
 (1,851 and 287 ns at tt), so the bench completes and phase_margin is the
 row that leaves its limit. The sampler's own
 rows, ``sampler_zero`` (−5 to +5 ps) and ``ref_d_delay`` (10 to 100 ps),
-are judged on the figures that the sampler bench already prints. Its
+are judged on the ``zero`` bench, which runs the sampler bench's nominal
+search alone (``benches/sampler_offset.py --nominal``), so that the fault
+reruns that search and not the 20 seeds. The first two rerun CPU rows
+were made when the rows were read from the sampler bench. The search's
 ``slope_fc_per_ps`` is not judged, because it is the secant through the
 search's last runs and scatters (0.008 fC/ps at tt under
 ``sampler_offset_leg``, against 0.0178 clean).

@@ -236,20 +236,22 @@ prints as an error, and ``starts`` takes that line alone as the answer None.
 Results
 -------
 
-Oscillator bench, ``signoff sim signoff/hyarin.toml osc --corner CORNER``
-(runs ``benches/osc.py``). A band's range is taken over vctrl 0.20 to 0.50 V,
-and the overlap is taken in % of the lower band's centre. Each band is first
-started at vdd - 0.1 V, then stepped through the control range, then started
-again from rest at vctrl 0.1 V in a separate run. ``start_vctrl_max_v`` is the
-highest, over the bands, of the lowest vctrl from which a band starts (the
-bench tries 0.100, 0.125, 0.150, 0.175 and 0.200 V in turn), and
-``run_failures`` counts the levels at which a band did not run. The load step
-is at band 8 and vctrl 0.35 V, with the same core loads. The tuning curves are
-written to tuning.csv in the run folder, and the per-band values go to the
-bench's log. The CPU time is that of ngspice, summed over both workers.
-``python3 doc/plots/tuning.py`` (``make tuning``) draws the tt curves at five
-levels into ``doc/tuning_tt.png``, which was redrawn with the present
-regulator and loads.
+Oscillator bench
+~~~~~~~~~~~~~~~~
+
+The CI runs the oscillator bench as ``signoff sim signoff/hyarin.toml osc
+--corner CORNER``, which runs ``python3 benches/osc.py`` on the schematics.
+The bench measures every band at the two ends of the control range, vctrl
+0.20 and 0.50 V. The tuning curves rise with vctrl, so the two ends bound each
+band. Each end is started from rest in a deck of its own and measured as
+described in Product code, and an end that gives fewer than three cycles in
+its 3 ns window is run again with the 10 ns window (the 0.20 V end of most
+bands). f_low_ghz and f_high_ghz are the lowest and
+highest end of any band, band_overlap_pct is the smallest overlap of two
+adjacent bands in % of the lower band's centre, and run_failures counts the
+ends at which a band did not run. The ends are written to ends.csv in the run
+folder and to the bench's log. The CPU time is that of ngspice, summed over
+both workers.
 
 .. list-table::
    :header-rows: 1
@@ -260,20 +262,139 @@ regulator and loads.
      - ff_cold
      - Limit
    * - f_low_ghz
-     - 0.6121
-     - 0.6526
+     - 0.6123
+     - 0.6527
      - 0.6164
      - at most 3.5
    * - f_high_ghz
-     - 9.151
-     - 5.640
-     - 14.34
+     - 9.1517
+     - 5.6379
+     - 14.3370
      - at least 4.5
    * - band_overlap_pct
-     - 148.0
-     - 109.4
-     - 165.9
+     - 146.44
+     - 113.88
+     - 164.73
      - at least 4
+   * - run_failures
+     - 0
+     - 0
+     - 0
+     - 0 (bench)
+   * - ngspice CPU (s)
+     - 457
+     - 362
+     - 420
+     -
+
+Each end is started from rest because a level that the ring reaches by a step
+from another level reads off. After a step down to 0.20 V, vreg is still
+settling when the window opens (below its final value at tt and ff_cold, above
+it at ss_hot). At 0.50 V vreg is within 2 mV of its value from rest after the
+2 ns, but the frequency keeps drifting for some 50 ns, by up to 2.5 % after a
+step up from 0.20 V and by up to 0.5 % after a start from rest. That matches
+the time constant of the bank plates (200 kOhm x rscale with 10 to 80 fF).
+
+The four-level bench that the CI ran before, now the starts run below, started
+each band at vdd - 0.1 V and stepped it down to 0.20 V and up through 0.30 and
+0.40 V to 0.50 V, 5 ns a level. The table compares its readings at tt with a
+start from rest and with the same level held from rest for 40 to 60 ns. The
+held runs are the bench's deck (``oscillator.deck``) with one level repeated
+over twelve 5 ns slots, run by hand at tt on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band, vctrl
+     - Stepped, four-level bench (GHz)
+     - From rest, CI bench (GHz)
+     - Held from rest (GHz)
+   * - 0, 0.50 V
+     - 4.7025
+     - 4.7484
+     - 4.7588 at 60 ns
+   * - 15, 0.50 V
+     - 9.1545
+     - 9.1517
+     - 9.1125 at 60 ns
+   * - 13, 0.20 V
+     - 1.0466
+     - 1.2029
+     - 1.2011 at 40 ns
+   * - 15, 0.20 V
+     - 1.1900
+     - 1.4061
+     - 1.4066 at 60 ns
+
+The start from rest is closer to the held value at every point, by 0.2 % or
+better at 0.20 V and 0.5 % or better at 0.50 V, where the stepped levels were
+off by up to 15 %. Against the four-level bench (the starts runs below, which
+give the sign-off run's figures to within 0.01 point), f_low_ghz is the same to
+the printed digit at every corner, because it is band 0's 0.20 V end, which
+both benches run again from rest. f_high_ghz moves by -0.03 % at tt, -0.07 %
+at ss_hot and -0.04 % at ff_cold. The overlap moves from 148.60 to 146.44 % at
+tt, from 109.14 to 113.88 % at ss_hot and from 165.90 to 164.73 % at ff_cold.
+In the CI bench the smallest overlap is that of bands 14 and 15 at every
+corner. At tt the four-level bench read band 15's 0.20 V end after the step
+down at 1.190 GHz, below band 14's, against 1.406 GHz from rest, and at
+ff_cold it read the same end 8 % low (1.273 against 1.384 GHz). At ss_hot it
+read the 0.20 V ends of bands 9 to 15 between 2 and 16 % high instead, because
+vreg was still 2 to 18 mV above its value from rest, and its smallest overlap
+fell to bands 13 and 14. Every other 0.20 V end was run again from rest in
+both benches and reads the same.
+
+The four-level bench took 797 s of ngspice CPU at tt through ``signoff sim``
+and 651 s in the starts run below, which runs the same simulations, so the CPU
+time moves by about 20 % with the machine's load. Against the starts runs the
+CI bench takes 70 % of the CPU at tt (457 against 651 s, and 390 s in a second
+run), 60 % at ss_hot (362 against 605 s) and 40 % at ff_cold (420 against
+1,041 s), where the starts from rest at 0.1 V last longest. Of the CI bench's
+time points, 31 % at tt and 29 % at ss_hot are spent in 3 ns windows at
+0.20 V that turn out too short and are run again.
+
+Starts and load step
+~~~~~~~~~~~~~~~~~~~~
+
+The checks that have no row run outside the sign-off. You run them with
+``build/venv/bin/python3 benches/osc.py --starts --corner CORNER``, which works
+in ``build/benches/osc_starts``. This is the four-level bench. Each band is
+started at vdd - 0.1 V and stepped through 0.20, 0.30, 0.40 and 0.50 V in one
+deck, then started again from rest at vctrl 0.100 V in a separate run, and at
+0.125, 0.150, 0.175 and 0.200 V in turn while it does not start.
+start_vctrl_max_v is the highest, over the bands, of the lowest vctrl from
+which a band starts, and run_failures counts the levels at which a band did
+not run, the start at vdd - 0.1 V included. The load step is the shift of
+band 8's frequency at vctrl 0.35 V between the sampler's ref_s held high and
+held low, with the same core loads. The curves are written to tuning.csv and
+each band's start levels to the log. The run also prints the three figures of
+the CI bench from its stepped curves, which differ from the CI bench's for the
+reasons above.
+
+``build/venv/bin/python3 benches/osc.py --starts --corner CORNER``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Target
+   * - f_low_ghz
+     - 0.6123
+     - 0.6527
+     - 0.6164
+     - from the CI bench
+   * - f_high_ghz
+     - 9.1545
+     - 5.6420
+     - 14.3432
+     - from the CI bench
+   * - band_overlap_pct
+     - 148.60
+     - 109.14
+     - 165.90
+     - from the CI bench
    * - start_vctrl_max_v
      - 0.100
      - 0.100
@@ -285,30 +406,19 @@ regulator and loads.
      - 0
      - 0
    * - load_step_pct
-     - 0.0023
-     - 0.0118
-     - 0.0357
+     - 0.0015
+     - 0.0029
+     - 0.0003
      - at most 0.1
    * - ngspice CPU (s)
-     - 944
-     - 750
-     - 893
+     - 651
+     - 605
+     - 1,041
      -
-
-With the start runs ended at their fifth crossing and the slow levels rerun at
-5 ps, the bench takes 808, 711 and 1,050 s of ngspice CPU at tt, ss_hot and
-ff_cold, as it prints it (``signoff sim signoff/hyarin.toml osc --corner
-CORNER``, schematic), against 1,259, 1,160 and 1,318 s in the sign-off run of
-commit 3293af1. CPU time moves with the machine's load, but the time points of
-all runs fell by the same shares, from 410,552, 373,012 and 418,060 to 279,210,
-255,260 and 335,941. Every row came out the same to the printed digit except the
-overlap, which moved by 0.01 points at tt and ff_cold (148.60 and 165.90 %).
-ff_cold gains least, because its ring starts near 10 MHz at 0.1 V and its start
-runs still last 390 to 440 ns.
 
 The ring starts from rest at both ends of the reach at every corner. At vctrl
 0.1 V the regulator has lost its tail, vreg sits near 0.13 to 0.15 V and the
-ring runs slowly but with its full swing:
+ring runs slowly but with its full swing. From the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -318,21 +428,25 @@ ring runs slowly but with its full swing:
      - ss_hot
      - ff_cold
    * - ring at vctrl 0.1 V, slowest and fastest band (MHz)
-     - 42.8, 92.2
-     - 178, 435
+     - 43.6, 93.8
+     - 179, 448
      - 9.8, 10.9
    * - vreg at vctrl 0.1 V (V)
-     - 0.132
-     - 0.153
+     - 0.132 to 0.133
+     - 0.153 to 0.154
      - 0.129
    * - ring at vctrl vdd - 0.1 V, slowest and fastest band (GHz)
-     - 4.83, 9.28
-     - 2.83, 5.68
+     - 4.83, 9.29
+     - 2.84, 5.68
      - 8.33, 14.8
 
 At ss_hot the top of the control range is set by the regulator's dropout:
 above vctrl of about 0.45 V vreg cannot follow 1.25 x vctrl, so the tuning
 curves flatten (band 15 gives 5.64 GHz at 0.50 V and 5.68 GHz at 0.565 V).
+
+``python3 doc/plots/tuning.py`` (``make tuning``) draws the tt curves at five
+levels into ``doc/tuning_tt.png``, which was redrawn with the present
+regulator and loads.
 
 Lock point against the core, ``python3 benches/osc.py --core --corner
 CORNER``. You run it by hand, outside the sign-off, because it needs every
@@ -754,6 +868,11 @@ Failures
        that did not run.
      - The tuning runs count such levels, and each band is started from rest at 0.1 V with
        a 500 ns window.
+   * - The four-level bench read some 0.20 V ends up to 16 % off, and its smallest overlap
+       came out 1 to 5 points away from the settled one.
+     - A level reached by a step was read while vreg and the bank plates were still
+       settling.
+     - The CI bench starts each end of the control range from rest in a deck of its own.
    * - The regulator's noise at 1 MHz was 5.5 nV/rtHz at ss_hot (3.3 at tt).
      - The 500 uA tail left the pair's and load's thermal noise high, and a third of the noise
        power was the bias current's noise through the 25 x tail.

@@ -289,35 +289,153 @@ It writes the curves to ``charge_curve.csv`` in its run folder. Run it with
 about 10 minutes of wall time on a loaded machine. Its CPU time was not
 recorded.
 
-``benches/sampler_offset.py`` is the ``sampler`` bench of signoff. Its deck
-holds the refbuf, sampler, PFD, PFD pump and handover, with the same ring
-stand-in, itotal at 15 uA, N = 16, vctrl and c1 held at 0.35 V and div
-driven from the stand-in's crossing, retimed by the measured delay from the
-fall of ref_s to the rise of ref_d, so the PFD sees the sampler's error. The
-PFD's reset is held for the first 0.2 ns, because its latches leave the
-operating point undefined otherwise. Each run is one reference cycle at a
-constant phase error from the operating point, and the zero of the charge
-into vctrl is found by the secant method. Sweeping the error instead would
-carry the handover's 40 ns memory of earlier errors into the zero. The bench
-first finds the nominal zero at that corner, then repeats for seeds 1 to 20,
-each with a threshold shift ``delvtrand`` on every transistor of the five
-blocks, drawn with sigma_vt_fin / sqrt(nfin x l / 20 nm), starting at the
-nominal zero. Each block draws its shifts from a generator of its own,
-seeded by the seed and the block, so a device gets the same shift whatever
-order the netlist lists the blocks in (signoff writes them in the bench's
-cell order) and whichever blocks are mismatched. It prints three sigma of
-the seeds' zero shifts as ``offset_ps``, their mean as ``offset_mean_ps``,
-the nominal zero, the local slope, the ngspice CPU time and the wall time.
-Two seeds run at a time (``--workers``). A seed whose zero is not found
-within 12 runs stops the bench, which prints the points it tried.
-``--mismatch pump`` limits the threshold shifts to the blocks given, and
-such a run works in a folder of its own. A run that stops with timestep
+``benches/sampler_offset.py`` serves two command benches of signoff, ``zero``
+(``--nominal``) and ``sampler``. Its deck holds the refbuf, sampler, PFD, PFD
+pump and handover, with the same ring stand-in, itotal at 15 uA, N = 16,
+vctrl and c1 held at 0.35 V and div driven from the stand-in's crossing,
+retimed by the measured delay from the fall of ref_s to the rise of ref_d, so
+the PFD sees the sampler's error. The PFD's reset is held for the first
+0.2 ns, because its latches leave the operating point undefined otherwise.
+Each run is one reference cycle at a constant phase error from the operating
+point, and the zero of the charge into vctrl is found by the secant method.
+Sweeping the error instead would carry the handover's 40 ns memory of earlier
+errors into the zero.
+
+Both benches first find the zero of the path without mismatch. The first
+search retimes div by 50 ps, and the second starts at the stand-in phase
+where the first found its zero and retimes div by the ref_d delay measured
+there. Each search stops when its estimate of the zero lies within 0.3 ps of
+its last run. The measured error lies a few ps below the stand-in phase that
+gives it (3.3 to 4.6 ps at tt). A search therefore returns the stand-in phase
+at which a run should land on its zero, and the next search starts there.
+
+The ``zero`` bench prints its figures at this point. The ``sampler`` bench
+goes on to seeds 1 to 20, each with a threshold shift ``delvtrand`` on every
+transistor of the five blocks, drawn with sigma_vt_fin / sqrt(nfin x l /
+20 nm). Every seed
+starts at the stand-in phase of the nominal zero with the nominal slope and
+stops within 3 ps of a run. Each block draws its shifts from a generator of
+its own, seeded by the seed and the block, so a device gets the same shift
+whatever order the netlist lists the blocks in (signoff writes them in the
+bench's cell order) and whichever blocks are mismatched. Two seeds run at a
+time (``--workers``). A search whose zero is not found within 12 runs stops
+the bench, which prints the points it tried. A run that stops with timestep
 too small, in its operating point or later, is run once more at a 1.5 ps
-step. Its
-statistic, mismatch netlist, zero search and cycle measure have tests in
-``tests/test_sampler_offset.py``. Run it with ``signoff sim
-signoff/hyarin.toml sampler --corner CORNER`` and the project's virtual
-environment first on PATH.
+step. ``--mismatch pump`` limits the threshold shifts to the blocks given,
+and such a run works in a folder of its own. ``--nominal`` takes neither
+``--mismatch`` nor ``--devices``.
+
+.. list-table:: figures of the two benches
+   :header-rows: 1
+
+   * - Figure
+     - ``zero``
+     - ``sampler``
+     - Row
+   * - ``nominal_offset_ps``, the zero without mismatch
+     - yes
+     - yes
+     - ``sampler_zero`` (``zero`` bench)
+   * - ``ref_d_after_ref_s_ps``, ref_d after the fall of ref_s
+     - yes
+     - yes
+     - ``ref_d_delay`` (``zero`` bench)
+   * - ``slope_fc_per_ps``, the local slope
+     - yes
+     - yes
+     - none
+   * - ``offset_ps``, three sigma of the seeds' zero shifts
+     - no
+     - yes
+     - ``sampler_offset``
+   * - ``offset_mean_ps``, their mean
+     - no
+     - yes
+     - none
+   * - ``ngspice_cpu_s`` and ``wall_s``
+     - yes
+     - yes
+     - none
+
+The planted fault ``sampler_offset_leg`` is judged on the ``zero`` bench,
+because signoff runs a fault's bench at every corner. The slope is the
+secant through the last two runs of a search. When the second search needs
+one run it is the first search's slope, so it is not judged.
+
+You run either bench with ``signoff sim signoff/hyarin.toml zero --corner
+CORNER`` (or ``sampler``) and the project's virtual environment first on
+PATH. The runs below are schematic, with ``signoff sim`` on the netlists as
+they stand here. The runs under the fault were made on a copy of the
+project with ``tests/faults/sampler_offset_leg.patch`` applied. CPU is the
+bench's own ``ngspice_cpu_s`` on a shared machine, where one deck took 3.5
+to 6.4 s of CPU from one run to the next.
+
+.. list-table:: zero and sampler benches, schematic, ``signoff sim``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``zero``: nominal_offset_ps
+     - −0.122
+     - −3.562
+     - −0.735
+   * - ``zero``: ref_d_after_ref_s_ps
+     - 39.26
+     - 62.73
+     - 23.38
+   * - ``zero``: slope_fc_per_ps
+     - 0.01609
+     - 0.01786
+     - 0.01351
+   * - ``zero``: ngspice CPU (s)
+     - 15.4
+     - 19.7
+     - 20.6
+   * - ``zero`` under ``sampler_offset_leg``: nominal_offset_ps
+     - −7.091
+     - −12.362
+     - −7.247
+   * - ``zero`` under ``sampler_offset_leg``: ngspice CPU (s)
+     - 23.3
+     - 28.0
+     - 32.3
+   * - ``sampler``: offset_ps
+     - 14.793
+     - 14.983
+     - 17.941
+   * - ``sampler``: offset_mean_ps
+     - 0.898
+     - 0.049
+     - 3.229
+   * - ``sampler``: ngspice CPU (s)
+     - 148.6
+     - 204.3
+     - 172.5
+
+Under the fault the ``zero`` bench misses ``sampler_zero`` at every corner
+and still meets ``ref_d_delay``. The ``sampler`` bench printed the same
+nominal figures as the ``zero`` bench at each corner.
+
+An earlier search started the second nominal search and every seed at a
+stand-in phase equal to the nominal zero, which put their first runs about
+3.3 ps below the zero at tt. With it the bench gave an offset_ps of 13.694 ps
+and a nominal zero of −0.132 ps at tt (``signoff sim signoff/hyarin.toml
+sampler --corner tt``, 188.1 s of CPU). Both searches were also run side by
+side, to see the same load, with ``python3 benches/sampler_offset.py
+--workers 1`` on signoff's tt header and netlist (schematic). The earlier one
+took 42 runs and 181.9 s of CPU and the present one 36 runs and 158.6 s. The
+present search with the seed tolerance set to 0.3 ps gave 15.092 ps in 64
+runs in the same way. Both figures lie within the 3 ps seed tolerance of it,
+and the present one is the closer.
+
+The first nominal search cannot replace the second. It retimes div by 50 ps
+against a measured 23.4 ps at ff_cold, and the zero there moved by 2.0 ps
+between the two searches (4.6 ps under the fault).
+
+The statistic, mismatch netlist, zero search, cycle measure and the
+arguments of ``--nominal`` have tests in ``tests/test_sampler_offset.py``.
 
 Results
 -------

@@ -48,8 +48,8 @@ listed in `signoff/pending` with their reasons.
 | Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -50.9 dBc | -55.4 dBc | schematic, `loop` |
 | Locked power at 4 GHz | at most 12 mW | 2.58 mW | 2.03 mW | 3.27 mW | schematic, `loop` (judged at tt) |
 | Sampler offset, three sigma over 20 seeds | at most 10 ps | 13.7 ps | 15.1 ps | 16.7 ps | schematic, `sampler` |
-| Sampling path's zero with no mismatch (own row) | -5 to 5 ps | -0.13 ps | -3.77 ps | -0.47 ps | schematic, `sampler` |
-| ref_d after the fall of ref_s (own row) | 10 to 100 ps | 39.3 ps | 62.8 ps | 23.4 ps | schematic, `sampler` |
+| Sampling path's zero with no mismatch (own row) | -5 to 5 ps | -0.13 ps | -3.77 ps | -0.47 ps | schematic, `zero` |
+| ref_d after the fall of ref_s (own row) | 10 to 100 ps | 39.3 ps | 62.8 ps | 23.4 ps | schematic, `zero` |
 | Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 42.1 % | model and schematic, `loop` |
 | Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.29 to 9.50 MHz | 7.77 to 9.22 MHz | 7.69 to 8.14 MHz | model, `model` |
 | Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.5 deg | 56.2 deg | model, `model` |
@@ -84,6 +84,18 @@ circuits, redrawn from its run folder with `benches/loop.py --redraw`. The phase
 is the model's estimate at tt from `make phase-noise` on `tests/cases/blocks_tt.json` (2.88 ps).
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
+
+## Quick start
+
+Two commands cover most use, and each sets itself up on a fresh clone. The Makefile makes a Python
+environment in `build/venv` from `requirements.txt` when it is missing, and runs every script,
+test and `signoff` bench from it. ngspice, Icarus Verilog, the PDK and `signoff` must already be on
+the machine (see [What you need](#what-you-need)).
+
+| Command | What it does |
+|---|---|
+| `make lock` | the closed transistor loop at tt and N = 16 with its figures and `doc/lock_tt.png`; `make lock CORNER=ff_cold N=14` runs another corner and N |
+| `make test` | the known-answer tests, then the whole sign-off |
 
 ## Logic
 
@@ -121,22 +133,25 @@ run with:
 make test
 ```
 
-`.ci/run` installs what it needs and runs this command. The sign-off part runs the osc, sampler,
-model, loop and logic benches at tt, ss_hot and ff_cold (the logic bench once) and the three planted
-faults below. Each fault is a patch that signoff applies to a copy of the project, and it must
+`.ci/run` installs what it needs and runs this command. The sign-off part runs the osc, zero,
+sampler, model, loop and logic benches at tt, ss_hot and ff_cold (the logic bench once) and the
+three planted faults below. On the FF models the loop bench takes the two-run form
+(`doc/loop.rst`). Each fault is a patch that signoff applies to a copy of the project, and it must
 fail its row there.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `logic_count_either_capture` | the lock detector calls a count window wrong when either capture misses it | `logic_bench` |
 | `filter_c2_decade` | C2 of the loop filter written as C1/10 in place of C1/30 | `phase_margin` (model bench) |
-| `sampler_offset_leg` | the sampler's offset leg with 2 fins in place of 5 | `sampler_zero` (sampler bench) |
+| `sampler_offset_leg` | the sampler's offset leg with 2 fins in place of 5 | `sampler_zero` (zero bench) |
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make lock` | closed transistor loop at one corner (`CORNER=tt`), and its plot `doc/lock_tt.png` |
+| `make lock` | closed transistor loop at one corner and N (`CORNER=tt N=16`), and its plot (`doc/lock_tt.png` at N = 16) |
+| `make lock-ends` | the closed loop at N = 14 at ff_cold and N = 18 at ss_hot, where the bands end (`doc/loop.rst`) |
+| `make osc-starts` | ring starts over the reach, four-level tuning curves and the sampler's load step at one corner, outside CI |
 | `make convergence` | the loop at tt with reltol and the time step halved, and the move of the settled phase error |
 | `make model` | the model bench at one corner |
 | `make model-blocks`, `make itrim-table` | the block figures of the three corners, and `rtl/itrim_table.svh` from them |
