@@ -312,6 +312,14 @@ def arguments(argv=None):
     return args
 
 
+def report(nominal, cpu, started):
+    print(f"nominal_offset_ps = {nominal.error:.3f}")
+    print(f"slope_fc_per_ps = {nominal.slope:.5f}")
+    print(f"ref_d_after_ref_s_ps = {nominal.delay:.2f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+
+
 def main():
     args = arguments()
     if args.corner and not os.environ.get("SIGNOFF_HEADER"):
@@ -353,11 +361,7 @@ def main():
 
     # report the nominal figures alone
     if args.nominal:
-        print(f"nominal_offset_ps = {nominal.error:.3f}")
-        print(f"slope_fc_per_ps = {nominal.slope:.5f}")
-        print(f"ref_d_after_ref_s_ps = {nominal.delay:.2f}")
-        print(f"ngspice_cpu_s = {cpu:.1f}")
-        print(f"wall_s = {time.monotonic() - started:.1f}")
+        report(nominal, cpu, started)
         return 0
 
     # repeat with each seed's mismatch, starting where the nominal path has its zero
@@ -379,11 +383,7 @@ def main():
 
     print(f"offset_ps = {three_sigma(offsets):.3f}")
     print(f"offset_mean_ps = {np.mean(offsets):.3f}")
-    print(f"nominal_offset_ps = {nominal.error:.3f}")
-    print(f"slope_fc_per_ps = {nominal.slope:.5f}")
-    print(f"ref_d_after_ref_s_ps = {nominal.delay:.2f}")
-    print(f"ngspice_cpu_s = {cpu:.1f}")
-    print(f"wall_s = {time.monotonic() - started:.1f}")
+    report(nominal, cpu, started)
     return 0
 
 

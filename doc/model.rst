@@ -336,6 +336,13 @@ itrim 2 (2.88 ps).
 CPU time
 --------
 
+The block measurements run two ngspice at a time: the handover laws and then the regulator,
+pump, divider, filter and comparator beside the tuning and the sampler. Their CPU time is
+unchanged, and their wall time falls by about a third (263 s for 391 s of CPU in
+``signoff sim signoff/hyarin.toml model --corner tt``, schematic, with the same figures as
+before). This matters where a planted fault reruns the bench, because signoff gives each fault's
+rerun one core slot and runs its corners one after another.
+
 Every transient of the block measurements runs at its largest time step for nearly all of its
 span, so its CPU time follows the simulated time over that step. The time points below do not
 depend on the machine's load, which moves the seconds by up to half.

@@ -4,6 +4,8 @@ import math
 import re
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -794,6 +796,24 @@ def corner_name():
     raise spice.SimulationError("the run's corner is not one of the locked corners")
 
 
+def handover_laws(folder, netlist, itotal, codes):
+    """The handover at code 4, which also gives the midpoint and time constant, with the laws at codes."""
+    law = handover(folder, netlist, itotal[4])
+    law["laws"] = []
+    for code in codes:
+        found = law if code == 4 else handover(folder, netlist, itotal[code])
+        law["laws"].append({"itotal": itotal[code], "share": found["share"]})
+    return law
+
+
+def small_blocks(folder, netlist, points, band, vlock, level):
+    """Regulator into the ring, pump, divider, filter and comparator at the lock point."""
+    gain, resistance, vreg, current = regulator_gain(points, vlock)
+    ac_gain, pole = regulator(folder, netlist, vlock, vreg, current, resistance)
+    return ((ac_gain, pole, gain), pump(folder, netlist), divider(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ),
+            passives(folder, netlist, vlock), comparator(folder, netlist, level))
+
+
 def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comparator_level=None):
     """Measure every block the model uses at this run's corner and return the Blocks data.
 
@@ -802,46 +822,12 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
     folder = spice.stage(name)
     netlist = (folder / "cells.spice").read_text()
     corner = corner_name()
-    spent = {}
-    began = cpu()
-
-    def lap(part):
-        nonlocal began
-        now = cpu()
-        spent[part] = round(now - began, 2)
-        began = now
+    began, started = cpu(), time.monotonic()
 
     loop_mode = band is not None
     log(f"characterising the blocks at {corner} in {folder}")
     bias_result, (vlo, vhi) = loop_current(folder, netlist)
-    lap("bias")
 
-    # Tuning and the 4 GHz lock point
-    measured = tuning(folder, [band] if band is not None else bands)
-    if band is None:
-        levels, table, residual, stopped = fill_bands(measured)
-        frequency_rows = [row.tolist() for row in table]
-        band, vlock = lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)
-    else:
-        levels = [point["vctrl"] for point in measured[band]]
-        frequency_rows = [None] * model.BANDS
-        frequency_rows[band] = [point["frequency"] for point in measured[band]]
-        residual, stopped = 0.0, []
-        vlock = vlock if vlock is not None else lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)[1]
-    lap("tuning")
-    log(f"  4 GHz lock point: band {band}, vctrl {vlock:.4f} V")
-
-    # Regulator into the ring
-    gain, resistance, vreg, current = regulator_gain(measured[band], vlock)
-    ac_gain, pole = regulator(folder, netlist, vlock, vreg, current, resistance)
-    lap("regulator")
-
-    pump_result, force = pump(folder, netlist)
-    lap("pump")
-    sampler = sampling(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ)
-    lap("sampler")
-    divided = divider(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ)
-    lap("divider")
     codes = HANDOVER_CODES
     if loop_mode:
         code = loop_code(band)
@@ -850,17 +836,32 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
         else:
             codes = handover_codes(code)
             log(f"  handover laws at codes {', '.join(map(str, codes))} for the loop's code {code}")
-    law = handover(folder, netlist, bias_result["itotal"][4])
-    law["laws"] = []
-    for code in codes:
-        current = bias_result["itotal"][code]
-        found = law if code == 4 else handover(folder, netlist, current)
-        law["laws"].append({"itotal": current, "share": found["share"]})
-    lap("handover")
-    filter_values = passives(folder, netlist, vlock)
-    lap("filter")
-    decided = comparator(folder, netlist, 0.5 * (vlo + vhi) if comparator_level is None else comparator_level)
-    lap("comparator")
+
+    # Run the handover laws, then the small blocks, in a second ngspice beside the tuning and the sampler.
+    # The decks have names of their own. A fault's rerun of this bench gets one core slot, so the second
+    # ngspice takes up the other core of a two-core machine.
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        laws = beside.submit(handover_laws, folder, netlist, bias_result["itotal"], codes)
+
+        # Tuning and the 4 GHz lock point
+        measured = tuning(folder, [band] if band is not None else bands)
+        if band is None:
+            levels, table, residual, stopped = fill_bands(measured)
+            frequency_rows = [row.tolist() for row in table]
+            band, vlock = lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)
+        else:
+            levels = [point["vctrl"] for point in measured[band]]
+            frequency_rows = [None] * model.BANDS
+            frequency_rows[band] = [point["frequency"] for point in measured[band]]
+            residual, stopped = 0.0, []
+            vlock = vlock if vlock is not None else lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)[1]
+        log(f"  4 GHz lock point: band {band}, vctrl {vlock:.4f} V")
+        level = 0.5 * (vlo + vhi) if comparator_level is None else comparator_level
+        small = beside.submit(small_blocks, folder, netlist, measured[band], band, vlock, level)
+        sampler = sampling(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ)
+        law = laws.result()
+        (ac_gain, pole, gain), (pump_result, force), divided, filter_values, decided = small.result()
+    spent = {"blocks": round(cpu() - began, 2)}
 
     data = {
         "corner": corner,
@@ -882,7 +883,7 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
         "lock_point": {"band": band, "vctrl": vlock},
         "cpu_s": spent,
     }
-    log(f"  ngspice CPU: {sum(spent.values()):.0f} s (" + ", ".join(f"{key} {value:.0f}" for key, value in spent.items()) + ")")
+    log(f"  ngspice CPU: {spent['blocks']:.0f} s over two ngspice at a time, {time.monotonic() - started:.0f} s of wall time")
     return data
 
 
