@@ -687,7 +687,85 @@ only what their rows need. The osc bench runs the two ends of the control range 
 (``doc/blocks/oscillator.rst``), the sampler's zero has a bench of its own (``zero``) so that its
 planted fault reruns only that search, and the loop bench takes the two-run form on the FF models.
 
-TIMING_TABLE
+.. list-table:: ngspice CPU of each bench in the two-core run of commit 28f32b4 (s, schematic and model)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - CPU minutes
+   * - osc
+     - 400
+     - 388
+     - 481
+     - 21.1
+   * - loop (ff_cold in the two-run form)
+     - 1,516
+     - 1,394
+     - 1,779
+     - 78.2
+   * - sampler
+     - 184
+     - 271
+     - 186
+     - 10.7
+   * - zero
+     - 17
+     - 15
+     - 26
+     - 1.0
+   * - model
+     - 546
+     - 562
+     - 632
+     - 29.0
+   * - logic (Icarus, run once)
+     - 18 s of wall time
+     -
+     -
+     - 0.3
+   * - fault ``filter_c2_decade`` (model bench)
+     - 628
+     - 659
+     - 616
+     - 31.7
+   * - fault ``sampler_offset_leg`` (zero bench)
+     - 34
+     - 40
+     - 50
+     - 2.1
+   * - fault ``logic_count_either_capture`` (logic bench)
+     - 19 s of wall time
+     -
+     -
+     - 0.3
+
+The CPU of a bench is that of its child processes (ngspice, and Icarus in the model and logic
+benches), as the bench prints it, and the logic bench prints none, so its wall time is given.
+The two-core run of commit 28f32b4 (``taskset -c 2,3 bash .ci/run`` with CI=true and an empty
+HOME, on a clean clone, with another run pinned to two other cores beside it) ended with exit 0
+and SIGNOFF OPEN after 104.6 minutes of wall time and 173.5 minutes of CPU (user and system time
+of the whole run, installs and tests included). The CPU is within the 180 minutes, but the wall
+time is over the 100 minutes. The bench phase took 71.7 minutes, and the faults phase 31 minutes,
+because signoff reruns a fault's bench on one core slot, one corner after another, so the model
+bench's three corners ran alone on one core.
+
+The block measurements of the model and loop benches therefore run two ngspice at a time
+(``doc/model.rst``). That leaves their CPU as it was, and lets a fault's rerun of the model bench
+use both cores. The two-core run of commit c09da13, which has that change and printed the same
+figures, ran pinned to cores 4 and 5 beside the first run and ended with exit 0 and SIGNOFF OPEN
+after 99.3 minutes of wall time and 183.6 minutes of CPU. Its faults phase took 23 minutes, and
+its bench phase 76 minutes. In that run the benches took 19.7 (osc), 85.0 (loop, 2,229 s at
+ff_cold), 15.2 (sampler), 1.2 (zero) and 32.3 (model) CPU minutes, and the faults 30.1 (model
+bench) and 3.5 (zero bench). The same benches took up to 25 % more CPU than in the first run, as
+the two runs shared the machine. Neither run meets both bounds: the first is within the CPU and
+over the wall time, the second the reverse, so the two-core budget stays listed as
+``ci_two_core`` in ``signoff/pending``.
+
+At ff_cold the loop bench took 1,779 s of ngspice CPU in the run of commit 28f32b4 and
+2,229 s in that of commit c09da13, against the 1,800 s a corner, and the first run of the two-run form took 1,819 s, so it is not
+within the 30 minutes with any margin (listed as ``loop_cpu``). The whole transistor run at tt and ss_hot took 1,394 to 1,516 s.
 
 Behavioural blocks
 ------------------

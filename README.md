@@ -35,22 +35,23 @@ Figures are from the schematic (ngspice on the PDK models) or from the loop mode
 column says. Model figures come from block measurements made in the same run at that corner.
 Jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run` on a
-clean clone), bench by bench. Rows that are not met yet, and parts that are not built yet, are
+clean clone, commit c09da13, pinned to two cores), bench by bench. Its CPU and wall time are in
+`doc/loop.rst`. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
 | Lowest frequency of any band | at most 3.5 GHz | 0.612 GHz | 0.653 GHz | 0.616 GHz | schematic, `osc` |
 | Highest frequency of any band | at least 4.5 GHz | 9.15 GHz | 5.64 GHz | 14.3 GHz | schematic, `osc` |
-| Smallest overlap of adjacent bands | at least 4 % | 149 % | 109 % | 166 % | schematic, `osc` |
-| Lock reached and held (transistor loop) | at most 500 ns | 84 ns | 132 ns | 72 ns | schematic, `loop` |
-| Static phase error | at most 10 ps | 6.11 ps | 1.67 ps | 2.26 ps | schematic, `loop` |
-| Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -50.9 dBc | -55.4 dBc | schematic, `loop` |
+| Smallest overlap of adjacent bands | at least 4 % | 146 % | 114 % | 165 % | schematic, `osc` |
+| Lock reached and held (transistor loop) | at most 500 ns | 84 ns | 132 ns | 72 ns (settling run) | schematic, `loop` |
+| Static phase error | at most 10 ps | 6.11 ps | 1.67 ps | 1.68 ps (settling run) | schematic, `loop` |
+| Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -50.9 dBc | -66.9 dBc (settling run) | schematic, `loop` |
 | Locked power at 4 GHz | at most 12 mW | 2.58 mW | 2.03 mW | 3.27 mW | schematic, `loop` (judged at tt) |
-| Sampler offset, three sigma over 20 seeds | at most 10 ps | 13.7 ps | 15.1 ps | 16.7 ps | schematic, `sampler` |
-| Sampling path's zero with no mismatch (own row) | -5 to 5 ps | -0.13 ps | -3.77 ps | -0.47 ps | schematic, `zero` |
-| ref_d after the fall of ref_s (own row) | 10 to 100 ps | 39.3 ps | 62.8 ps | 23.4 ps | schematic, `zero` |
-| Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 42.1 % | model and schematic, `loop` |
+| Sampler offset, three sigma over 20 seeds | at most 10 ps | 14.8 ps | 15.0 ps | 17.9 ps | schematic, `sampler` |
+| Sampling path's zero with no mismatch (own row) | -5 to 5 ps | -0.12 ps | -3.56 ps | -0.74 ps | schematic, `zero` |
+| ref_d after the fall of ref_s (own row) | 10 to 100 ps | 39.3 ps | 62.7 ps | 23.4 ps | schematic, `zero` |
+| Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 54.0 % (settling run) | model and schematic, `loop` |
 | Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.29 to 9.50 MHz | 7.77 to 9.22 MHz | 7.69 to 8.14 MHz | model, `model` |
 | Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.5 deg | 56.2 deg | model, `model` |
 | Sampling over PFD path gain | 0.8 to 1.25 | 1.18 to 1.51 | 0.99 to 1.26 | 1.25 to 1.60 | model, `model` |
@@ -58,15 +59,24 @@ listed in `signoff/pending` with their reasons.
 | Relock after 100 us of standby | at most 400 ns | 279 ns | 179 ns | 255 ns | model with the RTL, `model` |
 | Integrated jitter, 100 kHz to 100 MHz (estimate) | at most 5 ps, stretch 3.5 ps | 2.88 ps | 2.98 ps | 2.84 ps | model, `model` |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | Icarus with the model, `logic` |
+| Ten transistor cycles from lock: wrong counts, sign of the correction (own rows) | 0, and 1 | | | 0, and 1 | schematic, `loop` (transistor run) |
 
-`signoff run` ends SIGNOFF OPEN. The loop locks on transistors at all three corners and meets its
-static phase error, spur and power there, and the model meets bandwidth, phase margin, cold start,
+On the FF models the loop bench takes the specification's two-run form, because the whole
+transistor run needs a 2.5 ps step there and took 40 minutes of CPU. The ff_cold figures marked
+"settling run" come from a closed run whose ring and divider are behavioural models fitted to
+their benches at ff_cold, with every other block on transistors, and ten reference cycles of the
+whole core on transistors, started in lock, show the count and the correction (`doc/loop.rst`).
+The settling run's spur is read from a ring whose waveform the model sets, so it reads about
+11 dB below the transistor ring's (-55.4 dBc in the last whole transistor run).
+
+`signoff run` ends SIGNOFF OPEN. The loop locks at all three corners (on transistors at tt and
+ss_hot, in the two-run form at ff_cold) and meets its static phase error, spur and power there, and the model meets bandwidth, phase margin, cold start,
 relock and jitter at every corner. The sampler's offset over mismatch misses at every corner,
 and the sampling path's gain sits about 1.2 to 1.6 times the PFD path's. An auto-zeroed sampling
 pump met the offset at tt and ss_hot (6.9 and 5.8 ps) and the gain balance at every corner, but it
 puts the path's zero at +10.8 ps at ff_cold, so it is not in the core
 (`doc/attempts/sampler_offset-4.rst`). The model's step response differs
-from the transistor loop's by 23 to 42 % of the step, because the transistor loop settles about a
+from the loop's by 23 to 54 % of the step, because the transistor loop settles about a
 zero that moves with the handover's memory. The first handover's law moves with the itrim code,
 and the one that holds at every code is not yet in the core. The standby path and the logic's
 OpenROAD flow are not built yet. `doc/corners.rst` gives every bench at the crossings of the
