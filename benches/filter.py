@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Filter testbench: switch on-resistance, standby leakage and drift, charge injection."""
+"""Filter testbench: switch on-resistance, standby leakage and drift, charge injection, impedance."""
 
 import sys
 from pathlib import Path
@@ -13,11 +13,32 @@ HERE = Path(__file__).resolve().parent
 LSB = 48e-3 / 64
 STANDBY = 100e-6
 LOCK_WINDOW = (0.30, 0.40)
+CROSSOVER_WINDOW = (5e6, 12e6)   # the bandwidth rows' window
+SAMPLING_DELAY = 0.5 / 250e6     # the sample is held for half a reference period
 
 
 def with_params(deck, **params):
     lines = "".join(f".param {key}={value}\n" for key, value in params.items())
     return deck.replace("\n.control\n", f"\n{lines}.control\n", 1)
+
+
+def impedance(path):
+    """Zero, pole and phase lead of the filter, and the margin that it leaves over the crossover window.
+
+    The lead is the impedance's phase above -90 degrees. Less the sampling delay, it is the phase
+    margin of a type-II loop whose crossover falls at that frequency, before the regulator's pole.
+    """
+    table = np.loadtxt(path)
+    frequency = table[:, 0]
+    lead = np.degrees(np.angle(table[:, 1] + 1j * table[:, 2])) + 90
+    margin = lead - 360 * frequency * SAMPLING_DELAY
+    window = np.geomspace(*CROSSOVER_WINDOW, 50)
+
+    # Zero and pole from the peak lead, which lies at their geometric mean
+    peak = np.argmax(lead)
+    ratio = (1 + np.sin(np.radians(lead[peak]))) / (1 - np.sin(np.radians(lead[peak])))
+    return {"zero_mhz": frequency[peak] / np.sqrt(ratio) / 1e6, "pole_mhz": frequency[peak] * np.sqrt(ratio) / 1e6,
+            "lead_peak_deg": float(lead[peak]), "window_margin_deg": float(np.interp(window, frequency, margin).min())}
 
 
 def main():
@@ -44,6 +65,7 @@ def main():
     figures["inject_open_lsb"] = (found["c1_open"] - found["c1_before"]) / LSB
     figures["inject_cycle_lsb"] = (found["c1_closed"] - found["c1_before"]) / LSB
     figures["isolate_cin_ff"] = abs(found["isolate_charge"]) / vdd * 1e15
+    figures.update(impedance(folder / "impedance.txt"))
 
     # run again with vctrl pulled to vdd, the case that standby must avoid
     print("standby with vctrl at vdd", flush=True)

@@ -31,6 +31,14 @@ Vtoggle togglesrc 0 pwl(0 0 20n 0 20.03n {vdd} 120n {vdd} 120.03n 0)
 Rtoggle togglesrc isolatec 200
 Xinject vdd vss vctrlc c1c isolatec filter
 
+* impedance at vctrl in lock: c1 at its lock level through a 1 H choke, isolate low
+Vlockbias lockbias 0 {c1start}
+Lchoke lockbias vctrld 1
+Iac 0 vctrld dc 0 ac 1
+Vsense vctrld vctrle 0
+Vclosed closed 0 0
+Xac vdd vss vctrle c1e closed filter
+
 .model switch_model sw(vt=0.5 vh=0 ron=100 roff=1e15)
 .options method=trap
 
@@ -54,5 +62,13 @@ meas tran c1_before find v(c1c) at=19n
 meas tran c1_open find v(c1c) at=100n
 meas tran c1_closed find v(c1c) at=200n
 meas tran isolate_charge integ i(vtoggle) from=19.9n to=21n
+
+* impedance from 1 to 100 MHz
+ac dec 200 1meg 100meg
+let impedance = v(vctrle) / i(vsense)
+let zreal = real(impedance)
+let zimag = imag(impedance)
+set wr_singlescale
+wrdata impedance.txt zreal zimag
 .endc
 .end

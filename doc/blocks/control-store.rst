@@ -79,6 +79,45 @@ switch is sized for that window. Note that the switch adds to R1 in the loop.
      - 4.4
      - 6.2
 
+The same bench drives vctrl with a small-signal current while c1 sits at
+0.34 V with the switch closed, and reads the filter's impedance from 1 to
+100 MHz. The zero and pole follow from the peak of the phase lead, which lies
+at their geometric mean. Less the sample's hold of half a reference period
+(2 ns), the lead is the phase margin of a type-II loop that crosses over at
+that frequency, before the regulator's pole and the handover take their part.
+Its smallest value over 5 to 12 MHz, the window of the bandwidth rows, is the
+own row ``filter_margin`` (at least 50 degrees) of the ``filter`` bench in
+``signoff/hyarin.toml``.
+
+.. list-table:: Impedance at vctrl, switch closed, c1 at 0.34 V (benches/filter.py, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - zero (MHz)
+     - 1.43
+     - 0.99
+     - 2.23
+   * - pole (MHz)
+     - 44.2
+     - 30.6
+     - 69.3
+   * - peak lead (degrees)
+     - 69.6
+     - 69.6
+     - 69.6
+   * - smallest margin over 5 to 12 MHz (degrees)
+     - 59.4
+     - 55.3
+     - 58.3
+
+The switch's on-resistance adds to R1, so the zero sits about 3 % below
+1/(2 pi R1 C1). The planted fault ``filter_c2_decade`` (C2 = C1/10) brings the
+margin over the window to 37.2, 28.8 and 44.7 degrees at tt, ss_hot and
+ff_cold.
+
 .. list-table:: Standby, c1 at 0.34 V, vctrl at vss, 100 us (benches/filter.py)
    :header-rows: 1
 

@@ -218,7 +218,7 @@ hours.
    * - ``filter_c2_decade``
      - C2 of the loop filter written as C1/10 in place of C1/30, so the
        filter's pole falls from 31 to 11 times its zero
-     - ``phase_margin`` (model bench)
+     - ``filter_margin`` (filter bench)
    * - ``sampler_offset_leg``
      - ``Noff`` in the sampler with 2 fins in place of 5, so it feeds about
        iss/96 rather than iss/38 into the load of ``Np2``
@@ -229,7 +229,10 @@ The figures under a fault come from ``signoff sim signoff/hyarin.toml BENCH
 except those of ``filter_c2_decade`` at ss_hot and ff_cold, which come from
 its rerun inside ``--only faults``. The clean ``nominal_offset_ps`` comes
 from the same command on the project itself, and the clean phase margins
-from the last sign-off run. All are schematic figures.
+from the last sign-off run. The filter bench's margins come from
+``python3 benches/filter.py --corner CORNER`` on the project and on a
+patched copy at commit 6304412 with the bench's impedance run added. All are
+schematic figures.
 
 .. list-table:: figures with and without each fault
    :header-rows: 1
@@ -270,10 +273,24 @@ from the last sign-off run. All are schematic figures.
      - 23
      - 28
      - 32
+   * - ``window_margin_deg``, clean, filter bench
+     - 59.39
+     - 55.27
+     - 58.28
+   * - ``window_margin_deg``, ``filter_c2_decade``, filter bench
+     - 37.16
+     - 28.84
+     - 44.74
 
-Under ``filter_c2_decade`` the cold start and the relock still settle
-(1,851 and 287 ns at tt), so the bench completes and phase_margin is the
-row that leaves its limit. The sampler's own
+The fault ``filter_c2_decade`` was first judged on the model bench's
+``phase_margin`` row, whose rerun at three corners took about 30 CPU minutes
+of the two-core CI run (``doc/loop.rst``). Its row is now the filter bench's
+``filter_margin``, the filter's phase lead less the sample's hold over the
+bandwidth rows' window (``doc/blocks/control-store.rst``), which the fault
+moves below 50 degrees at every corner and whose rerun takes about 30 s a
+corner. The model's phase margin under the fault is the row above, from the
+earlier runs. Under that fault the model's cold start and relock still
+settle (1,851 and 287 ns at tt). The sampler's own
 rows, ``sampler_zero`` (−5 to +5 ps) and ``ref_d_delay`` (10 to 100 ps),
 are judged on the ``zero`` bench, which runs the sampler bench's nominal
 search alone (``benches/sampler_offset.py --nominal``), so that the fault

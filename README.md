@@ -143,8 +143,8 @@ run with:
 make test
 ```
 
-`.ci/run` installs what it needs and runs this command. The sign-off part runs the osc, zero,
-sampler, model, loop and logic benches at tt, ss_hot and ff_cold (the logic bench once) and the
+`.ci/run` installs what it needs and runs this command. The sign-off part runs the loop, osc,
+sampler, zero, filter, logic and model benches at tt, ss_hot and ff_cold (the logic bench once) and the
 three planted faults below. On the FF models the loop bench takes the two-run form
 (`doc/loop.rst`). Each fault is a patch that signoff applies to a copy of the project, and it must
 fail its row there.
@@ -152,7 +152,7 @@ fail its row there.
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `logic_count_either_capture` | the lock detector calls a count window wrong when either capture misses it | `logic_bench` |
-| `filter_c2_decade` | C2 of the loop filter written as C1/10 in place of C1/30 | `phase_margin` (model bench) |
+| `filter_c2_decade` | C2 of the loop filter written as C1/10 in place of C1/30 | `filter_margin` (filter bench) |
 | `sampler_offset_leg` | the sampler's offset leg with 2 fins in place of 5 | `sampler_zero` (zero bench) |
 
 Other targets:
