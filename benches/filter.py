@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Filter testbench: switch on-resistance, standby leakage and drift, charge injection, impedance."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -72,6 +73,7 @@ def main():
     found = spice.run(with_params(deck, vctrlstandby=vdd), folder, "high")
     figures["leak_na_vctrl_high"] = abs(found["leak_current"]) * 1e9
     figures["drift_lsb_vctrl_high"] = abs(found["c1_end"] - found["c1_start"]) / LSB
+    figures["ngspice_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     return figures
 
 

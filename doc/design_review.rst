@@ -358,8 +358,8 @@ After the loop had locked at all three corners, a further review read its netlis
 logic. The reading was backed by short runs of single blocks at one corner (operating points,
 handover and PFD transients, and threshold shifts of single devices in the sampler), by
 linearising the committed block figures in Python, and by extra sequences in a copy of the logic
-bench. No row was eased. CR-14 and R3-3 were worked on first and stay open at the edge of
-their budget, and each other row names the later work that takes it.
+bench. No row was eased. CR-14 and R3-3 were worked on first, and each other row names the
+later work that takes it.
 
 .. list-table::
    :header-rows: 1
@@ -548,8 +548,9 @@ their budget, and each other row names the later work that takes it.
        pinned to two cores and recorded in ``doc/loop.rst``.
      - ``.ci/run`` on a clean clone pinned to two cores, with the CPU of each bench (``doc/loop.rst``,
        "CPU of the sign-off run"). Commit 28f32b4: 173.5 CPU minutes, 104.6 minutes of wall time.
-       Commit c09da13 (block measurements two at a time): 183.6 CPU minutes, 99.3 minutes. Neither
-       run meets both bounds, so this is open: listed as ci_two_core and loop_cpu.
+       Commit c09da13 (block measurements two at a time): 183.6 CPU minutes, 99.3 minutes. Commit
+       cf94e99 (the filter's C2 fault judged on the filter bench): 141.0 CPU minutes, 71.8 minutes,
+       within both bounds. The loop bench at ff_cold took 1,798 s there, so loop_cpu stays listed.
    * - CR-15
      - At ff_cold pe_large is asserted in lock. In the sign-off run's transistor loop it stays
        high from 20 to 160 ns and for 87 % of the final 60 ns, the window of the static error,
@@ -682,7 +683,7 @@ The fixes that the fourth review proposed were checked again by reading and hand
      - high
      - The same work as CR-14, with the CPU of each bench recorded beside the two-core timing.
      - ``.ci/run`` on a clean clone pinned to two cores, with the CPU of each bench: see CR-14.
-       Open: listed as ci_two_core and loop_cpu.
+       141.0 CPU minutes and 71.8 minutes at commit cf94e99; loop_cpu stays listed.
    * - R3-4
      - Setting the PFD's gain factor to 1.23 from figures at 13.5 uA gives, at the currents used
        in lock, 1.19 to 1.27 at ff_cold and 0.90 to 0.94 at ss_hot, so ff_cold misses the 1.25

@@ -684,10 +684,12 @@ CI must finish within 120 minutes on a machine that may have only two cores, so 
 ``.ci/run`` is held to 180 CPU minutes and is timed once pinned to two cores (``taskset -c 0,1``,
 CI=true, an empty HOME, a clean clone), where it must end within 100 minutes. The benches run
 only what their rows need. The osc bench runs the two ends of the control range of every band
-(``doc/blocks/oscillator.rst``), the sampler's zero has a bench of its own (``zero``) so that its
-planted fault reruns only that search, and the loop bench takes the two-run form on the FF models.
+(``doc/blocks/oscillator.rst``), the loop bench takes the two-run form on the FF models, and
+each planted fault sits on a short bench: the sampler's zero has a bench of its own (``zero``),
+and the filter's C2 fault is judged on the filter bench's margin over the bandwidth window
+(``doc/blocks/control-store.rst``).
 
-.. list-table:: ngspice CPU of each bench in the two-core run of commit 28f32b4 (s, schematic and model)
+.. list-table:: CPU of each bench in the two-core run of commit cf94e99 (s, schematic and model)
    :header-rows: 1
 
    * - Bench
@@ -695,77 +697,76 @@ planted fault reruns only that search, and the loop bench takes the two-run form
      - ss_hot
      - ff_cold
      - CPU minutes
-   * - osc
-     - 400
-     - 388
-     - 481
-     - 21.1
    * - loop (ff_cold in the two-run form)
-     - 1,516
-     - 1,394
-     - 1,779
-     - 78.2
+     - 1,319
+     - 1,182
+     - 1,798
+     - 71.7
+   * - osc
+     - 455
+     - 442
+     - 441
+     - 22.3
    * - sampler
-     - 184
-     - 271
-     - 186
-     - 10.7
-   * - zero
-     - 17
-     - 15
-     - 26
-     - 1.0
+     - 281
+     - 302
+     - 243
+     - 13.8
    * - model
-     - 546
+     - 609
+     - 458
      - 562
-     - 632
-     - 29.0
-   * - logic (Icarus, run once)
-     - 18 s of wall time
+     - 27.2
+   * - zero
+     - 15
+     - 16
+     - 23
+     - 0.9
+   * - filter (wall time, no CPU printed)
+     - 35
+     - 39
+     - 40
+     - 1.9
+   * - logic (Icarus, run once, wall time)
+     - 15
      -
      -
      - 0.3
-   * - fault ``filter_c2_decade`` (model bench)
-     - 628
-     - 659
-     - 616
-     - 31.7
+   * - fault ``filter_c2_decade`` (filter bench, wall time)
+     - 153
+     - 109
+     - 88
+     - 5.8
    * - fault ``sampler_offset_leg`` (zero bench)
-     - 34
-     - 40
-     - 50
-     - 2.1
-   * - fault ``logic_count_either_capture`` (logic bench)
-     - 19 s of wall time
+     - 22
+     - 32
+     - 48
+     - 1.7
+   * - fault ``logic_count_either_capture`` (logic bench, wall time)
+     - 17
      -
      -
      - 0.3
 
 The CPU of a bench is that of its child processes (ngspice, and Icarus in the model and logic
-benches), as the bench prints it, and the logic bench prints none, so its wall time is given.
-The two-core run of commit 28f32b4 (``taskset -c 2,3 bash .ci/run`` with CI=true and an empty
-HOME, on a clean clone, with another run pinned to two other cores beside it) ended with exit 0
-and SIGNOFF OPEN after 104.6 minutes of wall time and 173.5 minutes of CPU (user and system time
-of the whole run, installs and tests included). The CPU is within the 180 minutes, but the wall
-time is over the 100 minutes. The bench phase took 71.7 minutes, and the faults phase 31 minutes,
-because signoff reruns a fault's bench on one core slot, one corner after another, so the model
-bench's three corners ran alone on one core.
+benches), as the bench prints it. The filter and logic benches of that commit print none, so their
+wall time is given. The filter bench's fault reruns took 88 to 153 s against 35 to 40 s for the
+clean bench, because signoff runs the faults beside each other. The run (``/usr/bin/time -v taskset -c 0,1 bash .ci/run``
+with CI=true and an empty HOME, on a clean clone) ended with exit 0 and SIGNOFF OPEN after
+71.8 minutes of wall time and 141.0 minutes of CPU (user 8,387 s and system 75 s of the whole
+run, installs and tests included), within both bounds. The bench phase took 68 minutes and the
+faults phase 4 minutes. Other work ran on the machine's other six cores at the same time.
 
-The block measurements of the model and loop benches therefore run two ngspice at a time
-(``doc/model.rst``). That leaves their CPU as it was, and lets a fault's rerun of the model bench
-use both cores. The two-core run of commit c09da13, which has that change and printed the same
-figures, ran pinned to cores 4 and 5 beside the first run and ended with exit 0 and SIGNOFF OPEN
-after 99.3 minutes of wall time and 183.6 minutes of CPU. Its faults phase took 23 minutes, and
-its bench phase 76 minutes. In that run the benches took 19.7 (osc), 85.0 (loop, 2,229 s at
-ff_cold), 15.2 (sampler), 1.2 (zero) and 32.3 (model) CPU minutes, and the faults 30.1 (model
-bench) and 3.5 (zero bench). The same benches took up to 25 % more CPU than in the first run, as
-the two runs shared the machine. Neither run meets both bounds: the first is within the CPU and
-over the wall time, the second the reverse, so the two-core budget stays listed as
-``ci_two_core`` in ``signoff/pending``.
+Two earlier two-core runs missed one bound each, both beside another run on the machine. That
+of commit 28f32b4 took 104.6 minutes and 173.5 CPU minutes, and that of commit c09da13 (block
+measurements two ngspice at a time) 99.3 minutes and 183.6 CPU minutes. In both, the faults
+phase took 23 to 31 minutes, because the filter's fault was judged on the model bench's
+phase margin and signoff reruns a fault's bench on one core slot, one corner after another.
+Judged on the filter bench, that fault costs about 6 minutes of wall time.
 
-At ff_cold the loop bench took 1,779 s of ngspice CPU in the run of commit 28f32b4 and
-2,229 s in that of commit c09da13, against the 1,800 s a corner, and the first run of the two-run form took 1,819 s, so it is not
-within the 30 minutes with any margin (listed as ``loop_cpu``). The whole transistor run at tt and ss_hot took 1,394 to 1,516 s.
+At ff_cold the loop bench took 1,798 s of ngspice CPU in this run, 1,779 s in that of commit
+28f32b4 and 2,229 s in that of commit c09da13, against the 1,800 s a corner, so it is not
+within the 30 minutes with any margin (listed as ``loop_cpu``).
 
 Behavioural blocks
 ------------------

@@ -35,7 +35,7 @@ Figures are from the schematic (ngspice on the PDK models) or from the loop mode
 column says. Model figures come from block measurements made in the same run at that corner.
 Jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run` on a
-clean clone, commit c09da13, pinned to two cores), bench by bench. Its CPU and wall time are in
+clean clone, commit cf94e99, pinned to two cores), bench by bench. Its CPU and wall time are in
 `doc/loop.rst`. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending` with their reasons.
 
@@ -54,6 +54,7 @@ listed in `signoff/pending` with their reasons.
 | Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 54.0 % (settling run) | model and schematic, `loop` |
 | Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.29 to 9.50 MHz | 7.77 to 9.22 MHz | 7.69 to 8.14 MHz | model, `model` |
 | Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.5 deg | 56.2 deg | model, `model` |
+| Filter's phase lead less the sample's hold, worst over 5 to 12 MHz (own row) | at least 50 deg | 59.4 deg | 55.3 deg | 58.3 deg | schematic, `filter` |
 | Sampling over PFD path gain | 0.8 to 1.25 | 1.18 to 1.51 | 0.99 to 1.26 | 1.25 to 1.60 | model, `model` |
 | Cold start with band search, worst N | at most 4 us | 1.91 us | 2.51 us | 1.56 us | model with the RTL, `model` |
 | Relock after 100 us of standby | at most 400 ns | 279 ns | 179 ns | 255 ns | model with the RTL, `model` |
