@@ -18,7 +18,9 @@ CASES = ("lock_and_loss_of_lock", "calibration_cannot_succeed", "no_band_reaches
          "end_band_accepted", "band_search_within_divider_range", "ndiv_refused",
          "write_during_band_search", "wake_without_band_search", "wake_corrects_drift",
          "ndiv_written_in_standby",
-         "recalibrate_in_standby", "reset_in_standby", "div_edge_sweep", "noisy_comparator")
+         "recalibrate_in_standby", "reset_in_standby", "div_edge_sweep", "noisy_comparator",
+         "wake_lock_after_shortest_standby", "wake_lock_after_longest_standby",
+         "reference_stopped", "register_writes", "wake_at_end_codes")
 
 
 def main():

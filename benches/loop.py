@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -30,9 +31,13 @@ RELEASE_RAMP = 20e-12
 STEP = 50e-12            # reference made late by this much once lock has held
 CHECK = 5 * PERIOD       # the run stops this often to look for lock and settling
 SETTLE_MIN = 150e-9      # run after the step, the model comparison's window
-SETTLE_MAX = 300e-9
+SETTLE_MAX = 220e-9
 SETTLE_THRESHOLD = 1e-12
 TAIL_CYCLES = 10
+TAIL_LEFT = 2e-12        # slow tail still to settle where a side of the step is read
+HOLD_MAX = 180e-9        # longest lock before the step
+FILTER_R1 = 1.5e3        # the slow tail's time constant without a model, scaled by the corner
+FILTER_C1 = 72e-12
 PRESET_TRIMS = 3         # open runs before the last, the first setting the plates and the rest the preset
 PRESET_ERROR = 0.002     # largest frequency error left at the preset
 MAX_STEP = 5e-12
@@ -368,6 +373,9 @@ def prepare(name, band=None, vlock=None, itrim=None, behavioural=(), divide=DIVI
             hints = plate_hints((folder / "cells.spice").read_text(), band, t, data, vdd, START)
             common["extra"] = "\n".join(filter(None, [common.get("extra", ""), hints]))
             log("ring: band capacitor plates start at their running charge")
+        # Stop trimming once the preset is within a tenth of its tolerance
+        if attempt > 0 and not plates and abs(frequency / target - 1) <= PRESET_ERROR / 10:
+            break
         if attempt < trims and (trim_with_plates or not plates):
             vlock += (target - frequency) / kvco
     if abs(frequency / target - 1) > PRESET_ERROR:
@@ -410,53 +418,101 @@ def checkpoints(setup, first, every=CHECK):
         index += int(round(every / PERIOD))
 
 
+def tail_fit(samples, errors, time_constant):
+    """The last ten instants' reading, with the slow tail still to settle after them."""
+    return measure.tail_extrapolation(samples[-TAIL_CYCLES:], errors[-TAIL_CYCLES:], time_constant)
+
+
+def tail_settled(samples, errors, time_constant):
+    """Whether a side has settled: its last ten instants lie past the error's last turn, the drift
+    there is slowing as a decaying tail's does, and the tail left after them is at most TAIL_LEFT.
+    A turn or an inflection reads as little drift, so the drift alone is not enough."""
+    if errors.size < 2 * TAIL_CYCLES:
+        return False
+    turns = np.flatnonzero(np.diff(np.sign(np.diff(errors))) != 0)
+    if turns.size and turns[-1] + 1 > errors.size - TAIL_CYCLES:
+        return False
+    window = samples[-TAIL_CYCLES:] - samples[-1]
+    curvature, slope, _ = np.polyfit(window, errors[-TAIL_CYCLES:], 2)
+    if curvature * slope > 0:
+        return False
+    try:
+        return abs(tail_fit(samples, errors, time_constant).left) <= TAIL_LEFT
+    except ValueError:
+        return False
+
+
+def pe_large_duty(t, data, vdd, begin, end):
+    """Share of the time from begin to end with pe_large high, in %."""
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no time points in the window")
+    high = (data["v(pe_large)"][inside] > vdd / 2).astype(float)
+    return 100 * np.trapezoid(high, t[inside]) / (t[inside][-1] - t[inside][0])
+
+
 def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural=(), plot=None, divide=DIVIDE,
-        params=None, kvco=None, step=None, divider=None, extra="", every=CHECK, trims=PRESET_TRIMS):
+        params=None, kvco=None, step=None, divider=None, extra="", every=CHECK, trims=PRESET_TRIMS, tail=None,
+        hold_max=HOLD_MAX, settle_max=SETTLE_MAX, early=True):
     """Run the closed transistor loop through lock and a 50 ps reference step.
 
+    tail is the time constant of the loop's slowest pole, from the model, or else R1 C1. Each side
+    of the step is read over its last ten instants, and its settled value adds the drift there
+    times that time constant.
+
     Returns the printed figures, the sampling instants after the step (seconds from the
-    step) with the phase error at each, the figures that could not be made, and the
-    settled state (c1, vctrl and signed phase error over the last ten cycles).
+    step) with the phase error at each, the figures that could not be made, the settled
+    state (c1, vctrl and signed phase error over the last ten cycles) and the state at the step.
     """
     if corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = corner
     figures, failed = {}, {}
+    if tail is None:
+        tail = FILTER_R1 * spice.corner_value("rscale") * FILTER_C1 * spice.corner_value("cscale")
+        log(f"closed run: no model, so the slow tail is taken at R1 C1, {tail * 1e9:.1f} ns")
+    figures["tail_time_constant_ns"] = tail * 1e9
     setup = prepare(name, band, vlock, itrim, behavioural, divide, params=params, kvco=kvco, step=step,
                     divider=divider, extra=extra, trims=trims)
     figures.update(band=setup["band"], itrim=setup["itrim"], vlock_mv=setup["vlock"] * 1e3, divide=divide)
 
     # Run to lock, step the reference, run until the step has settled
-    stop = START + setup["shift"] + LOCK_LIMIT + LOCK_HOLD + SETTLE_MAX + 4 * CHECK
+    stop = START + setup["shift"] + LOCK_LIMIT + hold_max + settle_max + 4 * CHECK
     step = setup["common"]["step"]
+    # Scale the time-out with a run longer than the bench's own
+    longest = LOCK_LIMIT + HOLD_MAX + SETTLE_MAX
     closed = ClosedRun(setup["folder"], name, closed_deck(setup, stop), step, stop, setup["vdd"],
-                       RUN_TIMEOUT * MAX_STEP / step)
+                       RUN_TIMEOUT * MAX_STEP / step * max(1.0, (hold_max + settle_max + LOCK_LIMIT) / longest))
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    step_at = None
+    step_at = first_lock = None
     try:
         for check in checkpoints(setup, START + LOCK_HOLD + TAIL_CYCLES * PERIOD, every):
             closed.advance(check)
             samples, errors, counts = closed.measure()
             if step_at is None:
+                # Certify the lock against the error's present value at every stop, so that a loop
+                # that drifts away after a first lock is not stepped until it holds again
                 lock_at = certified_lock(samples, errors, counts, divide)
-                if lock_at is not None:
+                if lock_at is not None and first_lock is None:
+                    first_lock = lock_at
+                if lock_at is not None and ((early and tail_settled(samples, errors, tail))
+                                            or check >= first_lock + hold_max):
                     closed.apply_step()
                     step_at = check + 0.25 * PERIOD
                     log(f"closed run: lock at {(lock_at - samples[0]) * 1e9:.1f} ns held to "
                         f"{check * 1e9:.1f} ns, reference stepped at {step_at * 1e9:.1f} ns")
-                elif check > samples[0] + LOCK_LIMIT + LOCK_HOLD:
+                elif check > samples[0] + LOCK_LIMIT + LOCK_HOLD + (0 if first_lock is None else hold_max):
                     log(f"closed run: no lock held by {check * 1e9:.1f} ns, run ends")
                     break
+                elif first_lock is not None:
+                    state = "tail settling" if lock_at is not None else "lock lost, waiting for it to hold again"
+                    log(f"closed run: {check * 1e9:.1f} ns, locked, error {errors[-1] * 1e12:.1f} ps, {state}")
                 else:
                     log(f"closed run: {check * 1e9:.1f} ns, error {errors[-1] * 1e12:.1f} ps, not held yet")
             elif check >= step_at + SETTLE_MIN:
                 after = samples >= step_at
-                try:
-                    fit = measure.settling(samples[after] - step_at, errors[after], threshold=SETTLE_THRESHOLD)
-                    settled = fit.settle_time <= samples[-1] - step_at
-                except ValueError:
-                    settled = False
+                settled = early and tail_settled(samples[after], errors[after], tail)
                 log(f"closed run: {check * 1e9:.1f} ns, step {'settled' if settled else 'settling'}")
-                if settled or check >= step_at + SETTLE_MAX:
+                if settled or check >= step_at + settle_max:
                     break
         run_statistics = closed.finish()
     except BaseException:
@@ -504,11 +560,10 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
             failed["step_settle_ns"] = failed["step_time_constant_ns"] = str(error)
 
     # Figures from the last ten reference cycles
-    tail = samples[-TAIL_CYCLES:]
-    window = (tail[0] - 0.5 * PERIOD, tail[-1] + 0.5 * PERIOD)
+    last = samples[-TAIL_CYCLES:]
+    window = (last[0] - 0.5 * PERIOD, last[-1] + 0.5 * PERIOD)
     try:
         static = measure.static_phase_error(errors, TAIL_CYCLES)
-        figures["static_phase_error_ps"] = abs(static) * 1e12
         figures["signed_phase_error_ps"] = static * 1e12
         wrong = counts[-TAIL_CYCLES + 1:] != divide
         if np.any(wrong):
@@ -516,7 +571,36 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
                              "ring periods")
     except ValueError as error:
         failed["static_phase_error_ps"] = str(error)
-        figures.pop("static_phase_error_ps", None)
+
+    # Settled error on each side of the step, from the drift at each reading
+    if step_at is None:
+        failed["static_phase_error_ps"] = "no step, because no lock was held"
+    elif "static_phase_error_ps" not in failed:
+        try:
+            finals = []
+            for side, keep in (("before", before), ("after", samples >= step_at)):
+                fit = tail_fit(samples[keep], errors[keep], tail)
+                figures[f"static_{side}_ps"] = fit.final * 1e12
+                figures[f"read_{side}_ps"] = fit.read * 1e12
+                figures[f"tail_{side}_left_ps"] = fit.left * 1e12
+                figures[f"drift_{side}_ps_per_ns"] = fit.slope * 1e3
+                figures[f"read_{side}_at_ns"] = (fit.end - samples[0]) * 1e9
+                log(f"closed run: {side} the step, {fit.read * 1e12:+.2f} ps over the ten cycles to "
+                    f"{figures[f'read_{side}_at_ns']:.0f} ns, drifting {fit.slope * 1e3:+.4f} ps/ns, so "
+                    f"{fit.final * 1e12:+.2f} ps settled with {fit.left * 1e12:+.2f} ps of tail left")
+                finals.append(fit.final)
+            figures["static_phase_error_ps"] = max(abs(value) for value in finals) * 1e12
+        except ValueError as error:
+            failed["static_phase_error_ps"] = str(error)
+
+    # pe_large over the hold and the last ten cycles
+    try:
+        if step_at is None or lock_at is None:
+            raise ValueError("no hold, because no lock was held")
+        figures["pe_large_hold_duty_pct"] = pe_large_duty(t, data, setup["vdd"], lock_at, step_at)
+        figures["pe_large_tail_duty_pct"] = pe_large_duty(t, data, setup["vdd"], *window)
+    except ValueError as error:
+        failed["pe_large_hold_duty_pct"] = str(error)
     inside = (t >= window[0] - PERIOD) & (t <= window[1])
     try:
         output = data["v(clk_p)"][inside] - data["v(clk_n)"][inside]
@@ -528,6 +612,10 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
         figures["power_mw"] = measure.supply_power(t, setup["vdd"], data["i(vdd)"], *window) * 1e3
     except ValueError as error:
         failed["power_mw"] = str(error)
+    at_step = None
+    if step_at is not None:
+        across = data["v(xcore.c1)"] - data["v(xcore.vctrl)"]
+        at_step = {"history": errors[before], "c1_offset": mean_between(t, across, step_at - PERIOD, step_at)}
     settled = {"c1": mean_between(t, data["v(xcore.c1)"], *window),
                "vctrl": mean_between(t, data["v(xcore.vctrl)"], *window),
                "error": figures.get("signed_phase_error_ps", np.nan) * 1e-12,
@@ -544,7 +632,8 @@ def run(band=None, vlock=None, itrim=None, corner=None, name="loop", behavioural
                                                              "lock_at": lock_at}))
     if plot:
         draw(plot, t, data, samples, errors, step_at, lock_at)
-    return {"figures": figures, "times": times, "errors": errors_after, "failed": failed, "settled": settled}
+    return {"figures": figures, "times": times, "errors": errors_after, "failed": failed, "settled": settled,
+            "at_step": at_step}
 
 
 def mean_between(t, y, begin, end):
@@ -633,7 +722,7 @@ def transistor_check(band, vlock, itrim, settled_error, name="loop_transistors",
     return figures
 
 
-def two_runs(point, divider, itrim=None, name="loop", divide=DIVIDE):
+def two_runs(point, divider, itrim=None, name="loop", divide=DIVIDE, tail=None):
     """The settling run with a behavioural ring and divider, then ten cycles on transistors.
 
     point is the ring bench's lock point at this corner, and divider the divider bench's figures
@@ -646,7 +735,7 @@ def two_runs(point, divider, itrim=None, name="loop", divide=DIVIDE):
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = run(point["band"], point["vctrl"], itrim, name=f"{name}_settling", behavioural=SETTLING_BLOCKS,
                  divide=divide, params=params, kvco=point.get("kvco"), step=SETTLING_STEP,
-                 divider=divider, extra=TWO_RUN_OPTIONS, every=SETTLING_CHECK, trims=SETTLING_TRIMS)
+                 divider=divider, extra=TWO_RUN_OPTIONS, every=SETTLING_CHECK, trims=SETTLING_TRIMS, tail=tail)
     result["figures"]["settling_ngspice_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     settled = result["settled"]
     result["figures"]["settling_divider_lag_ps"] = settled["divider_lag"] * 1e12
@@ -756,6 +845,8 @@ def main():
     parser.add_argument("--name", default="loop")
     parser.add_argument("--divide", type=int, default=DIVIDE, help=f"N, {DIVIDES[0]} to {DIVIDES[-1]}")
     parser.add_argument("--redraw", help="draw --plot from the run folder given here, without simulating")
+    parser.add_argument("--hold", type=float, help="hold lock this many ns before the step, whether or not the tail "
+                                                   "has settled, and run as long after it (a check of the reading)")
     parser.add_argument("--convergence", action="store_true",
                         help="compare the settled phase error with a run at half reltol and half the step")
     parser.add_argument("--two-run", action="store_true",
@@ -785,8 +876,10 @@ def main():
     if args.two_run:
         result, form = two_run_bench(args.name, args.itrim, args.divide), 2
     else:
+        lengths = {} if args.hold is None else {"hold_max": args.hold * 1e-9, "settle_max": args.hold * 1e-9,
+                                                 "early": False}
         result = run(args.band, args.vlock, args.itrim, name=args.name, behavioural=behavioural, plot=args.plot,
-                     divide=args.divide)
+                     divide=args.divide, **lengths)
         form = 1
     print(f"loop_form = {form}")
     for key, value in result["figures"].items():

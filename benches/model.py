@@ -152,22 +152,34 @@ def relock(path, folder, figures):
         raise RuntimeError(f"relock did not settle: {found}")
     figures.put("relock_ns", float(value), ".1f")
 
+    # Lock pin after the same wake, and the phase error at its rise
+    pin, error = found.get("relock_pin_ns"), found.get("relock_pin_error_ps")
+    log(f"  lock pin {pin} ns after standby fell ({found.get('release_ns')} ns to the divider's "
+        f"release), phase error there {error} ps")
+    if pin is None or error is None or not math.isfinite(float(error)):
+        raise RuntimeError(f"the lock pin did not rise after the wake: {found}")
+    figures.put("relock_pin_ns", float(pin), ".1f")
+    figures.put("relock_pin_error_ps", float(error), ".2f")
+
 
 def compare_loop(blocks, band, vlock, code, figures, ring_point=None, divider=None):
-    """The loop bench's closed loop after a 50 ps step, against the model's trajectory.
+    """The loop bench's closed loop after a 50 ps step, against the model started from its state at the step.
 
     On the FF models the loop runs in the two-run form, whose settling run gives the step.
     """
     sys.path.insert(0, str(ROOT / "benches"))
     import loop
 
-    model_times, model_errors = model.step_trajectory(blocks, band, model.MEASURED_DIVIDE, code, step=STEP)
+    time_constant, angular = model.slow_pole(blocks, band, model.MEASURED_DIVIDE, code)
+    tail = time_constant
+    log(f"  the model's slowest closed-loop pole: time constant {time_constant * 1e9:.1f} ns, "
+        f"{angular / (2 * math.pi) / 1e6:.2f} MHz")
     if loop.two_run_form():
         log("loop: two-run form, a settling run with the ring and divider behavioural and ten cycles on transistors")
-        result = loop.two_runs(ring_point, divider, itrim=code)
+        result = loop.two_runs(ring_point, divider, itrim=code, tail=tail)
         form = 2
     else:
-        result = loop.run(band=band, vlock=vlock, itrim=code)
+        result = loop.run(band=band, vlock=vlock, itrim=code, tail=tail)
         form = 1
     figures.put("loop_form", form, "d")
     log(f"  loop_form: {loop.made_by('loop_form', form)}")
@@ -175,9 +187,18 @@ def compare_loop(blocks, band, vlock, code, figures, ring_point=None, divider=No
         if isinstance(value, (int, float)):
             figures.put(name, value, ".4g")
             log(f"  {name}: {loop.made_by(name, form)}")
+    if result.get("at_step") is None:
+        raise RuntimeError("the loop run held no lock, so no step was made")
+    state = result["at_step"]
+    model_times, model_errors = model.step_from_state(blocks, band, model.MEASURED_DIVIDE, code, state["history"],
+                                                      state["c1_offset"], step=STEP)
+    log(f"  the model starts from the run's state at the step: error {state['history'][-1] * 1e12:.2f} ps, "
+        f"c1 {state['c1_offset'] * 1e3:+.3f} mV from vctrl")
     error = model.model_error_pct(model_times, model_errors, result["times"], result["errors"], STEP)
     figures.put("model_error_pct", error, ".2f")
-    log(f"  model_error_pct: the model against the {loop.made_by('step_settle_ns', form)}")
+    log(f"  model_error_pct: the model against the {loop.made_by('step_settle_ns', form)}, from its state at the step")
+    np.savetxt(spice.run_dir("model") / "model_step.csv", np.column_stack([model_times, model_errors]), delimiter=",",
+               header="time_after_step_s,error_s", comments="")
     if result.get("failed"):
         raise RuntimeError("the loop run left figures out: " +
                            "; ".join(f"{name}: {why}" for name, why in result["failed"].items()))

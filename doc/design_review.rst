@@ -444,9 +444,13 @@ later work that takes it.
      - The step is applied only once the tail is gone (after 350 ns of lock or more), or the model
        is started from the state that the transistor loop has at the step. The static error is
        read once settled, and each corner's loop run stays under 30 minutes.
-     - Loop bench at tt stepping later, or the model seeded with the transistor state, with
-       the error on each side of the step compared against the sampler's offset. To come (the
-       loop bench read after settling, pe_large in lock and the logic's status pins). Listed as
+     - The model now starts from the transistor loop's state at the step (``model.step_from_state``),
+       and the loop bench holds lock up to 180 ns before the step and reads each side of it with
+       the slow tail extrapolated from its drift and the model's slowest pole (``doc/loop.rst``).
+       CI run of the commit that added these: settled -1.7 and +2.5 ps at tt, -4.1 and -2.6 ps
+       at ss_hot, +6.0 and -0.3 ps at ff_cold; model error 14.2, 37.0 and 18.7 %. A run holding
+       500 ns at ss_hot settled near -4 ps on both sides, so there the band was the tail; at tt a
+       smaller band stays (``doc/attempts/model_agreement-5.rst``). Listed as model_agreement and
        loop_static_error_step.
    * - CR-6
      - The two loops in the model see different sampler gains. For the linear loop a straight
@@ -506,26 +510,31 @@ later work that takes it.
      - Following a wake, lock is decided by the phase within the relock row, for instance from
        one exact window after the doubled current stops. The relock row is printed both for the
        phase and for the pin.
-     - Model relock with the RTL at three corners, requiring the phase (within 10 ps) and the
-       lock pin by 0.4 us. To come (the loop bench read after settling, pe_large in lock and the
-       logic's status pins). The relock figures under TL-15 are for the phase only.
+     - Model relock with the RTL at three corners: after a wake the lock pin rises 40 reference
+       cycles after the divider's release, with an exact count since the release and pe_large low
+       for its last 32 cycles (``doc/logic.rst``). The model bench prints relock_pin_ns and
+       relock_pin_error_ps (own rows relock_pin and relock_pin_error, at most 400 ns and 10 ps).
+       In the CI run of the commit that added it the pin rose at 327, 327 and 391 ns with 7.8,
+       1.7 and 2.4 ps of error (tt, ss_hot, ff_cold). Over 16 release phases a corner, on the
+       blocks of ``tests/cases``, 10 of 48 wakes put the pin past 400 ns (at most 427 ns), listed
+       as relock_pin_phase.
    * - CR-11
      - If the reference stops, lock stays asserted. Every flip-flop runs on ref_clk, and lock is
        decoded from the state register.
      - medium
      - A check of reference activity, clocked by div_clk or by the bias, forces loss of lock once
        ref_clk stops.
-     - Logic bench case holding the reference for 1 us with div_clk running, in which lock must
-       fall and loss_of_lock set. To come (the loop bench read after settling, pe_large in lock
-       and the logic's status pins).
+     - Logic bench case ``reference_stopped``: a check clocked by div_clk (``rtl/hyarin_ref_check.sv``)
+       clears lock and sets loss_of_lock asynchronously after 16 div_clk cycles without a
+       reference edge; the case passes. A stopped div_clk is still caught by the count windows.
    * - CR-12
      - lock is decoded combinationally from several state bits, so a transition that changes more
        than one of them (band search or wake into acquire) can glitch it.
      - medium
      - Every status output is registered.
-     - Reset test, and a check in the flow that registers drive the status outputs. To come (the
-       loop bench read after settling, pe_large in lock and the logic's status pins). The flow
-       check needs the logic's flow, listed as flow.
+     - lock, loss_of_lock, cal_done and cal_fail are each driven by a flop (``rtl/hyarin_ctrl.sv``),
+       and the reset test passes. The flow's check that registers drive them needs the logic's
+       flow, listed as flow.
    * - CR-13
      - No refused flag is set for writes to read-only registers, unused addresses or reserved
        bits, which are simply dropped. After reset CTRL reads 0x11, ITRIM 0x41 and STATUS 0x40,
@@ -534,8 +543,10 @@ later work that takes it.
      - low
      - Every refused write is flagged, the register table gives the values read after reset, and
        the code saturates at its ends.
-     - Logic bench case that writes each address. To come (the loop bench read after settling,
-       pe_large in lock and the logic's status pins).
+     - Logic bench cases ``register_writes`` (a write to every address, with the refused flag as the
+       register table gives it) and ``wake_at_end_codes`` (a wake at code 0 and 63 saturates its
+       first comparison); both pass. The register table in ``doc/logic.rst`` gives the values read
+       after reset, and the state code is read from its own register.
    * - CR-14
      - On eight cores CI used 209 CPU minutes in 49.6 minutes of wall time. Packed perfectly
        onto two cores that is about 106 minutes, close to the 120-minute limit with the standby
@@ -564,11 +575,11 @@ later work that takes it.
      - The PFD's zero is aligned with the sampler's at each corner, band and N. pe_large's
        threshold comes from a local reference rather than itotal, and the model reads pe_large
        off the law measured at the loop's code.
-     - Loop bench rows for the fraction of time that pe_large is high, over the hold and over
-       the final ten cycles, at three corners (its own row, limit 0), to come (the loop bench
-       read after settling, pe_large in lock and the logic's status pins). The PFD's zero at
-       every corner and a model cold start with the measured threshold, to come (the frequency
-       path at every corner). Listed as pfd_alignment_band.
+     - Loop bench rows pe_large_hold and pe_large_tail (limit 0): 21.3, 0 and 11.1 % over the hold
+       and 0, 0 and 100 % over the last ten cycles at tt, ss_hot and ff_cold in the CI run, listed
+       with their figures. The model takes pe_large from the measured threshold at the loop's code
+       (``doc/model.rst``), and its cold start at ff_cold still locks (1,559 ns at the worst N).
+       The PFD's zero at every corner comes with the frequency path (pfd_alignment_band).
    * - CR-16
      - The sampling pump's gain at 15 uA comes out 2.2 to 3.7 times tt's at the ss_cold crossing
        in transient runs, and its DC transconductance is 2.94 uS against 1.98 uS. With the other
@@ -602,9 +613,11 @@ later work that takes it.
      - medium
      - Every law point settles over five time constants or more, or starts close to its final
        value, and the time constant and pe_large's threshold are taken code by code.
-     - Every law within 0.05 of a long bench run, at codes 0, 4 and 7. To come (the loop bench
-       read after settling, pe_large in lock and the logic's status pins). The use of code 4's
-       time constant and midpoint is stated in ``doc/model.rst``.
+     - Each law point starts from its settled level, found from two one-period runs either side of it,
+       with the time constant and pe_large's thresholds per code, and the model takes them at the
+       loop's current (``doc/model.rst``, "Handover law"). Against 400 ns runs at codes 0, 4 and 7
+       every point lies within 0.002 of share at tt and ss_hot; the ff_cold check was not run to
+       its end, listed as handover_check_ff_cold.
    * - CR-19
      - Only the error after the step counts as static. Ahead of the step the loop sat at
        -13.2 ps at ss_hot and -15.3 ps at ff_cold, outside the 10 ps row, with lock certified at
@@ -612,8 +625,9 @@ later work that takes it.
      - medium
      - The static error is the larger of the settled errors before and after the step, both read
        once the slow tail of CR-5 has gone.
-     - Loop bench at three corners. To come (the loop bench read after settling, pe_large in lock
-       and the logic's status pins). Listed as loop_static_error_step and lock_held_error.
+     - Loop bench at three corners: static_phase_error_ps is the larger of the settled values on the
+       two sides of the step (CR-5). CI run: 2.48, 4.12 and 5.98 ps at tt, ss_hot and ff_cold.
+       lock_held_error stays listed.
    * - CR-20
      - Nhold, the hold switch, is in series with the sources of the sampler's tails but not with
        their diode's source. At tt the tails therefore carry 0.89 of iss/6 at 7.5 uA and 0.68 of
@@ -702,9 +716,8 @@ The fixes that the fourth review proposed were checked again by reading and hand
      - Following a wake, lock is asserted a fixed time after the divider's release, taken from the
        model's worst relock over the corners, provided that every count since the release was
        exact and pe_large was low through the last 32 cycles.
-     - Model relock with the RTL at three corners, printing when the pin rises and the phase
-       error at that time (limits 0.4 us and 10 ps). To come (the loop bench read after
-       settling, pe_large in lock and the logic's status pins).
+     - As CR-10: the pin's time is fixed at 40 cycles after the release, set from the model's
+       slowest relock (112 ns after the release at tt), and printed with the phase error at its rise.
 
 Changes to the plan
 -------------------

@@ -31,10 +31,14 @@ The bench works in five steps.
    after the first reference edge, as the logic releases them. At the first divider edge the
    bench compares the PFD's error with the sampler's (``pfd_offset_ps``). ngspice runs as a
    session that stops every five reference periods (20 ns), 3 ns after a reference edge. At each
-   stop the bench reads the phase errors so far, and once lock has held for 100 ns it makes every later
-   reference edge 50 ps late. The run then goes on until the fitted tail of the step is under
-   1 ps, for at least 150 ns (the model comparison's window) and at most 300 ns. A loop that has
-   not held lock 600 ns after its first sampling instant is stopped there, without a step.
+   stop the bench reads the phase errors so far. Once lock has held for 100 ns, the bench waits
+   for the slow tail to settle (see `Reading after the slow tail`_) and then makes every later
+   reference edge 50 ps late, at the latest 180 ns after the first lock. Lock is certified again
+   at every stop against the error's present value, and the step waits until it holds, so a loop
+   that drifts more than 10 ps after its first lock is not stepped until it holds again. The run then goes on for at least
+   150 ns (the model comparison's window) and until the tail after the step has settled too, for
+   at most 300 ns. A loop that has not held lock 600 ns after its first sampling instant is
+   stopped there, without a step.
 5. The figures are read from the waveforms with ``hyarin/measure.py``
    (``doc/blocks/measurement.rst``).
 
@@ -42,6 +46,38 @@ The step is made by switching the reference between two copies of its source, th
 every edge 50 ps later. The switch is made at a stop, where both copies are low, so the step
 adds no glitch. Because the step waits for the lock, any lock up to 500 ns is certified, and a
 fast lock costs no simulated time.
+
+Reading after the slow tail
+---------------------------
+
+R1 C1 is 108 ns at tt, and the closed loop has a slow pole near the filter's zero. Its tail lasts
+long after the error first stays within 10 ps, so a reading taken 100 ns into lock, or 150 ns
+after the step, still holds part of it. Each side of the step is therefore read over its last ten
+sampling instants. A straight line fitted there gives the error at the last instant and its
+drift, and an exponential tail that drifts at that rate still has the drift times its time
+constant to go. The time constant is that of the slowest pole of the model's closed loop at the
+corner, band and code (``model.slow_pole`` on the blocks that the same bench measured, printed as
+``tail_time_constant_ns``). Run alone (``make lock``) the bench has no model and takes R1 C1 at the
+corner instead.
+
+A side counts as settled when its last ten instants lie past the error's last turn, the drift
+slows as a decaying tail's does, and the tail left is at most 2 ps. The step waits for that, or
+for 180 ns of lock, and the run after the step ends at the same test, after 150 to 220 ns. These
+limits hold the whole transistor run within its CPU budget, so in most runs a side is read at its
+limit with more than 2 ps of tail left. The bench prints, for each side, the read error
+(``read_before_ps``, ``read_after_ps``), the drift, the tail left and the settled value
+(``static_before_ps``, ``static_after_ps``). ``static_phase_error_ps`` is the larger magnitude of
+the two settled values.
+
+A longer run checks the extrapolation (``python3 benches/loop.py --corner ss_hot --hold 500``,
+schematic, which holds lock 500 ns before the step and runs 500 ns after it). In the bench's own
+run at ss_hot the error read over the ten cycles to 320 ns was -10.2 ps, drifting
++0.037 ps/ns, which extrapolates to -4.1 ps. In the longer run the error passed -10 ps at about
+320 ns as well, and went on to -6.1 ps at 466 ns, -5.1 ps at 546 ns and -4.6 ps at 626 ns.
+
+Note that the tail is not always exponential. At tt the error after the step stays near 9 ps for
+about 60 ns and then falls to 4 ps, so a line through its turn or its fall reads as little drift.
+This is why a side needs to be past its turn and slowing before it counts as settled.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +89,20 @@ fast lock costs no simulated time.
        error stays within 10 ps of its settled value (the mean of the last ten errors before the
        step) and every reference period holds exactly 16 ring periods
    * - ``static_phase_error_ps``
-     - magnitude of the mean time from the fall of ref_s (the sampling switch turning off) to the
-       rising differential crossing of p3 and n3, over the last ten reference cycles, each of
-       which must hold 16 ring periods (``signed_phase_error_ps`` keeps the sign)
+     - the larger magnitude of the settled errors on the two sides of the step (see
+       `Reading after the slow tail`_); the phase error is the time
+       from the fall of ref_s (the sampling switch turning off) to the rising differential
+       crossing of p3 and n3, and each of the last ten reference cycles must hold 16 ring periods
+   * - ``signed_phase_error_ps``
+     - mean phase error over the last ten cycles, as read, without the fit
+   * - ``read_before_ps``, ``read_after_ps``, ``drift_*_ps_per_ns``, ``tail_*_left_ps``, ``read_*_at_ns``
+     - each side's mean error over its last ten instants, its drift, the tail left and the time
+       of the last instant
+   * - ``static_before_ps``, ``static_after_ps``
+     - each side's settled value, the fitted line's error at the last instant plus the tail left
+   * - ``pe_large_hold_duty_pct``, ``pe_large_tail_duty_pct``
+     - share of the time with pe_large above vdd/2 from lock to the step, and over the last ten
+       cycles (own rows ``pe_large_hold`` and ``pe_large_tail``, limit 0)
    * - ``ref_spur_dbc``
      - reference sideband of the phase modulation of clk_p - clk_n, from its crossing times over
        the last ten cycles
@@ -86,9 +133,9 @@ error, spur and power of the run's last cycles.
 Use from the model
 ------------------
 
-``benches/loop.py`` exposes ``run(band=None, vlock=None, itrim=None, corner=None)``, so that the
-model bench can run the transistor deck after the model and compare the two on the step. It
-returns a dict:
+``benches/loop.py`` exposes ``run(band=None, vlock=None, itrim=None, corner=None, tail=None)``, so
+that the model bench can run the transistor deck and compare the model with it on the step. tail
+is the slow pole's time constant and angular frequency. It returns a dict:
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +154,9 @@ returns a dict:
    * - ``settled``
      - c1, vctrl and the signed phase error over the last ten cycles, with the behavioural
        parameters that the run used
+   * - ``at_step``
+     - the phase errors at every sampling instant before the step and c1 less vctrl over the
+       period before it, from which the model starts its own step
 
 Without ``band`` and ``vlock`` the lock point is measured, and without ``itrim`` the table's
 entry is used. ``corner`` selects tt, ss_hot or ff_cold when signoff has given no header.
@@ -766,7 +816,13 @@ Judged on the filter bench, that fault costs about 6 minutes of wall time.
 
 At ff_cold the loop bench took 1,798 s of ngspice CPU in this run, 1,779 s in that of commit
 28f32b4 and 2,229 s in that of commit c09da13, against the 1,800 s a corner, so it is not
-within the 30 minutes with any margin (listed as ``loop_cpu``).
+within the 30 minutes with any margin (listed as ``loop_cpu``). Since the bench holds lock up to
+180 ns before the step and runs up to 220 ns after it (`Reading after the slow tail`_), it took
+1,489, 1,516 and 1,707 s at tt, ss_hot and ff_cold in a CI run pinned to six cores, and 1,801,
+1,850 and 2,030 s in a second run of the same commit with every core of the machine busy, with
+the same figures. The loop bench therefore sits at its 30 minutes at every corner, and its CPU
+scatters by about 25 % with the machine's load. The whole ``.ci/run`` took 138.6 and 162.7 CPU
+minutes in those two runs, with 34 and 39 minutes of wall time on six cores.
 
 Behavioural blocks
 ------------------

@@ -33,7 +33,16 @@ HANDOVER_OFFSETS = (0, 15, 30, 45, 60)
 HANDOVER_CODES = (0, 4, 7)
 LOOP_DIVIDE = model.MEASURED_DIVIDE
 ITRIM_TABLE = spice.ROOT / "rtl/itrim_table.svh"
-HANDOVER_SEGMENT = 60e-9
+HANDOVER_START = 0.5e-9
+HANDOVER_ESTIMATE = 1
+HANDOVER_CONFIRM = 1
+HANDOVER_WIDE = (-0.1, 0.1)
+HANDOVER_NARROW = 5e-3
+HANDOVER_FINE = 2e-12
+HANDOVER_WINDOW = (-20e-12, 150e-12, 40e-12)
+HANDOVER_LONG = 400e-9
+TRIP_SWEEP = (0.1, 0.75)
+TRIP_STEP = 0.5e-3
 BIAS_SETTLED = 20e-9
 SAMPLE_WINDOW = (1e-9, 1.5e-9)
 # The sampler's charge scatters from sample to sample by more than this step's error
@@ -41,6 +50,7 @@ SAMPLER_STEP = 5e-12
 COMPARATOR_CYCLES = 24
 COMPARATOR_SPAN = 6e-3
 RUN_LIMIT = 900
+LONG_LIMIT = 3600
 
 # Nets for ports that a bench leaves idle
 IDLE = {"boost": "0", "coarse": "0", "w0": "0", "w1": "0", "w2": "0", "div_clk": "div_clk",
@@ -511,28 +521,290 @@ def divider(folder, netlist, band, vctrl, frequency, divide=16, cycles=2):
 
 
 # Handover law
-def handover_deck(netlist, edges, offsets, stop, itotal, step=5e-12):
-    """PFD and handover with the bias, sampler and pump as loads, div late on ref_d by each offset."""
-    nets = {"vdd": "vdd", "vss": "0"}
-    return "\n".join([
-        "* handover law", ".include header.spice", ".include cells.spice", "vdd vdd 0 {vdd}",
-        f"vref ref_src 0 {reference_source(edges, stop)}", f"rref ref_src ref_d {SOURCE_RESISTANCE:g}",
-        f"vdiv div_src 0 {reference_source([edge + offset for edge, offset in zip(edges, offsets)], stop)}",
-        f"rdiv div_src div {SOURCE_RESISTANCE:g}",
-        f"vrst rst_src 0 pwl(0 {{vdd}} {edges[0] - 1e-9:.6g} {{vdd}} {edges[0] - 0.98e-9:.6g} 0)",
-        f"rrst rst_src rst {SOURCE_RESISTANCE:g}",
-        instance("pfd", "pfd", {**nets, "ref_d": "ref_d", "div": "div", "up": "up", "dn": "dn", "rst": "rst"},
-                 netlist),
-        f"iitotal vdd itotal {itotal:.6g}",
-        instance("handover", "handover", {**nets, "up": "up", "dn": "dn", "itotal": "itotal", "iss": "iss",
-                                          "ipfd": "ipfd", "pe_large": "pe_large"}, netlist),
+def handover_deck(netlist, copies, cycles, step=5e-12, raw="handover.raw", fine=None):
+    """PFD and handover copies side by side, each with the bias, sampler and pump as loads.
 
-        # The sampler's and the pump's input diodes sit near 0.25 V below vdd
-        "viss iss 0 {vdd-0.25}", "vipfd ipfd 0 {vdd-0.25}", "cup up 0 0.7f", "cdn dn 0 0.5f",
-        "cpe pe_large 0 2f",
-        *(f"cw_{node} {node} 0 {{cwire}}" for node in ("ref_d", "div", "up", "dn", "itotal")),
-        ".option method=trap reltol=1e-3 rshunt=1e10", ".control", "save i(viss) i(vipfd)",
-        f"tran {step:.3g} {stop:.6g}", "set filetype=binary", "write handover.raw", ".endc", ".end", ""])
+    copies holds (itotal, offset, vint) for each copy: div runs late on ref_d by offset, and vint, where
+    it is not None, presets the copy's integrator. With fine given, no step through the edges is
+    longer than fine.
+    """
+    edges = [HANDOVER_START + index * PERIOD for index in range(cycles)]
+    stop = edges[-1] + PERIOD
+    offsets = sorted({offset for _, offset, _ in copies})
+    lines = ["* handover law", ".include header.spice", ".include cells.spice", "vdd vdd 0 {vdd}",
+             f"vref ref_src 0 {reference_source(edges, stop)}",
+             f"vrst rst_src 0 pwl(0 {{vdd}} {HANDOVER_START / 2:.6g} {{vdd}} {HANDOVER_START / 2 + 20e-12:.6g} 0)"]
+    for index, offset in enumerate(offsets):
+        lines.append(f"vdiv{index} div{index}_src 0 {reference_source([edge + offset for edge in edges], stop)}")
+
+    # The models give ngspice no truncation error, so a step is as long as the breakpoints let it be.
+    # Breakpoints on an idle source keep the XOR's pulses exact whatever other copies share the deck,
+    # and through the falling edges they keep the PFD's reset from stalling a longer step.
+    if fine:
+        early, late, falling = HANDOVER_WINDOW
+        times = [f"{time:.12g} 0" for edge in edges
+                 for start, end in ((edge, late), (edge + PERIOD / 2, falling))
+                 for time in np.arange(start + early, start + offsets[-1] + end + fine / 2, fine)]
+        lines += ["vgrid grid 0 pwl(0 0",
+                  *("+ " + " ".join(times[index:index + 8]) for index in range(0, len(times), 8)),
+                  "+ )", "rgrid grid 0 1k"]
+
+    presets, saved = [], []
+    for index, (itotal, offset, vint) in enumerate(copies):
+        name = f"_{index}"
+        nets = {"vdd": "vdd", "vss": "0", "up": f"up{name}", "dn": f"dn{name}"}
+        lines += [
+            f"rref{name} ref_src ref_d{name} {SOURCE_RESISTANCE:g}",
+            f"rdiv{name} div{offsets.index(offset)}_src div{name} {SOURCE_RESISTANCE:g}",
+            f"rrst{name} rst_src rst{name} {SOURCE_RESISTANCE:g}",
+            instance(f"pfd{name}", "pfd", {**nets, "ref_d": f"ref_d{name}", "div": f"div{name}", "rst": f"rst{name}"},
+                     netlist),
+            f"iitotal{name} vdd itotal{name} {itotal:.6g}",
+            instance(f"handover{name}", "handover", {**nets, "itotal": f"itotal{name}", "iss": f"iss{name}",
+                                                     "ipfd": f"ipfd{name}", "pe_large": f"pe_large{name}"}, netlist),
+
+            # The sampler's and the pump's input diodes sit near 0.25 V below vdd
+            f"viss{name} iss{name} 0 {{vdd-0.25}}", f"vipfd{name} ipfd{name} 0 {{vdd-0.25}}",
+            f"cup{name} up{name} 0 0.7f", f"cdn{name} dn{name} 0 0.5f", f"cpe{name} pe_large{name} 0 2f",
+            *(f"cw_{node}{name} {node}{name} 0 {{cwire}}" for node in ("ref_d", "div", "up", "dn", "itotal"))]
+        saved += [f"i(viss{name})", f"i(vipfd{name})", f"v(xhandover{name}.vint)", f"v(pe_large{name})"]
+        if vint is not None:
+            presets.append(f"v(xhandover{name}.vint)={vint:.5f}")
+    if presets:
+        lines.append(".ic " + " ".join(presets))
+    lines += [".option klu method=trap reltol=1e-3 rshunt=1e10", ".control", "save " + " ".join(saved),
+              f"tran {step:.3g} {stop:.6g}", "set filetype=binary", f"write {raw}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def handover_trip_deck(netlist, currents):
+    """The handover at each current with its integrator forced, swept up and then down."""
+    lines = ["* pe_large trip", ".include header.spice", ".include cells.spice", "vdd vdd 0 {vdd}",
+             "vsweep sweep 0 0"]
+    for index, itotal in enumerate(currents):
+        name = f"_{index}"
+        lines += [f"iitotal{name} vdd itotal{name} {itotal:.6g}",
+                  instance(f"handover{name}", "handover",
+                           {"vdd": "vdd", "vss": "0", "up": "0", "dn": "0", "itotal": f"itotal{name}",
+                            "iss": f"iss{name}", "ipfd": f"ipfd{name}", "pe_large": f"pe_large{name}"}, netlist),
+                  f"viss{name} iss{name} 0 {{vdd-0.25}}", f"vipfd{name} ipfd{name} 0 {{vdd-0.25}}",
+                  f"vforce{name} xhandover{name}.vint sweep 0"]
+    low, high = TRIP_SWEEP
+    lines += [".option rshunt=1e10", ".control", "set filetype=binary",
+              f"dc vsweep {low:g} {high:g} {TRIP_STEP:g}", "write trip_up.raw",
+              f"dc vsweep {high:g} {low:g} {-TRIP_STEP:g}", "write trip_down.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def handover_trips(folder, netlist, currents, vdd):
+    """The integrator level at which pe_large rises and at which it falls, at each current."""
+    simulate(handover_trip_deck(netlist, currents), folder, "handover_trip")
+    trips = []
+    for index in range(len(currents)):
+        levels = []
+        for direction in ("up", "down"):
+            data = spice.read_raw(Path(folder) / f"trip_{direction}.raw")
+            sweep, flag = data["v(sweep)"], data[f"v(pe_large_{index})"]
+            high = flag > vdd / 2
+            changes = np.flatnonzero(high[1:] != high[:-1])
+            if changes.size != 1 or high[0] == (direction == "up"):
+                raise spice.SimulationError(f"pe_large does not switch once in the {direction} sweep "
+                                            f"at {currents[index] * 1e6:.2f} uA")
+            at = changes[0]
+            fraction = (vdd / 2 - flag[at]) / (flag[at + 1] - flag[at])
+            levels.append(float(sweep[at] + fraction * (sweep[at + 1] - sweep[at])))
+        trips.append(tuple(levels))
+    return trips
+
+
+def handover_cycles(path, copies, cycles, vdd):
+    """Integrator level and flag at each reference edge, and the share over each period, of every copy."""
+    from scipy import integrate
+
+    data = spice.read_raw(path)
+    t = data["time"]
+    edges = HANDOVER_START + PERIOD * np.arange(cycles + 1)
+    found = []
+    for index in range(len(copies)):
+        charges = []
+        for source in ("viss", "vipfd"):
+            charge = integrate.cumulative_trapezoid(np.abs(data[f"i({source}_{index})"]), t, initial=0.0)
+            charges.append(np.diff(np.interp(edges, t, charge)))
+        levels = np.interp(edges - EDGE, t, data[f"v(xhandover_{index}.vint)"])
+        flags = np.interp(edges - EDGE, t, data[f"v(pe_large_{index})"]) > vdd / 2
+        found.append({"vint": levels, "share": charges[1] / (charges[0] + charges[1]), "flag": flags})
+    return found
+
+
+def handover_run(folder, netlist, copies, cycles, vdd, name="handover", fine=HANDOVER_FINE, limit=RUN_LIMIT):
+    # The PFD's reset edge can stall a 5 ps step; take 2 ps then, at about twice the CPU time
+    raw = f"{name}.raw"
+    try:
+        spice.run(handover_deck(netlist, copies, cycles, raw=raw, fine=fine), folder, name, timeout=limit)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log(f"  {name}: time step too small at 5 ps, running again at 2 ps")
+        spice.run(handover_deck(netlist, copies, cycles, 2e-12, raw, fine), folder, name, timeout=limit)
+    return handover_cycles(Path(folder) / raw, copies, cycles, vdd)
+
+
+def fixed_point(runs):
+    """Integrator level, share and time constant where the runs' cycle map has its fixed point.
+
+    Each run gives the level at every reference edge, which moves by a line in the level from one
+    edge to the next near the fixed point; the share is taken on a line in the level as well.
+    """
+    level = np.concatenate([run["vint"][:-1] for run in runs])
+    drift = np.concatenate([np.diff(run["vint"]) for run in runs])
+    share = np.concatenate([run["share"] for run in runs])
+    slope, offset = np.polyfit(level, drift, 1)
+    if not -1 < slope < 0:
+        raise spice.SimulationError(f"the handover's integrator does not settle (slope {slope:.3g} a cycle)")
+    settled = -offset / slope
+    share_slope, share_offset = np.polyfit(level, share, 1)
+    value = min(max(share_offset + share_slope * settled, 0.0), 1.0)
+    return float(settled), float(value), float(-PERIOD / math.log1p(slope))
+
+
+def threshold(errors, levels, trip):
+    """The error at which the settled level reaches the trip level, 0 where it lies above at every error.
+
+    Beyond the last error the last two points are extended on a line.
+    """
+    order = np.argsort(errors)
+    errors, levels = np.asarray(errors, dtype=float)[order], np.asarray(levels, dtype=float)[order]
+    if trip <= levels[0]:
+        return 0.0
+    if trip > levels[-1]:
+        slope = (levels[-1] - levels[-2]) / (errors[-1] - errors[-2])
+        return float(errors[-1] + (trip - levels[-1]) / slope)
+    return float(np.interp(trip, np.maximum.accumulate(levels), errors))
+
+
+def handover(folder, netlist, currents, offsets=HANDOVER_OFFSETS):
+    """Each current's law: share of the steered current in the PFD pump, time constant and pe_large's
+    thresholds, at each static error from settled runs.
+
+    The integrator is preset twice: once at two wide levels, whose cycle map gives a first estimate
+    of each point's settled level, and again just either side of that estimate, which gives the
+    settled level, its share and time constant within the map's curvature over the bracket.
+    """
+    vdd = spice.corner_value("vdd")
+    trips = handover_trips(folder, netlist, currents, vdd)
+
+    # Wide presets about each current's trip level
+    copies = [(itotal, offset * PICO, trip[0] + spread) for itotal, trip in zip(currents, trips)
+              for offset in offsets for spread in HANDOVER_WIDE]
+    runs = handover_run(folder, netlist, copies, HANDOVER_ESTIMATE, vdd, "handover_estimate", fine=None)
+    first = [fixed_point(runs[index:index + 2])[0] for index in range(0, len(runs), 2)]
+
+    # Narrow presets, with a point at each current's first estimate of the threshold. The settled
+    # level bends over beyond the last error, where the estimate falls short, so the point is placed
+    # 15 % further out there to bracket the threshold.
+    points = []
+    for position, (itotal, trip) in enumerate(zip(currents, trips)):
+        levels = first[position * len(offsets):(position + 1) * len(offsets)]
+        estimate = threshold(offsets, levels, trip[0])
+        if estimate > offsets[-1]:
+            estimate = min(1.15 * estimate, 2 * offsets[-1])
+        errors = list(offsets)
+        if estimate > offsets[0] and min(abs(estimate - offset) for offset in offsets) > 1:
+            errors.append(round(estimate, 1))
+            slope = (levels[-1] - levels[-2]) / (offsets[-1] - offsets[-2])
+            levels = levels + [float(np.interp(estimate, offsets, levels) + slope * max(estimate - offsets[-1], 0))]
+        points += [(itotal, error, level) for error, level in zip(errors, levels)]
+    copies = [(itotal, error * PICO, level + spread) for itotal, error, level in points
+              for spread in (-HANDOVER_NARROW, HANDOVER_NARROW)]
+    runs = handover_run(folder, netlist, copies, HANDOVER_CONFIRM, vdd, "handover_confirm")
+
+    laws = []
+    for itotal, trip in zip(currents, trips):
+        found = {}
+        for index, (current, error, _) in enumerate(points):
+            if current == itotal:
+                found[error] = fixed_point(runs[2 * index:2 * index + 2])
+        errors = sorted(found)
+        levels = [found[error][0] for error in errors]
+        rise, fall = (threshold(errors, levels, level) * PICO for level in trip)
+        shares = np.maximum.accumulate([found[offset][1] for offset in offsets])
+        law = {"itotal": itotal, "share": [float(value) for value in shares],
+               "time_constant": [found[offset][2] for offset in offsets],
+               "vint": [found[offset][0] for offset in offsets], "pe_large_rise": rise, "pe_large_fall": fall}
+        log(f"  handover at {itotal * 1e6:.2f} uA: share " + " ".join(f"{value:.3f}" for value in law["share"])
+            + ", time constant " + " ".join(f"{value * 1e9:.1f}" for value in law["time_constant"])
+            + f" ns, pe_large at {rise / PICO:.1f} ps rising, {fall / PICO:.1f} ps falling")
+        laws.append(law)
+    return laws
+
+
+def approach_time_constant(levels, near=0.5e-3, far=20e-3):
+    """Time constant of a long run's last approach, from the edges between near and far of its final level."""
+    distance = np.abs(levels[:-1] - levels[-1])
+    used = (distance < far) & (distance > near)
+    if used.sum() < 3:
+        return float("nan")
+    slope = np.polyfit(levels[:-1][used], np.diff(levels)[used], 1)[0]
+    return float(-PERIOD / math.log1p(slope)) if -1 < slope < 0 else float("nan")
+
+
+def handover_long(folder, netlist, currents, extra, offsets=HANDOVER_OFFSETS, length=HANDOVER_LONG):
+    """Each current's law from runs that settle from rest, with copies at the extra errors.
+
+    Every current runs in a deck of its own, two at a time.
+    """
+    vdd = spice.corner_value("vdd")
+    cycles = int(round(length / PERIOD))
+    trips = handover_trips(folder, netlist, currents, vdd)
+
+    def settle(position):
+        errors = list(offsets) + list(extra[position])
+        copies = [(currents[position], error * PICO, None) for error in errors]
+        runs = handover_run(folder, netlist, copies, cycles, vdd, f"handover_long_{position}", limit=LONG_LIMIT)
+        found = {error: run for error, run in zip(errors, runs)}
+        levels = [found[error]["vint"][-1] for error in sorted(found)]
+        return {"itotal": currents[position], "share": [float(found[offset]["share"][-1]) for offset in offsets],
+                "time_constant": [approach_time_constant(found[offset]["vint"]) for offset in offsets],
+                "vint": [float(found[offset]["vint"][-1]) for offset in offsets],
+                "pe_large_rise": threshold(sorted(found), levels, trips[position][0]) * PICO,
+                "pe_large_fall": threshold(sorted(found), levels, trips[position][1]) * PICO,
+                "flags": {str(error): float(np.mean(found[error]["flag"][-10:])) for error in errors}}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(settle, range(len(currents))))
+
+
+def handover_check(name="handover_check", codes=HANDOVER_CODES):
+    """The laws of handover() against runs long enough to settle from rest, with the CPU time of each."""
+    folder = spice.stage(name)
+    netlist = (folder / "cells.spice").read_text()
+    corner = corner_name()
+    log(f"checking the handover laws at {corner} in {folder}")
+    itotal = loop_current(folder, netlist)[0]["itotal"]
+    currents = [itotal[code] for code in codes]
+
+    began = cpu()
+    laws = handover(folder, netlist, currents)
+    spent = cpu() - began
+    log(f"  settled laws: {spent:.0f} s of ngspice CPU")
+
+    # Settle from rest, with copies 1 ps either side of each threshold
+    extra = [[round(error, 1) for error in (law["pe_large_rise"] / PICO - 1, law["pe_large_rise"] / PICO + 1)
+              if error > 0] for law in laws]
+    began = cpu()
+    long = handover_long(folder, netlist, currents, extra)
+    long_spent = cpu() - began
+    log(f"  {HANDOVER_LONG * 1e9:.0f} ns runs: {long_spent:.0f} s of ngspice CPU")
+
+    for code, law, reference in zip(codes, laws, long):
+        worst = max(abs(a - b) for a, b in zip(law["share"], reference["share"]))
+        log(f"  code {code}: share " + " ".join(f"{a:.3f}/{b:.3f}" for a, b in zip(law["share"], reference["share"]))
+            + f" (worst {worst:.3f}); time constant " + " ".join(
+                f"{a * 1e9:.1f}/{b * 1e9:.1f}" for a, b in zip(law["time_constant"], reference["time_constant"]))
+            + f" ns; pe_large {law['pe_large_rise'] / PICO:.1f}/{reference['pe_large_rise'] / PICO:.1f} ps, flags "
+            + ", ".join(f"{error} ps {value:.1f}" for error, value in reference["flags"].items()))
+    return {"corner": corner, "codes": list(codes), "itotal": currents, "laws": laws, "long": long,
+            "cpu_s": {"laws": round(spent, 2), "long": round(long_spent, 2)}}
 
 
 def loop_code(band, divide=LOOP_DIVIDE, path=ITRIM_TABLE):
@@ -548,9 +820,9 @@ def loop_code(band, divide=LOOP_DIVIDE, path=ITRIM_TABLE):
 def handover_codes(code=None):
     """Codes whose laws the model needs at one loop code, or every code.
 
-    Code 4 is always measured, because its law also gives the midpoint and the time constant. The
-    model interpolates the laws linearly in itotal, so at a code between two measured ones only
-    those two count, and the law at a measured code is taken as it is.
+    Code 4 is always measured, because its law is also the file's own (handover.share). The model
+    interpolates the laws, their time constants and pe_large's thresholds linearly in itotal, so at
+    a code between two measured ones only those two count, and a measured code is taken as it is.
     """
     if code is None:
         return HANDOVER_CODES
@@ -559,61 +831,6 @@ def handover_codes(code=None):
     below = max(value for value in HANDOVER_CODES if value <= code)
     above = min(value for value in HANDOVER_CODES if value >= code)
     return tuple(sorted({4, below, above}))
-
-
-def handover(folder, netlist, itotal=NOMINAL_ITOTAL, offsets=HANDOVER_OFFSETS, segment=HANDOVER_SEGMENT):
-    """Share of the steered current in the PFD pump at each static error, and the integrator's time constant."""
-    from scipy import optimize
-
-    cycles = int(round(segment / PERIOD))
-    start = 2e-9
-    edges, late = [], []
-    for index, offset in enumerate(offsets):
-        for cycle in range(cycles):
-            edges.append(start + (index * cycles + cycle) * PERIOD)
-            late.append(offset * PICO)
-    stop = edges[-1] + PERIOD
-    # The PFD's reset edge can stall a 5 ps step; take 2 ps then, at about twice the CPU time
-    try:
-        simulate(handover_deck(netlist, edges, late, stop, itotal), folder, "handover")
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        log("  handover: time step too small at 5 ps, running again at 2 ps")
-        simulate(handover_deck(netlist, edges, late, stop, itotal, 2e-12), folder, "handover")
-    data = spice.read_raw(Path(folder) / "handover.raw")
-    t = data["time"]
-    iss, ipfd = np.abs(data["i(viss)"]), np.abs(data["i(vipfd)"])
-
-    # Share averaged over each reference period
-    shares = []
-    for edge in edges:
-        window = (t >= edge) & (t <= edge + PERIOD)
-        sampled, pfd = np.trapezoid(iss[window], t[window]), np.trapezoid(ipfd[window], t[window])
-        shares.append(pfd / (sampled + pfd))
-    shares = np.array(shares).reshape(len(offsets), cycles)
-
-    # Fit every segment's approach to its final share with one shared time constant
-    times = np.arange(cycles) * PERIOD
-
-    def residual(parameters):
-        tau = math.exp(parameters[0])
-        finals, amplitudes = parameters[1::2], parameters[2::2]
-        return np.concatenate([final + amplitude * np.exp(-times / tau) - row
-                               for final, amplitude, row in zip(finals, amplitudes, shares)])
-
-    guess = [math.log(30e-9)] + [value for row in shares for value in (row[-1], row[0] - row[-1])]
-    fit = optimize.least_squares(residual, guess)
-    tau = math.exp(fit.x[0])
-    if not 2e-9 < tau < 500e-9:
-        raise spice.SimulationError(f"the handover's fitted time constant {tau * 1e9:.1f} ns is not credible")
-    finals = [float(min(max(value, 0.0), 1.0)) for value in fit.x[1::2]]
-    constants = [tau]
-    finals = np.maximum.accumulate(finals)
-    log("  handover share at " + ", ".join(f"{offset} ps {share:.3f}" for offset, share in zip(offsets, finals))
-        + f"; time constant {np.median(constants) * 1e9:.1f} ns")
-    return {"phase_error": [offset * PICO for offset in offsets], "share": [float(v) for v in finals],
-            "time_constant": float(np.median(constants))}
 
 
 # Regulator response into the ring
@@ -797,13 +1014,11 @@ def corner_name():
 
 
 def handover_laws(folder, netlist, itotal, codes):
-    """The handover at code 4, which also gives the midpoint and time constant, with the laws at codes."""
-    law = handover(folder, netlist, itotal[4])
-    law["laws"] = []
-    for code in codes:
-        found = law if code == 4 else handover(folder, netlist, itotal[code])
-        law["laws"].append({"itotal": itotal[code], "share": found["share"]})
-    return law
+    """The laws at codes, with code 4's law and its time constant at zero error as the file's own."""
+    laws = handover(folder, netlist, [itotal[code] for code in codes])
+    middle = laws[codes.index(4)] if 4 in codes else laws[len(laws) // 2]
+    return {"phase_error": [offset * PICO for offset in HANDOVER_OFFSETS], "share": middle["share"],
+            "time_constant": middle["time_constant"][0], "laws": laws}
 
 
 def small_blocks(folder, netlist, points, band, vlock, level):
@@ -889,16 +1104,25 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
 
 def main():
     import argparse
+    import json
     import os
 
     parser = argparse.ArgumentParser(description="Measure the model's blocks at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--handover-check", action="store_true",
+                        help="only the handover laws, against runs that settle from rest")
+    parser.add_argument("--codes", type=int, nargs="+", default=list(HANDOVER_CODES),
+                        help="itrim codes of the handover check")
     arguments = parser.parse_args()
     if not os.environ.get("SIGNOFF_HEADER"):
         os.environ["HYARIN_CORNER"] = arguments.corner
-    data = characterise(f"characterise_{arguments.corner}")
-    model.Blocks(data, arguments.corner).save(arguments.output)
+    if arguments.handover_check:
+        found = handover_check(f"handover_check_{arguments.corner}", tuple(arguments.codes))
+        Path(arguments.output).write_text(json.dumps(found, indent=1) + "\n")
+    else:
+        data = characterise(f"characterise_{arguments.corner}")
+        model.Blocks(data, arguments.corner).save(arguments.output)
     log(f"wrote {arguments.output}")
 
 

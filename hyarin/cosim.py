@@ -23,7 +23,7 @@ CONTROLS = ("band", "ndiv", "itrim", "boost", "en_bias", "en_reg", "en_ref", "en
             "window", "cmp_clk")
 OUTPUTS = ("reg_rdata", "lock", "loss_of_lock", "cal_done", "cal_fail") + CONTROLS
 
-REG_CTRL, REG_NDIV, REG_BAND, REG_CODE, REG_ITRIM, REG_STATUS = range(6)
+REG_CTRL, REG_NDIV, REG_BAND, REG_CODE, REG_ITRIM, REG_STATUS, REG_STATE = range(7)
 STATE_OFF, STATE_POWER, STATE_PRESET, STATE_PROBE, STATE_ACQUIRE, STATE_LOCKED = range(6)
 STATE_STANDBY, STATE_WAKE, STATE_FAIL = range(6, 9)
 
@@ -63,6 +63,25 @@ def settle_index(errors, start=0):
     return None
 
 
+def relock_figures(history, wake_ps):
+    """The divider's release, the lock pin's rise and the phase error there, after a wake.
+
+    history rows are (edge_ps, phase_error, lock, state, div_rst). Each event is the first edge
+    from wake_ps on that follows an edge without it, so a lock left high from before standby is
+    not taken for the rise. Times are in ns from wake_ps, the error in ps; None where not seen.
+    """
+    rows = [row for row in history if row[0] >= wake_ps]
+    figures = {"release_ns": None, "relock_pin_ns": None, "relock_pin_error_ps": None}
+    for previous, row in zip(rows, rows[1:]):
+        if figures["release_ns"] is None and previous[4] and not row[4]:
+            figures["release_ns"] = (row[0] - wake_ps) / 1000.0
+        if not previous[2] and row[2]:
+            figures["relock_pin_ns"] = (row[0] - wake_ps) / 1000.0
+            figures["relock_pin_error_ps"] = abs(row[1]) * 1e12
+            break
+    return figures
+
+
 class Harness:
     """Drives ref_clk, the register port and the loop model's div_clk, pe_large and cmp."""
 
@@ -88,6 +107,7 @@ class Harness:
         self.history = []
         self.last_obs = None
         self.on_cycle = None
+        self.reference_stopped = False
 
     def at(self, delay_ps, name, value):
         """Drive an input delay_ps after the present reference edge."""
@@ -169,8 +189,10 @@ class Harness:
 
         for _ in range(int(cycles)):
             edge = self.edge_ps + PERIOD_PS
-            self.order += 1
-            heapq.heappush(self.events, (edge - PERIOD_PS // 2, self.order, "ref_clk", 0))
+            stopped = self.reference_stopped
+            if not stopped:
+                self.order += 1
+                heapq.heappush(self.events, (edge - PERIOD_PS // 2, self.order, "ref_clk", 0))
 
             # Apply every input change before the edge
             while self.events and self.events[0][0] < edge:
@@ -181,16 +203,22 @@ class Harness:
                 getattr(self.dut, name).value = value
             await Timer(edge - self.now_ps, unit="ps")
             self.now_ps = self.edge_ps = edge
-            self.dut.ref_clk.value = 1
+            if not stopped:
+                self.dut.ref_clk.value = 1
 
-            # Sample the outputs once the edge has settled, then step the model
+            # Sample the outputs once the edge has settled, then step the model. A stopped
+            # reference holds ref_clk low and gives the sampler and PFD no edge, while the ring
+            # and divider run on.
             await ReadOnly()
             outputs = self.outputs()
             controls = {name: outputs[name] for name in CONTROLS}
+            if stopped:
+                controls["en_ref"] = 0
             obs = self.loop.cycle(controls)
             self.last_obs = obs
             self.cycle += 1
-            self.history.append((edge, obs.phase_error, outputs["lock"], self.internal("state")))
+            self.history.append((edge, obs.phase_error, outputs["lock"], self.internal("state"),
+                                 outputs["div_rst"]))
             await Timer(1, unit="ps")
             self.now_ps = edge + 1
 
@@ -262,19 +290,28 @@ async def scenario(dut):
         result["codes_valid"] = harness.internal("codes_valid")
         harness.at(1000, "standby", 1)
         await harness.run(max(1, round(settings["standby_ns"] * 1000 / PERIOD_PS)))
+
+        # Move the stopped ring by a fraction of its cycle, to place the released divider's phase
+        harness.loop.phase += settings.get("wake_phase", 0.0)
         harness.at(1000, "standby", 0)
         wake_ps = harness.now_ps + 1000
-        relock = None
+
+        # Run until the phase has settled and the lock pin has risen
+        relock, pins = None, relock_figures([], wake_ps)
         for _ in range(int(settings["max_cycles"]) // 25):
             await harness.run(25)
             relock = harness.settle_ns(wake_ps)
-            if relock is not None and harness.read("lock"):
+            pins = relock_figures(harness.history, wake_ps)
+            if relock is not None and pins["relock_pin_ns"] is not None:
                 break
         result["relock_ns"] = relock
+        result.update(pins)
         result["band_search_after_wake"] = int(any(row[3] == STATE_PROBE for row in harness.history
                                                     if row[0] >= wake_ps))
         result["lock"] = harness.read("lock")
-        harness.log(f"cosim: relock {relock} ns")
+        harness.log(f"cosim: relock {relock} ns, divider released at {result['release_ns']} ns, "
+                    f"lock pin at {result['relock_pin_ns']} ns with "
+                    f"{result['relock_pin_error_ps']} ps")
 
     result["loss_of_lock"] = harness.read("loss_of_lock")
     result["cycles"] = harness.cycle
@@ -282,8 +319,12 @@ async def scenario(dut):
     Path(settings["result"]).write_text(json.dumps(result, indent=1))
 
 
-def run(blocks_json, scenario, folder, seed=1, ndiv=16, standby_ns=1000.0, max_cycles=3000):
-    """Run a cold start or a relock of the RTL around the model and return its figures."""
+def run(blocks_json, scenario, folder, seed=1, ndiv=16, standby_ns=1000.0, max_cycles=3000,
+        wake_phase=0.0):
+    """Run a cold start or a relock of the RTL around the model and return its figures.
+
+    wake_phase moves the ring by that fraction of its cycle while it is stopped in standby.
+    """
     if scenario not in ("cold_start", "relock"):
         raise ValueError(f"unknown scenario {scenario}")
     folder = Path(folder).resolve()
@@ -292,7 +333,7 @@ def run(blocks_json, scenario, folder, seed=1, ndiv=16, standby_ns=1000.0, max_c
     result_path.unlink(missing_ok=True)
     settings = {"blocks": str(Path(blocks_json).resolve()), "scenario": scenario, "ndiv": int(ndiv),
                 "seed": int(seed), "standby_ns": float(standby_ns), "max_cycles": int(max_cycles),
-                "result": str(result_path)}
+                "wake_phase": float(wake_phase), "result": str(result_path)}
 
     runner = build(folder)
     runner.test(test_module="hyarin.cosim", testcase="scenario", hdl_toplevel=TOP,
@@ -305,8 +346,6 @@ def run(blocks_json, scenario, folder, seed=1, ndiv=16, standby_ns=1000.0, max_c
     return json.loads(result_path.read_text())
 
 
-
-
 def main():
     import argparse
 
@@ -316,10 +355,12 @@ def main():
     parser.add_argument("--ndiv", type=int, default=16)
     parser.add_argument("--standby-ns", type=float, default=1000.0)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--wake-phase", type=float, default=0.0,
+                        help="ring cycles added to the ring's phase in standby")
     parser.add_argument("--folder", default=str(ROOT / "build" / "cosim"))
     options = parser.parse_args()
     result = run(options.blocks, options.scenario, options.folder, seed=options.seed,
-                 ndiv=options.ndiv, standby_ns=options.standby_ns)
+                 ndiv=options.ndiv, standby_ns=options.standby_ns, wake_phase=options.wake_phase)
     for name, value in result.items():
         print(f"{name} = {value}")
 

@@ -212,6 +212,29 @@ def static_phase_error(errors, cycles=10):
     return float(np.mean(errors[-cycles:]))
 
 
+class Tail(NamedTuple):
+    final: float          # settled error, extrapolated
+    read: float           # mean error over the window
+    left: float           # tail still to settle after the window's last point
+    slope: float          # drift over the window, s/s
+    start: float
+    end: float
+
+
+def tail_extrapolation(times, errors, time_constant):
+    """Settled value of a slow exponential tail from a short window and the tail's time constant.
+
+    A straight line fitted to the window gives the error and its drift at the last point. An
+    exponential tail that drifts at that rate still has drift * time_constant to go.
+    """
+    times, errors = _series(times, errors, ("times", "errors"), minimum=3)
+    time_constant = _number("time_constant", time_constant, 0.0)
+    slope, intercept = np.polyfit(times - times[-1], errors, 1)
+    left = slope * time_constant
+    return Tail(float(intercept + left), float(np.mean(errors)), float(left), float(slope),
+                float(times[0]), float(times[-1]))
+
+
 def _exponential(x, y):
     rates = np.geomspace(0.1, 10.0 * x.size, 300)
     costs = []

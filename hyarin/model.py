@@ -169,6 +169,21 @@ class Blocks:
                 or np.any(self.handover_laws > 1):
             raise ParameterError("every handover law must rise within 0 to 1")
 
+        # Each law's time constant at each error and pe_large's thresholds; a law measured without
+        # them takes the file's one time constant and its own midpoint
+        self.handover_taus = np.array([
+            _curve("handover.laws.time_constant", law["time_constant"], self.handover_error.size)
+            if law.get("time_constant") is not None else np.full(self.handover_error.size, self.handover_tau)
+            for law in laws])
+        if np.any(self.handover_taus <= 0):
+            raise ParameterError("every handover time constant must be positive")
+        self.pe_large_thresholds = np.array([
+            [_value(f"handover.laws.{key}", law[key], low=None) if key in law else self.handover_midpoint(shares)
+             for key in ("pe_large_rise", "pe_large_fall")]
+            for law, shares in zip(laws, self.handover_laws)])
+        if np.any(self.pe_large_thresholds < 0):
+            raise ParameterError("pe_large's thresholds must not be negative")
+
         # Divider and PFD
         divider = _section(data, "divider")
         self.divider_delay = _value("divider.delay", divider.get("delay"))
@@ -300,10 +315,26 @@ class Blocks:
         shares = [np.interp(abs(error), self.handover_error, law) for law in self.handover_laws]
         return float(np.interp(itotal, self.handover_itotal, shares))
 
-    def handover_midpoint(self):
-        if self.handover_share[-1] < 0.5 or self.handover_share[0] > 0.5:
-            return float(self.handover_error[-1] if self.handover_share[-1] < 0.5 else 0.0)
-        return float(np.interp(0.5, self.handover_share, self.handover_error))
+    def handover_midpoint(self, shares=None):
+        shares = self.handover_share if shares is None else shares
+        if shares[-1] < 0.5 or shares[0] > 0.5:
+            return float(self.handover_error[-1] if shares[-1] < 0.5 else 0.0)
+        return float(np.interp(0.5, shares, self.handover_error))
+
+    def _at_current(self, values, itotal):
+        """A figure of each law, interpolated in itotal as the shares are."""
+        if self.handover_itotal.size < 2:
+            return float(values[0])
+        return float(np.interp(itotal, self.handover_itotal, values))
+
+    def handover_time_constant(self, width, itotal):
+        """The handover integrator's time constant with an XOR width of width (s) each period."""
+        return self._at_current([np.interp(abs(width), self.handover_error, row) for row in self.handover_taus],
+                                itotal)
+
+    def pe_large_threshold(self, itotal, high=False):
+        """Integrator state (s of error) above which pe_large rises, or with high, below which it falls."""
+        return self._at_current(self.pe_large_thresholds[:, 1 if high else 0], itotal)
 
     def sampler_charge_at(self, error, ring_period):
         """Charge per cycle at the measured iss for a phase error, extended by half-period symmetry."""
@@ -377,6 +408,7 @@ class Loop:
         self.carried = []
         self.pfd_state = 0
         self.handover = 0.0
+        self.pe_large = 0
         self.cmp = 0
         self.previous = None
         self.pending_shift = 0.0
@@ -605,14 +637,15 @@ class Loop:
         self.state = end
         self.phase += advance
         self.carried, self.count, self.first_crossing, self.pfd_state = carried, count, first, pfd_state
-        decay = math.exp(-duration / b.handover_tau)
+        decay = math.exp(-duration / b.handover_time_constant(up + dn, itotal))
         self.handover = self.handover * decay + (up + dn) * (1 - decay)
+        self.pe_large = int(self.handover > b.pe_large_threshold(itotal, self.pe_large))
         self.previous = inputs
 
         closed = sampling and not c["div_rst"]
         return Observation(
             div_edges=tuple(early + edges),
-            pe_large=int(self.handover > b.midpoint),
+            pe_large=self.pe_large,
             cmp=self.cmp,
             phase_error=error if closed else math.nan,
             vctrl=float(self.state[0]),
@@ -640,6 +673,7 @@ class Loop:
             self.carried = [error + b.divider_delay] if error + b.divider_delay >= 0 else []
         self.pfd_state = 0
         self.handover = abs(error + b.pfd_offset)
+        self.pe_large = int(self.handover > b.pe_large_threshold(b.loop_current(itrim)))
         controls = locked_controls(band, divide, itrim)
         self.previous = {"isolate": False, "regulator_on": True, "force": 0.0, "controls": controls}
         return controls
@@ -957,6 +991,57 @@ def step_trajectory(blocks, band, divide, itrim, step=50e-12, duration=150e-9, s
         observation = loop.cycle(controls)
         times.append(index * blocks.period)
         errors.append(observation.phase_error - settled)
+    return np.array(times), np.array(errors)
+
+
+def slow_pole(blocks, band, divide, itrim):
+    """Time constant and angular frequency of the closed loop's slowest pole in lock.
+
+    The slowest pole lies near the filter's zero, and at some corners pairs with the main poles
+    (angular frequency above 0). The characteristic polynomial drops the sampling delay, which
+    moves a pole near 2 MHz by well under 1 %: s^2 (1 + s tp)(1 + s / wr) + K (1 + s tz) = 0.
+    """
+    b = blocks
+    gain, point = detector_gain(b, band, divide, itrim)
+    total = b.c1 + b.c2
+    zero, pole = b.r1 * b.c1, b.r1 * b.c1 * b.c2 / total
+    regulator = 1 / (2 * math.pi * b.regulator_pole)
+    k = gain / b.period * point["kvco"] / (divide * b.reference_hz) / total
+    roots = np.roots([pole * regulator, pole + regulator, 1.0, k * zero, k])
+    if np.any(roots.real >= 0):
+        raise ParameterError("the closed loop has a pole in the right half plane")
+    slowest = roots[np.argmax(roots.real)]
+    return -1 / slowest.real, abs(slowest.imag)
+
+
+def step_from_state(blocks, band, divide, itrim, history, c1_offset, step=50e-12, duration=150e-9):
+    """Phase error after a reference step, the model started from another loop's state at the step.
+
+    history is that loop's phase error at each sampling instant up to the step (s), which sets the
+    model's error and its handover integrator; c1_offset is c1 less vctrl there. Returns the sampling
+    times (s after the step) and the errors, not relative to any settled value.
+    """
+    b = blocks
+    history = np.asarray(history, dtype=float)
+    if history.size < 1 or not np.all(np.isfinite(history)):
+        raise ParameterError("the state's error history is empty or not finite")
+    loop = Loop(blocks, seed=1)
+    controls = loop.preset(band, divide, itrim, float(history[-1]))
+    loop.state[1] = loop.state[0] + float(c1_offset)
+
+    # Handover integrator from the PFD's errors before the step
+    decay = math.exp(-b.period / b.handover_tau)
+    handover = 0.0
+    for error in history:
+        handover = handover * decay + abs(error + b.pfd_offset) * (1 - decay)
+    loop.handover = handover
+
+    loop.step_reference(step)
+    times, errors = [], []
+    for index in range(int(round(duration / b.period)) + 1):
+        observation = loop.cycle(controls)
+        times.append(index * b.period)
+        errors.append(observation.phase_error)
     return np.array(times), np.array(errors)
 
 

@@ -21,7 +21,12 @@ module hyarin_ctrl #(
     parameter int PRESET_STEP   = 8,
     parameter int WAKE_STEP     = 1,
     parameter int VOTES         = 9,
-    parameter logic [2:0] WINDOW_MID = 3'd4
+    parameter logic [2:0] WINDOW_MID = 3'd4,
+    // Lock after a wake, counted from the divider's release, and the reference check's limit in
+    // div_clk cycles
+    parameter int WAKE_LOCK_CYCLES  = 40,
+    parameter int WAKE_QUIET_CYCLES = 32,
+    parameter int REF_IDLE_CYCLES   = 16
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -114,6 +119,18 @@ module hyarin_ctrl #(
     hyarin_divcount divcount (
         .ref_clk(ref_clk), .rst_n(rst_sync_n), .div_clk(div_clk),
         .fall_step(fall_step), .rise_step(rise_step)
+    );
+
+    // Watch the reference from div_clk while locked
+    logic ref_armed, ref_lost, ref_lost_synced;
+
+    hyarin_ref_check #(.IDLE_CYCLES(REF_IDLE_CYCLES)) ref_check (
+        .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_sync_n), .armed(ref_armed),
+        .lost(ref_lost)
+    );
+
+    hyarin_sync #(.WIDTH(1)) lost_sync (
+        .clk(ref_clk), .rst_n(rst_sync_n), .d(ref_lost), .q(ref_lost_synced)
     );
 
     // Vote on comparator decisions
@@ -223,6 +240,9 @@ module hyarin_ctrl #(
     logic [6:0] quiet;
     logic [3:0] pe_run;
     logic       detect_on;
+    logic       release_fall_clean, release_rise_clean;
+    logic       after_wake;
+    logic       cold_lock, wake_lock, lose_lock, leave_loop, lock_next;
 
     // Code tracking state
     logic [2:0] track_bit;
@@ -316,6 +336,8 @@ module hyarin_ctrl #(
             exact_run    <= '0;
             quiet        <= '0;
             pe_run       <= '0;
+            release_fall_clean <= 1'b1;
+            release_rise_clean <= 1'b1;
         end else if (!detect_on) begin
             window_timer <= '0;
             fall_sum     <= '0;
@@ -326,7 +348,16 @@ module hyarin_ctrl #(
             exact_run    <= '0;
             quiet        <= '0;
             pe_run       <= '0;
+            release_fall_clean <= 1'b1;
+            release_rise_clean <= 1'b1;
         end else begin
+            // Check every cycle after the release from the first one in which each capture can
+            // hold the first div edge (acquire_timer 4 for the falling edge, 5 for the rising)
+            if (state == ACQUIRE && acquire_timer >= 11'd4 && fall_step != 2'd1)
+                release_fall_clean <= 1'b0;
+            if (state == ACQUIRE && acquire_timer >= 11'd5 && rise_step != 2'd1)
+                release_rise_clean <= 1'b0;
+
             if (window_end) begin
                 window_timer <= '0;
                 fall_sum     <= '0;
@@ -365,6 +396,16 @@ module hyarin_ctrl #(
             vote_start = 1'b1;
     end
 
+    // Lock after a cold start or a loss of lock on two exact windows and a long quiet run. After a
+    // wake, lock at a fixed time from the release with an exact count since it and a shorter quiet
+    // run, because pe_large clears only at the handover's midpoint and cannot show the last 10 ps.
+    assign cold_lock = exact_run == 2'd2 && quiet == 7'(QUIET_CYCLES);
+    assign wake_lock = after_wake && acquire_timer >= 11'(WAKE_LOCK_CYCLES)
+                       && (release_fall_clean || release_rise_clean)
+                       && quiet >= 7'(WAKE_QUIET_CYCLES);
+    assign lose_lock = state == LOCKED
+                       && (window_wrong || pe_run == 4'(LOSS_CYCLES) || ref_lost_synced);
+
     // Step the sequencer
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -382,7 +423,7 @@ module hyarin_ctrl #(
             wake_above         <= 1'b0;
             cal_done           <= 1'b0;
             cal_fail           <= 1'b0;
-            loss_of_lock       <= 1'b0;
+            after_wake         <= 1'b0;
             search_low         <= '0;
             search_high        <= 5'd16;
             slow_top           <= '0;
@@ -403,7 +444,7 @@ module hyarin_ctrl #(
             force_go <= 1'b0;
             if (timer != '0) timer <= timer - 11'd1;
             if (boost_timer != '0) boost_timer <= boost_timer - 6'd1;
-            if (clear_loss) loss_of_lock <= 1'b0;
+            if (state != ACQUIRE) after_wake <= 1'b0;
 
             case (state)
                 // Wait for enable
@@ -533,8 +574,9 @@ module hyarin_ctrl #(
                         end
                         default: begin
                             acquire_timer <= acquire_timer + 11'd1;
-                            if (exact_run == 2'd2 && quiet == 7'(QUIET_CYCLES)) begin
+                            if (cold_lock || wake_lock) begin
                                 state       <= LOCKED;
+                                after_wake  <= 1'b0;
                                 cal_done    <= 1'b1;
                                 track_sar   <= !codes_valid;
                                 track_bit   <= 3'd5;
@@ -552,8 +594,7 @@ module hyarin_ctrl #(
 
                 // Track c1 into the code, watch for loss of lock
                 LOCKED: begin
-                    if (window_wrong || pe_run == 4'(LOSS_CYCLES)) begin
-                        loss_of_lock  <= 1'b1;
+                    if (lose_lock) begin
                         state         <= ACQUIRE;
                         step          <= 3'd1;
                         acquire_timer <= '0;
@@ -646,7 +687,8 @@ module hyarin_ctrl #(
                         3'd1: begin
                             if (vote_done && vote_unanimous) begin
                                 wake_above <= vote_above;
-                                dac_code   <= vote_above ? code + 6'd1 : code - 6'd1;
+                                if (vote_above) dac_code <= (code == 6'd63) ? code : code + 6'd1;
+                                else            dac_code <= (code == 6'd0) ? code : code - 6'd1;
                                 timer      <= 11'd2;
                                 step       <= 3'd2;
                             end
@@ -671,6 +713,7 @@ module hyarin_ctrl #(
                         step          <= 3'd1;
                         acquire_timer <= '0;
                         boost_timer   <= 6'(BOOST_CYCLES);
+                        after_wake    <= 1'b1;
                         dac_reset     <= 1'b1;
                         dac_code      <= '0;
                     end
@@ -715,7 +758,41 @@ module hyarin_ctrl #(
         end
     end
 
-    assign lock = state == LOCKED;
+    // Drive lock from a flop that is high exactly while the sequencer is in locked, so lock_next
+    // must follow every way in and out of that state. The reference check clears the flop
+    // asynchronously, because a stopped ref_clk cannot. The clear is released only after the
+    // sequencer has left locked, so the flop's input is then low and cannot go metastable.
+    logic lock_clear_n;
+
+    assign leave_loop   = ndiv_written || recalibrate || standby_synced || !enable;
+    assign lock_next    = !leave_loop
+                          && ((state == ACQUIRE && step != 3'd0 && (cold_lock || wake_lock))
+                              || (state == LOCKED && !lose_lock));
+    assign lock_clear_n = rst_sync_n && !ref_lost;
+
+    always_ff @(posedge ref_clk or negedge lock_clear_n) begin
+        if (!lock_clear_n) lock <= 1'b0;
+        else               lock <= lock_next;
+    end
+
+    // Set loss_of_lock asynchronously on a stopped reference, through the same load as the reset.
+    // A clear through CTRL is ignored while the synchronised flag is high, so the set is always
+    // released with the flop's input high.
+    logic loss_load;
+
+    assign loss_load = !rst_sync_n || ref_lost;
+
+    always_ff @(posedge ref_clk or posedge loss_load) begin
+        if (loss_load)                           loss_of_lock <= rst_sync_n;
+        else if (lose_lock)                      loss_of_lock <= 1'b1;
+        else if (clear_loss && !ref_lost_synced) loss_of_lock <= 1'b0;
+    end
+
+    // Arm the reference check while locked
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) ref_armed <= 1'b0;
+        else             ref_armed <= state == LOCKED;
+    end
 
     // Register every block control so that it changes just after a reference edge
     logic       running, bias_on, reg_on, divider_run, loop_closed, forcing;

@@ -30,12 +30,17 @@ module hyarin_regs (
     localparam logic [3:0] ADDR_CODE   = 4'd3;
     localparam logic [3:0] ADDR_ITRIM  = 4'd4;
     localparam logic [3:0] ADDR_STATUS = 4'd5;
+    localparam logic [3:0] ADDR_STATE  = 4'd6;
 
-    logic ndiv_ok;
+    // Accept a write only to a writable register with no reserved bit set and N within 14 to 18
+    logic accepted;
 
-    assign ndiv_ok = reg_wdata[7:5] == 3'd0 && reg_wdata[4:0] >= 5'd14 && reg_wdata[4:0] <= 5'd18;
+    assign accepted = (reg_addr == ADDR_CTRL || reg_addr == ADDR_BAND) ? reg_wdata[7:4] == 4'd0
+                    : (reg_addr == ADDR_NDIV) ? reg_wdata[7:5] == 3'd0 && reg_wdata[4:0] >= 5'd14
+                                                && reg_wdata[4:0] <= 5'd18
+                    : 1'b0;
 
-    // Decode writes, refusing an N outside 14 to 18
+    // Decode writes. A refused write changes nothing and sets refused until the next accepted one.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable        <= 1'b1;
@@ -50,7 +55,8 @@ module hyarin_regs (
             recalibrate  <= 1'b0;
             clear_loss   <= 1'b0;
             ndiv_written <= 1'b0;
-            if (reg_write) begin
+            if (reg_write) refused <= !accepted;
+            if (reg_write && accepted) begin
                 case (reg_addr)
                     ADDR_CTRL: begin
                         enable      <= reg_wdata[0];
@@ -59,13 +65,8 @@ module hyarin_regs (
                         override    <= reg_wdata[3];
                     end
                     ADDR_NDIV: begin
-                        if (ndiv_ok) begin
-                            ndiv         <= reg_wdata[4:0];
-                            ndiv_written <= 1'b1;
-                            refused      <= 1'b0;
-                        end else begin
-                            refused <= 1'b1;
-                        end
+                        ndiv         <= reg_wdata[4:0];
+                        ndiv_written <= 1'b1;
                     end
                     ADDR_BAND: override_band <= reg_wdata[3:0];
                     default: ;
@@ -79,12 +80,13 @@ module hyarin_regs (
         if (!rst_n) reg_rdata <= '0;
         else begin
             case (reg_addr)
-                ADDR_CTRL:   reg_rdata <= {state, override, 2'b00, enable};
+                ADDR_CTRL:   reg_rdata <= {4'b0000, override, 2'b00, enable};
                 ADDR_NDIV:   reg_rdata <= {3'b000, ndiv};
                 ADDR_BAND:   reg_rdata <= {override_band, band};
                 ADDR_CODE:   reg_rdata <= {2'b00, code};
                 ADDR_ITRIM:  reg_rdata <= {1'b0, window, 1'b0, itrim};
                 ADDR_STATUS: reg_rdata <= status;
+                ADDR_STATE:  reg_rdata <= {4'b0000, state};
                 default:     reg_rdata <= '0;
             endcase
         end

@@ -50,10 +50,23 @@ def test_loop_code_from_the_table(tmp_path):
     assert characterise.loop_code(9, path=tmp_path / "missing.svh") is None
 
 
+def with_figures(data):
+    """Each law given a time constant at each error and pe_large thresholds of its own."""
+    for index, law in enumerate(data["handover"]["laws"]):
+        law["time_constant"] = [(36 - 4 * step - index) * 1e-9 for step in range(len(law["share"]))]
+        law["pe_large_rise"] = (2 + 30 * index) * 1e-12
+        law["pe_large_fall"] = (1 + 30 * index) * 1e-12
+    return data
+
+
+@pytest.mark.parametrize("figures", [False, True])
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_subset_gives_the_same_share_at_the_loop_current(corner):
-    print(f"{corner}: share at each code's itotal from the codes' laws against every law")
+def test_subset_gives_the_same_share_at_the_loop_current(corner, figures):
+    print(f"{corner}: share, time constant and pe_large threshold at each code's itotal from the codes' "
+          f"laws against every law, {'with' if figures else 'without'} the laws' own figures")
     data = json.loads((CASES / f"blocks_{corner}.json").read_text())
+    if figures:
+        with_figures(data)
     itotal = data["bias"]["itotal"]
     laws = data["handover"]["laws"]
     assert len(laws) == len(characterise.HANDOVER_CODES)
@@ -67,6 +80,11 @@ def test_subset_gives_the_same_share_at_the_loop_current(corner):
         subset = model.Blocks(kept)
         for error in errors:
             assert subset.share(error, itotal[code]) == pytest.approx(full.share(error, itotal[code]), abs=1e-12)
+            assert subset.handover_time_constant(error, itotal[code]) == pytest.approx(
+                full.handover_time_constant(error, itotal[code]), rel=1e-12)
+        for high in (False, True):
+            assert subset.pe_large_threshold(itotal[code], high) == pytest.approx(
+                full.pe_large_threshold(itotal[code], high), abs=1e-18)
         assert subset.midpoint == full.midpoint
         assert subset.handover_tau == full.handover_tau
 

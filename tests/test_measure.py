@@ -419,3 +419,24 @@ def test_garbled_input_raises(call, case):
 def test_static_phase_error_refuses_garbled_errors(case):
     with pytest.raises(ValueError):
         measure.static_phase_error(GARBLED[case][1])
+
+
+def test_tail_extrapolation_of_an_exponential():
+    print("tail: drift times the time constant is what an exponential has left, to the line's bias")
+    tau = 80e-9
+    times = np.arange(10) * 4e-9 + 200e-9
+    errors = 2e-12 + 5e-12 * np.exp(-times / tau)
+    tail = measure.tail_extrapolation(times, errors, tau)
+    left = 5e-12 * np.exp(-times[-1] / tau)
+    assert abs(tail.final - 2e-12) < 0.3 * left
+    assert tail.left == pytest.approx(-left, rel=0.3)
+    assert tail.read == pytest.approx(np.mean(errors))
+
+
+def test_tail_extrapolation_of_a_flat_error():
+    print("tail: a flat error has nothing left")
+    times = np.arange(10) * 4e-9
+    tail = measure.tail_extrapolation(times, np.full(10, -3e-12), 60e-9)
+    assert tail.final == pytest.approx(-3e-12) and tail.left == pytest.approx(0, abs=1e-18)
+    with pytest.raises(ValueError):
+        measure.tail_extrapolation(times, np.zeros(10), 0.0)

@@ -223,6 +223,60 @@ def test_handover_law_follows_the_loop_current():
         model.Blocks(data)
 
 
+def two_laws(data, low=None, high=None):
+    """Laws at 7.5 and 22.5 uA (codes 0 and 7 of the synthetic bias), each with its own extra figures."""
+    errors = [0.0, 15e-12, 30e-12, 45e-12, 60e-12]
+    data["handover"] = dict(data["handover"], phase_error=errors, share=[0.0, 0.1, 0.3, 0.6, 0.8],
+                            laws=[dict({"itotal": 7.5e-6, "share": [0.4, 0.5, 0.7, 0.9, 1.0]}, **(low or {})),
+                                  dict({"itotal": 22.5e-6, "share": [0.0, 0.1, 0.3, 0.6, 0.8]}, **(high or {}))])
+    return data
+
+
+def test_handover_time_constant_and_threshold_follow_the_loop_current():
+    print("time constant and pe_large threshold of each law, interpolated in itotal")
+    low = {"time_constant": [40e-9, 40e-9, 30e-9, 24e-9, 20e-9], "pe_large_rise": 5e-12, "pe_large_fall": 3e-12}
+    high = {"time_constant": [36e-9, 36e-9, 26e-9, 20e-9, 16e-9], "pe_large_rise": 41e-12, "pe_large_fall": 39e-12}
+    b = model.Blocks(two_laws(synthetic(), low, high))
+    assert b.handover_time_constant(0.0, 7.5e-6) == pytest.approx(40e-9)
+    assert b.handover_time_constant(-30e-12, 22.5e-6) == pytest.approx(26e-9)
+    assert b.handover_time_constant(22.5e-12, 15e-6) == pytest.approx(0.5 * (35e-9 + 31e-9))
+    assert b.handover_time_constant(1e-9, 30e-6) == pytest.approx(16e-9)
+    assert b.pe_large_threshold(7.5e-6) == pytest.approx(5e-12)
+    assert b.pe_large_threshold(15e-6) == pytest.approx(23e-12)
+    assert b.pe_large_threshold(15e-6, high=True) == pytest.approx(21e-12)
+    assert b.pe_large_threshold(1e-6, high=True) == pytest.approx(3e-12)
+
+
+def test_laws_without_their_figures_take_the_file_time_constant_and_their_midpoints():
+    print("laws measured before time constants and thresholds were kept")
+    b = model.Blocks(two_laws(synthetic()))
+    assert b.handover_time_constant(30e-12, 7.5e-6) == pytest.approx(30e-9)
+    assert b.pe_large_threshold(7.5e-6) == pytest.approx(15e-12)
+    assert b.pe_large_threshold(22.5e-6, high=True) == pytest.approx(40e-12)
+    assert b.pe_large_threshold(15e-6) == pytest.approx(27.5e-12)
+
+
+def test_pe_large_trips_at_the_loop_codes_threshold():
+    print("pe_large at 20 ps of error, high at code 0 and low at code 7")
+    b = model.Blocks(two_laws(synthetic(), {"pe_large_rise": 5e-12, "pe_large_fall": 5e-12},
+                              {"pe_large_rise": 41e-12, "pe_large_fall": 41e-12}))
+    for itrim, expected in ((0, 1), (7, 0)):
+        loop = model.Loop(b, seed=1)
+        controls = loop.preset(b.choosable(16)[0], 16, itrim, 20e-12)
+        assert loop.cycle(controls).pe_large == expected
+
+
+def test_pe_large_keeps_its_state_between_rise_and_fall():
+    print("pe_large between its fall and rise thresholds holds its last state")
+    b = model.Blocks(two_laws(synthetic(), {"pe_large_rise": 30e-12, "pe_large_fall": 20e-12},
+                              {"pe_large_rise": 30e-12, "pe_large_fall": 20e-12}))
+    for start in (0, 1):
+        loop = model.Loop(b, seed=1)
+        controls = loop.preset(b.choosable(16)[0], 16, 4, 23e-12)
+        loop.pe_large = start
+        assert [loop.cycle(controls).pe_large for _ in range(3)] == [start] * 3
+
+
 def garble(case):
     data = synthetic()
     if case == "missing section":
@@ -243,12 +297,19 @@ def garble(case):
         data["corner"] = "typical"
     elif case == "short pump":
         data["pump"]["up"]["16"] = data["pump"]["up"]["16"][:-1]
+    elif case == "short time constant":
+        two_laws(data, {"time_constant": [30e-9] * 4})
+    elif case == "negative time constant":
+        two_laws(data, {"time_constant": [30e-9, 30e-9, -1e-9, 30e-9, 30e-9]})
+    elif case == "negative threshold":
+        two_laws(data, {"pe_large_rise": -1e-12, "pe_large_fall": -1e-12})
     return data
 
 
 @pytest.mark.parametrize("case", ["missing section", "missing value", "nan", "negative resistor",
                                   "falling tuning", "reversed sampler", "share above one", "unknown corner",
-                                  "short pump"])
+                                  "short pump", "short time constant", "negative time constant",
+                                  "negative threshold"])
 def test_garbled_parameters_fail(case):
     print(f"garbled parameters: {case}")
     with pytest.raises(model.ParameterError):
@@ -360,3 +421,46 @@ def test_copy_is_independent():
     kept = copy.deepcopy(data)
     model.Blocks(data)
     assert data == kept
+
+
+# Slow pole and the start from another loop's state
+def test_slow_pole_is_a_root_of_the_linear_loop():
+    print("slow pole: root of the characteristic polynomial, near the filter's zero")
+    b = blocks()
+    band, divide, code = b.choosable(16)[0], 16, 4
+    time_constant, angular = model.slow_pole(b, band, divide, code)
+    gain, point = model.detector_gain(b, band, divide, code)
+    s = complex(-1 / time_constant, angular)
+    total = b.c1 + b.c2
+    impedance = (1 + s * b.r1 * b.c1) / (s * total * (1 + s * b.r1 * b.c1 * b.c2 / total))
+    regulator = 1 / (1 + s / (2 * math.pi * b.regulator_pole))
+    loop_gain = gain / b.period * impedance * regulator * point["kvco"] / (divide * b.reference_hz) / s
+    assert abs(1 + loop_gain) < 1e-6 * abs(loop_gain)
+    assert 0.3 * b.r1 * b.c1 < time_constant < 3 * b.r1 * b.c1
+
+
+def test_step_from_a_settled_state_matches_the_step_from_lock():
+    print("a start from the model's own settled errors gives its own step trajectory")
+    b = blocks()
+    band, divide, code = b.choosable(16)[0], 16, 4
+    loop = model.Loop(b, seed=1)
+    controls = loop.preset(band, divide, code, b.sampler_offset)
+    history = [loop.cycle(controls).phase_error for _ in range(100)]
+    c1_offset = loop.state[1] - loop.state[0]
+    times, errors = model.step_trajectory(b, band, divide, code)
+    start_times, start_errors = model.step_from_state(b, band, divide, code, history, c1_offset)
+    settled = history[-1]
+    assert np.array_equal(times, start_times)
+    assert np.max(np.abs((start_errors - settled) - errors)) < 0.05 * 50e-12
+
+
+def test_step_from_state_carries_the_c1_offset():
+    print("c1 above vctrl at the step pulls the error after it")
+    b = blocks()
+    band, divide, code = b.choosable(16)[0], 16, 4
+    history = [b.sampler_offset] * 30
+    _, flat = model.step_from_state(b, band, divide, code, history, 0.0)
+    _, pulled = model.step_from_state(b, band, divide, code, history, 0.2e-3)
+    assert np.max(np.abs(flat - pulled)) > 1e-12
+    with pytest.raises(model.ParameterError):
+        model.step_from_state(b, band, divide, code, [], 0.0)

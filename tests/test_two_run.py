@@ -158,3 +158,26 @@ def test_drop_subcircuits_missing_fails():
         loop.drop_subcircuits(NETLIST, ["sampler"])
     with pytest.raises(loop.BenchError):
         loop.drop_subcircuits(NETLIST + NETLIST, ["ring"])
+
+
+# Reading of each side of the step
+def test_settled_tail_is_past_its_turn_and_slowing():
+    print("tail settled: past the last turn, drift slowing, little left")
+    times = np.arange(40) * PERIOD
+    decaying = 1e-12 + 20e-12 * np.exp(-times / 20e-9)
+    assert loop.tail_settled(times, decaying, 20e-9)
+    peaked = 8e-12 - 1e-12 * ((times - times[-3]) / 40e-9) ** 2
+    assert not loop.tail_settled(times, peaked, 20e-9)
+    falling = 8e-12 - 4e-12 * (times / times[-1]) ** 3
+    assert not loop.tail_settled(times, falling, 20e-9)
+    assert not loop.tail_settled(times[:15], decaying[:15], 20e-9)
+
+
+def test_pe_large_duty_of_a_half_high_window():
+    print("pe_large duty: high for half the window")
+    t = np.linspace(0, 40e-9, 4001)
+    data = {"v(pe_large)": np.where(t < 20e-9, VDD, 0.0)}
+    assert loop.pe_large_duty(t, data, VDD, 0, 40e-9) == pytest.approx(50, abs=0.1)
+    assert loop.pe_large_duty(t, data, VDD, 25e-9, 40e-9) == pytest.approx(0)
+    with pytest.raises(ValueError):
+        loop.pe_large_duty(t, data, VDD, 50e-9, 60e-9)

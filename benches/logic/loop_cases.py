@@ -3,6 +3,7 @@
 import functools
 import json
 import os
+import re
 import traceback
 from pathlib import Path
 
@@ -10,7 +11,8 @@ import cocotb
 
 from hyarin import model
 from hyarin.cosim import (Harness, PERIOD_PS, REG_CTRL, REG_NDIV, REG_BAND, REG_STATUS,
-                          STATE_PRESET, STATE_PROBE, STATE_FAIL, release)
+                          STATE_PRESET, STATE_PROBE, STATE_ACQUIRE, STATE_WAKE, STATE_FAIL,
+                          release)
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = os.environ.get("HYARIN_LOGIC_BLOCKS", str(ROOT / "tests" / "cases" / "blocks_tt.json"))
@@ -19,6 +21,9 @@ TRACEBACKS = os.environ.get("HYARIN_LOGIC_TRACEBACKS")
 REFERENCE_HZ = 250e6
 RING_MAX_HZ = 5.5e9
 WINDOW_MID = 4
+ITRIM_TABLE = ROOT / "rtl" / "itrim_table.svh"
+RELOCK_PIN_NS = 400.0
+SETTLE_PS = 10.0
 
 CTRL_ENABLE = 0x01
 CTRL_RECALIBRATE = 0x02
@@ -286,12 +291,12 @@ async def wake_without_band_search(dut):
 
     wake = await standby(h, 500)
     await until(h, lambda h: h.read("lock"), 1000, "lock after wake")
-    relock = h.settle_ns(wake)
     expect(not visited(h, (STATE_PRESET, STATE_PROBE), wake), "band search ran after wake")
     expect(h.read("band") == band, f"band moved from {band} to {h.read('band')}")
     expect(abs(frequency_error(h, 16)) < 1e-3, "not locked at N = 16 after wake")
     await h.run(100)
     expect(h.read("lock") and not h.read("loss_of_lock"), "lock not held after wake")
+    relock = h.settle_ns(wake)
     return f"band {band}, code {code}, settled {relock} ns after the standby pin's release"
 
 
@@ -441,3 +446,196 @@ async def noisy_comparator(dut):
     expect(abs(code - reference) <= 2, f"code {code} against {reference} without flips")
     expect(h.read("lock") and not h.read("loss_of_lock"), "lock not held with noisy decisions")
     return f"code {code} against {reference}, locked after {cycles} cycles"
+
+
+def itrim_entry(band, ndiv):
+    """The generated table's itrim at a band and N."""
+    pattern = rf"\{{4'd{band},\s*5'd{ndiv}\}}:\s*itrim_lookup\s*=\s*3'd(\d+);"
+    found = re.search(pattern, ITRIM_TABLE.read_text())
+    if found is None:
+        raise CaseFailure(f"{ITRIM_TABLE.name} has no entry for band {band} and N = {ndiv}")
+    return int(found.group(1))
+
+
+async def wake_lock(h, cycles):
+    """Standby for cycles from lock, then follow the wake to the lock pin's rise."""
+    rows = []
+
+    def watch(h, outputs, obs):
+        rows.append({"edge": h.edge_ps, "div_rst": outputs["div_rst"], "lock": outputs["lock"],
+                     "pe_large": obs.pe_large, "error": obs.phase_error})
+
+    h.at(1000, "standby", 1)
+    await h.run(cycles)
+    h.at(1000, "standby", 0)
+    wake = h.edge_ps + 1000
+    h.on_cycle = watch
+    await until(h, lambda h: any(row["div_rst"] for row in rows) and rows[-1]["lock"], 1500,
+                "lock after wake")
+    h.on_cycle = None
+
+    # Check the pin against its rule and the relock row
+    wait = int(h.internal("WAKE_LOCK_CYCLES"))
+    stopped = next(index for index, row in enumerate(rows) if row["div_rst"])
+    release = next(index for index in range(stopped, len(rows)) if not rows[index]["div_rst"])
+    pin = len(rows) - 1
+    after = pin - release
+    error = abs(rows[pin]["error"]) * 1e12
+    pin_ns = (rows[pin]["edge"] - wake) / 1000
+    expect(not visited(h, (STATE_PRESET, STATE_PROBE), wake), "band search ran after wake")
+    expect(after >= wait, f"lock rose {after} cycles after the release, before {wait}")
+    expect(after == wait or any(row["pe_large"] for row in rows[pin - 40:pin]),
+           f"lock rose {after} cycles after the release with pe_large low for 40 cycles before")
+    expect(not any(row["pe_large"] for row in rows[pin - 34:pin - 4]),
+           "lock rose within 32 cycles of pe_large")
+    detail = (f"{pin_ns:.0f} ns after standby fell, {after} cycles after the release, "
+              f"{error:.1f} ps")
+    expect(error <= SETTLE_PS, f"phase error {error:.1f} ps at the lock pin's rise ({detail})")
+    expect(pin_ns <= RELOCK_PIN_NS, f"lock pin later than {RELOCK_PIN_NS:g} ns ({detail})")
+    await h.run(100)
+    expect(h.read("lock") and not h.read("loss_of_lock"), "lock not held after wake")
+    return detail
+
+
+@case
+async def wake_lock_after_shortest_standby(dut):
+    h = harness(dut)
+    await locked(h)
+
+    # Hold standby for one cycle, which the synchroniser catches on one edge
+    detail = await wake_lock(h, 1)
+    return f"one cycle of standby: lock {detail}"
+
+
+@case
+async def wake_lock_after_longest_standby(dut):
+    h = harness(dut)
+    await locked(h)
+
+    # Hold standby for 100 us, as for the relock row
+    detail = await wake_lock(h, 25000)
+    return f"100 us of standby: lock {detail}"
+
+
+@case
+async def reference_stopped(dut):
+    h = harness(dut)
+    await locked(h)
+
+    # Hold ref_clk low for 1 us while the ring and divider run on
+    events = {}
+
+    def watch(h, outputs, obs):
+        events.setdefault("div", 0)
+        events["div"] += len(obs.div_edges)
+        if not outputs["lock"]:
+            events.setdefault("lock", h.edge_ps)
+        if outputs["loss_of_lock"]:
+            events.setdefault("loss", h.edge_ps)
+
+    stop = h.edge_ps
+    h.reference_stopped = True
+    h.on_cycle = watch
+    await h.run(250)
+    h.on_cycle = None
+    h.reference_stopped = False
+    # The check needs about 20 div edges to flag a stop
+    expect(events.get("div", 0) > 20, f"only {events.get('div', 0)} div edges with the reference stopped")
+    expect("lock" in events, "lock held with the reference stopped")
+    expect("loss" in events, "loss_of_lock not set with the reference stopped")
+    fell = (events["lock"] - stop) / 1000
+    flagged = (events["loss"] - stop) / 1000
+
+    # The sequencer sees the loss once the reference returns, disarms the check and relocks. The
+    # check's flag clears on div_clk, which runs slowly until the loop has pulled the ring back.
+    await until(h, lambda h: state(h) == STATE_ACQUIRE, 10, "acquire after the reference returned")
+    expect(h.read("loss_of_lock") and not h.read("lock"), "loss_of_lock or lock wrong after return")
+    cycles = await until(h, lambda h: h.read("lock"), 1000, "relock after the reference returned")
+    expect(not h.internal("ref_lost"), "the check's flag still set after relock")
+    expect(abs(frequency_error(h, 16)) < 1e-3, "not relocked at N = 16")
+    expect(h.read("loss_of_lock"), "loss_of_lock did not stay set")
+    return (f"lock fell {fell:.0f} ns and loss_of_lock set {flagged:.0f} ns after the stop, "
+            f"{events['div']} div edges in 1 us, relocked {cycles} cycles after the return")
+
+
+@case
+async def register_writes(dut):
+    h = harness(dut)
+    await h.start()
+    h.at(1000, "rst_n", 1)
+    await h.run(3)
+
+    # Read every address after reset
+    expected = {0: 0x01, 1: 0x10, 2: 0x00, 3: 0x20, 4: 0x40 | itrim_entry(0, 16), 5: 0x40, 6: 0x01}
+    for address in range(16):
+        value = await read_register(h, address)
+        want = expected.get(address, 0x00)
+        expect(value == want, f"address {address} reads {value:#04x} after reset, not {want:#04x}")
+
+    # Write reserved bits, read-only registers and unused addresses, then clear the flag
+    refused = [(REG_CTRL, 0x10), (REG_NDIV, 0x30), (REG_BAND, 0x13)]
+    refused += [(address, 0x01) for address in range(3, 16)]
+    for address, value in refused:
+        h.write(address, value)
+        await h.run(3)
+        status = await read_register(h, REG_STATUS)
+        expect(status & STATUS_REFUSED, f"write of {value:#04x} to address {address} not refused")
+        h.write(REG_BAND, 0x00)
+        await h.run(3)
+        status = await read_register(h, REG_STATUS)
+        expect(not status & STATUS_REFUSED, f"flag not cleared after address {address}")
+
+    # Check that the refused writes changed nothing
+    kept = {REG_CTRL: 0x01, REG_NDIV: 0x10}
+    for address, want in kept.items():
+        value = await read_register(h, address)
+        expect(value == want, f"address {address} reads {value:#04x} after refused writes")
+    band = await read_register(h, REG_BAND)
+    expect(band >> 4 == 0, f"band override {band >> 4} taken from a refused write")
+    expect(h.read("ndiv") == 16, "N moved by a refused write")
+    return f"{len(refused)} refused writes over 16 addresses, each flagged and cleared"
+
+
+@case
+async def wake_at_end_codes(dut):
+    details = []
+    for end, offset in ((0, -3), (63, 3)):
+        h = harness(dut)
+        await locked(h)
+        blocks = h.loop.blocks
+        window = h.read("window")
+        lsb = blocks.dac_voltage(1, window) - blocks.dac_voltage(0, window)
+        step = max(blocks.force_up[0], blocks.force_dn[0]) * blocks.period / (blocks.c1 + blocks.c2)
+        tolerance = max(1.0, step / lsb)
+
+        # Store an end code and place c1 beyond it while C1 is isolated
+        h.at(1000, "standby", 1)
+        await h.run(100)
+        expect(h.read("isolate"), "C1 not isolated in standby")
+        h.dut.code.value = end
+        h.loop.state[1] = blocks.dac_voltage(end, window) + offset * lsb
+        await h.run(2)
+        expect(h.internal("code") == end, f"code {h.internal('code')} stored, not {end}")
+        h.at(1000, "standby", 0)
+
+        # Watch the comparison codes, the force and c1 at the release
+        codes, forced, released = [], [], []
+
+        def watch(h, outputs, obs):
+            if state(h) == STATE_WAKE and not outputs["dac_rst"]:
+                codes.append(outputs["dac"])
+            if outputs["force_up"] or outputs["force_dn"]:
+                forced.append(outputs["force_up"])
+            if not released and not outputs["div_rst"]:
+                released.append(obs.c1)
+
+        h.on_cycle = watch
+        await until(h, lambda h: released, 600, f"the divider's release after a wake at code {end}")
+        h.on_cycle = None
+        error = (released[0] - blocks.dac_voltage(end, window)) / lsb
+        expect(set(codes) == {end}, f"wake at code {end} compared at codes {sorted(set(codes))}")
+        expect(forced and forced[0] == (end == 0), f"no correction toward code {end}")
+        expect(abs(error) <= tolerance,
+               f"c1 {error:+.2f} LSB from code {end} at release, allowed {tolerance:.2f}")
+        details.append(f"code {end} from {offset:+d} LSB to {error:+.2f} LSB")
+    return ", ".join(details) + ", no comparison past the end"

@@ -35,8 +35,8 @@ Figures are from the schematic (ngspice on the PDK models) or from the loop mode
 column says. Model figures come from block measurements made in the same run at that corner.
 Jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run` on a
-clean clone, commit cf94e99, pinned to two cores), bench by bench. Its CPU and wall time are in
-`doc/loop.rst`. Rows that are not met yet, and parts that are not built yet, are
+clean clone, on the commit that made the loop bench read both sides of the step after its slow
+tail), bench by bench. The CPU and wall time of a run pinned to two cores are in `doc/loop.rst`. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
@@ -44,21 +44,23 @@ listed in `signoff/pending` with their reasons.
 | Lowest frequency of any band | at most 3.5 GHz | 0.612 GHz | 0.653 GHz | 0.616 GHz | schematic, `osc` |
 | Highest frequency of any band | at least 4.5 GHz | 9.15 GHz | 5.64 GHz | 14.3 GHz | schematic, `osc` |
 | Smallest overlap of adjacent bands | at least 4 % | 146 % | 114 % | 165 % | schematic, `osc` |
-| Lock reached and held (transistor loop) | at most 500 ns | 84 ns | 132 ns | 72 ns (settling run) | schematic, `loop` |
-| Static phase error | at most 10 ps | 6.11 ps | 1.67 ps | 1.68 ps (settling run) | schematic, `loop` |
-| Reference spur at 4 GHz | at most -32 dBc | -54.6 dBc | -50.9 dBc | -66.9 dBc (settling run) | schematic, `loop` |
-| Locked power at 4 GHz | at most 12 mW | 2.58 mW | 2.03 mW | 3.27 mW | schematic, `loop` (judged at tt) |
+| Lock reached and held (transistor loop) | at most 500 ns | 76 ns | 124 ns | 216 ns (settling run) | schematic, `loop` |
+| Static phase error, worse side of the step, settled | at most 10 ps | 2.48 ps | 4.12 ps | 5.98 ps (settling run) | schematic, `loop` |
+| pe_large high over the hold, and over the last ten cycles (own rows) | 0 and 0 % | 21.3 and 0 % | 0 and 0 % | 11.1 and 100 % (settling run) | schematic, `loop` |
+| Reference spur at 4 GHz | at most -32 dBc | -54.3 dBc | -50.7 dBc | -63.9 dBc (settling run) | schematic, `loop` |
+| Locked power at 4 GHz | at most 12 mW | 2.57 mW | 2.02 mW | 3.27 mW | schematic, `loop` (judged at tt) |
 | Sampler offset, three sigma over 20 seeds | at most 10 ps | 14.8 ps | 15.0 ps | 17.9 ps | schematic, `sampler` |
 | Sampling path's zero with no mismatch (own row) | -5 to 5 ps | -0.12 ps | -3.56 ps | -0.74 ps | schematic, `zero` |
 | ref_d after the fall of ref_s (own row) | 10 to 100 ps | 39.3 ps | 62.7 ps | 23.4 ps | schematic, `zero` |
-| Model against transistor loop after a 50 ps step | at most 20 % | 22.7 % | 40.8 % | 54.0 % (settling run) | model and schematic, `loop` |
-| Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.29 to 9.50 MHz | 7.77 to 9.22 MHz | 7.69 to 8.14 MHz | model, `model` |
-| Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.5 deg | 56.2 deg | model, `model` |
+| Model against transistor loop after a 50 ps step, from its state at the step | at most 20 % | 14.2 % | 37.0 % | 18.7 % (settling run) | model and schematic, `loop` |
+| Bandwidth, smallest and largest over bands and N | 5 to 12 MHz | 8.63 to 9.70 MHz | 7.77 to 9.17 MHz | 7.83 to 8.31 MHz | model, `model` |
+| Phase margin through the handover and the boost | at least 50 deg | 57.3 deg | 53.7 deg | 56.5 deg | model, `model` |
 | Filter's phase lead less the sample's hold, worst over 5 to 12 MHz (own row) | at least 50 deg | 59.4 deg | 55.3 deg | 58.3 deg | schematic, `filter` |
 | Sampling over PFD path gain | 0.8 to 1.25 | 1.18 to 1.51 | 0.99 to 1.26 | 1.25 to 1.60 | model, `model` |
-| Cold start with band search, worst N | at most 4 us | 1.91 us | 2.51 us | 1.56 us | model with the RTL, `model` |
-| Relock after 100 us of standby | at most 400 ns | 279 ns | 179 ns | 255 ns | model with the RTL, `model` |
-| Integrated jitter, 100 kHz to 100 MHz (estimate) | at most 5 ps, stretch 3.5 ps | 2.88 ps | 2.98 ps | 2.84 ps | model, `model` |
+| Cold start with band search, worst N | at most 4 us | 1.91 us | 2.50 us | 1.56 us | model with the RTL, `model` |
+| Relock after 100 us of standby | at most 400 ns | 275 ns | 183 ns | 255 ns | model with the RTL, `model` |
+| Lock pin after that wake, and the phase error at its rise (own rows) | at most 400 ns and 10 ps | 327 ns, 7.8 ps | 327 ns, 1.7 ps | 391 ns, 2.4 ps | model with the RTL, `model` |
+| Integrated jitter, 100 kHz to 100 MHz (estimate) | at most 5 ps, stretch 3.5 ps | 2.84 ps | 2.99 ps | 2.82 ps | model, `model` |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | | Icarus with the model, `logic` |
 | Ten transistor cycles from lock: wrong counts, sign of the correction (own rows) | 0, and 1 | | | 0, and 1 | schematic, `loop` (transistor run) |
 
@@ -71,14 +73,16 @@ The settling run's spur is read from a ring whose waveform the model sets, so it
 11 dB below the transistor ring's (-55.4 dBc in the last whole transistor run).
 
 `signoff run` ends SIGNOFF OPEN. The loop locks at all three corners (on transistors at tt and
-ss_hot, in the two-run form at ff_cold) and meets its static phase error, spur and power there, and the model meets bandwidth, phase margin, cold start,
-relock and jitter at every corner. The sampler's offset over mismatch misses at every corner,
+ss_hot, in the two-run form at ff_cold) and meets its static phase error, read after the slow
+tail on both sides of a reference step, its spur and its power there, and the model meets
+bandwidth, phase margin, cold start, relock, the lock pin after a wake and jitter at every corner. The sampler's offset over mismatch misses at every corner,
 and the sampling path's gain sits about 1.2 to 1.6 times the PFD path's. An auto-zeroed sampling
 pump met the offset at tt and ss_hot (6.9 and 5.8 ps) and the gain balance at every corner, but it
 puts the path's zero at +10.8 ps at ff_cold, so it is not in the core
-(`doc/attempts/sampler_offset-4.rst`). The model's step response differs
-from the loop's by 23 to 54 % of the step, because the transistor loop settles about a
-zero that moves with the handover's memory. The first handover's law moves with the itrim code,
+(`doc/attempts/sampler_offset-4.rst`). Started from the transistor loop's state at the step,
+the model's step response comes within 14 % of the loop's at tt and 19 % at ff_cold, but 37 % at
+ss_hot (`doc/attempts/model_agreement-5.rst`). pe_large is high in lock at ff_cold, because the
+PFD's zero is trimmed at tt only. The first handover's law moves with the itrim code,
 and the one that holds at every code is not yet in the core. The standby path and the logic's
 OpenROAD flow are not built yet. `doc/corners.rst` gives every bench at the crossings of the
 corners' conditions (ss at -40 C, ff at 125 C and 0.665 V, and the passives crossed), and
