@@ -73,6 +73,11 @@ logic: $(ENVIRONMENT)
 logic-synth: $(ENVIRONMENT)
 	yosys -q -p "read_slang -I . rtl/*.sv --top hyarin_ctrl; synth -top hyarin_ctrl; tee -o /dev/stdout stat"
 
+# Logic through the stock OpenROAD flow, timed after routing at the slow and fast libraries
+.PHONY: flow
+flow: $(ENVIRONMENT)
+	$(PYTHON) benches/flow.py
+
 # Loop model: its bench at one corner, the block figures of every corner, the itrim table, the noise plot
 .PHONY: model model-blocks itrim-table phase-noise
 MODEL_CORNERS = tt ss_hot ff_cold

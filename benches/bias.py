@@ -14,6 +14,13 @@ HERE = Path(__file__).resolve().parent
 ENABLE_AT = 2.015e-9
 SETTLED = 0.01
 COMPLIANCE = (0.2, 0.45)
+WINDOWS = 8
+PRESET_WINDOW = 4
+RAMP_WINDOWS = (0, 4, 7)
+COVER = (0.22, 0.44)
+LSB_CODES = 64
+# Window steps of the step copy: 4 to 5, then 5 to 0
+WINDOW_STEPS = ((25e-9, 45e-9, "4to5"), (45e-9, 65e-9, "5to0"))
 
 
 def log(message):
@@ -28,8 +35,45 @@ def table(path):
     return values[:, 0], values[:, 1]
 
 
+def window_figures(lows, highs, cover=COVER, preset=PRESET_WINDOW):
+    """Range, steps, overlaps and span spread of the windows, given in window order."""
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if lows.size != WINDOWS or highs.size != WINDOWS or not np.all(np.isfinite(lows + highs)):
+        raise ValueError(f"need {WINDOWS} finite windows")
+    spans = highs - lows
+    if np.any(spans <= 0):
+        raise ValueError("a window has vhi at or below vlo")
+    steps = np.diff(lows)
+    if np.any(steps <= 0):
+        raise ValueError("the windows do not rise with their number")
+    overlaps = highs[:-1] - lows[1:]
+    covers = lows.min() <= cover[0] and highs.max() >= cover[1] and overlaps.min() > 0
+    return {"window_low_v": f"{lows.min():.5f}", "window_high_v": f"{highs.max():.5f}",
+            "window_covers": f"{int(covers)}",
+            "window_step_min_mv": f"{steps.min() * 1e3:.3f}", "window_step_max_mv": f"{steps.max() * 1e3:.3f}",
+            "window_overlap_min_mv": f"{overlaps.min() * 1e3:.3f}",
+            "window_span_spread_pct": f"{(spans.max() - spans.min()) / spans[preset] * 100:.3f}"}
+
+
+def settled(time, wave, edge, end, band):
+    """Time from edge until wave stays within band of its value at end."""
+    if not time[0] <= edge < end <= time[-1]:
+        raise ValueError("the edge and the end must lie inside the run")
+    final = np.interp(end, time, wave)
+    outside = np.flatnonzero((time > edge) & (time < end) & (np.abs(wave - final) > band))
+    return float(time[outside[-1] + 1] - edge) if outside.size else 0.0
+
+
+def table3(path):
+    lines = Path(path).read_text().splitlines()
+    values = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] < 3:
+        raise spice.SimulationError(f"{path} holds no data")
+    return values[:, 0], values[:, 1], values[:, 2]
+
+
 def main():
-    folder = spice.stage("bias", ["bias"])
+    folder = spice.stage("bias", ["bias", "cdac", "comparator"])
     log(f"bias: running in {folder}")
     found = spice.run((HERE / "bias.sp").read_text(), folder, "bias")
 
@@ -54,6 +98,32 @@ def main():
     figures["ireg_ua"] = f"{found['ireg'] * 1e6:.3f}"
     figures["icmp_ua"] = f"{found['icmp'] * 1e6:.3f}"
 
+    # Every window, its span and its step from the one below
+    lows = np.array([found[f"window_vlo{window}"] for window in range(WINDOWS)])
+    highs = np.array([found[f"window_vhi{window}"] for window in range(WINDOWS)])
+    for window in range(WINDOWS):
+        log(f"window {window}: vlo {lows[window]:.5f} V, vhi {highs[window]:.5f} V, "
+            f"span {(highs[window] - lows[window]) * 1e3:.3f} mV")
+        figures[f"window{window}_vlo_v"] = f"{lows[window]:.5f}"
+        figures[f"window{window}_vhi_v"] = f"{highs[window]:.5f}"
+    figures.update(window_figures(lows, highs))
+
+    # Supply shift of every window and of irest, vdd 0.665 to 0.735 V
+    shifts = [max(abs(found[f"ramp_vlo_high{window}"] - found[f"ramp_vlo_low{window}"]),
+                  abs(found[f"ramp_vhi_high{window}"] - found[f"ramp_vhi_low{window}"])) for window in RAMP_WINDOWS]
+    figures["window_supply_shift_mv"] = f"{max(shifts) * 1e3:.4f}"
+    figures["irest_ua"] = f"{found[f'restore{PRESET_WINDOW}'] * 1e6:.3f}"
+    irests = np.array([found[f"restore{window}"] for window in range(WINDOWS)])
+    figures["irest_code_spread_pct"] = f"{(irests.max() - irests.min()) / irests.mean() * 100:.3f}"
+    figures["irest_supply_shift_pct"] = f"{(found['irest_high'] / found['irest_low'] - 1) * 100:.3f}"
+
+    # Window steps settled into the DAC's load, to half an LSB of the new window
+    time, vlo_step, vhi_step = table3(folder / "bias_window.txt")
+    for edge, end, label in WINDOW_STEPS:
+        band = 0.5 * (np.interp(end - 1e-9, time, vhi_step) - np.interp(end - 1e-9, time, vlo_step)) / LSB_CODES
+        worst = max(settled(time, wave, edge, end - 1e-9, band) for wave in (vlo_step, vhi_step))
+        figures[f"window_settle_ns_{label}"] = f"{worst * 1e9:.2f}"
+
     # References and their supply shift
     figures["vlo_v"] = f"{found['vlo']:.5f}"
     figures["vhi_v"] = f"{found['vhi']:.5f}"
@@ -64,7 +134,7 @@ def main():
     figures["power_mw"] = f"{-found['supply'] * 0.70 * 1e3:.4f}"
     figures["enable_current_na"] = f"{-found['enable_current'] * 1e9:.3f}"
     figures["enable_current_off_na"] = f"{-found['enable_current_off'] * 1e9:.3f}"
-    figures["supply_off_ua"] = f"{-found['supply_off'] / 16 * 1e6:.4f}"
+    figures["supply_off_ua"] = f"{-found['supply_off'] / 17 * 1e6:.4f}"
 
     # Output current over the consumer's voltage range, at code 7 boosted
     voltage, current = table(folder / "bias_comply.txt")

@@ -21,6 +21,14 @@ TABLE = ROOT / "rtl/itrim_table.svh"
 STANDBY_NS = 100e3
 STEP = 50e-12
 
+# Wakes after 100 us of standby at evenly spread ring phases, by N, and the wakes after a long
+# standby, with c1 LSB_WAKE either way of the stored code's level at LSB_WAKE_PHASES phases (N = 16).
+# The logic forces c1 only where a majority places it beyond the next code's level, so c1 is put
+# half an LSB beyond it.
+WAKE_PHASES = {14: 8, 16: 16, 18: 8}
+LSB_WAKE = 1.5
+LSB_WAKE_PHASES = 4
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -127,12 +135,47 @@ def jitter(blocks, table, folder, figures):
     return found
 
 
-def cold_start(path, folder, figures):
+def wake_plans(divide):
+    """The wakes of one logic session at N, in the order they run."""
+    count = WAKE_PHASES.get(divide, 0)
+    plans = [{"phase": index / count} for index in range(count)]
+    if divide == model.MEASURED_DIVIDE:
+        plans += [{"phase": index / LSB_WAKE_PHASES, "c1_lsb": sign * LSB_WAKE}
+                  for sign in (1, -1) for index in range(LSB_WAKE_PHASES)]
+    return plans
+
+
+def wake_name(wake):
+    text = f"N {wake['ndiv']} phase {wake['phase']:.4f}"
+    if wake.get("c1_lsb") is not None:
+        text += f", c1 {wake['c1_lsb']:+.2f} LSB from the code"
+    return text
+
+
+def logic_runs(path, folder):
+    """One session of the RTL around the model at each N: its cold start, then its wakes.
+
+    Returns each N's result and the CPU seconds of the sessions, which run in child processes.
+    """
     from hyarin import cosim
 
-    worst = None
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = cosim.build(folder / "logic")
+    found = {}
     for divide in model.DIVIDES:
-        found = cosim.run(path, "cold_start", folder / f"cold_{divide}", seed=1, ndiv=divide)
+        plans = wake_plans(divide)
+        scenario = "relock" if plans else "cold_start"
+        log(f"  logic session at N = {divide}: cold start" + (f", then {len(plans)} wakes" if plans else ""))
+        found[divide] = cosim.run(path, scenario, folder / f"logic_{divide}", seed=1, ndiv=divide,
+                                  standby_ns=STANDBY_NS, wakes=plans or None, runner=runner)
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ended.ru_utime - began.ru_utime) + (ended.ru_stime - began.ru_stime)
+    return found, cpu
+
+
+def cold_start(sessions, figures):
+    worst = None
+    for divide, found in sorted(sessions.items()):
         value = found.get("cold_start_ns")
         log(f"  cold start at N = {divide}: {value} ns, cal_done {found.get('cal_done')}, "
             f"cal_fail {found.get('cal_fail')}, lock {found.get('lock')}")
@@ -142,24 +185,58 @@ def cold_start(path, folder, figures):
     figures.put("cold_start_ns", worst, ".1f")
 
 
-def relock(path, folder, figures):
+RELOCK_FIGURES = (("relock_ns", "relock_best_ns", "relock_worst_wake", ".1f"),
+                  ("relock_pin_ns", "relock_pin_best_ns", "relock_pin_worst_wake", ".1f"),
+                  ("relock_pin_error_ps", "relock_pin_error_best_ps", "relock_pin_error_worst_wake", ".2f"))
+WAKE_COLUMNS = ("ndiv", "phase", "c1_lsb", "c1_from_code_lsb", "release_ns", "relock_ns", "relock_pin_ns",
+                "relock_pin_error_ps", "error_at_release_ps", "pe_large_ns", "boost_ns", "force_cycles",
+                "force_first", "c1_error_mv", "band_search")
+
+
+def relock(blocks, sessions, folder, figures):
+    """The worst and best relock, lock pin and error at the pin over every wake of every session."""
     from hyarin import cosim
 
-    found = cosim.run(path, "relock", folder / "relock", seed=1, ndiv=model.MEASURED_DIVIDE, standby_ns=STANDBY_NS)
-    value = found.get("relock_ns")
-    log(f"  relock after {STANDBY_NS / 1e3:g} us of standby: {value} ns")
-    if value is None or not math.isfinite(float(value)):
-        raise RuntimeError(f"relock did not settle: {found}")
-    figures.put("relock_ns", float(value), ".1f")
+    if not blocks.follower_measured:
+        raise RuntimeError("the blocks carry no follower, so the standby path's hold of vctrl is not measured")
+    wakes, failed = [], []
+    for divide, found in sorted(sessions.items()):
+        if found.get("scenario") != "relock":
+            continue
+        wakes += [dict(wake, ndiv=divide) for wake in found.get("wakes", [])]
+        if found.get("failed"):
+            failed.append(f"N = {divide}: {found['failed']}")
+        if len(found.get("wakes", [])) != len(wake_plans(divide)):
+            failed.append(f"N = {divide}: {len(found.get('wakes', []))} of {len(wake_plans(divide))} wakes ran")
 
-    # Lock pin after the same wake, and the phase error at its rise
-    pin, error = found.get("relock_pin_ns"), found.get("relock_pin_error_ps")
-    log(f"  lock pin {pin} ns after standby fell ({found.get('release_ns')} ns to the divider's "
-        f"release), phase error there {error} ps")
-    if pin is None or error is None or not math.isfinite(float(error)):
-        raise RuntimeError(f"the lock pin did not rise after the wake: {found}")
-    figures.put("relock_pin_ns", float(pin), ".1f")
-    figures.put("relock_pin_error_ps", float(error), ".2f")
+    # Log every wake and write them all to the run folder
+    def text(value, spec=".1f"):
+        return "none" if value is None else f"{value:{spec}}"
+
+    rows = [",".join(WAKE_COLUMNS)]
+    for index, wake in enumerate(wakes):
+        rows.append(",".join("" if wake.get(key) is None else f"{wake[key]:g}" for key in WAKE_COLUMNS))
+        log(f"  wake {index:2d}, {wake_name(wake)}, c1 {wake['c1_from_code_lsb']:+.2f} LSB: released at "
+            f"{text(wake['release_ns'])} ns with {text(wake['error_at_release_ps'])} ps, settled at "
+            f"{text(wake['relock_ns'])} ns, pin at {text(wake['relock_pin_ns'])} ns with "
+            f"{text(wake['relock_pin_error_ps'], '.2f')} ps, pe_large until {text(wake['pe_large_ns'])} ns "
+            f"after the release, {wake['force_cycles']} force cycles")
+    (folder / "wakes.csv").write_text("\n".join(rows) + "\n")
+    figures.put("relock_wakes", len(wakes), "d")
+
+    # Print the worst and the best of each figure
+    for key, best, worst_wake, spec in RELOCK_FIGURES:
+        found = cosim.spread(wakes, key)
+        figures.put(key, found["worst"], spec)
+        figures.put(best, found["best"], spec)
+        figures.put(worst_wake, found["worst_index"], "d")
+        log(f"  {key}: worst {found['worst']:{spec}} ({wake_name(wakes[found['worst_index']])}), best "
+            f"{found['best']:{spec}} ({wake_name(wakes[found['best_index']])}), over {found['count']} wakes")
+    searched = [index for index, wake in enumerate(wakes) if wake["band_search"]]
+    if searched:
+        failed.append(f"band search ran after wakes {searched}")
+    if failed:
+        raise RuntimeError("; ".join(failed))
 
 
 def compare_loop(blocks, band, vlock, code, figures, ring_point=None, divider=None):
@@ -250,8 +327,12 @@ def main():
         if table is not None:
             figures.part("dynamics", lambda: loop_dynamics(blocks, table, figures))
             figures.part("jitter", lambda: jitter(blocks, table, folder, figures))
-        figures.part("cold start", lambda: cold_start(path, folder, figures))
-        figures.part("relock", lambda: relock(path, folder, figures))
+        found = figures.part("logic sessions", lambda: logic_runs(path, folder))
+        if found is not None:
+            sessions, cpu = found
+            figures.put("cosim_cpu_s", cpu, ".1f")
+            figures.part("cold start", lambda: cold_start(sessions, figures))
+            figures.part("relock", lambda: relock(blocks, sessions, folder, figures))
 
     figures.put("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began, ".1f")
     if figures.failed:

@@ -34,7 +34,7 @@ vhold hold 0 {vdd}
 iiss iss 0 {iss_set}
 
 * blocks
-xbias vdd 0 en t0 t1 t2 0 itotal ireg icmp vlo vhi bias
+xbias vdd 0 en t0 t1 t2 0 0 0 vdd itotal ireg icmp irest vlo vhi bias
 xregulator vdd 0 vctrl vreg en ireg regulator
 xring vdd vreg 0 band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring
 xsampler vdd 0 p3 n3 ref_s ref_sb pulse iss hold vctrl sampler
@@ -42,6 +42,7 @@ xsampler vdd 0 p3 n3 ref_s ref_sb pulse iss hold vctrl sampler
 * consumer loads
 nitotal itotal itotal 0 0 nmos_lvt nfin=2 l=20n
 nicmp icmp icmp 0 0 nmos_lvt nfin=2 l=20n
+nirest irest irest 0 0 nmos_lvt nfin=4 l=80n
 
 * ring loads as in circuits/hyarin.sp: divider and output buffer inputs, dummies, wires
 cinput_p3 p3 0 0.35f
@@ -65,6 +66,7 @@ cw_vreg vreg 0 {cwire}
 cw_itotal itotal 0 {cwire}
 cw_ireg ireg 0 {cwire}
 cw_icmp icmp 0 {cwire}
+cw_irest irest 0 {cwire}
 cw_iss iss 0 {cwire}
 cw_ref_s ref_s 0 {cwire}
 cw_ref_sb ref_sb 0 {cwire}

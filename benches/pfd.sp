@@ -29,7 +29,8 @@ Rdiv div_src div 200
 Xpfd vddp vss ref_d div up dn rst pfd
 
 * next stages: the pump at N = 16 and the handover, biased as in the loop
-Xpump vdd vss up dn ipfd lo lo lo lo hi lo lo lo vctrl c1 pump
+Xpump vdd vss up dn ipfd lo lo lo lo hi irest lo lo lo lo vctrl c1 pump
+Irest 0 irest 3.7u
 Xhand vdd vss up dn itotal iss ipfd pe_large handover
 Itot vdd itotal 15u
 Nsamp iss iss vdd vdd pmos_lvt l=40n nfin=16

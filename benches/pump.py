@@ -15,6 +15,7 @@ BENCH = Path(__file__).with_suffix(".sp")
 NOMINAL_VCTRL = 0.35
 TOLERANCE = 0.10
 IPFD = 45e-6
+PERIOD = 4e-9
 LOW_CURRENTS = (15e-6, 4e-6)
 # itotal of each code at tt (bias bench), all of it steered into the pump
 CODE_CURRENTS = (7.44e-6, 9.28e-6, 12.03e-6, 13.86e-6, 16.61e-6, 18.44e-6, 21.18e-6, 23.01e-6)
@@ -26,6 +27,12 @@ LOCK_IPFD = {"tt": 0.002 * 15e-6, "ss_hot": 0.072 * 15e-6, "ff_cold": 0.034 * 15
 LOCK_WIDTH = {"tt": "47p", "ss_hot": "63p", "ff_cold": "36p",
               "ss_cold": "55p", "ff_hot": "41p", "tt_rlow": "45p", "tt_rhigh": "43p"}
 LOCK_VCTRL = (0.25, 0.35, 0.45)
+# irest of the bias block at each corner into this pump (bias bench), for the restore path
+IREST = {"tt": 3.78e-6, "ss_hot": 3.15e-6, "ff_cold": 4.72e-6}
+# One LSB of the DAC on C1 (0.75 mV on 72 pF x cscale) and the 100 us standby of the relock row
+LSB = 0.75e-3
+C1 = 72e-12
+STANDBY = 100e-6
 LOCK_CONTROL = """.control
 tran 1p 25n
 meas tran charge integ i(vctrl) from=20.5n to=24.5n
@@ -135,25 +142,39 @@ def main():
         figures[f"up_ua_code{code}"] = up_current * 1e6
         figures[f"dn_ua_code{code}"] = dn_current * 1e6
 
-    # leakage onto c1 and vctrl in every force and hold state, up and dn low, N = 16
-    print("running force and hold states", flush=True)
+    # leakage onto c1 and vctrl in every force and hold state, up and dn low, N = 16, fine and coarse
+    corner = lock_corner()
+    irest = IREST[spice.CROSSINGS[corner][0] if corner in spice.CROSSINGS else corner]
+    cscale = spice.corner_value("cscale")
+    lsb_charge = LSB * C1 * cscale
+    print(f"running force and hold states, irest {irest * 1e6:.2f} uA", flush=True)
     idle = None
-    for hold in (0, 1):
+    for hold, coarse in ((0, 0), (1, 0), (0, 1)):
         for force in ("none", "up", "dn"):
-            name = f"hold{hold}_force_{force}"
-            levels = dict(hold_on=hold, force_up_on=int(force == "up"), force_dn_on=int(force == "dn"))
+            name = f"hold{hold}_coarse{coarse}_force_{force}"
+            levels = dict(hold_on=hold, coarse_on=coarse, force_up_on=int(force == "up"),
+                          force_dn_on=int(force == "dn"), irest_set=f"{irest * 1e6:.4g}u")
             wave, edge = simulate(folder, name, **levels)
             vctrl = wave["v(v-sweep)"] if "v(v-sweep)" in wave else wave["v-sweep"]
             into_c1 = float(np.interp(NOMINAL_VCTRL, vctrl, wave["i(vc1)"]))
             into_vctrl = float(np.interp(NOMINAL_VCTRL, vctrl, wave["i(vctrl)"]))
-            print(f"  hold {hold}, force {force:4s}: into c1 {into_c1 * 1e9:10.3f} nA, "
-                  f"into vctrl {into_vctrl * 1e9:8.3f} nA", flush=True)
+            print(f"  hold {hold}, coarse {coarse}, force {force:4s}: into c1 {into_c1 * 1e9:10.4f} nA, "
+                  f"into vctrl {into_vctrl * 1e9:8.4f} nA", flush=True)
+            if coarse:
+                if force != "none":
+                    figures[f"force_{force}_coarse_ua"] = abs(into_c1) * 1e6
+                    figures[f"force_{force}_coarse_lsb_cycle"] = abs(into_c1) * PERIOD / lsb_charge
+                continue
             if force == "none":
                 figures[f"c1_leak_na_hold{hold}"] = into_c1 * 1e9
                 figures[f"vctrl_leak_na_hold{hold}"] = into_vctrl * 1e9
+                if hold == 0:
+                    figures["c1_leak_lsb_100us"] = abs(into_c1) * STANDBY / lsb_charge
             else:
                 figures[f"force_{force}_ua_hold{hold}"] = abs(into_c1) * 1e6
                 figures[f"vctrl_leak_na_force_{force}_hold{hold}"] = into_vctrl * 1e9
+                if hold == 0:
+                    figures[f"force_{force}_fine_lsb_cycle"] = abs(into_c1) * PERIOD / lsb_charge
             if hold == 0 and force == "none":
                 idle, idle_edge, idle_vctrl = wave, edge, vctrl
     figures["power_idle_uw"] = -float(np.interp(NOMINAL_VCTRL, idle_vctrl, idle["i(vdd)"])) * vdd * 1e6
@@ -166,7 +187,6 @@ def main():
     figures["cin_dn_ff"] = -np.trapezoid(edge["i(vdn)"][window], time[window]) / vdd * 1e15
 
     # take the net charge of a locked cycle onto vctrl
-    corner = lock_corner()
     print(f"running lock cycles at {corner}: ipfd {LOCK_IPFD[corner] * 1e9:.0f} nA, "
           f"up and dn for {LOCK_WIDTH[corner]}s", flush=True)
     worst = 0.0

@@ -43,7 +43,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 # nets of the testbench, by the port names that the blocks use
 NETS = {"vdd", "vss", "en", "ref", "ref_clk", "ref_s", "ref_sb", "ref_d", "pulse", "in_p", "in_n",
         "iss", "hold", "vctrl", "div", "up", "dn", "rst", "ipfd", "n0", "n1", "n2", "n3", "n4",
-        "force_up", "force_dn", "c1", "itotal", "pe_large"}
+        "force_up", "force_dn", "c1", "itotal", "pe_large", "irest", "coarse"}
 
 DECK = """* sampling path offset
 .include header.spice
@@ -71,12 +71,14 @@ Vhold hold vss 0
 Vrst rst vss pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0)
 Vforce_up force_up vss 0
 Vforce_dn force_dn vss 0
+Vcoarse coarse vss 0
 Vn0 n0 vss 0
 Vn1 n1 vss 0
 Vn2 n2 vss 0
 Vn3 n3 vss 0
 Vn4 n4 vss {{vdd}}
 Iitotal vdd itotal {itotal}
+* restore path idle: both force switches stay open, and irest is left to the pump's own diode
 Vctrl vctrl vss 0.35
 Vc1 c1 vss 0.35
 

@@ -2,7 +2,7 @@
 .subckt hyarin vdd vss ref clk_p clk_n ref_clk pe_large cmp
 + band0 band1 band2 band3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 t0 t1 t2
 + en_bias en_reg en_ref en_out div_rst pfd_rst hold force_up force_dn isolate
-+ dac_rst d0 d1 d2 d3 d4 d5 cmp_clk boost div_clk
++ dac_rst d0 d1 d2 d3 d4 d5 cmp_clk boost div_clk coarse w0 w1 w2
 
 * reference path
 xrefbuf vdd vss en_ref ref ref_clk ref_s ref_sb ref_d pulse refbuf
@@ -10,12 +10,13 @@ xpfd vdd vss ref_d div up dn pfd_rst pfd
 
 * both pumps share vctrl
 xsampler vdd vss p3 n3 ref_s ref_sb pulse iss hold vctrl sampler
-xpump vdd vss up dn ipfd ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 force_up force_dn hold vctrl c1 pump
+xpump vdd vss up dn ipfd ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 irest coarse force_up force_dn hold vctrl c1 pump
 xhandover vdd vss up dn itotal iss ipfd pe_large handover
 xfilter vdd vss vctrl c1 isolate filter
+xfollower vdd vss isolate c1 vctrl follower
 
 * oscillator
-xbias vdd vss en_bias t0 t1 t2 boost itotal ireg icmp vlo vhi bias
+xbias vdd vss en_bias t0 t1 t2 boost w0 w1 w2 itotal ireg icmp irest vlo vhi bias
 xregulator vdd vss vctrl vreg en_reg ireg regulator
 xring vdd vreg vss band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring
 * The divider taps the sampler's pair, so the PFD's zero follows the sampler's crossing at every
@@ -45,6 +46,7 @@ Cw_ipfd ipfd vss {cwire}
 Cw_itotal itotal vss {cwire}
 Cw_ireg ireg vss {cwire}
 Cw_icmp icmp vss {cwire}
+Cw_irest irest vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_c1 c1 vss {cwire}
 Cw_vreg vreg vss {cwire}
@@ -97,4 +99,8 @@ Cw_d3 d3 vss {cwire}
 Cw_d4 d4 vss {cwire}
 Cw_d5 d5 vss {cwire}
 Cw_cmp_clk cmp_clk vss {cwire}
+Cw_coarse coarse vss {cwire}
+Cw_w0 w0 vss {cwire}
+Cw_w1 w1 vss {cwire}
+Cw_w2 w2 vss {cwire}
 .ends hyarin

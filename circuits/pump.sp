@@ -1,5 +1,5 @@
 * PFD charge pump
-.subckt pump vdd vss up dn ipfd n0 n1 n2 n3 n4 force_up force_dn hold vctrl c1
+.subckt pump vdd vss up dn ipfd n0 n1 n2 n3 n4 irest coarse force_up force_dn hold vctrl c1
 
 * steered current input
 * Every mirror device is 80 nm. At 40 nm the drain-voltage difference to its diode gave 15 to 26 %
@@ -63,14 +63,32 @@ Rbias vdd bbias {100k*rscale}
 Nbias bbias bbias vss vss nmos_lvt l=80n nfin=4 ; diode for the fixed tail, long to match Nbf6
 
 * restore current onto c1
+* The force current comes from irest, which the bias sources whatever the handover steers, so it
+* does not depend on ipfd or hold. The fine legs copy irest one to one (about 0.27 LSB a reference
+* cycle onto C1 at tt) and coarse adds 29 times that (about 7.5 LSB a cycle).
+Nrdio irest irest vss vss nmos_lvt l=80n nfin=4 ; diode for irest, 0.9 uA a fin like every mirror here
+Nrmir rpd irest vss vss nmos_lvt l=80n nfin=4 ; copies irest to the up side's diode
+Nrpd rpd rpd vdd vdd pmos_lvt l=80n nfin=4 ; up side's diode
+
+* Each coarse leg takes its diode's gate through a pass device and is clamped off while coarse is
+* low, so a fine burst that follows a coarse one carries no coarse current.
+Nicp coarse_b coarse vdd vdd pmos_lvt l=20n nfin=1 ; coarse complement
+Nicn coarse_b coarse vss vss nmos_lvt l=20n nfin=1 ; coarse complement
+Nupass rpd coarse upg vss nmos_lvt l=20n nfin=2 ; passes the up diode's gate, no dc current
+Nuclamp upg coarse vdd vdd pmos_lvt l=20n nfin=1 ; holds the up coarse gate at vdd while coarse is low
+Ndpass irest coarse dng vss nmos_lvt l=20n nfin=2 ; passes the dn diode's gate, no dc current
+Ndclamp dng coarse_b vss vss nmos_lvt l=20n nfin=1 ; holds the dn coarse gate at vss while coarse is low
+
 * Each force path is two switches in series, and while it is off its middle node is parked on the
 * dump buffer, which follows vctrl. The switch next to c1 then sees only the buffer's offset, so
 * its leakage stays near zero even at ss_hot, and rvt keeps the outer switch's leakage small.
-Nfup fup ipfd vdd vdd pmos_lvt l=80n nfin=72 ; 2.25 x ipfd, 101 uA at 45 uA
+Nfup fup rpd vdd vdd pmos_lvt l=80n nfin=4 ; fine up, one to one with irest
+Nfupc fup upg vdd vdd pmos_lvt l=80n nfin=116 ; coarse up, 29 times the fine leg, 100 uA with its lower drain voltage
 Nfus1 fmu fub fup vdd pmos_rvt l=20n nfin=16 ; force_up, outer switch
 Nfus2 c1 fub fmu vdd pmos_sram l=20n nfin=16 ; force_up, switch next to c1, sram for the least leakage
 Nfpu fmu fub dump vss nmos_lvt l=20n nfin=1 ; parks the middle node while force_up is low
-Nfdn fdn nref vss vss nmos_lvt l=80n nfin=144 ; 2.25 x ipfd*N/16, unaffected by hold
+Nfdn fdn irest vss vss nmos_lvt l=80n nfin=4 ; fine dn, one to one with irest
+Nfdnc fdn dng vss vss nmos_lvt l=80n nfin=116 ; coarse dn, as Nfupc
 Nfds1 fmd force_dn fdn vss nmos_rvt l=20n nfin=12 ; force_dn, outer switch
 Nfds2 c1 force_dn fmd vss nmos_sram l=20n nfin=12 ; force_dn, switch next to c1, sram for the least leakage
 Nfpd fmd fdb dump vss nmos_lvt l=20n nfin=1 ; parks the middle node while force_dn is low
@@ -106,4 +124,8 @@ Cw_fmu fmu vss {cwire}
 Cw_fmd fmd vss {cwire}
 Cw_fub fub vss {cwire}
 Cw_fdb fdb vss {cwire}
+Cw_rpd rpd vss {cwire}
+Cw_coarse_b coarse_b vss {cwire}
+Cw_upg upg vss {cwire}
+Cw_dng dng vss {cwire}
 .ends pump

@@ -52,13 +52,15 @@ First review
      - C1 keeps its charge behind a low-leakage switch, the DAC LSB is 0.75 mV, the loop run
        starts at the lock voltage with a 100 ps phase error.
      - ``benches/filter.py`` leakage and ``benches/cdac.py`` LSB: done. Loop run from the lock
-       voltage: done at tt. Model relock: to come.
+       voltage: done at tt. Model relock over 40 wakes a corner (``benches/model.py``): the wakes
+       after 100 us meet 400 ns, the wakes with c1 1.5 LSB off do not (listed as relock,
+       ``doc/attempts/relock-1.rst``).
    * - DR-4
      - With no c1 port the restore reached C1 through R1, and the comparator saw vctrl.
      - high
      - The filter has a c1 port, the pump's force current and the comparator act on c1.
      - Ports and wiring: done (``circuits/hyarin.sp``). Standby bench from c1 preset at 0 V and
-       at vdd: to come.
+       at vdd: to come (the standby bench does not yet run to its end, listed under restore).
    * - DR-5
      - A hold capacitor tracking for half a reference cycle modulates the ring's load, a spur of
        -14 to -30 dBc.
@@ -97,8 +99,10 @@ First review
        save and wake.
      - high
      - vlo and vhi come from the bias block's resistor string.
-     - ``benches/bias.py`` shift of vlo and vhi between 0.665 and 0.70 V: done. Standby bench
-       across the supply move: to come.
+     - ``benches/bias.py`` shift of vlo and vhi between 0.665 and 0.70 V: done, and with the
+       window 0.16 to 0.44 mV from 0.665 to 0.735 V at three corners. Standby bench across the
+       supply move: built with both moves, but no corner runs to its end yet (listed under
+       restore).
    * - DR-10
      - A clock-gated register block loses an NDIV write in standby.
      - high
@@ -109,7 +113,8 @@ First review
      - refbuf without an enable draws 0.3 mW in standby.
      - medium
      - refbuf keeps only the ref_clk squarer on when en is low.
-     - ``benches/refbuf.py`` power with en low: done. Standby bench power: to come.
+     - ``benches/refbuf.py`` power with en low: done. Standby bench power: no figure yet, because
+       the standby bench does not run to its end (listed as standby_power).
    * - DR-12
      - Adding the loop's static error to a mean-plus-three-sigma sampler offset counts the mean
        twice.
@@ -150,31 +155,36 @@ Second review
      - medium
      - Top up C1 periodically in standby before it drifts one LSB, count it in standby power, and
        start the relock row at the standby pin's release.
-     - Standby bench and model relock: to come.
+     - Not built: C1 is not topped up in standby (listed as standby_top_up). The model's wakes
+       with c1 1.5 LSB off its code show what a long standby costs (listed as relock).
    * - SR-4
      - Reconnecting C1 to a C2 that leaked to 0 V in standby spoils the restored voltage by up to
        15 LSB.
      - high
      - Precharge vctrl to the stored voltage before the isolation switch closes, and make the
        final comparison with C1 connected.
-     - The logic makes the final comparison with C1 connected: done. The follower that holds
-       vctrl at c1 could not be built on the old ports and comes with the standby path, with the
-       standby bench's restore_error_lsb at loop closure: to come.
+     - The logic makes the final comparison with C1 connected: done. The follower
+       (``circuits/follower.sp``) holds vctrl at c1 while isolate is high, and the model holds
+       vctrl at c1 plus its measured offset: done (``benches/follower.py`` at three corners). The
+       standby bench's restore_error_lsb at loop closure: no figure yet (listed under restore).
    * - SR-5
      - A PFD with no reset can start a wake with a false error of a whole reference cycle.
      - high
      - The PFD has a reset port, released with the divider between reference edges, and the
        divider's first edge comes N ring cycles after its release.
      - PFD reset and divider release: done (``benches/pfd.py``, ``benches/divider.py``
-       release_ok over eight ring phases). Wakes over a full ring period of phase: to come.
+       release_ok over eight ring phases). Wakes over a full ring period of phase: model bench,
+       16 phases at N = 16 and 8 each at N = 14 and 18, every corner: done.
    * - SR-6
      - The standby code spans only +-24 mV, so a valid lock point near the end of the control
        range loses its codes and every wake reruns band search.
      - medium
      - A stored coarse setting shifts vlo and vhi across the control range, keeping the 6-bit
        DAC and its LSB.
-     - Still open: the bias block has fixed references. Relock at N = 14 and 18 and after drift:
-       to come.
+     - The bias gives eight windows selected by w0 to w2, with window 4 the band search's preset
+       (``benches/bias.py``: 0.209 to 0.459 V covered at tt, 0.203 to 0.445 V at ss_hot, 0.212 to
+       0.466 V at ff_cold, span equal within 0.015 %): done. Model relock at N = 14 and 18 with no
+       band search after any wake: done. After drift: listed as relock.
 
 Third review
 ------------
@@ -243,7 +253,8 @@ added TL-15 to TL-19.
      - The divider gives a buffered div_clk to the logic, and its highest rate is stated.
      - ``benches/divider.py``: div_clk delay and the highest input rate (10.25 GHz at ss_hot, N =
        14) at three corners; logic bench case band_search_within_divider_range (5.5 GHz assumed):
-       done.
+       done. div_clk is constrained at 2,545 ps (5.5 GHz over N = 14) in ``flow/constraint.sdc``,
+       and the flow bench times it: done.
    * - TL-6
      - The loop bench certified a lock only within 200 ns and printed no other figure when it could
        not.
@@ -290,7 +301,9 @@ added TL-15 to TL-19.
      - A follower holds vctrl at c1 in standby, the restore path has its own current with coarse
        and fine weights, and the wake corrects only beyond one LSB.
      - The logic corrects only a drift confirmed beyond one LSB (logic bench case
-       wake_corrects_drift): done. Follower and restore current: to come with the standby path.
+       wake_corrects_drift): done, with the second check needing nine equal decisions too
+       (``doc/attempts/relock-1.rst``). Follower and restore current from irest with fine and
+       coarse weights: done (``benches/follower.py``, ``benches/pump.py`` at three corners).
    * - TL-12
      - At Kvco 23 GHz/V and 44 uA the crossover was near 16 MHz at tt and 20 MHz at ff_cold, and
        the trim reached only 0.71 of nominal.
@@ -303,8 +316,8 @@ added TL-15 to TL-19.
      - The fixed 48 mV DAC span misses lock points near the ends of the control range.
      - medium
      - A 3-bit window places the span across the control range, stored with the code.
-     - To come with the standby path (listed as coarse_reference). At the ff_hot crossing the
-       4 GHz lock point (0.341 V) lies above vhi (0.332 V), so the fixed span misses N = 16 there.
+     - Done with SR-6 (``benches/bias.py``, and model relock at N = 14 and 18 without band
+       search). The ff_hot crossing is not run again with the window.
    * - TL-14
      - The oscillator bench loaded each ring node with 0.5 fF instead of the core's 6.7 fF, so its
        lock point read 3.7 % fast.
@@ -533,8 +546,8 @@ later work that takes it.
      - medium
      - Every status output is registered.
      - lock, loss_of_lock, cal_done and cal_fail are each driven by a flop (``rtl/hyarin_ctrl.sv``),
-       and the reset test passes. The flow's check that registers drive them needs the logic's
-       flow, listed as flow.
+       and the reset test passes. The flow is built (``benches/flow.py``), but no check on the
+       routed netlist that a flop drives each status pin has been run.
    * - CR-13
      - No refused flag is set for writes to read-only registers, unused addresses or reserved
        bits, which are simply dropped. After reset CTRL reads 0x11, ITRIM 0x41 and STATUS 0x40,
@@ -644,8 +657,9 @@ later work that takes it.
        therefore reach the sampling instant, and every bench puts only 2 fF on ref_clk.
      - low
      - ref_clk is driven from the squarer through a separate buffer.
-     - Refbuf bench with the routed logic's clock input as its load. To come (the logic's flow
-       and the standby path). The routed logic is listed as flow.
+     - Refbuf bench with the routed logic's clock input as its load. To come: the routed logic
+       exists (``benches/flow.py``), but its clock input's load has not been taken into the refbuf
+       bench (listed as refbuf_logic_load).
 
 Follow-up review
 ----------------

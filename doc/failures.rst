@@ -143,3 +143,39 @@ output buffer) and `doc/blocks/control-store.rst` (filter, DAC, comparator).
      - The loop bench finds its lock point in a folder named after its own run
        (``NAME_lock``). Runs under signoff were not affected, because each has a folder of its
        own.
+   * - The stock flow's synthesis stopped at its final check on an unmapped flop
+       (``loss_of_lock$_ALDFFE_PPP_``).
+     - loss_of_lock is loaded asynchronously by the reference check, and the kit has no flop with
+       an asynchronous load.
+     - ``flow/async_load.tcl``, hooked in as the flow's canonicalisation step, rewrites it as a
+       flop with asynchronous set and reset, which maps to DFFASRHQNx1.
+   * - With ideal clocks, pfd_rst reached its port 31 ps before the 100 ps minimum of the release
+       window.
+     - The release outputs leave their flops through very short paths.
+     - The flow repairs hold at both corners, and after routing the early side holds 22 ps of
+       slack at the fast corner (``doc/logic.rst``).
+   * - The model chose bands by the lock point's place in DAC window 0.
+     - ``Blocks.choosable`` read window 0, while the logic presets c1 in window 4. The two were
+       the same until the bias gave eight different windows.
+     - The model takes window 4, as the logic does.
+   * - In the model, vctrl floated on C2 through standby.
+     - Isolation only removed R1's conductance from the filter's state.
+     - While isolate is high the model holds vctrl at c1 plus the follower's measured offset.
+   * - A wake after 100 us at tt ran five fine correction bursts and released the divider at
+       559 ns, although c1 had not drifted (model with the RTL).
+     - Tracking moves the code only on nine equal decisions, so in lock c1 sat 0.98 LSB from its
+       code's level, and the wake's second check, a majority one LSB out, called that a drift.
+     - The wake's second check needs nine equal decisions too (``rtl/hyarin_ctrl.sv``).
+   * - With the fault ``sampler_offset_leg`` applied, the zero bench at ff_cold found no operating
+       point ("trouble with node in_p") once the pump had its irest port.
+     - The bench fed irest from an ideal 3.75 uA source. The clean deck ran, but the faulted one
+       failed at its first time point, and the fault then counted as an error rather than a
+       failed row.
+     - The bench leaves irest to the pump's own diode, because both force switches stay open
+       there. The faulted deck then runs at every corner (-7.1, -12.4 and -7.3 ps against the
+       5 ps row).
+   * - With irest left to the pump's diode, the sampler bench's seed 20 at tt stopped with the
+       time step too small, even at 1.5 ps.
+     - Not traced. The pump's irest node has no current there, and the deck is the one whose
+       irest source stopped the faulted zero bench at ff_cold.
+     - Not fixed (listed as sampler_bench_irest).

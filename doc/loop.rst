@@ -663,7 +663,8 @@ through 30 ns at 2.5 ps (12,182 points, 127 s), but one deck proves little.
 
 .. image:: lock_tt.png
 
-``doc/lock_tt.png`` is the tt run of the sign-off run above (lock at 84 ns).
+``doc/lock_tt.png`` is the tt run of the sign-off run of the commit that added the standby path
+(lock at 76 ns, schematic).
 ``python3 benches/loop.py --redraw FOLDER --plot doc/lock_tt.png`` redraws it from a run folder.
 
 Ends of the range
@@ -823,6 +824,16 @@ within the 30 minutes with any margin (listed as ``loop_cpu``). Since the bench 
 the same figures. The loop bench therefore sits at its 30 minutes at every corner, and its CPU
 scatters by about 25 % with the machine's load. The whole ``.ci/run`` took 138.6 and 162.7 CPU
 minutes in those two runs, with 34 and 39 minutes of wall time on six cores.
+
+The standby path and the logic's flow added the flow bench, which takes 533 s of CPU, and its
+fault, which reruns the whole flow (574 s), and the model bench's 40 wakes, which cost about
+20 s of Icarus a corner. In a CI run on eight cores of the commit that added them (before the
+zero bench's deck was changed, which moves no CPU figure), the loop bench took 1,456, 1,439 and
+1,786 s at tt, ss_hot and ff_cold, the osc bench 507, 482 and 536 s, the model bench 506, 490 and
+507 s and the sampler bench 178, 176 and 119 s, and the whole ``.ci/run`` 159 CPU minutes in
+42 minutes of wall time. The CI run of the commit itself took 151 CPU minutes in 38.6 minutes
+(its sampler bench at tt stopped at seed 20). Neither run was pinned to two cores (listed as
+``ci_two_core``).
 
 Behavioural blocks
 ------------------

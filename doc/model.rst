@@ -51,12 +51,25 @@ edges it follows
 
 .. math::
 
-   C_2 \dot v_{ctrl} = g (c_1 - v_{ctrl}), \qquad
-   C_1 \dot c_1 = g (v_{ctrl} - c_1) + i_{force}, \qquad
+   C_2 \dot v_{ctrl} = (c_1 - v_{ctrl})/R_1 + i_{f}, \qquad
+   C_1 \dot c_1 = (v_{ctrl} - c_1)/R_1 + i_{force}, \qquad
    \dot v_{reg} = \omega_p (G v_{ctrl} - v_{reg})
 
-with :math:`g = 1/R_1` while C1 is connected and 0 while ``isolate`` is high. With ``en_reg`` low
-the regulator's target is 0. The force current is constant over a period, so the step is exact.
+while C1 is connected. :math:`i_f` is the follower's measured leakage onto vctrl with its enable
+low (``follower.leakage_vctrl``). While ``isolate`` is high, the follower holds vctrl at
+:math:`c_1 + V_{os}` with its measured offset (``follower.offset``) and takes every charge put on
+vctrl, so only C1 integrates, :math:`C_1 \dot c_1 = i_{force}`. The follower's hold is taken as
+immediate, because vctrl already sits at c1 when C1 is isolated and the follower has only to keep
+it there. :math:`i_{force}` is C1's measured leakage while ``isolate`` is high, plus
+the restore current while ``en_bias`` is high: ``force.up_fine`` or ``force.up_coarse`` with
+``force_up``, less the ``dn`` pair with ``force_dn``, the weight chosen by ``coarse``. With
+``en_reg`` low the regulator's target is 0. The currents are constant over a period, so the step
+is exact.
+
+The comparator compares c1 with the DAC's level at the code in the window that the logic selects,
+:math:`v_{lo,w} + (v_{hi,w} - v_{lo,w})\,k/64`, with each window's measured pair from
+``dac.windows``. Band search presets c1 in window 4, and the model takes that window's mid code for
+the bands that band search can keep.
 
 At the edge the pumps' charges are added to vctrl as :math:`\Delta v_{ctrl} = (Q_s + Q_p)/C_2`:
 
@@ -118,10 +131,11 @@ ring as it is loaded in ``circuits/hyarin.sp``, and every bench net carries cwir
      - ring, regulator and bias at bands 0, 5, 10 and 15, vctrl 0.25 to 0.5 V in 50 mV steps,
        2 ns windows, 2 ps step; a level at which the ring does not run is left out, and the other
        bands are interpolated with the period quadratic in the band code
-   * - itotal against code, boost factor, DAC span
+   * - itotal against code, boost factor, the DAC's span in each of its eight windows
      - bias at each code into the handover's input, transient from the enable, read at 20 ns
-   * - PFD pump per unit of ipfd against vctrl and N, force currents onto c1
-     - pump with ipfd = 13.5 uA, DC sweep of vctrl for up and dn at N = 14 to 18
+   * - PFD pump per unit of ipfd against vctrl and N, fine and coarse force currents onto c1
+     - pump with ipfd = 13.5 uA, DC sweep of vctrl for up and dn at N = 14 to 18; the force
+       currents with irest at the bias's measured value
    * - sampling pump charge against error
      - ring at the 4 GHz lock point with refbuf and sampler, iss = 13.5 uA, two runs of 24 reference
        edges. In the first the reference slips by 0.618 of a ring period each cycle. Its ring
@@ -139,6 +153,9 @@ ring as it is loaded in ``circuits/hyarin.sp``, and every bench net carries cwir
      - AC from vctrl to vreg with the ring's measured current and slope as its load
    * - R1, C1, C2, C1's leakage
      - AC impedance of the filter from vctrl, fitted; operating point with ``isolate`` high
+   * - follower offset and leakage onto vctrl
+     - the follower's offset from c1 to vctrl (nominal), and its output's leakage into vctrl in
+       lock with its enable low
    * - comparator offset and noise
      - slow ramp on inp over 24 decisions; input pair ``.noise`` through the measured integration
        window
@@ -326,13 +343,27 @@ the control range (0.2 to 0.5 V).
    * - ``cold_start_ns``
      - the logic's RTL in Icarus driving the model from rst_n's release (``hyarin/cosim.py``),
        the worst of N = 14 to 18
-   * - ``relock_ns``
-     - the same harness at N = 16, from the standby pin's release after 100 us of standby
-   * - ``characterise_cpu_s``, ``ngspice_cpu_s``
-     - ngspice CPU time of the block measurements and of the whole bench
+   * - ``relock_ns``, ``relock_best_ns``
+     - the worst and the best over every wake of `Relock`_ of the time from the standby pin's fall
+       to the first reference edge after which the phase error stays within 10 ps for 25 edges
+   * - ``relock_pin_ns``, ``relock_pin_best_ns``
+     - the worst and the best over the same wakes of the time from the standby pin's fall to the
+       lock pin's rise
+   * - ``relock_pin_error_ps``, ``relock_pin_error_best_ps``
+     - the worst and the best absolute phase error at the lock pin's rise
+   * - ``relock_worst_wake``, ``relock_pin_worst_wake``, ``relock_pin_error_worst_wake``
+     - the number of the wake that gave each worst figure, as the bench's log and ``wakes.csv``
+       number them
+   * - ``relock_wakes``
+     - the number of wakes that ran
+   * - ``characterise_cpu_s``, ``cosim_cpu_s``, ``ngspice_cpu_s``
+     - ngspice CPU time of the block measurements, CPU time of the Icarus sessions (their build
+       included), and the CPU time of every child process of the bench
 
 A part that cannot run is reported as failed, never as a zero. The bench prints every figure that
-could be computed and then exits non-zero if any part failed.
+could be computed and then exits non-zero if any part failed. A wake that does not settle, whose
+lock pin does not rise within 1,000 cycles of the wake, or after which band search runs fails the
+relock part, and so does a blocks file without the follower's figures.
 
 With ``--loop`` the bench measures only the blocks that the loop run needs at its band (no noise,
 no other bands), runs the loop bench's transistor deck through ``loop.run`` and prints the loop's
@@ -346,6 +377,67 @@ differs from the ring's by more than the slow tail's share of vctrl (about 0.05 
 error of the fitted settling time constant (one exponential fitted to each trajectory over the
 150 ns after the step) and the largest difference of the two trajectories, each taken about its
 own fitted final value, as a percentage of the step.
+
+Relock
+------
+
+The logic runs one Icarus session at each N. Each session makes the cold start that gives
+``cold_start_ns``, and the sessions at N = 14, 16 and 18 then make their wakes one after another.
+Before each wake the loop must hold lock with a valid stored code, and it then runs 250 more
+reference cycles. The standby pin is high for 100 us and falls, and the session runs until the
+phase error has settled and the lock pin has risen.
+
+.. list-table:: Wakes of the model bench
+   :header-rows: 1
+
+   * - N
+     - Wakes
+     - Ring phase at the wake
+     - c1 at the wake
+   * - 14, 18
+     - 8 each
+     - k/8 of a ring cycle, k = 0 to 7
+     - as 100 us of the measured leakage leave it
+   * - 16
+     - 16
+     - k/16, k = 0 to 15
+     - as 100 us of the measured leakage leave it
+   * - 16
+     - 8
+     - k/4, k = 0 to 3
+     - 1.5 LSB above, or 1.5 LSB below, the stored code's level
+
+The ring is stopped in standby. The bench adds the wake's phase to the stopped ring, so the released
+divider's first edge falls anywhere within one ring cycle of the reference and the phase error at
+the release covers a whole ring period. The last eight wakes stand for a long standby whose drift
+the restore must correct. The logic forces c1 only when nine comparisons at the code agree and a
+majority then places c1 beyond the next code's level, so c1 is put half an LSB beyond that level.
+
+The standby costs the same CPU time at any length. The logic runs 64 reference cycles into
+standby, and every output and the sequencer's registers (state, timers, vote, restore and codes)
+must then stay unchanged for 8 more cycles. The model then advances the parked loop over the rest of
+the 100 us in one exact step (``Loop.idle``), in which c1 moves by the measured leakage over C1,
+vctrl follows it with the follower's offset, vreg decays, and the handover's integrator decays with
+its own time constant. This is exact because nothing in the logic counts the length of a standby:
+
+- The sequencer waits in STANDBY for the synchronised pin and changes no register there, apart from
+  the DAC's reset, which it sets on entry. Its timer (at most 32 cycles when it enters) and the
+  boost timer (at most 50) run down to zero and stop.
+- The restore sequencer drops to idle at once, because a restore is allowed only in PRESET and WAKE,
+  and a vote under way ends within 13 cycles. The lock detector is held in its reset state, because
+  it runs only in ACQUIRE and LOCKED.
+- The divider's counter and the reference check's idle counter run on div_clk, which stops with the
+  ring. The reference check's toggle flips on every fall of ref_clk, so its value depends on the
+  length's parity, but the check only looks for a change and is disarmed outside LOCKED.
+- The register block changes only on a write.
+
+The wake itself starts the bias timer, so its timing does not depend on the standby's length.
+``tests/test_model_standby.py`` checks the exact step against single periods and C1's drift over
+100 us against a hand value.
+
+The bench writes every wake's figures to ``wakes.csv`` in its run folder and its trajectory to
+``logic_N/relock_N_1_wakeK.csv``. The log gives for each wake the divider's release, the phase error
+there, the time until pe_large last fell, the settling, the lock pin, and the restore cycles.
 
 itrim table
 -----------
@@ -361,11 +453,11 @@ the loop's blocks, and commit both.
 What is not modelled
 --------------------
 
-The standby path is not built yet, so the model leaves out the follower that will hold vctrl at
-c1 while C1 is isolated, the restore current with its coarse and fine weights (the pump's force
-current is used for both), and the DAC window, whose eight windows all carry the one measured span.
-While ``isolate`` is high, C1 keeps its charge apart from the measured leakage of the open switch,
-and vctrl keeps its own on C2. Note also the following simplifications:
+The model takes the follower's nominal offset only, not its spread over mismatch, and holds vctrl
+at once, although the follower takes about 1 us to bring vctrl in from far off. Blocks measured before the standby path was built
+(one span in all eight windows and one force current for both weights, as in the files of
+``tests/cases/``) carry no follower. They are read with vctrl held at c1 exactly and no leakage,
+and the model bench refuses them for its relock. Note also the following simplifications:
 
 - The sampling pump's charge curve is measured once, at the 4 GHz lock point, and scaled with iss.
   Its shape does not follow the ring's slope in other bands.
@@ -419,7 +511,7 @@ and the handover's law is measured at codes 0, 4 and 7.
      - 2511
      - 1563
      - at most 4000
-   * - relock_ns
+   * - relock_ns (the earlier bench's one wake, N = 16, phase 0)
      - 279
      - 179
      - 255
@@ -494,8 +586,102 @@ itrim 2 (2.88 ps).
 
 .. image:: phase_noise_tt.png
 
+Relock over the wakes
+~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the model bench's runs on the circuits with the standby path (follower, irest with
+its fine and coarse weights, eight DAC windows), one ``signoff sim signoff/hyarin.toml model
+--corner CORNER`` at each corner, before these circuits were committed (model, with the blocks
+measured on the schematic in the same run). In those runs ``hyarin/oscillator.py`` and
+``hyarin/noise.py`` instantiated the bias and the pump on their new ports. The wakes after 100 us
+and the wakes after a long standby are given apart, each as worst and best over its wakes.
+
+.. list-table:: Relock over the wakes (model, runs on the standby path's circuits)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - relock_ns, 32 wakes after 100 us
+     - 659 (167)
+     - 287 (167)
+     - 303 (167)
+     - at most 400
+   * - relock_pin_ns, 32 wakes after 100 us
+     - 719 (327)
+     - 391 (327)
+     - 403 (327)
+     - at most 400
+   * - relock_pin_error_ps, 32 wakes after 100 us
+     - 6.94 (0.63)
+     - 5.20 (0.07)
+     - 6.08 (0.88)
+     - at most 10
+   * - relock_ns, 8 wakes after a long standby
+     - 1027 (519)
+     - 1319 (515)
+     - 959 (523)
+     - at most 400
+   * - relock_pin_ns, 8 wakes after a long standby
+     - 1159 (639)
+     - 1095 (327)
+     - 1143 (655)
+     - at most 400
+   * - relock_pin_error_ps, 8 wakes after a long standby
+     - 9.72 (2.12)
+     - 25.38 (1.23)
+     - 6.95 (0.94)
+     - at most 10
+   * - fine restore current up and down, uA
+     - 3.8, 3.8
+     - 3.3, 3.2
+     - 4.8, 4.7
+     -
+   * - follower offset, mV, and its leakage onto vctrl in lock, pA
+     - -0.019, +3.24
+     - -0.139, +5.00
+     - -0.010, +1.77
+     -
+
+The bench prints the worst over all 40 wakes, so it gives 1027, 1319 and 959 ns for
+``relock_ns``. C1's leakage (5.5, 11.0 and 3.2 pA) moves c1 by 7.6, 12.7 and 5.5 uV in 100 us,
+one or two hundredths of an LSB, and the follower's offset shares at most 4.5 uV into C1 at the
+reconnection, so the wakes after 100 us differ by the ring's phase and by where c1 sits against
+its stored code.
+
+A wake after 100 us is released 167 ns after the standby pin falls when the first majority
+decision is not unanimous, and 231 ns after it when that decision is unanimous and the one at the
+next code does not confirm it. The lock pin rises no earlier than 160 ns after the release, so it
+rises at 327 ns after the first kind and at 391 ns or later after the second. The ff_cold wake
+whose pin rose at 403 ns (N = 14, phase 0.5) is of the second kind, with pe_large high for 28 ns
+after the release. The tt wake at 659 ns (N = 16, phase 0.6875) started with c1 0.98 LSB above its
+code, which tracking had left there, because it moves the code only on nine equal decisions. The
+wake's check took that for a drift and ran the restore, and its five single-cycle bursts with a
+decision of about 16 cycles before each released the loop at 559 ns.
+
+Every wake after a long standby misses the row. Where the restore runs (18 of the 24 wakes), it
+makes 4 to 25 bursts of one or two cycles, each after a decision of about 16 reference cycles,
+and releases the loop at 495 to 999 ns. The fine step (0.21, 0.15 and 0.33 mV a cycle at tt,
+ss_hot and ff_cold) is smaller than the comparator's noise (0.43, 0.48 and 0.40 mV rms), so the
+decisions near the code's level wander. Where the check's decisions are not unanimous and no
+restore runs, c1 is released 0.76 to 1.14 mV from its lock value, and the loop takes 350 to 380 ns
+after the release to bring the error within 10 ps. That tail is the closed loop's slow pole near
+the filter's zero (R1·C1 is 119 ns at tt). The lock
+pin can rise while the error is still above 10 ps (25.4 ps at ss_hot), because the pin's rule
+sees the error only through pe_large.
+
 CPU time
 --------
+
+The logic sessions (``cosim_cpu_s``) took 26.4, 29.4 and 20.0 s of CPU at tt, ss_hot and ff_cold
+in the runs of `Relock over the wakes`_, against 592.4, 579.0 and 490.5 s of ngspice CPU for the
+block measurements (``characterise_cpu_s``), and the whole bench took 732, 683 and 572 s of CPU
+(user and system time of ``signoff sim``). The bench builds rtl/ once for its five sessions. On
+``tests/cases/blocks_tt.json`` the earlier bench's five cold starts and its one wake, which ran
+every cycle of the 100 us standby in Icarus, took 29.2 s, and the present five sessions with
+their 40 wakes take 25.2 s, so the wakes cost no CPU time on balance.
 
 The block measurements run two ngspice at a time: the handover laws and then the regulator,
 pump, divider, filter and comparator beside the tuning and the sampler. Their CPU time is

@@ -52,8 +52,12 @@ COMPARATOR_SPAN = 6e-3
 RUN_LIMIT = 900
 LONG_LIMIT = 3600
 
-# Nets for ports that a bench leaves idle
-IDLE = {"boost": "0", "coarse": "0", "w0": "0", "w1": "0", "w2": "0", "div_clk": "div_clk",
+WINDOWS = 8
+PRESET_WINDOW = 4
+FOLLOWER_LOAD = 2.4e-12
+
+# Nets for ports that a bench leaves idle. The window bits give the band search's preset window.
+IDLE = {"boost": "0", "coarse": "0", "w0": "0", "w1": "0", "w2": "vdd", "div_clk": "div_clk",
         "n2": "0", "n3": "0"}
 
 
@@ -225,21 +229,44 @@ def bias_deck(netlist):
                 "boost": "hi" if boost else "0"}
         for bit, level in enumerate(bits(code, 3)):
             nets[f"t{bit}"] = "hi" if level else "0"
+
+        # Each trim copy also selects the window of its own number, the boosted copy the preset
+        window = index if index < WINDOWS else PRESET_WINDOW
+        for bit, level in enumerate(bits(window, 3)):
+            nets[f"w{bit}"] = "hi" if level else "0"
         lines.append(instance(f"bias{index}", "bias", nets, netlist))
 
-        # Sense itotal into a copy of the handover's input diode
+        # Sense itotal into a copy of the handover's input diode, and irest into one like the pump's
         lines.append(f"vit{index} it{index} itl{index} 0")
         lines.append(diode.replace("itotal", f"itl{index}").replace("NAME", f"nload{index}"))
-        for node in (f"ir{index}", f"ic{index}", f"ie{index}"):
+        lines.append(f"vie{index} ie{index} iel{index} 0")
+        lines.append(f"nie{index} iel{index} iel{index} 0 0 nmos_lvt l=80n nfin=4")
+        for node in (f"ir{index}", f"ic{index}"):
             lines.append(f"n{node} {node} {node} 0 0 nmos_lvt l=40n nfin=4")
 
     # Start the bias in a transient, because its operating point with start-up is hard to find cold
     at = f"at={BIAS_SETTLED:.3g}"
     lines += [".options method=trap rshunt=1e10", ".control", f"tran 10p {BIAS_SETTLED + 2e-9:.3g}",
               *(f"meas tran it{index} find i(vit{index}) {at}" for index in range(len(cases))),
-              f"meas tran vlo find v(vlo4) {at}", f"meas tran vhi find v(vhi4) {at}",
+              *(f"meas tran vlo{window} find v(vlo{window}) {at}" for window in range(WINDOWS)),
+              *(f"meas tran vhi{window} find v(vhi{window}) {at}" for window in range(WINDOWS)),
+              f"meas tran irest find i(vie{PRESET_WINDOW}) {at}",
               ".endc", ".end", ""]
     return cases, "\n".join(lines)
+
+
+def windows(values, count=WINDOWS):
+    """The DAC's (vlo, vhi) pair of every window from the bias run's measures, in window order."""
+    pairs = []
+    for window in range(count):
+        try:
+            vlo, vhi = float(values[f"vlo{window}"]), float(values[f"vhi{window}"])
+        except KeyError as missing:
+            raise spice.SimulationError(f"bias run printed no {missing}") from None
+        if not (math.isfinite(vlo) and math.isfinite(vhi) and 0 < vlo < vhi):
+            raise spice.SimulationError(f"window {window} reads vlo {vlo:g} V and vhi {vhi:g} V")
+        pairs.append([vlo, vhi])
+    return pairs
 
 
 def loop_current(folder, netlist):
@@ -247,18 +274,21 @@ def loop_current(folder, netlist):
     values = simulate(deck, folder, "bias")
     try:
         currents = [abs(values[f"it{index}"]) for index in range(len(cases))]
-        vlo, vhi = values["vlo"], values["vhi"]
+        irest = abs(values["irest"])
     except KeyError as missing:
         raise spice.SimulationError(f"bias run printed no {missing}") from None
+    pairs = windows(values)
     itotal = currents[:model.ITRIM_CODES]
     boost = currents[-1] / currents[4]
+    vlo, vhi = pairs[PRESET_WINDOW]
     log("  itotal by code (uA): " + " ".join(f"{value * 1e6:.1f}" for value in itotal) +
-        f", boost x{boost:.2f}; DAC span {vlo:.4f} to {vhi:.4f} V")
-    return {"itotal": itotal, "boost_factor": boost}, (vlo, vhi)
+        f", boost x{boost:.2f}; irest {irest * 1e6:.2f} uA; preset window {vlo:.4f} to {vhi:.4f} V, "
+        f"all windows {pairs[0][0]:.4f} to {pairs[-1][1]:.4f} V")
+    return {"itotal": itotal, "boost_factor": boost, "irest": irest}, pairs, irest
 
 
 # PFD pump
-def pump_deck(netlist, ipfd, vclamp):
+def pump_deck(netlist, ipfd, vclamp, irest):
     lines = ["* PFD pump current against vctrl and N", ".include header.spice", ".include cells.spice",
              "vdd vdd 0 {vdd}", "vup up_drive 0 0", f"rup up_drive up {LOGIC:g}",
              "vdn dn_drive 0 0", f"rdn dn_drive dn {LOGIC:g}",
@@ -270,14 +300,14 @@ def pump_deck(netlist, ipfd, vclamp):
         lines.append(f"vn{index} n{index}_drive 0 0")
         lines.append(f"rn{index} n{index}_drive bit{index} {LOGIC:g}")
     lines += [f"iipfd ipfd 0 {ipfd:.6g}", f"vctrl vctrl 0 {vclamp:.4f}", f"vc1 c1 0 {vclamp:.4f}"]
-    if "irest" in ports(netlist, "pump"):
-        lines.append(f"iirest irest 0 {ipfd:.6g}")
+    # The bias sources irest into the pump's diode, here at the level the bias run measured
+    lines.append(f"iirest 0 irest {irest:.6g}")
     nets = {"vdd": "vdd", "vss": "0", "up": "up", "dn": "dn", "ipfd": "ipfd", "force_up": "force_up",
             "force_dn": "force_dn", "hold": "hold", "vctrl": "vctrl", "c1": "c1", "coarse": "coarse",
             "irest": "irest"}
     nets.update({f"n{index}": f"bit{index}" for index in range(5)})
     lines.append(instance("pump", "pump", nets, netlist))
-    for node in ("up", "dn", "force_up", "force_dn", "hold", "ipfd"):
+    for node in ("up", "dn", "force_up", "force_dn", "hold", "ipfd", "irest", "coarse"):
         lines.append(f"cw_{node} {node} 0 {{cwire}}")
 
     # Sweep vctrl with up, then dn, at every N
@@ -304,9 +334,9 @@ def pump_deck(netlist, ipfd, vclamp):
     return "\n".join(lines + control)
 
 
-def pump(folder, netlist, ipfd=NOMINAL_ITOTAL * (1 - LOCK_SHARE), vclamp=0.35):
+def pump(folder, netlist, irest, ipfd=NOMINAL_ITOTAL * (1 - LOCK_SHARE), vclamp=0.35):
     vdd = spice.corner_value("vdd")
-    deck = pump_deck(netlist, ipfd, vclamp).replace("vdd_value", f"{vdd:.4f}")
+    deck = pump_deck(netlist, ipfd, vclamp, irest).replace("vdd_value", f"{vdd:.4f}")
     simulate(deck, folder, "pump")
     result = {"ipfd": ipfd, "up": {}, "dn": {}}
     grid = None
@@ -332,7 +362,7 @@ def pump(folder, netlist, ipfd=NOMINAL_ITOTAL * (1 - LOCK_SHARE), vclamp=0.35):
         raise spice.SimulationError("a pump current has the wrong sign")
     at = int(np.argmin(np.abs(np.array(result["vctrl"]) - 0.35)))
     log(f"  pump at N = 16, vctrl 0.35 V: up {result['up']['16'][at] * 1e6:.2f} uA, "
-        f"dn {result['dn']['16'][at] * 1e6:.2f} uA per {ipfd * 1e6:.1f} uA; force "
+        f"dn {result['dn']['16'][at] * 1e6:.2f} uA per {ipfd * 1e6:.1f} uA; force from {irest * 1e6:.2f} uA "
         + ", ".join(f"{key} {value * 1e6:.1f} uA" for key, value in force.items()))
     return result, force
 
@@ -923,6 +953,43 @@ def passives(folder, netlist, vctrl):
     return {"r1": r1, "c1": c1, "c2": c2, "c1_leakage": leakage}
 
 
+# Standby follower
+def follower_deck(netlist, level):
+    """One follower running into C2 and one off with vctrl held, both with c1 at level."""
+    return "\n".join([
+        "* standby follower", ".include header.spice", ".include cells.spice", "vdd vdd 0 {vdd}",
+        f"vc1 c1 0 {level:.5f}", logic("on", 1), logic("off", 0),
+        instance("follower_on", "follower", {"vdd": "vdd", "vss": "0", "en": "on", "c1": "c1",
+                                             "vctrl": "vctrl_on"}, netlist),
+        instance("follower_off", "follower", {"vdd": "vdd", "vss": "0", "en": "off", "c1": "c1",
+                                              "vctrl": "vctrl_off"}, netlist),
+        f"c2 vctrl_on 0 {{{FOLLOWER_LOAD:.4g}*cscale}}", f"vhold vctrl_off 0 {level:.5f}",
+        "cw_vctrl_on vctrl_on 0 {cwire}", "cw_c1 c1 0 {cwire}",
+        ".option gmin=1e-15", ".control", "op", f"let offset = v(vctrl_on) - {level:.5f}",
+        "let leakage = i(vhold)", "print offset", "print leakage", ".endc", ".end", ""])
+
+
+def follower_figures(values):
+    """Offset and the current into vctrl with en low, from the follower run's printed values."""
+    try:
+        offset, leakage = float(values["offset"]), float(values["leakage"])
+    except KeyError as missing:
+        raise spice.SimulationError(f"follower run printed no {missing}") from None
+    if not (math.isfinite(offset) and math.isfinite(leakage)):
+        raise spice.SimulationError("the follower run printed a value that is not finite")
+    if abs(offset) > 0.1:
+        raise spice.SimulationError(f"the follower's output sits {offset * 1e3:.0f} mV from c1, so it is not following")
+    return {"offset": offset, "leakage_vctrl": leakage}
+
+
+def follower(folder, netlist, level):
+    # The current held by vhold is what the off follower puts into vctrl
+    found = follower_figures(simulate(follower_deck(netlist, level), folder, "follower"))
+    log(f"  follower at c1 {level:.4f} V: offset {found['offset'] * 1e3:+.3f} mV, "
+        f"into vctrl with en low {found['leakage_vctrl'] * 1e12:+.3f} pA")
+    return found
+
+
 # Comparator
 def comparator(folder, netlist, level):
     """Offset from a slow ramp on inp, and the noise of one decision from the input pair's .noise."""
@@ -1021,12 +1088,13 @@ def handover_laws(folder, netlist, itotal, codes):
             "time_constant": middle["time_constant"][0], "laws": laws}
 
 
-def small_blocks(folder, netlist, points, band, vlock, level):
-    """Regulator into the ring, pump, divider, filter and comparator at the lock point."""
+def small_blocks(folder, netlist, points, band, vlock, level, irest):
+    """Regulator into the ring, pump, divider, filter, comparator and follower at the lock point."""
     gain, resistance, vreg, current = regulator_gain(points, vlock)
     ac_gain, pole = regulator(folder, netlist, vlock, vreg, current, resistance)
-    return ((ac_gain, pole, gain), pump(folder, netlist), divider(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ),
-            passives(folder, netlist, vlock), comparator(folder, netlist, level))
+    return ((ac_gain, pole, gain), pump(folder, netlist, irest),
+            divider(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ),
+            passives(folder, netlist, vlock), comparator(folder, netlist, level), follower(folder, netlist, vlock))
 
 
 def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comparator_level=None):
@@ -1034,14 +1102,15 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
 
     With band and vlock given, only that band's curve is measured (the loop bench's mode).
     """
-    folder = spice.stage(name)
+    folder = spice.stage(name, [*spice.BLOCKS, *(["follower"] if "follower" not in spice.BLOCKS else [])])
     netlist = (folder / "cells.spice").read_text()
     corner = corner_name()
     began, started = cpu(), time.monotonic()
 
     loop_mode = band is not None
     log(f"characterising the blocks at {corner} in {folder}")
-    bias_result, (vlo, vhi) = loop_current(folder, netlist)
+    bias_result, dac_windows, irest = loop_current(folder, netlist)
+    vlo, vhi = dac_windows[PRESET_WINDOW]
 
     codes = HANDOVER_CODES
     if loop_mode:
@@ -1072,10 +1141,10 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
             vlock = vlock if vlock is not None else lock_band(measured, LOOP_DIVIDE * REFERENCE_HZ)[1]
         log(f"  4 GHz lock point: band {band}, vctrl {vlock:.4f} V")
         level = 0.5 * (vlo + vhi) if comparator_level is None else comparator_level
-        small = beside.submit(small_blocks, folder, netlist, measured[band], band, vlock, level)
+        small = beside.submit(small_blocks, folder, netlist, measured[band], band, vlock, level, irest)
         sampler = sampling(folder, netlist, band, vlock, LOOP_DIVIDE * REFERENCE_HZ)
         law = laws.result()
-        (ac_gain, pole, gain), (pump_result, force), divided, filter_values, decided = small.result()
+        (ac_gain, pole, gain), (pump_result, force), divided, filter_values, decided, followed = small.result()
     spent = {"blocks": round(cpu() - began, 2)}
 
     data = {
@@ -1093,8 +1162,9 @@ def characterise(name="model", bands=MEASURED_BANDS, band=None, vlock=None, comp
         "regulator": {"gain": gain, "pole_hz": pole, "ac_gain": ac_gain},
         "filter": filter_values,
         "force": force,
-        "dac": {"windows": [[vlo, vhi]] * 8, "bits": 6},
+        "dac": {"windows": dac_windows, "bits": 6},
         "comparator": decided,
+        "follower": followed,
         "lock_point": {"band": band, "vctrl": vlock},
         "cpu_s": spent,
     }

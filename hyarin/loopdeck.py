@@ -98,7 +98,8 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, edges=None,
     for index, bit in enumerate(bits(itrim, 3)):
         ties[f"t{index}"] = bit
     ties.update(en_bias=1, en_reg=1, en_ref=1, en_out=1, hold=int(hold), force_up=0, force_dn=0, isolate=0,
-                dac_rst=1, cmp_clk=0, boost=0, **{f"d{index}": 0 for index in range(6)})
+                dac_rst=1, cmp_clk=0, boost=0, coarse=0, w0=0, w1=0, w2=1,
+                **{f"d{index}": 0 for index in range(6)})
     # Logic outputs drive through 1 kOhm, as a gate does; a bare source on a gate stalls the time step
     tie_lines = "\n".join(f"V{name} {name}_drive 0 {'{vdd}' if level else 0}\nR{name} {name}_drive {name} 1k"
                            for name, level in ties.items())
@@ -127,7 +128,7 @@ def deck(behavioural=(), band=8, divide=16, itrim=4, vlock=0.34, edges=None,
         "Cdiv_clk div_clk 0 2f",
         "xcore vdd 0 ref clk_p clk_n ref_clk pe_large cmp band0 band1 band2 band3",
         "+ ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 t0 t1 t2 en_bias en_reg en_ref en_out release release hold",
-        "+ force_up force_dn isolate dac_rst d0 d1 d2 d3 d4 d5 cmp_clk boost div_clk hyarin",
+        "+ force_up force_dn isolate dac_rst d0 d1 d2 d3 d4 d5 cmp_clk boost div_clk coarse w0 w1 w2 hyarin",
         f".ic v(xcore.c1)={vlock:.6g} v(xcore.vctrl)={vlock:.6g}" + ("" if "ring" in behavioural else " v(xcore.p1)=0"),
         extra,
         f".option method=trap reltol={reltol:g} maxord=2 rshunt=1e12",

@@ -438,3 +438,60 @@ def supply_power(t, v, i, start=None, stop=None, sign=-1.0):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
     return float(sign * np.trapezoid(values, times) / (stop - start))
+
+
+def value_at(t, v, when):
+    """v at time when, linearly interpolated; when must lie inside the record."""
+    t, v = _series(t, v)
+    when = _number("when", when)
+    if not t[0] <= when <= t[-1]:
+        raise ValueError(f"time {when:.6g} s lies outside the record, {t[0]:.6g} to {t[-1]:.6g} s")
+    return float(np.interp(when, t, v))
+
+
+def first_edge(t, v, level, edge, after):
+    """Time of the first crossing of level on edge after the time after."""
+    after = _number("after", after)
+    times = crossings(t, v, level, edge)
+    times = times[times > after]
+    if not times.size:
+        raise ValueError(f"no {edge} through {level:.4g} after {after:.6g} s")
+    return float(times[0])
+
+
+def drift(t, v, start, stop):
+    """Change of v from start to stop, and its rate per second."""
+    start, stop = _number("start", start), _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"drift window {start:.6g} to {stop:.6g} s has no length")
+    change = value_at(t, v, stop) - value_at(t, v, start)
+    return change, change / (stop - start)
+
+
+def reconnection_step(t, v, edge, before=1e-9, after=20e-9):
+    """Change of v across an event at edge: from before it to after it."""
+    before = _number("before", before, 0.0)
+    after = _number("after", after, 0.0)
+    edge = _number("edge", edge)
+    return value_at(t, v, edge + after) - value_at(t, v, edge - before)
+
+
+def dac_lsb(low, high, codes=64):
+    """One step of a DAC from its levels at the lowest and highest code.
+
+    The span of codes steps is taken as the measured range between the end codes and one more step.
+    """
+    low, high = _number("low", low), _number("high", high)
+    codes = _count("codes", codes, 2)
+    if high <= low:
+        raise ValueError(f"the DAC's top level {high:.6g} V is not above its bottom level {low:.6g} V")
+    return (high - low) / (codes - 1)
+
+
+def worst_restore_error(errors):
+    """Name and size of the largest magnitude among named restore errors."""
+    if not errors:
+        raise ValueError("no restore error to judge")
+    checked = {name: abs(_number(f"restore error {name}", value)) for name, value in errors.items()}
+    name = max(checked, key=checked.get)
+    return name, checked[name]

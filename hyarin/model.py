@@ -17,6 +17,7 @@ MEASURED_DIVIDE = 16     # blocks are measured at the 4 GHz lock point
 BANDS = 16
 ITRIM_CODES = 8
 RELEASE_DELAY = 160e-12
+WINDOW_MID = 4           # the DAC window that band search presets c1 in
 JITTER_BAND = (100e3, 100e6)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CONTROLS = ("band", "ndiv", "itrim", "boost", "en_bias", "en_reg", "en_ref", "en_out", "div_rst",
@@ -209,6 +210,23 @@ class Blocks:
         if abs(self.c1_leakage) > 1e-6:
             raise ParameterError(f"filter.c1_leakage of {self.c1_leakage:g} A is not credible")
 
+        # Follower that holds vctrl at c1 while C1 is isolated, and its leakage onto vctrl in lock.
+        # Blocks measured before the standby path was built carry no follower, and are read with
+        # vctrl held at c1 exactly and no leakage.
+        follower = data.get("follower")
+        if follower is None and self._before_standby_path(data):
+            follower = {"offset": 0.0, "leakage_vctrl": 0.0}
+            self.follower_measured = False
+        else:
+            follower = _section(data, "follower")
+            self.follower_measured = True
+        self.follower_offset = _value("follower.offset", follower.get("offset"), low=None)
+        if abs(self.follower_offset) > 50e-3:
+            raise ParameterError(f"follower.offset of {self.follower_offset:g} V is not credible")
+        self.follower_leakage = _value("follower.leakage_vctrl", follower.get("leakage_vctrl"), low=None)
+        if abs(self.follower_leakage) > 1e-6:
+            raise ParameterError(f"follower.leakage_vctrl of {self.follower_leakage:g} A is not credible")
+
         # Restore path onto c1
         force = _section(data, "force")
         self.force_up = {0: _value("force.up_fine", force.get("up_fine")),
@@ -233,6 +251,18 @@ class Blocks:
         self.comparator_noise = _value("comparator.noise", comparator.get("noise"), low=None)
         if self.comparator_noise < 0:
             raise ParameterError("comparator.noise must not be negative")
+
+    @staticmethod
+    def _before_standby_path(data):
+        """True for blocks measured before the follower, irest and the DAC window were built: one
+        span in all eight windows, and the same force current fine and coarse."""
+        try:
+            windows = data["dac"]["windows"]
+            force = data["force"]
+            same_windows = len(windows) == 8 and all(list(pair) == list(windows[0]) for pair in windows)
+            return same_windows and force["up_fine"] == force["up_coarse"] and force["dn_fine"] == force["dn_coarse"]
+        except (KeyError, TypeError):
+            return False
 
     @classmethod
     def load(cls, path, corner=None):
@@ -284,7 +314,7 @@ class Blocks:
         """Bands that band search can pick for N: the two whose frequencies at the preset bracket N x fref,
         or the end band, each only where its lock point lies inside the control range."""
         target = divide * self.reference_hz
-        preset = self.dac_voltage(2 ** (self.dac_bits - 1))
+        preset = self.dac_voltage(2 ** (self.dac_bits - 1), WINDOW_MID)
         measured = [band for band in range(BANDS) if self.tuning[band] is not None]
         below = [band for band in measured if self.frequency(band, preset) <= target]
         above = [band for band in measured if self.frequency(band, preset) > target]
@@ -375,6 +405,10 @@ class Blocks:
         vlo, vhi = self.dac_windows[window]
         return vlo + (vhi - vlo) * code / 2 ** self.dac_bits
 
+    def lsb(self, window=WINDOW_MID):
+        vlo, vhi = self.dac_windows[window]
+        return (vhi - vlo) / 2 ** self.dac_bits
+
 
 class Observation:
     __slots__ = ("div_edges", "pe_large", "cmp", "phase_error", "vctrl", "c1", "frequency")
@@ -424,30 +458,41 @@ class Loop:
         key = (isolate, regulator_on, round(duration * 1e18))
         if key not in self.transitions:
             b = self.blocks
-            g = 0.0 if isolate else 1.0 / b.r1
             wp = 2 * math.pi * b.regulator_pole
 
-            # C2 dvctrl/dt = g (c1 - vctrl), C1 dc1/dt = g (vctrl - c1) + i_force
+            # Connected: C2 dvctrl/dt = (c1 - vctrl)/R1 + i_vctrl, C1 dc1/dt = (vctrl - c1)/R1 + i_force.
+            # Isolated: the follower holds vctrl at c1 plus its offset and takes i_vctrl itself, so
+            # vctrl moves with c1, and C1 dc1/dt = i_force.
             # dvreg/dt = wp (G vctrl - vreg) while enabled, d(integral)/dt = vreg
-            a = np.array([[-g / b.c2, g / b.c2, 0.0, 0.0],
-                          [g / b.c1, -g / b.c1, 0.0, 0.0],
-                          [wp * b.regulator_gain if regulator_on else 0.0, 0.0, -wp, 0.0],
-                          [0.0, 0.0, 1.0, 0.0]])
-            force = np.array([0.0, 1.0 / b.c1, 0.0, 0.0])
+            if isolate:
+                a = np.zeros((4, 4))
+                inputs = np.array([[1.0 / b.c1, 0.0], [1.0 / b.c1, 0.0], [0.0, 0.0], [0.0, 0.0]])
+            else:
+                g = 1.0 / b.r1
+                a = np.array([[-g / b.c2, g / b.c2, 0.0, 0.0],
+                              [g / b.c1, -g / b.c1, 0.0, 0.0],
+                              [0.0, 0.0, 0.0, 0.0],
+                              [0.0, 0.0, 0.0, 0.0]])
+                inputs = np.array([[0.0, 1.0 / b.c2], [1.0 / b.c1, 0.0], [0.0, 0.0], [0.0, 0.0]])
+            a[2] = [wp * b.regulator_gain if regulator_on else 0.0, 0.0, -wp, 0.0]
+            a[3] = [0.0, 0.0, 1.0, 0.0]
 
-            # Exact step with a constant force current: exponential of the augmented matrix
-            augmented = np.zeros((5, 5))
+            # Exact step with constant currents: exponential of the augmented matrix
+            augmented = np.zeros((6, 6))
             augmented[:4, :4] = a
-            augmented[:4, 4] = force
+            augmented[:4, 4:] = inputs
             exact = linalg.expm(augmented * duration)
-            self.transitions[key] = (exact[:4, :4], exact[:4, 4])
+            self.transitions[key] = (exact[:4, :4], exact[:4, 4:])
         return self.transitions[key]
 
     def _advance(self, state, inputs, duration):
         phi, gamma = self._transition(inputs["isolate"], inputs["regulator_on"], duration)
         start = state.copy()
         start[3] = 0.0
-        return phi @ start + gamma * inputs["force"]
+        if inputs["isolate"]:
+            start[0] = start[1] + self.blocks.follower_offset
+        currents = np.array([inputs["force"], 0.0 if inputs["isolate"] else self.blocks.follower_leakage])
+        return phi @ start + gamma @ currents
 
     def _ring_frequency(self, vreg, band):
         if not self.ring_on:
@@ -651,6 +696,29 @@ class Loop:
             vctrl=float(self.state[0]),
             c1=float(self.state[1]),
             frequency=frequency)
+
+    def idle(self, seconds):
+        """Advance a parked loop by seconds at once, with the last period's controls held.
+
+        The ring, divider, PFD and comparator must be off, so that nothing but the filter, the
+        regulator and the handover's integrator moves. Each moves exactly as it would over the
+        same time in single periods.
+        """
+        b = self.blocks
+        seconds = float(seconds)
+        if not math.isfinite(seconds) or seconds < 0:
+            raise ParameterError(f"an idle time of {seconds:g} s is not credible")
+        if self.previous is None:
+            raise ParameterError("the loop has run no period to hold")
+        c = self.previous["controls"]
+        if self.ring_on or not (c["div_rst"] and c["pfd_rst"]) or c["cmp_clk"]:
+            raise ParameterError("only a loop with its ring, divider, PFD and comparator off can idle")
+        if seconds == 0:
+            return
+        self.state = self._advance(self.state, self.previous, seconds)
+        itotal = b.loop_current(c["itrim"], c["boost"]) if c["en_bias"] else 0.0
+        self.handover *= math.exp(-seconds / b.handover_time_constant(0.0, itotal))
+        self.pe_large = int(self.handover > b.pe_large_threshold(itotal, self.pe_large))
 
     def preset(self, band, divide, itrim=4, error=0.0):
         """Place the loop at its lock point with a given phase error, divider running."""

@@ -129,14 +129,15 @@ def deck(band, levels, vdd, raw, extra="", window=WINDOW, step=STEP, sampler=Non
         lines.append(f"r{name} {name}_drive {name} {LOGIC_RESISTANCE}")
     lines += ["",
               "* blocks",
-              "xbias vdd 0 en t0 t1 t2 0 itotal ireg icmp vlo vhi bias",
+              "xbias vdd 0 en t0 t1 t2 0 0 0 vdd itotal ireg icmp irest vlo vhi bias",
               "xregulator vdd 0 vctrl vreg en ireg regulator",
               "vring vreg vreg_ring 0",
               "xring vdd vreg_ring 0 band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 ring",
               "",
               "* consumer loads",
               "nitotal itotal itotal 0 0 nmos_lvt nfin=2 l=20n",
-              "nicmp icmp icmp 0 0 nmos_lvt nfin=2 l=20n"]
+              "nicmp icmp icmp 0 0 nmos_lvt nfin=2 l=20n",
+              "nirest irest irest 0 0 nmos_lvt nfin=4 l=80n"]
     if sampler is None:
         sampler = sampler_available()
     lines += ["", *core_loads(sampler, vdd)]

@@ -14,7 +14,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 BLOCKS = ["refbuf", "sampler", "pfd", "pump", "handover", "filter", "regulator",
-          "ring", "divider", "outbuf", "bias", "cdac", "comparator"]
+          "ring", "divider", "outbuf", "bias", "cdac", "comparator", "follower"]
 
 # ngspice prints these and can still exit 0
 FAILURES = re.compile(r"timestep too small|aborted|simulation\(s\) aborted|"

@@ -672,8 +672,11 @@ module hyarin_ctrl #(
                 end
 
                 // Wake with valid codes: reconnect C1 once the bias is up, compare c1 with the
-                // code and correct a drift beyond one LSB. Nine equal decisions at the code are
-                // confirmed by a majority one LSB further out before any force is applied.
+                // code and correct a drift beyond one LSB. Nine equal decisions at the code must be
+                // confirmed by nine equal decisions one LSB further out before any force is
+                // applied, the same rule by which tracking moves the code, because c1 can sit up
+                // to an LSB from the code's level in lock and a majority there calls a drift that
+                // is not there.
                 WAKE: begin
                     case (step)
                         3'd0: begin
@@ -694,7 +697,7 @@ module hyarin_ctrl #(
                             end
                         end
                         3'd2: begin
-                            if (vote_done && vote_above == wake_above) begin
+                            if (vote_done && vote_unanimous && vote_above == wake_above) begin
                                 dac_code           <= code;
                                 force_go           <= 1'b1;
                                 force_first_step   <= 6'(WAKE_STEP);
@@ -707,7 +710,7 @@ module hyarin_ctrl #(
 
                     // Release the divider and PFD straight after the check
                     if ((step == 3'd1 && vote_done && !vote_unanimous)
-                            || (step == 3'd2 && vote_done && vote_above != wake_above)
+                            || (step == 3'd2 && vote_done && !(vote_unanimous && vote_above == wake_above))
                             || (step == 3'd3 && force_finished)) begin
                         state         <= ACQUIRE;
                         step          <= 3'd1;

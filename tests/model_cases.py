@@ -30,6 +30,7 @@ def synthetic(corner="tt", kvco=20e9, itotal=15e-6):
         "regulator": {"gain": 1.25, "pole_hz": 300e6},
         "filter": {"r1": 1.5e3, "c1": 72e-12, "c2": 2.4e-12, "c1_leakage": -1e-12},
         "force": {"up_fine": 5e-6, "dn_fine": 5e-6, "up_coarse": 40e-6, "dn_coarse": 40e-6},
-        "dac": {"windows": [[0.326, 0.374]] * 8, "bits": 6},
+        "follower": {"offset": 1e-3, "leakage_vctrl": 0.2e-12},
+        "dac": {"windows": [[0.23 + 0.024 * index, 0.278 + 0.024 * index] for index in range(8)], "bits": 6},
         "comparator": {"offset": 0.0, "noise": 0.4e-3},
     }

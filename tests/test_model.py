@@ -388,11 +388,15 @@ def test_comparator_decides_on_c1():
     data["comparator"]["noise"] = 0.0
     b = model.Blocks(data)
     loop = model.Loop(b, seed=1)
-    controls = loop.preset(b.choosable(16)[0], 16, 4)
+    controls = dict(loop.preset(b.choosable(16)[0], 16, 4), window=model.WINDOW_MID)
     c1 = loop.state[1]
     code = int((c1 - 0.326) / 0.048 * 64)
     assert loop.cycle(dict(controls, cmp_clk=1, dac=max(code - 2, 0))).cmp == 1
     assert loop.cycle(dict(controls, cmp_clk=1, dac=min(code + 2, 63))).cmp == 0
+
+    # Another window moves the comparison by its own span
+    low = dict(controls, window=model.WINDOW_MID - 1)
+    assert loop.cycle(dict(low, cmp_clk=1, dac=min(code + 2, 63))).cmp == 1
 
 
 def test_itrim_choice_does_not_depend_on_corner_order():

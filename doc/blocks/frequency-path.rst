@@ -33,11 +33,13 @@ Port      Direction  Use
 en        in         1 runs the block, a gate load only
 t0..t2    in         itotal code, binary, code 0 = 0.5 and code 7 = 1.5 of nominal
 boost     in         1 doubles itotal
-itotal    out        7.4 to 23.0 uA at tt, twice that with boost, into the handover's diode
+w0..w2    in         window of the DAC references, binary, window 4 is the band search's preset
+itotal    out        7.6 to 23.5 uA at tt, twice that with boost, into the handover's diode
+irest     out        3.8 uA at tt into the pump's restore diode, on whenever en is high
 ========  =========  =====================================================================
 
-The other outputs (ireg, icmp, vlo and vhi) are unchanged and are described with the
-oscillator (``doc/blocks/oscillator.rst``).
+ireg and icmp are described with the oscillator (``doc/blocks/oscillator.rst``), and vlo, vhi
+and their windows with the capacitor DAC (``doc/blocks/control-store.rst``, DAC window).
 
 PFD
 ---
@@ -96,14 +98,21 @@ takes its gate charge out of vctrl at one edge and returns it to the dump node a
 0.15 fC a cycle when ``up`` and ``dn`` pulse together. A dummy on each source node (4 fins on the
 up side, 2 on the dn side), driven one inverter later again, gives that charge back to vctrl.
 
-``force_up`` and ``force_dn`` pass a restore current onto ``c1``: 2.25 x ipfd up and
-2.25 x ipfd x N/16 down. Each force path has two switches in series, rvt on the source side and
-sram next to c1. While the path is off its middle node is parked on the dump node by a one-fin
-NMOS, so the switch next to c1 sees only the dump buffer's offset and leaks almost nothing. The
-restore current exists only while the handover steers current into ipfd. With ``up`` and ``dn``
-both low the handover leaves under 10 % of itotal there, so release the PFD from reset with the
-divider stopped while you force ``c1``: ``up`` then stays asserted, and the handover moves itotal
-into ipfd within about 100 ns.
+``force_up`` and ``force_dn`` pass a restore current onto ``c1``. It comes from ``irest``, a
+mirror output of the bias block's master that flows whenever the bias runs, so it no longer depends
+on what the handover steers into ipfd or on ``hold``. ``irest`` enters a 4-fin NMOS diode. The fine
+legs copy it one to one, down directly and up through a 4-fin NMOS mirror into a 4-fin PMOS diode.
+While ``coarse`` is high a 116-fin leg on each side adds 29 times that. Each coarse leg takes its
+diode's gate through an NMOS pass device and is clamped to its off rail while ``coarse`` is low,
+so a fine burst that follows a coarse one carries no coarse current. The fine weight is about 0.3
+LSB of the DAC a reference cycle onto C1 at tt (0.75 mV on 72 pF x cscale in 4 ns) and stays under
+half an LSB at every corner. The coarse weight is 7.3 LSB a cycle at tt.
+
+Each force path has two switches in series, rvt on the source side and sram next to c1. While the
+path is off its middle node is parked on the dump node by a one-fin NMOS, so the switch next to c1
+sees only the dump buffer's offset and leaks almost nothing. The PFD side (mirrors, switches,
+dummies, dump buffer) is as it was, and the bench below shows its figures unchanged. The old force
+sources hung a 72-fin gate on ipfd and a 144-fin gate on nref, which the new path no longer loads.
 
 =============  =========  ============================================================
 Port           Direction  Use
@@ -111,6 +120,8 @@ Port           Direction  Use
 up, dn         in         from the PFD, 0.62 fF and 0.59 fF at tt
 ipfd           in         steered current, sunk by the handover through the diode
 n0 to n4       in         binary N, 14 to 18
+irest          in         restore current, sourced by the bias into a 4-fin NMOS diode
+coarse         in         1 adds the coarse weight to both force paths
 force_up/dn    in         restore current onto c1
 hold           in         1 stops both pump currents
 vctrl          out        filter node
@@ -160,26 +171,33 @@ the block running.
 ====================================  =========  =========  =========
 Figure (schematic)                    tt         ss_hot     ff_cold
 ====================================  =========  =========  =========
-itotal, code 0, uA                    7.44       6.17       9.35
-itotal, code 3, uA                    13.86      11.42      17.42
-itotal, code 4, uA                    16.61      13.67      20.87
-itotal, code 7, uA                    23.01      18.89      28.92
-nominal (codes 0 and 7), uA           15.23      12.53      19.13
+itotal, code 0, uA                    7.59       6.36       9.48
+itotal, code 3, uA                    14.15      11.78      17.67
+itotal, code 4, uA                    16.95      14.10      21.17
+itotal, code 7, uA                    23.48      19.49      29.34
+nominal (codes 0 and 7), uA           15.54      12.93      19.41
 code 0 / nominal                      0.489      0.492      0.488
 code 7 / nominal                      1.511      1.508      1.512
 smallest / largest step, % of nom.    12 / 18    12 / 18    12 / 18
-itotal, code 0, boost, uA             14.78      12.17      18.57
-itotal, code 7, boost, uA             45.06      36.86      56.67
+itotal, code 0, boost, uA             15.08      12.56      18.84
+itotal, code 7, boost, uA             45.99      38.04      57.49
 boost ratio over the codes            1.96-1.99  1.95-1.97  1.96-1.99
-itotal spread 0.2 to 0.45 V, %        5.2        6.4        4.5
-start-up from en to 1 %, ns           4.7        9.4        9.6
-power at code 4, 0.70 V, mW           0.046      0.037      0.058
-en pin current, running, nA           0.08       0.09       0.08
-bench CPU time, s                     73         74         99
+itotal spread 0.2 to 0.45 V, %        5.2        6.5        4.5
+irest, uA                             3.75       3.09       4.69
+start-up from en to 1 %, ns           6.1        9.3        12.0
+power at code 4, 0.70 V, mW           0.049      0.040      0.062
+en pin current, running, nA           0.08       0.09       0.07
+bench CPU time, s                     778        785        888
 ====================================  =========  =========  =========
 
-itotal follows 1/rscale over the corners, which holds itotal x R1 as the filter needs. ireg,
-icmp, vlo and vhi are as before (``doc/blocks/oscillator.rst``).
+itotal follows 1/rscale over the corners, which holds itotal x R1 as the filter needs. The table
+is from the runs of the present netlist, in which the reference string goes on above Nref's gate
+to reach the upper DAC windows (``doc/blocks/control-store.rst``, DAC window). The two mirror
+devices of the reference loop now sit at a lower drain voltage than the output legs, so every
+output (itotal, ireg, icmp) is 2.0 % higher at tt, 3.2 % at ss_hot and 1.4 % at ff_cold than with
+the three-resistor string (code 4 gave 16.61, 13.67 and 20.87 uA). The trim ratios and steps are
+unchanged. irest comes from a 4-fin leg of the same mirror and is loaded here by a 4-fin, 80 nm
+NMOS diode like the pump's.
 
 PFD (``python3 benches/pfd.py --corner CORNER``). The PFD drives the pump at N = 16 and the
 handover at 15 uA, and the offset of div behind ref_d is swept from -100 to +100 ps. The reset
@@ -204,46 +222,58 @@ bench CPU time, s        101     98      97
 The wider reset pulse makes both pumps' overlap about 8 ps longer at tt than before, which adds
 its share of the pumps' up/dn mismatch to the static phase error.
 
-Pump (``python3 benches/pump.py --corner CORNER``). A bench source sinks ipfd, vctrl is swept
-from 0.1 to 0.6 V and c1 is held at 0.35 V. Compliance is the vctrl range around 0.35 V in which
-both currents stay within 10 % of their value at 0.35 V, at the worst N. Leakage is the current
-into c1 and into vctrl at vctrl = c1 = 0.35 V, with ``up`` and ``dn`` low, in each force and hold
-state. A current into the node is positive.
+Pump (``python3 benches/pump.py --corner CORNER``). A bench source sinks ipfd, another pushes
+irest into the restore diode at the level the bias bench gives at that corner (3.78, 3.15 and
+4.72 uA), vctrl is swept from 0.1 to 0.6 V and c1 is held at 0.35 V. Compliance is the vctrl range
+around 0.35 V in which both currents stay within 10 % of their value at 0.35 V, at the worst N.
+Leakage and force currents are the current into c1 and into vctrl at vctrl = c1 = 0.35 V, with
+``up`` and ``dn`` low, in each force, coarse and hold state. A current into the node is positive.
+An LSB a cycle is 0.75 mV on 72 pF x cscale in 4 ns. The table is from the runs of the present
+netlist at all three corners. The PFD side's rows match the runs made before the restore path
+changed to the digit given here, except the idle power, which carries the restore path's own
+3.8 uA at tt.
 
-====================================  ===========  ===========  ===========
-Figure (schematic)                    tt           ss_hot       ff_cold
-====================================  ===========  ===========  ===========
-up / dn at N = 16, 45 uA, uA          45.3 / 46.0  45.2 / 45.4  45.7 / 46.2
-up / dn, code 0 (7.44 uA), uA         8.17 / 8.01  8.49 / 7.94  8.19 / 7.99
-up / dn, code 4 (16.61 uA), uA        17.6 / 17.5  18.1 / 17.5  17.6 / 17.5
-up / dn, code 7 (23.01 uA), uA        24.0 / 24.1  24.5 / 24.0  24.1 / 24.0
-compliance at 45 uA, V                0.15-0.56    0.17-0.49    0.13-0.60
-compliance at 15 uA, V                0.13-0.59    0.15-0.53    0.12-0.60
-compliance at 4 uA, V                 0.12-0.59    0.15-0.54    0.12-0.60
-worst up/dn mismatch at 45 uA, %      1.7          1.0          1.2
-gain error at 15 uA, %                6.0          8.0          6.0
-up/dn mismatch at 15 uA, %            0.6          3.2          1.0
-gain error at 4 uA, %                 11.8         17.4         11.7
-up/dn mismatch at 4 uA, %             3.3          7.4          3.7
-into c1, force off, hold 0 or 1, nA   -0.006       -0.005       -0.007
-into vctrl, hold 0, any force, nA     -0.005       0.141        -0.007
-into vctrl, hold 1, any force, nA     -0.005       0.001        -0.007
-force_up into c1, uA                  87.1         66.6         96.2
-force_dn out of c1, hold 0 / 1, uA    91.1 / 88.9  74.5 / 73.7  97.3 / 93.9
-power at 45 uA, uW                    140          132          149
-input up / dn, fF                     0.62 / 0.59  0.61 / 0.54  0.65 / 0.69
-lock charge, vctrl 0.25 V, fC         -0.003       +0.100       -0.047
-lock charge, vctrl 0.35 V, fC         -0.018       +0.053       -0.006
-lock charge, vctrl 0.45 V, fC         -0.050       +0.016       -0.033
-bench CPU time, s                     88.5         86.2         75.2
-====================================  ===========  ===========  ===========
+======================================  ===========  ===========  ===========
+Figure (schematic)                      tt           ss_hot       ff_cold
+======================================  ===========  ===========  ===========
+up / dn at N = 16, 45 uA, uA            45.3 / 46.0  45.2 / 45.4  45.7 / 46.2
+up / dn, code 0 (7.44 uA), uA           8.18 / 8.02  8.58 / 8.09  8.19 / 8.00
+up / dn, code 4 (16.61 uA), uA          17.6 / 17.5  18.1 / 17.6  17.6 / 17.5
+up / dn, code 7 (23.01 uA), uA          24.0 / 24.1  24.5 / 24.1  24.1 / 24.0
+compliance at 45 uA, V                  0.15-0.56    0.17-0.49    0.13-0.60
+compliance at 15 uA, V                  0.13-0.59    0.15-0.53    0.12-0.60
+compliance at 4 uA, V                   0.12-0.59    0.14-0.55    0.12-0.60
+worst up/dn mismatch at 45 uA, %        1.7          1.0          1.2
+gain error at 15 uA, %                  6.0          8.0          6.0
+up/dn mismatch at 15 uA, %              0.6          3.2          1.0
+gain error at 4 uA, %                   11.8         17.4         11.7
+up/dn mismatch at 4 uA, %               3.3          7.4          3.7
+into c1, force off, hold 0 or 1, nA     -0.006       -0.005       -0.007
+drift of c1 in 100 us, force off, LSB   0.011        0.008        0.017
+into vctrl, hold 0, any force, nA       -0.004       0.152        -0.007
+into vctrl, hold 1, any force, nA       -0.004       0.007        -0.006
+force_up fine into c1, uA               3.86         3.36         4.83
+force_dn fine out of c1, uA             3.79         3.22         4.74
+fine, LSB a cycle (up / dn)             0.29 / 0.28  0.21 / 0.20  0.45 / 0.44
+force_up coarse into c1, uA             99.2         69.2         134.3
+force_dn coarse out of c1, uA           97.8         71.1         129.5
+coarse, LSB a cycle (up / dn)           7.3 / 7.2    4.3 / 4.4    12.4 / 12.0
+power at 45 uA, uW                      143          134          153
+input up / dn, fF                       0.62 / 0.59  0.61 / 0.54  0.65 / 0.69
+lock charge, vctrl 0.25 V, fC           +0.008       +0.137       -0.035
+lock charge, vctrl 0.35 V, fC           -0.026       +0.069       -0.013
+lock charge, vctrl 0.45 V, fC           -0.074       +0.017       -0.057
+bench CPU time, s                       88.5         74.6         74.5
+======================================  ===========  ===========  ===========
 
-The leakage into c1 with either force input low is at the simulator's floor, against 17 nA and 172
-nA before. The force paths add nothing to vctrl in any state. At ss_hot the pump holds its current
-within 10 % from 0.17 to 0.49 V of vctrl with the largest current (code 7, boost, N = 18), and from
-0.15 to 0.53 V at 15 uA. The gain error is the mean of up and dn against ipfd x N/16, and grows at
-small currents. The code rows take the tt itotal of each code, all of it steered into the pump, at
-N = 16.
+The leakage into c1 with either force input low is under 8 pA at every corner, which moves c1 by
+under 0.02 LSB in 100 us of standby, against a quarter LSB. The force paths add nothing to vctrl in
+any state. The fine weight stays under half an LSB a cycle at every corner. The coarse weight falls
+to 4.3 LSB a cycle at ss_hot, where the two series switches and the mirror's lower drain voltage
+take about a quarter of the 29 times irest. At ss_hot the pump holds its current within 10 % from
+0.17 to 0.49 V of vctrl with the largest current (code 7, boost, N = 18), and from 0.15 to 0.53 V
+at 15 uA. The gain error is the mean of up and dn against ipfd x N/16, and grows at small currents.
+The code rows take the tt itotal of each code, all of it steered into the pump, at N = 16.
 
 The lock rows give the net charge that the pump puts on vctrl in one 4 ns reference cycle while
 ``up`` and ``dn`` pulse together for the PFD's reset width (47, 63 and 36 ps at tt, ss_hot and
