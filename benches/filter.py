@@ -26,7 +26,7 @@ def with_params(deck, **params):
 def impedance(path):
     """Zero, pole and phase lead of the filter, and the margin that it leaves over the crossover window.
 
-    The lead is the impedance's phase above -90 degrees. Less the sampling delay, it is the phase
+    The phase lead is the impedance's phase above -90 degrees. Less the sampling delay, it is the phase
     margin of a type-II loop whose crossover falls at that frequency, before the regulator's pole.
     """
     table = np.loadtxt(path)

@@ -84,7 +84,7 @@ The same bench drives vctrl with a small-signal current while c1 sits at
 0.34 V with the switch closed, and reads the filter's impedance from 1 to
 100 MHz. The zero and pole follow from the peak of the phase lead, which lies
 at their geometric mean. Less the sample's hold of half a reference period
-(2 ns), the lead is the phase margin of a type-II loop that crosses over at
+(2 ns), the phase lead is the phase margin of a type-II loop that crosses over at
 that frequency, before the regulator's pole and the handover take their part.
 Its smallest value over 5 to 12 MHz, the window of the bandwidth rows, is the
 own row ``filter_margin`` (at least 50 degrees) of the ``filter`` bench in
