@@ -338,6 +338,9 @@ Sampler gain at ss_cold
 The sampling pump's gain at zero error is 0.038 fC/ps at 15 uA at ss_cold, against 0.016 and
 0.018 fC/ps at tt_rlow and tt_rhigh and 0.017 fC/ps at ff_hot, so it is 2.2 times that of the
 typical process and far outside the 25 % window that the sampler was designed to hold over corners.
+These gains come from the sampler bench's fixed-swing stand-in for the ring. With the ring itself
+at its lock point, the path's gain at 125 C on typical and fast transistors falls well below tt's,
+so the sampling over PFD path loop gain misses 0.8 there.
 The sampler bench through signoff agrees, with a local slope of 0.051 fC/ps at ss_cold against
 0.018 at tt. The degeneration (``Ndeg`` and ``Ndeg_l``, rvt and lvt triode devices biased from an
 slvt replica) was balanced so that the threshold shifts of process and temperature cancel at
@@ -355,8 +358,8 @@ and its midpoint falls to 18.3 ps (within 30 % of 30 ps is the law). This is the
 of the present handover, which is smaller here than at ff_cold (0.61 and 11.9 ps). With 0.20 of a
 15 uA loop current left in the PFD pump at zero error, the pump bench's lock cycle puts 0.19 fC a
 cycle on vctrl at vctrl 0.25 V, against at most 0.14 fC at the sign-off corners, and the sampler
-bench gives the path a nominal zero of -14.6 ps. Both would add to the static phase error at
-ff_hot.
+bench gives the path a nominal zero of -14.6 ps. The loop's static phase error on fast
+transistors at 125 C misses 10 ps, on the side of that zero.
 
 Handover law at tt_rlow
 ~~~~~~~~~~~~~~~~~~~~~~~

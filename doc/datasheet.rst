@@ -118,8 +118,9 @@ Ports
 Registers
 ---------
 
-Writes are accepted only at a writable register, with no reserved bit set and, for NDIV, with N
-from 14 to 18. Any other write changes nothing and sets STATUS[5].
+A write is taken from the third rising edge of ref_clk after rst_n rises; an earlier write is
+lost and does not set STATUS[5]. Writes are accepted only at a writable register, with no reserved
+bit set and, for NDIV, with N from 14 to 18. Any other write changes nothing and sets STATUS[5].
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +166,10 @@ Operation
 After reset the sequencer powers the bias and regulator, presets c1 to the DAC's mid code, runs
 a binary band search with counts of 32 divider cycles, closes the loop with the loop current
 doubled for 200 ns and declares lock after two exact count windows and 64 cycles without
-pe_large. In lock the comparator tracks c1 into the code and steps the DAC window when the code
-reaches an end of its span. A write to NDIV or a recalibrate clears the stored codes and runs
-band search again.
+pe_large. After band search the loop starts from the DAC's mid code, off frequency, and the
+cold start row below covers that case. In lock the comparator tracks c1 into the code and steps
+the DAC window when the code reaches an end of its span. A write to NDIV or a recalibrate clears
+the stored codes and runs band search again.
 
 A standby request isolates C1, keeps the codes and powers down everything but the reference
 squarer, the register block and the standby synchroniser, while a follower holds vctrl at c1. On
@@ -255,7 +257,8 @@ Binding rows
      - at most -32 dBc
      - -54.6 dBc
      - -50.7 dBc
-     - -63.9 dBc
+     - -63.9 dBc (settling run, which reads about 11 dB below the whole transistor run;
+       two_run_figures in ``signoff/pending``)
      - 18.7 dB
      - schematic, loop (ff_cold: settling run)
    * - Locked power at 4 GHz, regulator and buffer included
@@ -265,7 +268,8 @@ Binding rows
      - 3.30 mW
      - 9.40 mW (judged at tt)
      - schematic, loop
-   * - Lock reached and held, transistor loop
+   * - Lock reached and held, transistor loop, from a preset within 0.2 % of 4 GHz and a 100 ps
+       phase error
      - at most 500 ns
      - 76 ns
      - 124 ns
@@ -328,7 +332,8 @@ Binding rows
      - 303 ns
      - 93 ns
      - model with the RTL, model
-   * - Cold start with band search, worst N
+   * - Cold start with band search, worst N, from c1 at mid range; a discharged C1 at power-up
+       adds the preset's coarse bursts
      - at most 4 us
      - 1.84 us
      - 2.36 us
@@ -384,6 +389,13 @@ Binding rows
      -
      - 0
      - routed logic, flow
+
+The rows are given at the three sign-off corners. The loop and model rows are not run at the
+other combinations of process, supply and temperature that the operating conditions allow, and
+at some of them rows fail: the static phase error in lock on fast transistors at 125 C, the
+sampling over PFD path loop gain, low, at 125 C on typical and fast transistors, and the bandwidth
+and phase margin at ss_cold, by the design review's estimate (CR-16). Each is listed in
+``signoff/pending``.
 
 Stretch rows
 ~~~~~~~~~~~~

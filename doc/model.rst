@@ -342,7 +342,7 @@ the control range (0.2 to 0.5 V).
        sources of ``hyarin/noise.py`` and R1's thermal noise
    * - ``cold_start_ns``
      - the logic's RTL in Icarus driving the model from rst_n's release (``hyarin/cosim.py``),
-       the worst of N = 14 to 18
+       with vctrl and c1 starting at the middle of the control range, the worst of N = 14 to 18
    * - ``relock_ns``, ``relock_best_ns``
      - the worst and the best over every wake of `Relock`_ of the time from the standby pin's fall
        to the first reference edge after which the phase error stays within 10 ps for 25 edges
