@@ -191,11 +191,12 @@ read as random jitter.
 Performance
 -----------
 
-Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of the commit that
-added this datasheet (``signoff run signoff/hyarin.toml``), bench by bench. The margin is the
-worst corner's distance to the limit, negative where the row is missed. Rows that are missed, and
-parts that are not built, are listed in ``signoff/pending`` with their reasons, and the rows
-missed after recorded attempts have their files in ``doc/attempts/``.
+Every figure below comes from one sign-off run, ``.ci/run`` on a clean clone of commit 66e82b7,
+which added this datasheet (``signoff run signoff/hyarin.toml``), bench by bench. The same run on
+commit 529ee33, which changed documents only, gave every figure below again to the digits shown.
+The margin is the worst corner's distance to the limit, negative where the row is missed. Rows
+that are missed, and parts that are not built, are listed in ``signoff/pending`` with their
+reasons, and the rows missed after recorded attempts have their files in ``doc/attempts/``.
 
 Binding rows
 ~~~~~~~~~~~~

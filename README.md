@@ -35,7 +35,8 @@ Figures are from the schematic (ngspice on the PDK models) or from the loop mode
 column says. Model figures come from block measurements made in the same run at that corner.
 Jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 The run is the sign-off run of these circuits (`signoff run signoff/hyarin.toml` in `.ci/run` on a
-clean clone, on the commit that added the standby path and the logic's flow), bench by bench. The CPU and wall time of a run pinned to two cores are in `doc/loop.rst`. Rows that are not met yet, and parts that are not built yet, are
+clean clone of commit 66e82b7, which added the standby path and the logic's flow; the run of
+commit 529ee33, which changed documents only, gave the same figures), bench by bench. The CPU and wall time of a run pinned to two cores are in `doc/loop.rst`. Rows that are not met yet, and parts that are not built yet, are
 listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
